@@ -3,6 +3,7 @@
 #   make test                netlists, then `signoff run` whole on each configuration in signoff/
 #   make bench B=quant C=ss_cold   one bench at one corner (C defaults to tt)
 #   make netlists            xschem netlists of every leaf cell into build/cells/
+#   make plots               the datasheet's PNG plots from the runs of make test (needs matplotlib)
 
 CELLS   := ota1 ota2 strongarm srlatch clkgen dacsel bootsw bias
 SCH     := $(CELLS:%=cells/%.sch)
@@ -12,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 C       ?= tt
 
-.PHONY: all netlists typ test bench clean $(CELLS:%=bench-%)
+.PHONY: all netlists typ test bench plots clean
 
 all: netlists
 
@@ -35,6 +36,9 @@ bench: netlists
 
 test: netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+plots:
+	python3 docs/plots.py
 
 clean:
 	rm -rf build

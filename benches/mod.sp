@@ -1,0 +1,84 @@
+* mod: the whole modulator on transistors. VDD ramped from 0 in 100 ns, reset for 4 clocks, then 256 counted clocks
+* at u = +0.25 of full scale (0.15 V differential); prints density, power_mw and the summing-node common modes.
+.include ../netlists/modulator.spice
+
+* Supply and references, ramped together from 0 (a failed operating point would leave latches metastable).
+* The supply is a regulator at the pin; each reference buffer has 5 ohm of source impedance and 100 pF of decoupling.
+vsup vdd 0 pwl(0 0 100n {vdd})
+vrp vrps 0 pwl(0 0 100n 0.9)
+rrp vrps vrefp 5
+crp vrefp 0 100p
+vrn vrns 0 pwl(0 0 100n 0.3)
+rrn vrns vrefn 5
+crn vrefn 0 100p
+* Bias current: 10 uA pushed into iref from a source with 10 MOhm output resistance.
+iiref 0 iref dc 10u
+riref iref 0 10meg
+* Input: +0.25 of full scale, 0.6 V common mode, from a 100 ohm source each side.
+vip vips 0 pwl(0 0 100n 0.675)
+rip vips vinp 100
+vin vins 0 pwl(0 0 100n 0.525)
+rin vins vinn 100
+* Clock: 25 MHz, 100 ps edges, 50 ohm source; high (phase 1) from 100 ns + k*40 ns.
+vclk clks 0 pulse(0 {vdd} 100n 100p 100p 19.9n 40n)
+rclk clks clk 50
+* Reset: high through 4 clocks, released at 290 ns, in the middle of phase 2; 200 ps edge, 50 ohm.
+vrst rsts 0 pwl(0 0 100n {vdd} 290n {vdd} 290.2n 0)
+rrst rsts rst 50
+* dout loaded by a decimator input and its wire
+cdout dout 0 10f
+
+xmod vdd 0 clk rst vinp vinn vrefp vrefn iref dout modulator
+
+.save v(dout) v(vdd) i(vsup) i(vrp) i(vrn) v(vrefp) v(vrefn) v(iref)
+.save v(xmod.xi1.sump) v(xmod.xi1.sumn) v(xmod.xi2.sump) v(xmod.xi2.sumn)
+
+* Tolerances: 256 clocks of ~400 transistors must fit a few minutes on one core (design review R6); the density is a
+* count, robust to the 1e-3 relative tolerance (0.6 mV at the integrator outputs against 150 mV steps). The largest
+* step is 1 ns: with 2 ns, ngspice stopped at a clock edge after a long step at ff_cold ("timestep too small").
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+
+* Samples every 40 ns from the release (290 ns): sample k (1..256) is the middle of phase 2 of counted clock k-1.
+.tran 40n 10540n 290n 1n
+
+* Figures, all from the one run:
+*   density        share of the 256 counted decisions that are +1 (samples 1..256 of dout, one per clock)
+*   power_mw       average power over the 256 counted clocks (300 ns to 10540 ns) delivered by the supply, each
+*                  reference and the bias current; a reference that absorbs power on average counts by its magnitude
+*   sum*_cm_*_mv   summing-node common mode of each integrator, one clock after release (end of phase 2 of clock 0)
+*                  and at the last clock; sum_cm_err_mv the largest distance of the four from VREFN (300 mV)
+.control
+run
+let cm1 = 500 * (v(xmod.xi1.sump) + v(xmod.xi1.sumn))
+let cm2 = 500 * (v(xmod.xi2.sump) + v(xmod.xi2.sumn))
+meas tran sum1_cm_first_mv find cm1 at=339.5n
+meas tran sum2_cm_first_mv find cm2 at=339.5n
+meas tran sum1_cm_last_mv find cm1 at=10499.5n
+meas tran sum2_cm_last_mv find cm2 at=10499.5n
+let e1 = abs(sum1_cm_first_mv - 300)
+let e2 = abs(sum2_cm_first_mv - 300)
+let e3 = abs(sum1_cm_last_mv - 300)
+let e4 = abs(sum2_cm_last_mv - 300)
+let e12 = (e1 + e2 + abs(e1 - e2)) / 2
+let e34 = (e3 + e4 + abs(e3 - e4)) / 2
+let sum_cm_err_mv = (e12 + e34 + abs(e12 - e34)) / 2
+let pvdd = -v(vdd) * i(vsup)
+let pvrp = -v(vrefp) * i(vrp)
+let pvrn = -v(vrefn) * i(vrn)
+let piref = 10e-6 * v(iref)
+meas tran p_vdd avg pvdd from=300n to=10540n
+meas tran p_vrefp avg pvrp from=300n to=10540n
+meas tran p_vrefn avg pvrn from=300n to=10540n
+meas tran p_iref avg piref from=300n to=10540n
+let power_mw = 1e3 * (abs(p_vdd) + abs(p_vrefp) + abs(p_vrefn) + p_iref)
+print power_mw sum_cm_err_mv
+* linearize makes a new plot of dout and vdd at the 40 ns sample times
+linearize v(dout) v(vdd)
+let s = v(dout)[1,256]
+let thr = v(vdd)[1,256] / 2
+let ones = s gt thr
+let density = mean(ones)
+let ones_count = 256 * density
+print density ones_count
+.endc
+.end

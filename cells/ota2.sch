@@ -1,0 +1,325 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota2: ota1 at half current, every width halved and lengths kept (own cell, own mismatch draw); resistors narrower than 0.5 um keep 0.5 um at twice the length; ib sinks 10 uA} 0 -400 0 0 0.3 0.3 {}
+C {iopin.sym} 0 -300 0 0 {name=p0 lab=vdd}
+C {iopin.sym} 120 -300 0 0 {name=p1 lab=vss}
+C {ipin.sym} 240 -300 0 0 {name=p2 lab=inp}
+C {ipin.sym} 360 -300 0 0 {name=p3 lab=inn}
+C {opin.sym} 480 -300 0 0 {name=p4 lab=outp}
+C {opin.sym} 600 -300 0 0 {name=p5 lab=outn}
+C {ipin.sym} 720 -300 0 0 {name=p6 lab=vcm}
+C {iopin.sym} 840 -300 0 0 {name=p7 lab=ib}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MB1 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=ib}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {MB1 10u/0.5u: diode for the current sunk at ib (10 uA); 1 uA/um: every PMOS source here copies it at the same L and density (Vsg 0.46 V tt, 0.51 V ss 0 C)} 40 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 0 0 0 {name=MB4 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 30 0 1 {name=l5 lab=vcasn}
+C {lab_pin.sym} 420 0 0 1 {name=l6 lab=ib}
+C {lab_pin.sym} 460 -30 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 460 0 0 1 {name=l8 lab=vdd}
+T {MB4 5u/0.5u: half of MB1: 5 uA into the cascode bias stack MU/ML} 480 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=MU l=0.3u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 1 {name=l9 lab=vcasn}
+C {lab_pin.sym} 860 0 0 1 {name=l10 lab=vcasn}
+C {lab_pin.sym} 900 30 0 1 {name=l11 lab=mcas}
+C {lab_pin.sym} 900 0 0 1 {name=l12 lab=vss}
+T {MU 1.25u/0.3u: cascode bias diode at 4 uA/um, the density of M4, M8 and MNC: their Vgs tracks it} 920 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=ML l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -30 0 1 {name=l13 lab=mcas}
+C {lab_pin.sym} 1300 0 0 1 {name=l14 lab=vcasn}
+C {lab_pin.sym} 1340 30 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1340 0 0 1 {name=l16 lab=vss}
+T {ML 0.5u/1u: triode device under MU: sets the Vds of M3, M6 and MN to 0.13-0.19 V over the corners (vcasn 0.50-0.60 V)} 1360 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=M5R l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 30 0 1 {name=l17 lab=tr}
+C {lab_pin.sym} 1740 0 0 1 {name=l18 lab=ib}
+C {lab_pin.sym} 1780 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1780 0 0 1 {name=l20 lab=vdd}
+T {M5R 10u/0.5u: replica tail, M5/5 (10 uA): its drain sits at the tail voltage (replica pair MR1/MR2), so the CMFB current is I(M5)/5 at equal Vsd over corners} 1800 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MR1 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 30 0 1 {name=l21 lab=vbn}
+C {lab_pin.sym} 2180 0 0 1 {name=l22 lab=inp}
+C {lab_pin.sym} 2220 -30 0 1 {name=l23 lab=tr}
+C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=tr}
+T {MR1 10u/0.5u: replica input device (M1/5) on inp: puts tr at the tail voltage} 2240 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MR2 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 30 0 1 {name=l25 lab=vbn}
+C {lab_pin.sym} 2620 0 0 1 {name=l26 lab=inn}
+C {lab_pin.sym} 2660 -30 0 1 {name=l27 lab=tr}
+C {lab_pin.sym} 2660 0 0 1 {name=l28 lab=tr}
+T {MR2 10u/0.5u: replica input device (M2/5) on inn; drains summed, so no differential signal reaches vbn} 2680 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 0 0 0 {name=MB3 l=2u w=4.125u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 -30 0 1 {name=l29 lab=sr}
+C {lab_pin.sym} 3060 0 0 1 {name=l30 lab=vbn}
+C {lab_pin.sym} 3100 30 0 1 {name=l31 lab=rb3}
+C {lab_pin.sym} 3100 0 0 1 {name=l32 lab=vss}
+T {MB3 4.125u/2u: CMFB tail reference, 10 uA from the replica, about 2x MT (8.25/4: a 3 % trim that centres the output CM over the corners); L = 2u, 2.5 uA/um: vbn high enough to keep MCR saturated over most corners} 3120 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 3240 0 0 0 {name=RB3 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 3240 -30 0 1 {name=l33 lab=rb3}
+C {lab_pin.sym} 3240 30 0 1 {name=l34 lab=vss}
+T {RB3 0.5u/9.5u: degeneration, 2.5 k: 50 mV, as RT at twice the current} 3260 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 0 0 0 {name=MCR l=1u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3540 -30 0 1 {name=l35 lab=vbn}
+C {lab_pin.sym} 3500 0 0 1 {name=l36 lab=vcmf}
+C {lab_pin.sym} 3540 30 0 1 {name=l37 lab=sr}
+C {lab_pin.sym} 3540 0 0 1 {name=l38 lab=vss}
+T {MCR 48u/1u: replica of a CMFB pair device (2x MC at 2x current, gate on filtered VCM) cascoding MB3: MB3 sees the tails Vds (pair source voltage), so MT copy it at ss/cold corners too; degrades to a plain diode where vbn < sr (ff hot)} 3560 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 3960 0 0 0 {name=RF w=0.5u l=24u model=rhigh body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 3960 -30 0 1 {name=l39 lab=vcm}
+C {lab_pin.sym} 3960 30 0 1 {name=l40 lab=vcmf}
+T {RF 0.5u/24u: about 67 k with CF (0.25 pF): VCM low-passed at 10 MHz for the MCR gate (tau 16 ns: the start-up kick on vcmf through MCR settles before the first phase ends), so only the CMFB pairs see VCM above that (CM loop sees VCM exactly where it sees the outputs)} 3980 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 4120 0 0 0 {name=CF model=cap_cmim w=9.1u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 4120 -30 0 1 {name=l41 lab=vcmf}
+C {lab_pin.sym} 4120 30 0 1 {name=l42 lab=vss}
+T {CF: filter C 0.25 pF} 4140 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=M5 l=0.5u w=50u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l43 lab=tail}
+C {lab_pin.sym} -20 280 0 1 {name=l44 lab=ib}
+C {lab_pin.sym} 20 250 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 20 280 0 1 {name=l46 lab=vdd}
+T {M5 50u/0.5u: 5x MB1: 50 uA tail; Vsd 0.31 V left at ss 1.08 V 0 C} 40 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 280 0 0 {name=M1 l=0.5u w=50u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 310 0 1 {name=l47 lab=d1}
+C {lab_pin.sym} 420 280 0 1 {name=l48 lab=inp}
+C {lab_pin.sym} 460 250 0 1 {name=l49 lab=tail}
+C {lab_pin.sym} 460 280 0 1 {name=l50 lab=tail}
+T {M1 50u/0.5u: input pair, 0.5 uA/um: weak inversion, gm/Id 18 (gm1 0.9 mS tt), low Vsg for the tail headroom at 0.3 V input CM; bulk on its source; f_u = gm1/(2 pi Cc)} 480 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 280 0 0 {name=M2 l=0.5u w=50u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 310 0 1 {name=l51 lab=d2}
+C {lab_pin.sym} 860 280 0 1 {name=l52 lab=inn}
+C {lab_pin.sym} 900 250 0 1 {name=l53 lab=tail}
+C {lab_pin.sym} 900 280 0 1 {name=l54 lab=tail}
+T {M2 50u/0.5u: matches M1 (separate instance: own mismatch draw)} 920 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 280 0 0 {name=M3A l=0.7u w=8.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 250 0 1 {name=l55 lab=c1}
+C {lab_pin.sym} 1300 280 0 1 {name=l56 lab=vcmfb}
+C {lab_pin.sym} 1340 310 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1340 280 0 1 {name=l58 lab=vss}
+T {M3A 8.75u/0.7u: first-stage load, 25 uA at 2.9 uA/um, gate from the CMFB diode MN (1:1); L = 0.7u: area for matching with MN (output CM under mismatch); Vds 0.13-0.17 V under M4A} 1360 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 280 0 0 {name=M3B l=0.7u w=8.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=c2}
+C {lab_pin.sym} 1740 280 0 1 {name=l60 lab=vcmfb}
+C {lab_pin.sym} 1780 310 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 1780 280 0 1 {name=l62 lab=vss}
+T {M3B 8.75u/0.7u: matches M3A} 1800 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 280 0 0 {name=M4A l=0.3u w=6.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 250 0 1 {name=l63 lab=d1}
+C {lab_pin.sym} 2180 280 0 1 {name=l64 lab=vcasn}
+C {lab_pin.sym} 2220 310 0 1 {name=l65 lab=c1}
+C {lab_pin.sym} 2220 280 0 1 {name=l66 lab=vss}
+T {M4A 6.25u/0.3u: load cascode (gate vcasn): first-stage gain 34-36 dB, limited by the pair} 2240 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 280 0 0 {name=M4B l=0.3u w=6.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 250 0 1 {name=l67 lab=d2}
+C {lab_pin.sym} 2620 280 0 1 {name=l68 lab=vcasn}
+C {lab_pin.sym} 2660 310 0 1 {name=l69 lab=c2}
+C {lab_pin.sym} 2660 280 0 1 {name=l70 lab=vss}
+T {M4B 6.25u/0.3u: matches M4A} 2680 315 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M6A l=0.3u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l71 lab=e1}
+C {lab_pin.sym} -20 560 0 1 {name=l72 lab=d1}
+C {lab_pin.sym} 20 590 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 20 560 0 1 {name=l74 lab=vss}
+T {M6A 20u/0.3u: second stage, 100 uA, gm2 about 2.5-3 mS: output pole far above the loop crossover; short L (cascoded) keeps the d1 node light} 40 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 560 0 0 {name=M6B l=0.3u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 530 0 1 {name=l75 lab=e2}
+C {lab_pin.sym} 420 560 0 1 {name=l76 lab=d2}
+C {lab_pin.sym} 460 590 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 460 560 0 1 {name=l78 lab=vss}
+T {M6B 20u/0.3u: matches M6A} 480 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 560 0 0 {name=M8A l=0.3u w=25u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 530 0 1 {name=l79 lab=outp}
+C {lab_pin.sym} 860 560 0 1 {name=l80 lab=vcasn}
+C {lab_pin.sym} 900 590 0 1 {name=l81 lab=e1}
+C {lab_pin.sym} 900 560 0 1 {name=l82 lab=vss}
+T {M8A 25u/0.3u: output cascode at 4 uA/um (gate vcasn): M6A at 0.13-0.19 V, outp still reaches 0.35 V; second stage 35-41 dB} 920 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 560 0 0 {name=M8B l=0.3u w=25u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 530 0 1 {name=l83 lab=outn}
+C {lab_pin.sym} 1300 560 0 1 {name=l84 lab=vcasn}
+C {lab_pin.sym} 1340 590 0 1 {name=l85 lab=e2}
+C {lab_pin.sym} 1340 560 0 1 {name=l86 lab=vss}
+T {M8B 25u/0.3u: matches M8A} 1360 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 560 0 0 {name=M7A l=0.5u w=100u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 590 0 1 {name=l87 lab=outp}
+C {lab_pin.sym} 1740 560 0 1 {name=l88 lab=ib}
+C {lab_pin.sym} 1780 530 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1780 560 0 1 {name=l90 lab=vdd}
+T {M7A 100u/0.5u: 10x MB1 at 1 uA/um: low Vdsat, saturated at 0.85 V out with 1.08 V supply} 1800 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 560 0 0 {name=M7B l=0.5u w=100u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 590 0 1 {name=l91 lab=outn}
+C {lab_pin.sym} 2180 560 0 1 {name=l92 lab=ib}
+C {lab_pin.sym} 2220 530 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 2220 560 0 1 {name=l94 lab=vdd}
+T {M7B 100u/0.5u: matches M7A} 2240 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 2640 560 0 0 {name=RZA w=0.5u l=5.25u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 2640 530 0 1 {name=l95 lab=d1}
+C {lab_pin.sym} 2640 590 0 1 {name=l96 lab=z1}
+T {RZA 0.5u/5.25u: nulling R 1.4 k, above 1/gm2: the Miller zero sits in the left half plane near 180 MHz and adds phase lead at both crossovers (DM and CM)} 2660 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 560 0 0 {name=CCA model=cap_cmim w=11.5u l=23u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 530 0 1 {name=l97 lab=z1}
+C {lab_pin.sym} 2800 590 0 1 {name=l98 lab=outp}
+T {CCA: Miller C 0.40 pF: OTA f_u = gm1/(2 pi Cc), >= 110 MHz at ss 110 C} 2820 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 3080 560 0 0 {name=RZB w=0.5u l=5.25u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 3080 530 0 1 {name=l99 lab=d2}
+C {lab_pin.sym} 3080 590 0 1 {name=l100 lab=z2}
+T {RZB 0.5u/5.25u: matches RZA} 3100 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 3240 560 0 0 {name=CCB model=cap_cmim w=11.5u l=23u m=1 spiceprefix=X}
+C {lab_pin.sym} 3240 530 0 1 {name=l101 lab=z2}
+C {lab_pin.sym} 3240 590 0 1 {name=l102 lab=outn}
+T {CCB: matches CCA} 3260 595 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MCA1 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 810 0 1 {name=l103 lab=x}
+C {lab_pin.sym} -20 840 0 1 {name=l104 lab=outp}
+C {lab_pin.sym} 20 870 0 1 {name=l105 lab=sa1}
+C {lab_pin.sym} 20 840 0 1 {name=l106 lab=vss}
+T {MCA1 24u/1u: CMFB pair A, senses outp; 5 uA at 0.2 uA/um: weak inversion, Vgs 0.26 V tt / 0.32 V ss 0 C leaves the tails 0.2 V; L = 1u, low Vth} 40 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 840 0 0 {name=MCA2 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 810 0 1 {name=l107 lab=y}
+C {lab_pin.sym} 420 840 0 1 {name=l108 lab=vcm}
+C {lab_pin.sym} 460 870 0 1 {name=l109 lab=sa2}
+C {lab_pin.sym} 460 840 0 1 {name=l110 lab=vss}
+T {MCA2 24u/1u: CMFB pair A, reference side (vcm)} 480 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 840 0 0 {name=MCB1 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 810 0 1 {name=l111 lab=x}
+C {lab_pin.sym} 860 840 0 1 {name=l112 lab=outn}
+C {lab_pin.sym} 900 870 0 1 {name=l113 lab=sb1}
+C {lab_pin.sym} 900 840 0 1 {name=l114 lab=vss}
+T {MCB1 24u/1u: CMFB pair B, senses outn} 920 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 840 0 0 {name=MCB2 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 810 0 1 {name=l115 lab=y}
+C {lab_pin.sym} 1300 840 0 1 {name=l116 lab=vcm}
+C {lab_pin.sym} 1340 870 0 1 {name=l117 lab=sb2}
+C {lab_pin.sym} 1340 840 0 1 {name=l118 lab=vss}
+T {MCB2 24u/1u: CMFB pair B, reference side (vcm)} 1360 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1760 840 0 0 {name=RCA w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 1760 810 0 1 {name=l119 lab=sa1}
+C {lab_pin.sym} 1760 870 0 1 {name=l120 lab=sa2}
+T {RCA 0.5u/16u: degeneration about 24 k: 10 uA x R = 0.24 V keeps pair A working over +/-0.25 V per side} 1780 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 840 0 0 {name=CRA model=cap_cmim w=5.75u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 810 0 1 {name=l121 lab=sa1}
+C {lab_pin.sym} 1920 870 0 1 {name=l122 lab=sa2}
+T {CRA: bypasses RCA above about 35 MHz: a zero in the CM loop near its crossover (CM phase margin)} 1940 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 2200 840 0 0 {name=RCB w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 2200 810 0 1 {name=l123 lab=sb1}
+C {lab_pin.sym} 2200 870 0 1 {name=l124 lab=sb2}
+T {RCB 0.5u/16u: matches RCA} 2220 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 2360 840 0 0 {name=CRB model=cap_cmim w=5.75u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 2360 810 0 1 {name=l125 lab=sb1}
+C {lab_pin.sym} 2360 870 0 1 {name=l126 lab=sb2}
+T {CRB: matches CRA} 2380 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=MTA1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 1 {name=l127 lab=sa1}
+C {lab_pin.sym} -20 1120 0 1 {name=l128 lab=vbn}
+C {lab_pin.sym} 20 1150 0 1 {name=l129 lab=rsa1}
+C {lab_pin.sym} 20 1120 0 1 {name=l130 lab=vss}
+T {MTA1 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.15 V, Vds 0.18 V at ss 0 C)} 40 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 160 1120 0 0 {name=RTA1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 160 1090 0 1 {name=l131 lab=rsa1}
+C {lab_pin.sym} 160 1150 0 1 {name=l132 lab=vss}
+T {RTA1 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 180 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1120 0 0 {name=MTA2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1090 0 1 {name=l133 lab=sa2}
+C {lab_pin.sym} 860 1120 0 1 {name=l134 lab=vbn}
+C {lab_pin.sym} 900 1150 0 1 {name=l135 lab=rsa2}
+C {lab_pin.sym} 900 1120 0 1 {name=l136 lab=vss}
+T {MTA2 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.15 V, Vds 0.18 V at ss 0 C)} 920 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=RTA2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 1040 1090 0 1 {name=l137 lab=rsa2}
+C {lab_pin.sym} 1040 1150 0 1 {name=l138 lab=vss}
+T {RTA2 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 1060 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1120 0 0 {name=MTB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1090 0 1 {name=l139 lab=sb1}
+C {lab_pin.sym} 1740 1120 0 1 {name=l140 lab=vbn}
+C {lab_pin.sym} 1780 1150 0 1 {name=l141 lab=rsb1}
+C {lab_pin.sym} 1780 1120 0 1 {name=l142 lab=vss}
+T {MTB1 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.15 V, Vds 0.18 V at ss 0 C)} 1800 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1920 1120 0 0 {name=RTB1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 1920 1090 0 1 {name=l143 lab=rsb1}
+C {lab_pin.sym} 1920 1150 0 1 {name=l144 lab=vss}
+T {RTB1 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 1940 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1120 0 0 {name=MTB2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 1090 0 1 {name=l145 lab=sb2}
+C {lab_pin.sym} 2620 1120 0 1 {name=l146 lab=vbn}
+C {lab_pin.sym} 2660 1150 0 1 {name=l147 lab=rsb2}
+C {lab_pin.sym} 2660 1120 0 1 {name=l148 lab=vss}
+T {MTB2 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.15 V, Vds 0.18 V at ss 0 C)} 2680 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 2800 1120 0 0 {name=RTB2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 2800 1090 0 1 {name=l149 lab=rsb2}
+C {lab_pin.sym} 2800 1150 0 1 {name=l150 lab=vss}
+T {RTB2 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 2820 1155 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MX l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l151 lab=x}
+C {lab_pin.sym} -20 1400 0 1 {name=l152 lab=x}
+C {lab_pin.sym} 20 1370 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 20 1400 0 1 {name=l154 lab=vdd}
+T {MX 8u/0.5u: diode at the sensing side, 1.25 uA/um and no degeneration: x stays high enough for a sensing device at 0.85 V out (1.08 V)} 40 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1400 0 0 {name=MY l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1430 0 1 {name=l155 lab=y}
+C {lab_pin.sym} 420 1400 0 1 {name=l156 lab=y}
+C {lab_pin.sym} 460 1370 0 1 {name=l157 lab=py}
+C {lab_pin.sym} 460 1400 0 1 {name=l158 lab=py}
+T {MY 4u/0.5u: diode at the reference side, 10 uA at 2.5 uA/um: small gate area keeps the y pole high; bulk on its source} 480 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RPY w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 600 1370 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 600 1430 0 1 {name=l160 lab=py}
+T {RPY 0.5u/9.5u: degeneration 2.5 k, 50 mV: MYM (Vsd up to 1 V at 1.32 V) copies MY more closely} 620 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1400 0 0 {name=MYM l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 1430 0 1 {name=l161 lab=vcmfb}
+C {lab_pin.sym} 860 1400 0 1 {name=l162 lab=y}
+C {lab_pin.sym} 900 1370 0 1 {name=l163 lab=pym}
+C {lab_pin.sym} 900 1400 0 1 {name=l164 lab=pym}
+T {MYM 10u/0.5u: mirrors MY 1:2.5 into MN (25 uA): MN carries the load current itself (1:1), the most current for its area} 920 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=RPYM w=1.25u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 1040 1370 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 1040 1430 0 1 {name=l166 lab=pym}
+T {RPYM 1.25u/9.5u: degeneration of MYM, 1 k: the same 50 mV as RPY} 1060 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1400 0 0 {name=MN l=0.7u w=8.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 1370 0 1 {name=l167 lab=nc}
+C {lab_pin.sym} 1300 1400 0 1 {name=l168 lab=vcmfb}
+C {lab_pin.sym} 1340 1430 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1340 1400 0 1 {name=l170 lab=vss}
+T {MN 8.75u/0.7u: CMFB output diode, 1:1 with M3A/B (same size, own mismatch draw): output CM up, less current, loads sink less, outputs back down} 1360 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1400 0 0 {name=MNC l=0.3u w=6.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1370 0 1 {name=l171 lab=vcmfb}
+C {lab_pin.sym} 1740 1400 0 1 {name=l172 lab=vcasn}
+C {lab_pin.sym} 1780 1430 0 1 {name=l173 lab=nc}
+C {lab_pin.sym} 1780 1400 0 1 {name=l174 lab=vss}
+T {MNC 6.25u/0.3u: cascode of the diode, as M4A/B: MN sees the loads Vds (no systematic ratio error)} 1800 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1650 0 1 {name=l175 lab=outp}
+C {lab_pin.sym} 0 1710 0 1 {name=l176 lab=vss}
+T {CW1: wire load on outp} 20 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 220 1680 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 220 1650 0 1 {name=l177 lab=outn}
+C {lab_pin.sym} 220 1710 0 1 {name=l178 lab=vss}
+T {CW2: wire load on outn} 240 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 440 1680 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 440 1650 0 1 {name=l179 lab=d1}
+C {lab_pin.sym} 440 1710 0 1 {name=l180 lab=vss}
+T {CW3: wire load on d1} 460 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 660 1680 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 660 1650 0 1 {name=l181 lab=d2}
+C {lab_pin.sym} 660 1710 0 1 {name=l182 lab=vss}
+T {CW4: wire load on d2} 680 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1680 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 880 1650 0 1 {name=l183 lab=tail}
+C {lab_pin.sym} 880 1710 0 1 {name=l184 lab=vss}
+T {CW5: wire load on tail} 900 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 1680 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1100 1650 0 1 {name=l185 lab=vcmfb}
+C {lab_pin.sym} 1100 1710 0 1 {name=l186 lab=vss}
+T {CW6: wire load on vcmfb} 1120 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 1680 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1320 1650 0 1 {name=l187 lab=y}
+C {lab_pin.sym} 1320 1710 0 1 {name=l188 lab=vss}
+T {CW7: wire load on y} 1340 1715 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 1540 1680 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1540 1650 0 1 {name=l189 lab=vbn}
+C {lab_pin.sym} 1540 1710 0 1 {name=l190 lab=vss}
+T {CW8: wire load on vbn} 1560 1715 0 0 0.12 0.12 {}

@@ -1,0 +1,107 @@
+"""Makes the datasheet's plots (docs/*.png) from benches that `make test` (or `signoff sim`) has just run (make plots).
+
+It takes a bench's run folder as signoff left it (run.sp, cells.spice and the .spiceinit that signoff wrote), adds a
+line that writes the waveforms to a file, runs ngspice once more in a folder of its own under build/plots, and plots:
+  docs/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
+  docs/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (cut short)
+Each PNG names the bench, the corner and the view (schematic) in its title.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "plots"
+
+
+def run_folder(bench, corner="tt"):
+    """The folder of `make test` (signoff run), else that of `signoff sim` for this bench."""
+    for folder in (ROOT / "build" / "signoff" / "reudsm", ROOT / "build" / "signoff" / f"reudsm.sim.{bench}"):
+        deck = folder / "spec" / bench / corner / "run.sp"
+        if deck.exists():
+            return folder, deck
+    sys.exit(f"plots: no run of {bench} at {corner}; run `make test` or `make bench B={bench}` first")
+
+
+def rerun(bench, edit, corner="tt"):
+    """Copy the bench's deck, let edit() change its text, run ngspice and return the folder."""
+    folder, deck = run_folder(bench, corner)
+    work = OUT / bench
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    shutil.copy(deck.parent / "cells.spice", work / "cells.spice")
+    (work / "plot.sp").write_text(edit(deck.read_text()))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "spice"), PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=work, env=env, capture_output=True, text=True)
+    if done.returncode != 0 or "Error" in done.stdout:
+        sys.exit(f"plots: ngspice failed for {bench}; see {work}/plot.sp\n{done.stdout[-2000:]}")
+    return work
+
+
+def columns(path):
+    """wrdata writes x y pairs for each vector side by side; returns the x column and each y column."""
+    data = np.loadtxt(path)
+    return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]
+
+
+def loop_gain():
+    def edit(text):
+        line = "wrdata loop.txt db(tl) tl_ph\n"
+        return re.sub(r"(?m)^\.endc", line + ".endc", text, count=1)
+
+    work = rerun("int1_ac", edit)
+    f, (mag, ph) = columns(work / "loop.txt")
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    a.semilogx(f, mag)
+    a.axhline(0, color="grey", lw=0.5)
+    a.set_ylabel("|T| (dB)")
+    a.set_title("ota1 in integ1, phase 2: differential loop gain (int1_ac, tt, schematic)", fontsize=9)
+    b.semilogx(f, ph)
+    b.axhline(-180, color="grey", lw=0.5)
+    b.set_ylabel("phase (deg)")
+    b.set_xlabel("frequency (Hz)")
+    for axis in (a, b):
+        axis.grid(True, which="both", lw=0.3)
+        axis.set_xlim(1e3, 1e10)
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs" / "int1_ac_loop.png", dpi=90)
+
+
+def states():
+    def edit(text):
+        text = re.sub(r"(?m)^\.tran .*$", ".tran 40n 1940n 0 1n", text)
+        text = re.sub(r"(?ms)^\.control.*?^\.endc", ".control\nrun\n"
+                      "wrdata states.txt v(xmod.x1p)-v(xmod.x1n) v(xmod.x2p)-v(xmod.x2n) v(dout)\n.endc", text)
+        return re.sub(r"(?m)^\.save .*$", ".save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(dout)", text)
+
+    work = rerun("mod", edit)
+    t, (x1, x2, dout) = columns(work / "states.txt")
+    keep = t >= 280e-9
+    t = (t[keep] - 300e-9) / 40e-9
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    a.plot(t, x1[keep], label="x1 (V, differential)")
+    a.plot(t, x2[keep], label="x2 (V, differential)")
+    a.legend(fontsize=8)
+    a.set_title("the modulator at u = +0.25: states and decision (mod, tt, schematic)", fontsize=9)
+    b.plot(t, dout[keep])
+    b.set_ylabel("dout (V)")
+    b.set_xlabel("clocks after the first counted p1")
+    for axis in (a, b):
+        axis.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs" / "mod_states.png", dpi=90)
+
+
+if __name__ == "__main__":
+    loop_gain()
+    states()

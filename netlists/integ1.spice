@@ -1,0 +1,116 @@
+* integ1: the first integrator of reudsm (architecture, sections 1-3). Delaying SC integrator around ota1:
+*   x1[n+1] = x1[n] + a1*(u[n] - v[n]) - g*x2[n],  a1 = Cs1/Ci1 = 0.5p/2p,  g = Cg/Ci1 = 12.8f/2p.
+* Ports: vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb ib
+*   vinp vinn  input (0.6 V CM), sampled on Cs1 in phase 1 through bootsw (p1d)
+*   x2p x2n    second integrator's output, sampled on Cg in phase 1 (resonator branch, -g*x2)
+*   dp dn      DAC controls of phase 2 (dp = p2d.q, dn = p2d.not q), dpb dnb their complements
+*   rst rstb   reset: summing nodes to VREFN, outputs shorted together (no switch across Ci1)
+*   ib         ota1's bias pin (the bias cell sinks 20 uA from it)
+* Two subcircuits: integ1_sc is the switched-capacitor network without its amplifier, with the summing nodes as
+* ports (ports of integ1 less ib, plus sump sumn after outp outn), so that a bench can break the loop between
+* summing node and OTA gate; integ1 is integ1_sc (xsc) closed around ota1 (xota).
+* Inner nodes of integ1, for probing as v(xi1.NAME):
+*   sump sumn  OTA inputs inp and inn (summing nodes, 0.3 V): v(xi1.sump), v(xi1.sumn)
+* inside the network, as v(xi1.xsc.NAME):
+*   tp1p bp1p  Cs1 of the p side: top plate, bottom plate (bottom samples vinp; top goes to sumn in phase 2)
+*   tp1n bp1n  Cs1 of the n side (bottom samples vinn; top goes to sump)
+*   tgp bgp    Cg of the p side (bottom samples x2p; top goes to sump in phase 2)
+*   tgn bgn    Cg of the n side (bottom samples x2n; top goes to sumn)
+* Signs: Cs1p moves C*(vinp - Vdac_p) into sumn, whose Ci1 goes to outp, so outp rises by a1*(vinp - Vdac_p);
+* Cg p moves Cg*(x2p - VCM) into sump, whose Ci1 goes to outn: the differential output falls by g*x2.
+* Capacitors: cap_cmim, C = 1.5 fF/um^2 * w * l + 0.04 fF/um * 2 (w + l); PLUS (top, first pin) on the side
+* that needs the smaller parasitic (summing nodes), MINUS (bottom plate) on the driven side. Simulated at cap_typ:
+* Ci1 1999.5 fF, Cs1 499.7 fF, Cg 12.81 fF; at cap_wcs / cap_bcs a1 = 0.2499 / 0.2500 and g = 0.00639 / 0.00643.
+* p1b, p2b are not used (every top-plate switch is an NMOS at 0.3 V); they stay in the fixed port list.
+* Switch rules: to 0.3 V NMOS, to 0.9 V PMOS, input sampling bootsw; other mid-rail switches long-L transmission
+* gates. Top plates on p1/p2, bottom plates on p1d/p2d/dp/dn (bottom-plate sampling).
+
+.subckt integ1_sc vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn sump sumn p1 p1b p1d p1db p2 p2b p2d p2db
++ dp dpb dn dnb rst rstb
+
+* ---- integrating capacitors Ci1 = 2 pF: 36.46 um square (1994 fF area + 6 fF perimeter) ----
+* sumn -> outp and sump -> outn; no switch across either
+xci1p sumn outp cap_cmim w=36.46u l=36.46u m=1
+xci1n sump outn cap_cmim w=36.46u l=36.46u m=1
+
+* ---- Cs1 = 0.5 pF each side: 18.2 um square (497 fF area + 3 fF perimeter); ratio to Ci1 kept at 1/4 ----
+xcs1p tp1p bp1p cap_cmim w=18.2u l=18.2u m=1
+xcs1n tp1n bp1n cap_cmim w=18.2u l=18.2u m=1
+* bottom plates sample the input: bootstrapped switches on p1d (every Vgs within VDD, Ron flat over the signal)
+xs1p vdd vss vinp bp1p p1d p1db bootsw
+xs1n vdd vss vinn bp1n p1d p1db bootsw
+* top plates to VREFN in phase 1: NMOS at 0.3 V, 3/0.13 about 800 ohm at ss 0 C; with bootsw and a 100 ohm
+* source the sampling tau is about 0.6 ns against 18 ns; kept small for little charge injection
+xm1tp tp1p p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+xm1tn tp1n p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+* top plates to the summing nodes in phase 2 (p side to sumn): inside the settling loop, 8/0.13 about 300 ohm
+* at ss 0 C, so Ron*Cs1 = 0.15 ns stays far above the loop's crossover
+xm2tp tp1p p2 sumn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xm2tn tp1n p2 sump vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+* DAC, phase 2: p side to VREFP on dp (PMOS at 0.9 V, gate dpb) and to VREFN on dn (NMOS at 0.3 V); n side the
+* other way. In the settling path: PMOS 8/0.13 about 500 ohm, NMOS 6/0.13 about 400 ohm at ss 0 C (tau <= 0.25 ns)
+xmdpp vrefp dpb bp1p vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xmdnp bp1p dn vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+xmdpn vrefp dnb bp1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xmdnn bp1n dp vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+
+* ---- Cg = 12.8 fF each side: 2.87 um square (12.36 fF area + 0.46 fF perimeter) ----
+xcgp tgp bgp cap_cmim w=2.87u l=2.87u m=1
+xcgn tgn bgn cap_cmim w=2.87u l=2.87u m=1
+* top plates: to VREFN on p1, to the summing node on p2 (p side to sump: the -g*x2 cross-coupling).
+* 0.5/0.13: Cg is tiny, so about 5 kOhm gives tau < 0.1 ns and the least injection into the summing node
+xmg1p tgp p1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmg1n tgn p1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmg2p tgp p2 sump vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmg2n tgn p2 sumn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* bottom plates: x2 in phase 1 (p1d), VCM in phase 2 (p2d), so their common mode is 0.6 V in both phases.
+* Long-L transmission gates, 1/1 each: about 20 kOhm at 0.6 V at ss 0 C, tau with 13 fF about 0.3 ns, which is
+* what the 4 kOhm rule is for; smaller than the Cs gates so x2 and the clocks see little load
+xmgsnp x2p p1d bgp vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xmgspp x2p p1db bgp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xmgsnn x2n p1d bgn vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xmgspn x2n p1db bgn vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xmgcnp vcm p2d bgp vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xmgcpp vcm p2db bgp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xmgcnn vcm p2d bgn vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xmgcpn vcm p2db bgn vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+
+* ---- reset (R1): summing nodes to VREFN (NMOS at 0.3 V), outputs shorted together (long-L TG); no switch
+* across Ci1. Each Ci1 half then holds VREFN against the output common mode that ota1's own CMFB sets (0.6 V):
+* x1 = 0 with no load on VCM. (Ties of each output to VCM, as first planned, let ota1 sink up to about 1 mA from
+* VCM at power-up while its outputs start low; VCM sagged below the CMFB pairs' range and the common-mode loop
+* latched with a VCM source of 500 ohm or more.)
+* 2/0.13: about 1.2 kOhm, holds the node against the OTA's input and Cs1's charge
+xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* outputs: 12/1 NMOS + 12/1 PMOS, about 1.7 kOhm at 0.6 V at ss 0 C between outp and outn: loads ota1's
+* differential output so its offset leaves little difference on Ci1; long L for low Vth; not across Ci1
+xmron outp rst outn vss sg13_lv_nmos w=12u l=1u ng=4 m=1
+xmrop outp rstb outn vdd sg13_lv_pmos w=12u l=1u ng=4 m=1
+
+* ---- estimated wire loads and MIM bottom-plate parasitics (about 2 % of a MIM on its bottom plate) ----
+* summing nodes: about 40 um of Metal2 to Ci1, Cs1, Cg and the OTA input pair
+xcwsp sump vss cparasitic C=5f
+xcwsn sumn vss cparasitic C=5f
+* outputs: Ci1 bottom plate (40 fF) plus about 150 um of wire to Cs2's bootsw, the CMFB and the reset gates
+xcwop outp vss cparasitic C=55f
+xcwon outn vss cparasitic C=55f
+* Cs1 bottom plates: MIM bottom plate (10 fF) plus the wire joining bootsw and the two DAC switches
+xcwbp bp1p vss cparasitic C=15f
+xcwbn bp1n vss cparasitic C=15f
+* Cs1 top plates: wire joining the two top switches
+xcwtp tp1p vss cparasitic C=3f
+xcwtn tp1n vss cparasitic C=3f
+* Cg bottom plates: MIM bottom plate and wire to x2 (the x2 wire itself is the modulator's)
+xcwgp bgp vss cparasitic C=2f
+xcwgn bgn vss cparasitic C=2f
+.ends integ1_sc
+
+.subckt integ1 vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
++ rst rstb ib
+* ---- the switched-capacitor network, summing nodes sump (ota1's inp) and sumn (inn) ----
+xsc vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn sump sumn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
++ rst rstb integ1_sc
+* ---- the amplifier ----
+xota vdd vss sump sumn outp outn vcm ib ota1
+.ends integ1

@@ -1,0 +1,141 @@
+# Design failures
+
+Each failure met while building reudsm: what was seen, why, what changed, and the run that showed it. Runs are
+`signoff sim signoff/reudsm.toml BENCH --corner CORNER` on the schematic unless said otherwise.
+
+## quant: the comparator kept its previous decision
+- Symptom: q stayed 1 for every +/-1 mV input; the decision-time measures found no crossing.
+- Cause: the StrongARM's outputs drove the NAND3 inputs of the SR latch directly. A NAND input's capacitance depends on
+  whether the stack below it conducts, which depends on q: a load imbalance worth more than 1 mV, always favouring the
+  last decision.
+- Fix: two inverters on each side inside `strongarm`, so both regeneration nodes see equal loads in every state.
+- Run: `quant` at tt, first working deck.
+
+## clkgen: phase 2 shorter than the 18 ns settling window at ss_hot
+- Symptom: phase 2 was 17.81 ns wide at ss_hot with two dlygate4sd3 cells in the non-overlap feedback (non-overlap
+  0.675 ns at ff_cold).
+- Cause: the delay cells are about 2.2 times slower at ss_hot than at ff_cold, so a non-overlap that is large enough at
+  ff_cold eats into the settling window at ss_hot.
+- Fix: dlygate4sd3 + dlygate4sd2 in each feedback path: non-overlap 0.539 ns at ff_cold (limit 0.5), phase 2 18.09 ns
+  at ss_hot. Both margins are small; they are printed by `quant` as nonov_ns and p2w_ns.
+- Run: `quant` at ss_hot and ff_cold.
+
+## quant: bench too slow
+- Symptom: 65-104 s a run.
+- Cause: a .tran step of 10 ps caps ngspice's largest step at 10 ps.
+- Fix: a 100 ps step: 38 s, figures within 0.5 %.
+- Run: `quant` at tt.
+
+## ota1: open-loop gain 49 dB
+- Symptom: gain_db = 49 in `int1_ac` at tt against the 60 dB limit (66 dB target).
+- Cause: short channels; the kit's NMOS intrinsic gain is only about 25 even at L = 1 um, so two simple stages fall short.
+- Fix: cascoded first-stage loads and a cascoded second stage (40/0.3 under a 50/0.3 cascode).
+- Run: `int1_ac` at tt.
+
+## ota1: 53 dB at +/-0.25 V output swing, ss_hot
+- Symptom: gain_db = 53 with the outputs at 0.85 V and 0.35 V at ss_hot.
+- Cause: the second stage's PMOS current-source load in triode at 0.85 V out on a 1.08 V supply.
+- Fix: PMOS sources at about 1 uA/um (200/0.5) for a lower saturation voltage.
+- Run: `int1_ac` at ss_hot.
+
+## ota1: output common mode 54-96 mV away from 0.6 V
+- Symptom: the OTA's output common mode in `int1_ac` 54-96 mV off at ff_hot and ss_cold.
+- Cause: unequal finger widths in the mirrors, and mirrors whose devices run at different drain voltages.
+- Fix: equal finger widths, a replica tail for the CMFB current, degenerated CMFB tails, a cascoded CMFB diode, and a
+  replica of a CMFB pair device (MCR) that sets the tail reference at the tails' own drain voltage.
+- Run: `int1_ac` at ff_hot and ss_cold.
+
+## ota1: common-mode loop phase margin 14-45 degrees
+- Symptom: cm_pm_deg = 14-45 in `int1_ac`.
+- Cause: the pole at the CMFB's summing node and a high common-mode loop bandwidth.
+- Fix: a smaller CMFB diode device, a 0.2 pF bypass across each CMFB pair's degeneration resistor (a zero in the CM
+  loop), nulling resistor raised to 1.4 kOhm.
+- Run: `int1_ac` at ff_hot.
+
+## int1_ac: measurement faults found while building the bench
+- A servo resistor written "98M" (98 milliohm in SPICE) pinned the summing node at 0.29 V; written 98Meg.
+- Simple voltage injection read a 100 degree phase margin, because the OTA's gate loaded the injection point and
+  copies of the circuit coupled through shared sources: the loop gain is now taken by double injection (current and
+  voltage) at the OTA's input pins, in fully separate copies.
+- A replica device with its gate straight on VCM broke the symmetry that the common-mode injection relies on (CM margin
+  read 36 degrees): its gate is driven through a 100 kOhm / 0.5 pF low-pass.
+- Run: `int1_ac` at tt and ff_hot.
+
+## mod: "timestep too small" at a clock edge, "trouble with node vdd"
+- Symptom: the whole-modulator run stopped at 0.98, 1.06, 4.3 or 6.78 us depending on the tolerances, each time at a
+  clock edge (a breakpoint) after a step of several nanoseconds, with ngspice blaming the node vdd.
+- Cause: the supply was fed through 0.5 ohm with no decoupling, a stiff node with a picosecond time constant; ngspice
+  cut its step to nothing at the breakpoint. Tighter or looser tolerances only moved the failure.
+- Fix: the supply is a regulator at the pin (no series resistance). The same failure came back at ff_cold with
+  "trouble with node vrefp" at 0.98-1.06 us, also with the references fed through 0.01 ohm; a largest step of 1 ns
+  (in place of 2 ns) cleared it there.
+- Run: `mod` at tt and ff_cold, and the same deck cut to 2 us run by hand with each tolerance, step and source.
+
+## mod: a run much longer than its 4-minute budget
+- Symptom: 140 s for 1 us of the modulator at the configuration's reltol = 1e-4: about 25 minutes for the 10.5 us run.
+- Cause: about 400 PSP transistors, about 20 clock edges a cycle, and 5 Newton iterations a time point: the device
+  evaluation takes 90 % of the time.
+- Fix (partial): the deck sets reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 (2.6 times faster; the density is a count,
+  robust to it) and a 2 ns largest step. The budget of design review R6 is still not met: see the closing note's time.
+- Run: `mod` at tt, profiled with `rusage all` on the deck cut to 400 ns.
+
+## bootsw: a cascode over VDD
+- Symptom: the gate-discharge cascode of bootsw saw Vds = 1.34 V at ss_cold.
+- Cause: at short L its threshold is about 0.7 V, so its source sat at 0.38 V.
+- Fix: the cascode at 3/0.5 and the device below it weaker (0.5/0.13): 1.13 V at most.
+- Run: the `track` deck at ss_cold run by hand with a per-device stress check.
+
+## bootsw: a helper device broke the boost
+- Symptom: with a device pulling the boost capacitor's bottom plate to the input on clk, the gate never rose (gate
+  minus input -0.75 V).
+- Cause: the boost capacitor's top plate stays held at VDD until the gate rises, so the capacitor discharged.
+- Fix: the device removed. Two inner nodes now dip below vss for less than 0.2 ns at the clock edges, where one device
+  sees up to 1.32 V at ss_cold and 1.52 V at ff_cold: open, noted in the datasheet.
+- Run: the same stress runs.
+
+## Reset ties of the OTA outputs to VCM latched the common-mode loop
+- Symptom: the first `int1_step` at tt gave outputs at 0.03 V, a step of 0.008 mV and settle_ns = 198.
+- Cause: at power-up ota1 sank up to about 1 mA through the reset gates that tied its outputs to VCM, which pulled VCM
+  below the CMFB pairs' range; the common-mode loop latched for VCM source resistances from 20 kOhm down to 500 ohm.
+- Fix (a change from the plan's reset, design review R1): during reset each OTA's outputs are shorted to each other
+  (a long-L transmission gate, 12/1 in integ1, 6/1 in integ2) and nothing ties them to VCM; the OTA's own CMFB sets
+  their common mode. The summing nodes are still tied to VREFN and no switch sits across any Ci.
+- Run: `int1_step` at tt, then the same deck run by hand with each VCM source resistance.
+
+## Reset clocks moved DAC charge onto Ci1
+- Symptom: x1 was 0.22 V differential at the release of reset (`int1_step`), and -0.14 V in the first `mod` run
+  (about half a count of density).
+- Cause: the clocks run during reset, and with q preset to 1 the DAC switched Cs1's bottom plates each phase 2; the
+  OTA holds its summing nodes against the 1.2 kOhm reset switches, so the charge landed on Ci1.
+- Fix: dacsel holds dp and dn low while reset is on (a third NAND input, rstb).
+- Run: `int1_step` at tt; `mod` at tt.
+
+## Release of reset mid phase 2 enabled the DAC mid-phase
+- Symptom: with dacsel gated by reset, x1 was already -0.11 V in the first phase 1 after release at ss_cold: an extra,
+  partial integration before the first counted clock.
+- Cause: the bench releases rst in the middle of phase 2 (as the architecture says), so the DAC switched on in the
+  second half of that phase and moved a1 (u - 1) of charge.
+- Fix: clkgen's rsto and rstob now follow its flag register (set at the end of the first p1 after release), so the
+  integrators leave reset at the end of that p1 and the first charge moves in a whole phase 2 with v = +1 (the preset);
+  x1 and x2 after the first clock are -0.1117 and -0.1490 V against -0.1125 and -0.1500 V ideal.
+- Run: `mod` at ss_cold cut to 600 ns, waveforms written by hand.
+
+## VCM too slow at power-up at ss_cold, and the OTAs' common mode stuck low
+- Symptom: at ss_cold, `mod` printed a summing-node common mode of 524 mV one clock after release (sum_cm_err_mv =
+  224); the waveforms showed VCM at only 0.24 V when VDD was up and 0.46 V at the release (290 ns), both OTAs' output
+  common mode at 0.03 V through the reset, then at 1.08 V after release.
+- Cause: VCM came from a 100 kOhm divider (25 kOhm Thevenin) with 3 pF, and every clock the bottom plates tied to VCM
+  (0.75 pF) pulled it toward the OTAs' output common mode, which sat low while VCM was below the CMFB pairs' range:
+  the two held each other down.
+- Fix: a 10 kOhm divider (2.5 kOhm Thevenin, 60 uA from the references) and 6 pF of decoupling: VCM settles by 170 ns at
+  ss_cold, the output common mode is 0.587 V at the release, and the summing nodes are at 0.300 V.
+- Run: `mod` at ss_cold, and the same deck cut to 600 ns with the waveforms written by hand.
+
+## mod: every figure failed and the run took twice its time
+- Symptom: "no such vector as v(pa_00)" for each `.meas ... par(...)`, then the whole transient ran a second time
+  (23 minutes instead of 11).
+- Cause: ngspice turns a par() expression into a hidden source whose vector the .save list did not keep; and after an
+  error in the control section (there is no function sum()), batch mode ran the deck's analysis again.
+- Fix: the figures are computed in the control section from saved vectors (let, meas on vectors), with no par() and no
+  sum().
+- Run: `mod` at tt and ss_cold.
