@@ -4,6 +4,7 @@
 #   make bench B=quant C=ss_cold   one bench at one corner (C defaults to tt)
 #   make netlists            xschem netlists of every leaf cell into build/cells/
 #   make plots               the datasheet's PNG plots from the runs of make test (needs matplotlib)
+#   make tables              the datasheet's table of figures by corner from the last make test
 
 CELLS   := ota1 ota2 strongarm srlatch clkgen dacsel bootsw bias
 SCH     := $(CELLS:%=cells/%.sch)
@@ -13,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 C       ?= tt
 
-.PHONY: all netlists typ test bench plots clean
+.PHONY: all netlists typ test bench plots tables clean
 
 all: netlists
 
@@ -39,6 +40,9 @@ test: netlists
 
 plots:
 	python3 docs/plots.py
+
+tables:
+	python3 docs/tables.py
 
 clean:
 	rm -rf build

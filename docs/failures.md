@@ -139,3 +139,41 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Fix: the figures are computed in the control section from saved vectors (let, meas on vectors), with no par() and no
   sum().
 - Run: `mod` at tt and ss_cold.
+
+## int1_ac: a whole integ2 as the load left ota2 open at DC
+- Symptom: `int1_ac` at tt stopped with "Transient op failed, timestep too small"; gmin and source stepping failed.
+- Cause: integ2 frozen in phase 2 has nothing but off-switch leakage holding its summing nodes at DC, so ota2 is open
+  loop at DC.
+- Fix: the load is integ2's switched-capacitor network (integ2_sc) plus ota2, with its summing nodes held by the same
+  bench-only weak DC servo as the OTA under test. integ1 and integ2 are now written as a network subcircuit
+  (integ1_sc, integ2_sc) plus the OTA, so that the AC benches break the loop at the OTA's pins of the real netlists.
+- Run: `int1_ac` at tt.
+
+## int2_ac: a dead operating point printed at ss_cold
+- Symptom: the reading figures showed ota_mw = 0.016 and an output common mode of 1080 mV at ss_cold, while the rows
+  passed on the AC's own operating point.
+- Cause: the first `op` failed every stepping method and the transient fallback landed with the copy's ota2 off.
+- Fix: .nodeset on every copy's outputs (0.6 V) and summing nodes (0.3 V).
+- Run: `int2_ac` at every corner.
+
+## ocm1, ocm2: output common mode under mismatch, three attempts, still unmet
+- Symptom: over 20 fixed-seed mismatch samples the `cm` bench reads ota1's output common mode up to 66-68 mV from
+  0.6 V (ss_cold, ss_hot) and ota2's up to 87.5 mV (ss_cold), against 40 mV; sigma 5-9 mV (ota1), 11-15 mV (ota2).
+- Cause: a DC mismatch analysis of ota1 alone at ss_cold (12 seeds, one device group at a time) puts the spread in the
+  current mirrors that the two-pair CMFB steers: first-stage loads and the CMFB diode 8.9 mV, PMOS tail and its
+  replica 7.1 mV, the CMFB mirror 4.6 mV, CMFB tails 4.0 mV, the pairs themselves 0.6 mV. The error is a current-ratio
+  error of 2-3 % times I/(dI/dVcm) of the loads, about 0.4 V; the CM loop's crossover (about 40 MHz with 0.8 pF of
+  Miller capacitance) holds that factor above about 0.25 V, and with degenerated pairs it equals their linear range, so
+  more CMFB gain costs swing or CM phase margin. At 1.08 V the sensing pairs' tails also leave saturation at full swing
+  (a further 5-18 mV).
+- Attempt 1: resistive CM sensing with one NMOS pair in place of the two degenerated pairs: nominal error 5-10 mV, but
+  int2_ac's CM phase margin fell to 36-44 degrees and the DC mismatch sigma did not fall (11.3 / 16.6 mV). Dropped.
+- Attempt 2: a faster VCM low-pass for the replica device MCR (RF 12 um in ota1, 24 um in ota2, in place of 37 and
+  74 um): worst case over the five corners ocm1 68.1 -> 53.2 mV, ocm2 87.5 -> 77.2 mV, but ocm2 worse at tt and the
+  fast corners (42-52 mV) and the ff_hot CM phase margin 59 -> 55 degrees. Kept for the lower worst case.
+- Attempt 3: mirror devices at four times the area, the tail replica at twice the current: DC mismatch sigma 7.5 / 10.7
+  mV, but ota2's CM phase margin 37.6 degrees at ff_hot. Dropped.
+- Next: a switched-capacitor CMFB driven by the phase clocks (no DC sensing error, no swing-dependent error); it
+  changes the OTA's ports and the integrators, so it is left for the next issue. The rows stay on the pending list.
+- Runs: `signoff sim signoff/reudsm.toml cm --corner CORNER --samples 20` at each corner; `int1_ac`, `int2_ac` at each
+  corner; the DC mismatch analysis on a copy of the `int2_ac` deck.
