@@ -1,8 +1,8 @@
 # reudsm
 
 reudsm is a second-order, 1-bit switched-capacitor delta-sigma modulator IP on IHP SG13G2 (sg13_lv devices only, one
-1.2 V supply, 1.08-1.32 V and 0-110 C). It samples at 25 MHz with an oversampling ratio of 32, so a power manager sees a
-390 kHz band at 56 dB SNDR: it is the supply and thermal-diode monitor of an inference accelerator. The input is
+1.2 V supply, 1.08-1.32 V and 0-110 C). It samples at 25 MHz with an oversampling ratio of 32 and is specified for 56 dB SNDR in a 390 kHz band
+(shown on the model, which is not built yet): it is the supply and thermal-diode monitor of an inference accelerator. The input is
 differential around 0.6 V with +/-0.6 V full scale, set by bench references of 0.9 V and 0.3 V.
 
 This tree holds the first transistor-level cut of the whole modulator: every block as transistors, judged on the
@@ -35,7 +35,30 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-RESULTS_TABLE
+Each figure is from the schematic (no block is drawn yet), from the CI run of commit 3380390 (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 1014 s); the worst corner is shown
+(the worst mismatch sample where the row has samples). The full table by corner is in the datasheet, section "Figures by corner".
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.6211 (159/256) | tt | met |
+| bitstream density, every corner | 0.615-0.635 | 0.6211; 0.625 (160/256) at the other four | tt | met |
+| modulator power | <= 3.2 mW | 1.306 mW | tt | met |
+| ota1 DC gain in its integrator | >= 60 dB | 65.6 dB | ss_hot | met |
+| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 144 MHz | ss_hot | met, stretch met |
+| integ1 settles to 0.4 % | <= 18 ns | 11.7 ns | ss_hot | met |
+| ota1 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 85.2 / 55.2 deg | ff_hot | met |
+| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 89.5 / 55.9 deg | ff_hot | met |
+| quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | met |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 53.2 mV | ss_cold | **unmet**, pending |
+| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 77.2 mV | ss_cold | **unmet**, pending |
+| SNDR (model), agreement, decimator rows | see the specification | not measured | - | not built yet, pending |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 123.6 dB | ss_cold | met |
+| clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | met |
+| latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | met |
+| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 15.1 mV | ss_hot | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 35.3 mV | ss_cold | met |
+
+The planted fault (ota1's Miller capacitors drawn 7 um in place of 23 um) is caught: its phase-margin row fails.
 
 ## Commands
 
@@ -57,6 +80,7 @@ SNDR, and the planted faults still to come). CI prints it.
 
 ## Documents
 
-- docs/datasheet.md: figures by corner, power, and what is estimated.
-- docs/review.md: each finding of the design reviews of the plan, with the run that shows it handled or why it is open.
-- docs/failures.md: each design failure met, with cause, fix and the run that showed it.
+In docs/: the datasheet (figures by corner, power, plots, and what is estimated or not yet shown); the review table
+(each finding of the design reviews of the plan, with the run that shows it handled or why it is open); and the design
+failures (each failure met, with cause, fix and the run that showed it). `make plots` and `make tables` remake the
+datasheet's plots and table from the last `make test`.

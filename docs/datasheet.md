@@ -2,7 +2,7 @@
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
 Every figure here is from the schematic (leaf cells netlisted from xschem, levels above as SPICE, estimated wire loads
-and junction areas), simulated by `signoff run signoff/reudsm.toml` in RUN_NAME. No block is drawn yet, so no figure
+and junction areas), simulated by `signoff run signoff/reudsm.toml` in the CI run of commit 3380390 (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 1014 s). No block is drawn yet, so no figure
 is from an extracted layout; the model is not built, so none is from the model.
 
 ## Operating conditions and pins
@@ -28,7 +28,39 @@ clock at ss_cold, against -0.1125 V and -0.1500 V).
 
 ## Figures by corner
 
-TABLE
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| ota1_gain | int1_ac.gain_db | >= 60 dB | 69.74 | 68.08 | 65.6 | 71.3 | 67.94 |
+| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | - | 227.7 | 144 | - | - |
+| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | - | 227.7 | 144 | - | - |
+| int1_settle | int1_step.settle_ns | <= 18 ns | 9.238 | 10.72 | 11.66 | 7.598 | 8.168 |
+| ota1_pm | int1_ac.pm_deg | >= 60 deg | 95.14 | 102.8 | 95.8 | 90.81 | 85.22 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | 84.98 | 97.91 | 83.59 | 74.28 | 55.21 |
+| ota2_pm | int2_ac.pm_deg | >= 60 deg | 97.62 | 106.5 | 99.32 | 93.95 | 89.51 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | 85.29 | 98.09 | 83.83 | 75.04 | 55.91 |
+| quant_resolve | quant.resolve_ns | <= 3 ns | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | 21.83 (20 samples, worst) | 53.21 (20 samples, worst) | 44.76 (20 samples, worst) | 23.05 (20 samples, worst) | 22.46 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | 42.18 (20 samples, worst) | 77.16 (20 samples, worst) | 41.74 (20 samples, worst) | 52.36 (20 samples, worst) | 42.56 (20 samples, worst) |
+| density_typ | mod.density | >= 0.615 <= 0.635  | 0.6211 | - | - | - | - |
+| density | mod.density | >= 0.615 <= 0.635  | 0.6211 | 0.625 | 0.625 | 0.625 | 0.625 |
+| power | mod.power_mw | <= 3.2 mW | 1.306 | - | - | - | - |
+| sndr | model.sndr_db | >= 56 dB | - | - | - | - | - |
+| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | - | - | - | - | - |
+| agree | agree.agree_pct_fs | <= 2 % | - | - | - | - | - |
+| decim_bench | decim.failures | <= 0  | - | - | - | - | - |
+| decim_reset | decim_reset.x_outputs | <= 0  | - | - | - | - | - |
+| decim_route | decim_flow.route_violations | <= 0  | - | - | - | - | - |
+| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | - | - | - | - | - |
+| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | - | - | - | - | - |
+| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | - | - | - | - | - |
+| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | - | - | - | - | - |
+| track_harm | track.harm_db | >= 70 dB | - | 123.6 | - | - | 135.9 |
+| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
+| clk_p2_window | quant.p2w_ns | >= 18 ns | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
+| quant_tie | quant.tie_ok | >= 1  | 1 | 1 | 1 | 1 | 1 |
+| clkq_held | quant.held_ok | >= 1  | 1 | 1 | 1 | 1 | 1 |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | 11.84 | 15 | 15.08 | 14.54 | 14.64 |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | 18.08 (20 samples, worst) | 35.34 (20 samples, worst) | 27.6 (20 samples, worst) | 13.62 (20 samples, worst) | 13.75 (20 samples, worst) |
 
 The table is printed by docs/tables.py from the values that run wrote (`make tables`); a row with mismatch samples shows
 its worst sample. A dash is a corner where the row is not judged, or a row whose bench is not built yet (the model, the
@@ -50,7 +82,15 @@ deck cut to 1.94 us).
 
 ## Power
 
-POWER
+Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source:
+
+| source | tt | note |
+|---|---|---|
+| supply vdd | 1.222 mW | ota1 0.78 mW and ota2 0.39 mW of it (int1_ac, int2_ac operating points); clocks, DAC controls, quantizer and bias the rest |
+| vrefp | 0.058 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
+| vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
+| iref | 0.007 mW | 10 uA at the bias diode |
+| total (row power) | 1.306 mW | limit 3.2 mW; 1.13 mW at ss_cold, 1.50 mW at ff_hot (the same run, not judged there) |
 
 ## What is not yet shown or is estimated
 
@@ -63,5 +103,5 @@ POWER
   ss_cold and 1.52 V at ff_cold (1.32 V is the largest supply).
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
-- The whole-modulator run (mod) takes MOD_TIME at ss_cold on one core, against the 4 minutes that the design review
+- The whole-modulator run (mod) takes 662 s (11.0 minutes) at ss_cold on one core of this run's fully loaded 8-core machine (656-702 s at the five corners), against the 4 minutes that the design review
   budgeted (R6): not met.
