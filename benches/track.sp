@@ -1,9 +1,12 @@
-* track: phase-1 tracking of a -6 dBFS 390.625 kHz input through bootsw onto Cs1 = 0.5 pF, as in integ1.
-* The input branch of integ1 (both halves) with its own switch sizes: bootsw on p1d, top plate to VREFN on p1,
-* top plate to a held summing node (0.3 V) on p2, DAC switches on the bottom plate driven by an alternating decision.
+* track: phase-1 tracking of a -6 dBFS 390.625 kHz input through bootsw onto Cs1 = 0.5 pF, in integ1.
+* integ1's switched-capacitor network (integ1_sc, netlists/integ1.spice) without its OTA: bootsw on p1d, top plate to
+* VREFN on p1, to the summing node on p2, DAC switches on the bottom plate driven by an alternating decision. The OTA's
+* place is taken by what it shows the network in phase 2: summing nodes held at 0.3 V and outputs at 0.6 V, each
+* through 100 ohm (its closed-loop output impedance).
 * The charge sampled on Cs1, as the voltage across it, is read at the end of each p1d (after the top plate opened):
 * 64 samples of one input period (fs/64, coherent), after 4 clocks of warm-up; a 64-point DFT gives the harmonics.
 * Prints hd2_db, hd3_db (distance below the carrier, dB) and harm_db, the smaller of the two.
+.include ../netlists/integ1.spice
 
 * ---- supply and references (5 ohm reference buffers with 100 pF decoupling) ----
 vsup vdd 0 {vdd}
@@ -13,10 +16,18 @@ crp vrefp 0 100p
 vrn vrns 0 0.3
 rrn vrns vrefn 5
 crn vrefn 0 100p
-* the held summing node of phase 2: 0.3 V through 100 ohm (an OTA's closed-loop output impedance)
+* the held summing nodes of phase 2: 0.3 V through 100 ohm; the OTA outputs (Ci1's other plates) at 0.6 V through
+* 100 ohm; VCM and x2 (Cg's sampled input) at 0.6 V through 1 kOhm
 vsg vsgs 0 0.3
-rsg vsgs sg 100
-csg sg 0 2p
+rsgp vsgs sgp 100
+rsgn vsgs sgn 100
+vout vouts 0 0.6
+rop vouts outp 100
+ron vouts outn 100
+vcms vcms 0 0.6
+rcm vcms vcm 1k
+rx2p vcms x2p 1k
+rx2n vcms x2n 1k
 
 * ---- input: 0.15 V per side around 0.6 V (0.3 V peak differential = -6 dBFS), 100 ohm each side ----
 vip vips 0 sin(0.6 0.15 390.625k 0 0 0)
@@ -27,12 +38,24 @@ rin vins vinn 100
 * ---- clocks: 150 ps edges, 50 ohm; 50 % points: p1 0.5/19.5 ns, p1d 0.8/19.8, p2 20.5/39.5, p2d 20.8/39.8 ----
 vp1 p1s 0 pulse(0 {vdd} 0.425n 0.15n 0.15n 18.85n 40n)
 rp1 p1s p1 50
+vp1b p1bs 0 pulse({vdd} 0 0.425n 0.15n 0.15n 18.85n 40n)
+rp1b p1bs p1b 50
 vp1d p1ds 0 pulse(0 {vdd} 0.725n 0.15n 0.15n 18.85n 40n)
 rp1d p1ds p1d 50
 vp1db p1dbs 0 pulse({vdd} 0 0.725n 0.15n 0.15n 18.85n 40n)
 rp1db p1dbs p1db 50
 vp2 p2s 0 pulse(0 {vdd} 20.425n 0.15n 0.15n 18.85n 40n)
 rp2 p2s p2 50
+vp2b p2bs 0 pulse({vdd} 0 20.425n 0.15n 0.15n 18.85n 40n)
+rp2b p2bs p2b 50
+vp2d p2ds 0 pulse(0 {vdd} 20.725n 0.15n 0.15n 18.85n 40n)
+rp2d p2ds p2d 50
+vp2db p2dbs 0 pulse({vdd} 0 20.725n 0.15n 0.15n 18.85n 40n)
+rp2db p2dbs p2db 50
+* reset off
+vrst rst 0 0
+vrstb rstbs 0 {vdd}
+rrstb rstbs rstb 50
 * decision alternating +1, -1: dp in even clocks, dn in odd clocks, timed by p2d
 vdp dps 0 pulse(0 {vdd} 20.725n 0.15n 0.15n 18.85n 80n)
 rdp dps dp 50
@@ -43,30 +66,15 @@ rdn dns dn 50
 vdnb dnbs 0 pulse({vdd} 0 60.725n 0.15n 0.15n 18.85n 80n)
 rdnb dnbs dnb 50
 
-* ---- the Cs1 branch of integ1, p half: the same devices and wire loads as netlists/integ1.spice (keep in step) ----
-xswp vdd 0 vinp bpp p1d p1db bootsw
-xcsp tpp bpp cap_cmim w=18.2u l=18.2u m=1
-xtap tpp p1 vrefn 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xtbp tpp p2 sg 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-xdpp vrefp dpb bpp vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xdnp bpp dn vrefn 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
-xcbpp bpp 0 cparasitic C=15f
-xctpp tpp 0 cparasitic C=3f
-* ---- n half: DAC the other way ----
-xswn vdd 0 vinn bpn p1d p1db bootsw
-xcsn tpn bpn cap_cmim w=18.2u l=18.2u m=1
-xtan tpn p1 vrefn 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xtbn tpn p2 sg 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-xdpn vrefp dnb bpn vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xdnn bpn dp vrefn 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
-xcbpn bpn 0 cparasitic C=15f
-xctpn tpn 0 cparasitic C=3f
+* ---- integ1's network, its summing nodes and outputs held as the OTA holds them in operation ----
+xt vdd 0 vinp vinn vrefp vrefn vcm x2p x2n outp outn sgp sgn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb
++ integ1_sc
 
-.save v(tpp) v(bpp) v(tpn) v(bpn)
+.save v(xt.tp1p) v(xt.bp1p) v(xt.tp1n) v(xt.bp1n)
 
 .control
 tran 0.05n 2720n 0 0.1n
-let vd = v(tpp) - v(bpp) - v(tpn) + v(bpn)
+let vd = v(xt.tp1p) - v(xt.bp1p) - v(xt.tp1n) + v(xt.bp1n)
 let sv = vector(64)
 let k = 0
 while k < 64
