@@ -35,7 +35,7 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the schematic (no block is drawn yet), from the CI run of commit 3380390 (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 1014 s); the worst corner is shown
+Each figure is from the schematic (no block is drawn yet), from the CI run of commit 185cbbe (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 934 s); the worst corner is shown
 (the worst mismatch sample where the row has samples). The full table by corner is in the datasheet, section "Figures by corner".
 
 | row | limit | worst | where | state |
@@ -52,7 +52,7 @@ Each figure is from the schematic (no block is drawn yet), from the CI run of co
 | ota1 output common mode under mismatch (20 samples) | <= 40 mV | 53.2 mV | ss_cold | **unmet**, pending |
 | ota2 output common mode under mismatch (20 samples) | <= 40 mV | 77.2 mV | ss_cold | **unmet**, pending |
 | SNDR (model), agreement, decimator rows | see the specification | not measured | - | not built yet, pending |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 123.6 dB | ss_cold | met |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 125.5 dB | ss_cold | met |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | met |
 | summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 15.1 mV | ss_hot | met |

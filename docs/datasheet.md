@@ -2,7 +2,7 @@
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
 Every figure here is from the schematic (leaf cells netlisted from xschem, levels above as SPICE, estimated wire loads
-and junction areas), simulated by `signoff run signoff/reudsm.toml` in the CI run of commit 3380390 (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 1014 s). No block is drawn yet, so no figure
+and junction areas), simulated by `signoff run signoff/reudsm.toml` in the CI run of commit 185cbbe (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 934 s). No block is drawn yet, so no figure
 is from an extracted layout; the model is not built, so none is from the model.
 
 ## Operating conditions and pins
@@ -54,7 +54,7 @@ clock at ss_cold, against -0.1125 V and -0.1500 V).
 | decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | - | - | - | - | - |
 | decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | - | - | - | - | - |
 | decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | - | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | - | 123.6 | - | - | 135.9 |
+| track_harm | track.harm_db | >= 70 dB | - | 125.5 | - | - | 133.6 |
 | clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | 1 | 1 | 1 | 1 | 1 |
@@ -103,5 +103,5 @@ Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivere
   ss_cold and 1.52 V at ff_cold (1.32 V is the largest supply).
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
-- The whole-modulator run (mod) takes 662 s (11.0 minutes) at ss_cold on one core of this run's fully loaded 8-core machine (656-702 s at the five corners), against the 4 minutes that the design review
+- The whole-modulator run (mod) takes 602 s (10.0 minutes) at ss_cold on one core of this run's fully loaded 8-core machine (587-630 s at the five corners), against the 4 minutes that the design review
   budgeted (R6): not met.
