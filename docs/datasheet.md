@@ -103,5 +103,10 @@ Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivere
   ss_cold and 1.52 V at ff_cold (1.32 V is the largest supply).
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
+- The CMFB phase margins (cm_pm_deg) are read by AC on the OTA's vcm pin, which also reaches the bias replica MCR
+  through its 10 MHz low-pass: a scratch copy of ota1 with MCR's low-pass on a separate, quiet VCM read 61.0 degrees at
+  ff_hot and 86.5 at tt against the bench's 55.2 and 85.0, so the figures in the table are pessimistic by up to about
+  6 degrees at ff_hot.
+- `cm` takes about 20 s a run (closed through the real quantizer), over the 15 s that the design review budgeted.
 - The whole-modulator run (mod) takes 602 s (10.0 minutes) at ss_cold on one core of this run's fully loaded 8-core machine (587-630 s at the five corners), against the 4 minutes that the design review
   budgeted (R6): not met.

@@ -102,6 +102,28 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   their common mode. The summing nodes are still tied to VREFN and no switch sits across any Ci.
 - Run: `int1_step` at tt, then the same deck run by hand with each VCM source resistance.
 
+## cm: driven decisions walked the states out of range under mismatch
+- Symptom: ocm2_err_mv reached 225 mV at ss_cold in one mismatch sample of an early `cm` deck whose decisions came
+  from sources.
+- Cause: the reset left x1 at about 0.21 V differential in that sample, and with the loop open the driven decisions
+  walked x2 to 0.77 V differential, far outside the swing the row is about.
+- Fix: `cm` closes the loop through the real quantizer and dacsel, as in the modulator (about 20 s a run, over the
+  15 s budgeted; noted in the datasheet).
+- Run: `cm` at ss_cold with 20 samples.
+
+## cm: operating point failed under mismatch
+- Symptom: `cm` at ss_cold, sample 1, stopped with "timestep too small" at the start.
+- Cause: the operating point of both integrators, the quantizer and the logic at once did not converge with mismatch.
+- Fix: the supply ramps from 0 in 10 ns under reset.
+- Run: `cm` at ss_cold with samples.
+
+## cm: reset released before the OTAs' common mode had settled
+- Symptom: summing-node common mode 55-75 mV from 0.3 V at the end of the `cm` run.
+- Cause: the OTAs' output common mode rings for about 50 ns after the supply ramp, and the summing nodes follow it
+  through Ci once reset is released.
+- Fix: reset released at 70 ns in `cm`; `mod` releases it 190 ns after its supply ramp.
+- Run: `cm` at tt and ss_cold.
+
 ## Reset clocks moved DAC charge onto Ci1
 - Symptom: x1 was 0.22 V differential at the release of reset (`int1_step`), and -0.14 V in the first `mod` run
   (about half a count of density).
