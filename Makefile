@@ -39,10 +39,10 @@ test: netlists
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 plots:
-	python3 docs/plots.py
+	python3 doc/plots.py
 
 tables:
-	python3 docs/tables.py
+	python3 doc/tables.py
 
 clean:
 	rm -rf build

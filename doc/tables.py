@@ -3,7 +3,7 @@
 It reads signoff/reudsm.toml (and the limits file it includes) for each row's figure, limit and unit, and
 build/signoff/reudsm/spec/values.csv, which `signoff run` (make test) writes, for the values. A row with mismatch
 samples shows its worst sample at each corner. Rows that were not measured show a dash. The table it prints is pasted
-into docs/datasheet.md and the README, which say so and name the run.
+into doc/datasheet.md and the README, which say so and name the run.
 """
 
 import csv

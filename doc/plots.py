@@ -1,9 +1,9 @@
-"""Makes the datasheet's plots (docs/*.png) from benches that `make test` (or `signoff sim`) has just run (make plots).
+"""Makes the datasheet's plots (doc/*.png) from benches that `make test` (or `signoff sim`) has just run (make plots).
 
 It takes a bench's run folder as signoff left it (run.sp, cells.spice and the .spiceinit that signoff wrote), adds a
 line that writes the waveforms to a file, runs ngspice once more in a folder of its own under build/plots, and plots:
-  docs/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
-  docs/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (cut short)
+  doc/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
+  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (cut short)
 Each PNG names the bench, the corner and the view (schematic) in its title.
 """
 
@@ -74,7 +74,7 @@ def loop_gain():
         axis.grid(True, which="both", lw=0.3)
         axis.set_xlim(1e3, 1e10)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "int1_ac_loop.png", dpi=90)
+    fig.savefig(ROOT / "doc" / "int1_ac_loop.png", dpi=90)
 
 
 def states():
@@ -99,7 +99,7 @@ def states():
     for axis in (a, b):
         axis.grid(True, lw=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "mod_states.png", dpi=90)
+    fig.savefig(ROOT / "doc" / "mod_states.png", dpi=90)
 
 
 if __name__ == "__main__":

@@ -80,7 +80,7 @@ SNDR, and the planted faults still to come). CI prints it.
 
 ## Documents
 
-In docs/: the datasheet (figures by corner, power, plots, and what is estimated or not yet shown); the review table
+In doc/: the datasheet (figures by corner, power, plots, and what is estimated or not yet shown); the review table
 (each finding of the design reviews of the plan, with the run that shows it handled or why it is open); and the design
 failures (each failure met, with cause, fix and the run that showed it). `make plots` and `make tables` remake the
 datasheet's plots and table from the last `make test`.

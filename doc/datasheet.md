@@ -62,7 +62,7 @@ clock at ss_cold, against -0.1125 V and -0.1500 V).
 | sum_cm | mod.sum_cm_err_mv | <= 50 mV | 11.84 | 15 | 15.08 | 14.54 | 14.64 |
 | sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | 18.08 (20 samples, worst) | 35.34 (20 samples, worst) | 27.6 (20 samples, worst) | 13.62 (20 samples, worst) | 13.75 (20 samples, worst) |
 
-The table is printed by docs/tables.py from the values that run wrote (`make tables`); a row with mismatch samples shows
+The table is printed by doc/tables.py from the values that run wrote (`make tables`); a row with mismatch samples shows
 its worst sample. A dash is a corner where the row is not judged, or a row whose bench is not built yet (the model, the
 agreement bench and the decimator). Reading figures that no row judges, from the same run: ota1 draws 0.78 mW and ota2
 0.39 mW at tt (int1_ac, int2_ac operating points); the first integrator's step is 299.6 mV with a slew of 1.6 ns at tt;
