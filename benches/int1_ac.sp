@@ -25,6 +25,10 @@
 
 .include ../netlists/integ1.spice
 .include ../netlists/integ2.spice
+* leaf cells' schematic netlists, for configurations that list ota1 alone (signoff drops the copies it lists)
+.include ../build/cells/bootsw.spice
+.include ../build/cells/ota2.spice
+.include ../build/cells/bias.spice
 
 * ---- references, switch controls, bias: what the modulator gives the integrator (bench sources with a real impedance) ----
 .subckt refs vdd vrefp vrefn vcm hi lo ib1 ib2 vin x2

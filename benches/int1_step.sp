@@ -8,6 +8,9 @@
 * step around its final value), step_mv (the step) and slew_ns (10 % to 90 % of the step).
 .include ../netlists/integ1.spice
 .include ../netlists/integ2.spice
+* leaf cells' schematic netlists, for configurations that list ota1 alone (signoff drops the copies it lists)
+.include ../build/cells/bootsw.spice
+.include ../build/cells/ota2.spice
 
 * ---- supply (ramped from 0 in 20 ns, as a clocked circuit starts), references (5 ohm buffers, 100 pF) ----
 vsup vdds 0 pwl(0 0 20n {vdd})

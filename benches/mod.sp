@@ -1,35 +1,13 @@
 * mod: the whole modulator on transistors. VDD ramped from 0 in 100 ns, reset for 4 clocks, then 256 counted clocks
 * at u = +0.25 of full scale (0.15 V differential); prints density, power_mw and the summing-node common modes.
-.include ../netlists/modulator.spice
+.include mod_drive.inc
 
-* Supply and references, ramped together from 0 (a failed operating point would leave latches metastable).
-* The supply is a regulator at the pin; each reference buffer has 5 ohm of source impedance and 100 pF of decoupling.
-vsup vdd 0 pwl(0 0 100n {vdd})
-vrp vrps 0 pwl(0 0 100n 0.9)
-rrp vrps vrefp 5
-crp vrefp 0 100p
-vrn vrns 0 pwl(0 0 100n 0.3)
-rrn vrns vrefn 5
-crn vrefn 0 100p
-* Bias current: 10 uA pushed into iref from a source with 10 MOhm output resistance.
-iiref 0 iref dc 10u
-riref iref 0 10meg
-* Input: +0.25 of full scale, 0.6 V common mode, from a 100 ohm source each side.
-vip vips 0 pwl(0 0 100n 0.675)
+* Input: u of full scale (+0.25 for the rows; make levels sets others), 0.6 V common mode, 100 ohm each side.
+.param u=0.25
+vip vips 0 pwl(0 0 100n {0.6 + 0.3 * u})
 rip vips vinp 100
-vin vins 0 pwl(0 0 100n 0.525)
+vin vins 0 pwl(0 0 100n {0.6 - 0.3 * u})
 rin vins vinn 100
-* Clock: 25 MHz, 100 ps edges, 50 ohm source; high (phase 1) from 100 ns + k*40 ns.
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 19.9n 40n)
-rclk clks clk 50
-* Reset: high through 4 clocks, released at 290 ns, in the middle of phase 2; 200 ps edge, 50 ohm.
-vrst rsts 0 pwl(0 0 100n {vdd} 290n {vdd} 290.2n 0)
-rrst rsts rst 50
-* dout loaded by a decimator input and its wire
-cdout dout 0 10f
-
-xmod vdd 0 clk rst vinp vinn vrefp vrefn iref dout modulator
-
 .save v(dout) v(vdd) i(vsup) i(vrp) i(vrn) v(vrefp) v(vrefn) v(iref)
 .save v(xmod.xi1.sump) v(xmod.xi1.sumn) v(xmod.xi2.sump) v(xmod.xi2.sumn)
 
@@ -37,6 +15,11 @@ xmod vdd 0 clk rst vinp vinn vrefp vrefn iref dout modulator
 * count, robust to the 1e-3 relative tolerance (0.6 mV at the integrator outputs against 150 mV steps). The largest
 * step is 1 ns: with 2 ns, ngspice stopped at a clock edge after a long step at ff_cold ("timestep too small").
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
+* Run time (design review R6): 92 % of it is device evaluation (PSP), the rest matrix work. KLU (built in) for the
+* matrix: 79 -> 61 s over 30 clocks at tt; trtol=10 lets the truncation-error control take longer steps between clock
+* edges: 11 % fewer iterations, the same decisions. trtol 20 to 40 cut up to 40 % more but stopped ss_cold mid-run
+* ("timestep too small"), and reltol 2e-3 changed a decision: neither is used.
+.options klu trtol=10
 
 * Samples every 40 ns from the release (290 ns): sample k (1..256) is the middle of phase 2 of counted clock k-1.
 .tran 40n 10540n 290n 1n

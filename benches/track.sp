@@ -5,8 +5,10 @@
 * through 100 ohm (its closed-loop output impedance).
 * The charge sampled on Cs1, as the voltage across it, is read at the end of each p1d (after the top plate opened):
 * 64 samples of one input period (fs/64, coherent), after 4 clocks of warm-up; a 64-point DFT gives the harmonics.
-* Prints hd2_db, hd3_db (distance below the carrier, dB) and harm_db, the smaller of the two.
+* Prints hd2_db, hd3_db (distance below the carrier, dB) and harm_db, the smaller of the two; bootsw_vmax_v, the
+* largest voltage across a terminal pair of any device of both bootsw over the run, and bootsw_vgsub_v (see below).
 .include ../netlists/integ1.spice
+.options klu
 
 * ---- supply and references (5 ohm reference buffers with 100 pF decoupling) ----
 vsup vdd 0 {vdd}
@@ -71,7 +73,10 @@ xt vdd 0 vinp vinn vrefp vrefn vcm x2p x2n outp outn sgp sgn p1 p1b p1d p1db p2 
 + integ1_sc
 
 .save v(xt.tp1p) v(xt.bp1p) v(xt.tp1n) v(xt.bp1n)
-
+* bootsw overstress: the inner nodes of both switches (xs1p, xs1n); their pins are saved above or are the clocks
+.save v(vdd) v(vinp) v(vinn) v(p1d) v(p1db)
+.save v(xt.xs1p.g) v(xt.xs1p.bot) v(xt.xs1p.top) v(xt.xs1p.x) v(xt.xs1p.dm) v(xt.xs1p.nd)
+.save v(xt.xs1n.g) v(xt.xs1n.bot) v(xt.xs1n.top) v(xt.xs1n.x) v(xt.xs1n.dm) v(xt.xs1n.nd)
 .control
 tran 0.05n 2720n 0 0.1n
 let vd = v(xt.tp1p) - v(xt.bp1p) - v(xt.tp1n) + v(xt.bp1n)
@@ -92,5 +97,45 @@ let hd3_db = 20 * log10(a1 / a3)
 let harm_db = (hd2_db lt hd3_db) * hd2_db + (hd2_db ge hd3_db) * hd3_db
 let amp_mv = 2000 * a1
 print amp_mv hd2_db hd3_db harm_db
+* ---- largest |voltage| across a terminal pair of any bootsw device (both switches), over the whole run ----
+* Pairs of M1-M15 (d g s b; NMOS bulk vss, PMOS bulk top) and C1, as node differences: vi in, vo out, vg gate,
+* vb C1 bottom, vt C1 top, vx M5's gate, vm M9/M10 node, vn M11's gate, vc clk, vcb clkb, vs vdd (vss = 0).
+* The gate to substrate of M1, M2, M7 (gate-bulk) and M9 (drain-bulk junction), in + about 0.8 VDD while on, is
+* printed apart as bootsw_vgsub_v: the channel of M1, M2, M7 is then inverted, so their oxide sees Vgs and Vgd.
+let bootsw_vmax_v = 0
+let bootsw_vgsub_v = 0
+let k = 0
+while k < 2
+  if k = 0
+    let vi = v(vinp)
+    let vo = v(xt.bp1p)
+    let vg = v(xt.xs1p.g)
+    let vb = v(xt.xs1p.bot)
+    let vt = v(xt.xs1p.top)
+    let vx = v(xt.xs1p.x)
+    let vm = v(xt.xs1p.dm)
+    let vn = v(xt.xs1p.nd)
+  else
+    let vi = v(vinn)
+    let vo = v(xt.bp1n)
+    let vg = v(xt.xs1n.g)
+    let vb = v(xt.xs1n.bot)
+    let vt = v(xt.xs1n.top)
+    let vx = v(xt.xs1n.x)
+    let vm = v(xt.xs1n.dm)
+    let vn = v(xt.xs1n.nd)
+  end
+  let vc = v(p1d)
+  let vcb = v(p1db)
+  let vs = v(vdd)
+  foreach pair vg-vi vg-vo vo-vi vo vi vg-vb vi-vb vb vcb-vb vcb vg-vt vt-vs vg-vs vx-vg vx-vt vx-vb vx vc-vx vc-vb vc vs-vm vg-vm vs vm vcb-vm vn-vb vn vm-vn vn-vs vm-vs vcb-vn vc-vm vt-vb
+    let pmax = vecmax(abs($pair))
+    let bootsw_vmax_v = bootsw_vmax_v + (pmax - bootsw_vmax_v) * (pmax gt bootsw_vmax_v)
+  end
+  let pmax = vecmax(abs(vg))
+  let bootsw_vgsub_v = bootsw_vgsub_v + (pmax - bootsw_vgsub_v) * (pmax gt bootsw_vgsub_v)
+  let k = k + 1
+end
+print bootsw_vmax_v bootsw_vgsub_v
 .endc
 .end

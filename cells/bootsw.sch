@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bootsw: bootstrapped NMOS sampling switch (clk = p1d, clkb = p1db), on while clk is high; gate = in + about 0.8 VDD, off at vss. Every Vgs, Vgd, Vds within VDD in each phase; at the clock edges bot and x dip below vss for < 0.2 ns (about 0.15 V beyond VDD at ff)} 0 -200 0 0 0.3 0.3 {}
+T {bootsw: bootstrapped NMOS sampling switch (clk = p1d, clkb = p1db), on while clk is high; gate = in + about 0.8 VDD, off at vss. Every Vgs, Vgd, Vds within VDD in each phase. At turn-on the C1 bottom is held at vss (M3, then M11 until the gate is up) so that the charge that C1's top shares with the gate is not drawn from a floating bottom plate below vss} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -100 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 120 -100 0 0 {name=p1 lab=vss}
 C {ipin.sym} 240 -100 0 0 {name=p2 lab=in}
@@ -22,13 +22,13 @@ C {lab_pin.sym} 440 70 0 1 {name=l104 lab=in}
 C {lab_pin.sym} 400 100 0 0 {name=l105 lab=g}
 C {lab_pin.sym} 440 130 0 1 {name=l106 lab=bot}
 C {lab_pin.sym} 440 100 0 1 {name=l107 lab=vss}
-T {M2 puts the C1 bottom on the input while on (Vgs = boosted VDD); 2/0.13 catches bot fast, which limits its dip below vss at turn-on} 460 140 0 0 0.15 0.15 {}
+T {M2 puts the C1 bottom on the input while on (Vgs = boosted VDD); 2/0.13 brings bot to the input in about 0.2 ns once M11 lets go} 460 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 70 0 1 {name=l108 lab=bot}
 C {lab_pin.sym} 820 100 0 0 {name=l109 lab=clkb}
 C {lab_pin.sym} 860 130 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 860 100 0 1 {name=l111 lab=vss}
-T {M3 discharges the C1 bottom to vss while off; 1/0.13, Vds at most the input} 880 140 0 0 0.15 0.15 {}
+T {M3 discharges the C1 bottom to vss while off; 1/0.13, Vds at most the input; lets go at the clk edge, M11 holds on} 880 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 1240 100 0 0 {name=l113 lab=g}
@@ -87,3 +87,33 @@ C {sg13g2_pr/cap_cpara.sym} 420 760 0 0 {name=C4 model=cparasitic C=3f spicepref
 C {lab_pin.sym} 420 730 0 0 {name=l146 lab=g}
 C {lab_pin.sym} 420 790 0 0 {name=l147 lab=vss}
 T {C4 estimated wire load on the switch gate} 460 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 980 0 0 {name=M11 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 950 0 1 {name=l148 lab=bot}
+C {lab_pin.sym} -20 980 0 0 {name=l149 lab=nd}
+C {lab_pin.sym} 20 1010 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 20 980 0 1 {name=l151 lab=vss}
+T {M11 holds the C1 bottom at vss until the gate is up (nd = not dm); 8/0.13: the gate's charge is drawn through it, bot dips 10 mV at ff (18 mV at 4u)} 40 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 980 0 0 {name=M12 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 950 0 1 {name=l152 lab=nd}
+C {lab_pin.sym} 400 980 0 0 {name=l153 lab=dm}
+C {lab_pin.sym} 440 1010 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 440 980 0 1 {name=l155 lab=vss}
+T {M12 inverter pull-down from dm (the gate's copy clipped at VDD - Vt by M9); 1/0.3, lower Vt (dm about 0.7 V at ss 0 C), releases M11's larger gate} 460 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 980 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 950 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 820 980 0 0 {name=l157 lab=dm}
+C {lab_pin.sym} 860 1010 0 1 {name=l158 lab=nd}
+C {lab_pin.sym} 860 980 0 1 {name=l159 lab=vdd}
+T {M13 inverter pull-up, 0.3/0.13: weak, so nd falls once dm passes about 0.4 V; small gate, so dm's edges couple little into nd} 880 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l160 lab=nd}
+C {lab_pin.sym} -20 1200 0 0 {name=l161 lab=clkb}
+C {lab_pin.sym} 20 1230 0 1 {name=l162 lab=nd}
+C {lab_pin.sym} 20 1200 0 1 {name=l163 lab=vss}
+T {M14 MOS capacitor clkb to nd, 2/0.13: cancels bot's fall coupled through M11 at turn-off (nd was 40 mV below vss)} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1200 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1170 0 1 {name=l164 lab=dm}
+C {lab_pin.sym} 400 1200 0 0 {name=l165 lab=clk}
+C {lab_pin.sym} 440 1230 0 1 {name=l166 lab=dm}
+C {lab_pin.sym} 440 1200 0 1 {name=l167 lab=vss}
+T {M15 dummy of M10 on clk, 0.5/0.13: cancels clkb's feedthrough and M10's charge on dm and g at turn-on} 460 1240 0 0 0.15 0.15 {}

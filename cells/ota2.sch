@@ -30,55 +30,29 @@ C {lab_pin.sym} 900 -30 0 1 {name=l9 lab=vcasn}
 C {lab_pin.sym} 860 0 0 1 {name=l10 lab=vcasn}
 C {lab_pin.sym} 900 30 0 1 {name=l11 lab=mcas}
 C {lab_pin.sym} 900 0 0 1 {name=l12 lab=vss}
-T {MU 1.25u/0.3u: cascode bias diode at 4 uA/um, the density of M4, M8 and MNC: their Vgs tracks it} 920 35 0 0 0.12 0.12 {}
+T {MU 1.25u/0.3u: cascode bias diode at 4 uA/um, the density of M4 and M8: their Vgs tracks it} 920 35 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=ML l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -30 0 1 {name=l13 lab=mcas}
 C {lab_pin.sym} 1300 0 0 1 {name=l14 lab=vcasn}
 C {lab_pin.sym} 1340 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1340 0 0 1 {name=l16 lab=vss}
-T {ML 0.5u/1u: triode device under MU: sets the Vds of M3, M6 and MN to 0.13-0.19 V over the corners (vcasn 0.50-0.60 V)} 1360 35 0 0 0.12 0.12 {}
+T {ML 0.5u/1u: triode device under MU: sets the Vds of M3 and M6 to 0.13-0.19 V over the corners (vcasn 0.50-0.60 V)} 1360 35 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=M5R l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 30 0 1 {name=l17 lab=tr}
+C {lab_pin.sym} 1780 30 0 1 {name=l17 lab=vbn}
 C {lab_pin.sym} 1740 0 0 1 {name=l18 lab=ib}
 C {lab_pin.sym} 1780 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1780 0 0 1 {name=l20 lab=vdd}
-T {M5R 10u/0.5u: replica tail, M5/5 (10 uA): its drain sits at the tail voltage (replica pair MR1/MR2), so the CMFB current is I(M5)/5 at equal Vsd over corners} 1800 35 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MR1 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 30 0 1 {name=l21 lab=vbn}
-C {lab_pin.sym} 2180 0 0 1 {name=l22 lab=inp}
-C {lab_pin.sym} 2220 -30 0 1 {name=l23 lab=tr}
-C {lab_pin.sym} 2220 0 0 1 {name=l24 lab=tr}
-T {MR1 10u/0.5u: replica input device (M1/5) on inp: puts tr at the tail voltage} 2240 35 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MR2 l=0.5u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 30 0 1 {name=l25 lab=vbn}
-C {lab_pin.sym} 2620 0 0 1 {name=l26 lab=inn}
-C {lab_pin.sym} 2660 -30 0 1 {name=l27 lab=tr}
-C {lab_pin.sym} 2660 0 0 1 {name=l28 lab=tr}
-T {MR2 10u/0.5u: replica input device (M2/5) on inn; drains summed, so no differential signal reaches vbn} 2680 35 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 0 0 0 {name=MB3 l=2u w=4.125u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3100 -30 0 1 {name=l29 lab=sr}
+T {M5R 10u/0.5u: copy of MB1, 10 uA into the CMFB tail reference MB3} 1800 35 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 0 0 0 {name=MB3 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 -30 0 1 {name=l29 lab=vbn}
 C {lab_pin.sym} 3060 0 0 1 {name=l30 lab=vbn}
 C {lab_pin.sym} 3100 30 0 1 {name=l31 lab=rb3}
 C {lab_pin.sym} 3100 0 0 1 {name=l32 lab=vss}
-T {MB3 4.125u/2u: CMFB tail reference, 10 uA from the replica, about 2x MT (8.25/4: a 3 % trim that centres the output CM over the corners); L = 2u, 2.5 uA/um: vbn high enough to keep MCR saturated over most corners} 3120 35 0 0 0.12 0.12 {}
+T {MB3 4u/2u: CMFB tail reference diode, 10 uA, 2x MT at the same L and density} 3120 35 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 3240 0 0 0 {name=RB3 w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 3240 -30 0 1 {name=l33 lab=rb3}
 C {lab_pin.sym} 3240 30 0 1 {name=l34 lab=vss}
-T {RB3 0.5u/9.5u: degeneration, 2.5 k: 50 mV, as RT at twice the current} 3260 35 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 0 0 0 {name=MCR l=1u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3540 -30 0 1 {name=l35 lab=vbn}
-C {lab_pin.sym} 3500 0 0 1 {name=l36 lab=vcmf}
-C {lab_pin.sym} 3540 30 0 1 {name=l37 lab=sr}
-C {lab_pin.sym} 3540 0 0 1 {name=l38 lab=vss}
-T {MCR 48u/1u: replica of a CMFB pair device (2x MC at 2x current, gate on filtered VCM) cascoding MB3: MB3 sees the tails Vds (pair source voltage), so MT copy it at ss/cold corners too; degrades to a plain diode where vbn < sr (ff hot)} 3560 35 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 3960 0 0 0 {name=RF w=0.5u l=24u model=rhigh body=vss spiceprefix=X b=0 m=1} 
-C {lab_pin.sym} 3960 -30 0 1 {name=l39 lab=vcm}
-C {lab_pin.sym} 3960 30 0 1 {name=l40 lab=vcmf}
-T {RF 0.5u/24u: about 67 k with CF (0.25 pF): VCM low-passed at 10 MHz for the MCR gate (tau 16 ns: the start-up kick on vcmf through MCR settles before the first phase ends), so only the CMFB pairs see VCM above that (CM loop sees VCM exactly where it sees the outputs)} 3980 35 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 4120 0 0 0 {name=CF model=cap_cmim w=9.1u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 4120 -30 0 1 {name=l41 lab=vcmf}
-C {lab_pin.sym} 4120 30 0 1 {name=l42 lab=vss}
-T {CF: filter C 0.25 pF} 4140 35 0 0 0.12 0.12 {}
+T {RB3 0.5u/9.5u: degeneration 5 k, 50 mV, as RT at twice the current} 3260 35 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=M5 l=0.5u w=50u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} -20 280 0 1 {name=l44 lab=ib}
@@ -102,7 +76,7 @@ C {lab_pin.sym} 1340 250 0 1 {name=l55 lab=c1}
 C {lab_pin.sym} 1300 280 0 1 {name=l56 lab=vcmfb}
 C {lab_pin.sym} 1340 310 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1340 280 0 1 {name=l58 lab=vss}
-T {M3A 8.75u/0.7u: first-stage load, 25 uA at 2.9 uA/um, gate from the CMFB diode MN (1:1); L = 0.7u: area for matching with MN (output CM under mismatch); Vds 0.13-0.17 V under M4A} 1360 315 0 0 0.12 0.12 {}
+T {M3A 8.75u/0.7u: first-stage load, 25 uA at 2.9 uA/um, gate vcmfb from the CMFB diode MN; Vds 0.13-0.17 V under M4A} 1360 315 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 280 0 0 {name=M3B l=0.7u w=8.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 250 0 1 {name=l59 lab=c2}
 C {lab_pin.sym} 1740 280 0 1 {name=l60 lab=vcmfb}
@@ -197,19 +171,19 @@ C {lab_pin.sym} 1300 840 0 1 {name=l116 lab=vcm}
 C {lab_pin.sym} 1340 870 0 1 {name=l117 lab=sb2}
 C {lab_pin.sym} 1340 840 0 1 {name=l118 lab=vss}
 T {MCB2 24u/1u: CMFB pair B, reference side (vcm)} 1360 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 1760 840 0 0 {name=RCA w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rhigh.sym} 1760 840 0 0 {name=RCA w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1760 810 0 1 {name=l119 lab=sa1}
 C {lab_pin.sym} 1760 870 0 1 {name=l120 lab=sa2}
-T {RCA 0.5u/16u: degeneration about 24 k: 10 uA x R = 0.24 V keeps pair A working over +/-0.25 V per side} 1780 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 840 0 0 {name=CRA model=cap_cmim w=5.75u l=11.5u m=1 spiceprefix=X}
+T {RCA 0.5u/12u: degeneration about 36 k: linear over +/-0.18 V per side; less drop leaves the off-side tail saturated at full swing} 1780 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 840 0 0 {name=CRA model=cap_cmim w=8u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 810 0 1 {name=l121 lab=sa1}
 C {lab_pin.sym} 1920 870 0 1 {name=l122 lab=sa2}
-T {CRA: bypasses RCA above about 35 MHz: a zero in the CM loop near its crossover (CM phase margin)} 1940 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 2200 840 0 0 {name=RCB w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1} 
+T {CRA 8u x 16u, 0.19 pF: bypasses RCA above about 25 MHz, phase lead at the CM crossover} 1940 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 2200 840 0 0 {name=RCB w=0.5u l=12u model=rhigh body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2200 810 0 1 {name=l123 lab=sb1}
 C {lab_pin.sym} 2200 870 0 1 {name=l124 lab=sb2}
-T {RCB 0.5u/16u: matches RCA} 2220 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 2360 840 0 0 {name=CRB model=cap_cmim w=5.75u l=11.5u m=1 spiceprefix=X}
+T {RCB 0.5u/12u: matches RCA} 2220 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 2360 840 0 0 {name=CRB model=cap_cmim w=8u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2360 810 0 1 {name=l125 lab=sb1}
 C {lab_pin.sym} 2360 870 0 1 {name=l126 lab=sb2}
 T {CRB: matches CRA} 2380 875 0 0 0.12 0.12 {}
@@ -253,44 +227,38 @@ C {sg13g2_pr/rppd.sym} 2800 1120 0 0 {name=RTB2 w=0.5u l=19u model=rppd body=vss
 C {lab_pin.sym} 2800 1090 0 1 {name=l149 lab=rsb2}
 C {lab_pin.sym} 2800 1150 0 1 {name=l150 lab=vss}
 T {RTB2 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 2820 1155 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MX l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MX l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l151 lab=x}
 C {lab_pin.sym} -20 1400 0 1 {name=l152 lab=x}
 C {lab_pin.sym} 20 1370 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 20 1400 0 1 {name=l154 lab=vdd}
-T {MX 8u/0.5u: diode at the sensing side, 1.25 uA/um and no degeneration: x stays high enough for a sensing device at 0.85 V out (1.08 V)} 40 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 1400 0 0 {name=MY l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MX 16u/0.5u: diode of the sensing side, 0.6 uA/um, no degeneration: x at 0.59 V (ss 0 C) keeps a sensing device saturated at 0.8 V out} 40 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1400 0 0 {name=MY l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 1430 0 1 {name=l155 lab=y}
-C {lab_pin.sym} 420 1400 0 1 {name=l156 lab=y}
-C {lab_pin.sym} 460 1370 0 1 {name=l157 lab=py}
-C {lab_pin.sym} 460 1400 0 1 {name=l158 lab=py}
-T {MY 4u/0.5u: diode at the reference side, 10 uA at 2.5 uA/um: small gate area keeps the y pole high; bulk on its source} 480 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RPY w=0.5u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
-C {lab_pin.sym} 600 1370 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 600 1430 0 1 {name=l160 lab=py}
-T {RPY 0.5u/9.5u: degeneration 2.5 k, 50 mV: MYM (Vsd up to 1 V at 1.32 V) copies MY more closely} 620 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1400 0 0 {name=MYM l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1400 0 1 {name=l156 lab=gy}
+C {lab_pin.sym} 460 1370 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 460 1400 0 1 {name=l158 lab=vdd}
+T {MY 16u/0.5u: = MX; gate on gy: mirror of MX at DC (y high impedance: CMFB gain), diode on y above the RG-CG corner} 480 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 600 1400 0 0 {name=RG w=0.5u l=40u model=rhigh body=vss spiceprefix=X b=0 m=1} 
+C {lab_pin.sym} 600 1370 0 1 {name=lg1 lab=x}
+C {lab_pin.sym} 600 1430 0 1 {name=lg2 lab=gy}
+T {RG 0.5u/40u: about 112 k from x to gy: with CG a corner near 5 MHz (tau 30 ns), a PI zero below the CM crossover} 620 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1400 0 0 {name=MYM l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1430 0 1 {name=l161 lab=vcmfb}
 C {lab_pin.sym} 860 1400 0 1 {name=l162 lab=y}
-C {lab_pin.sym} 900 1370 0 1 {name=l163 lab=pym}
-C {lab_pin.sym} 900 1400 0 1 {name=l164 lab=pym}
-T {MYM 10u/0.5u: mirrors MY 1:2.5 into MN (25 uA): MN carries the load current itself (1:1), the most current for its area} 920 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 1040 1400 0 0 {name=RPYM w=1.25u l=9.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
-C {lab_pin.sym} 1040 1370 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 1040 1430 0 1 {name=l166 lab=pym}
-T {RPYM 1.25u/9.5u: degeneration of MYM, 1 k: the same 50 mV as RPY} 1060 1435 0 0 0.12 0.12 {}
+C {lab_pin.sym} 900 1370 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 900 1400 0 1 {name=l164 lab=vdd}
+T {MYM 16u/0.5u: CMFB output, 25 uA into MN; y follows the output common-mode error} 920 1435 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1400 0 0 {name=CG model=cap_cmim w=9u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1370 0 1 {name=lg3 lab=y}
+C {lab_pin.sym} 1040 1430 0 1 {name=lg4 lab=gy}
+T {CG 9u x 18u, 0.24 pF: couples y onto the MY gate above 5 MHz (several times its gate C)} 1060 1435 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1400 0 0 {name=MN l=0.7u w=8.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 1370 0 1 {name=l167 lab=nc}
+C {lab_pin.sym} 1340 1370 0 1 {name=l167 lab=vcmfb}
 C {lab_pin.sym} 1300 1400 0 1 {name=l168 lab=vcmfb}
 C {lab_pin.sym} 1340 1430 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 1340 1400 0 1 {name=l170 lab=vss}
-T {MN 8.75u/0.7u: CMFB output diode, 1:1 with M3A/B (same size, own mismatch draw): output CM up, less current, loads sink less, outputs back down} 1360 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1400 0 0 {name=MNC l=0.3u w=6.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1370 0 1 {name=l171 lab=vcmfb}
-C {lab_pin.sym} 1740 1400 0 1 {name=l172 lab=vcasn}
-C {lab_pin.sym} 1780 1430 0 1 {name=l173 lab=nc}
-C {lab_pin.sym} 1780 1400 0 1 {name=l174 lab=vss}
-T {MNC 6.25u/0.3u: cascode of the diode, as M4A/B: MN sees the loads Vds (no systematic ratio error)} 1800 1435 0 0 0.12 0.12 {}
+T {MN 8.75u/0.7u: diode at vcmfb, 1:1 with M3A/B (M3 mismatch is divided by the gain at y)} 1360 1435 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 1 {name=l175 lab=outp}
 C {lab_pin.sym} 0 1710 0 1 {name=l176 lab=vss}

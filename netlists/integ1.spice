@@ -39,16 +39,13 @@ xcs1n tp1n bp1n cap_cmim w=18.2u l=18.2u m=1
 * bottom plates sample the input: bootstrapped switches on p1d (every Vgs within VDD, Ron flat over the signal)
 xs1p vdd vss vinp bp1p p1d p1db bootsw
 xs1n vdd vss vinn bp1n p1d p1db bootsw
-* top plates to VREFN in phase 1: NMOS at 0.3 V, 3/0.13 about 800 ohm at ss 0 C; with bootsw and a 100 ohm
-* source the sampling tau is about 0.6 ns against 18 ns; kept small for little charge injection
+* top plates to VREFN in phase 1: NMOS 3/0.13, about 800 ohm at ss 0 C (tau 0.6 ns with bootsw), small for low injection
 xm1tp tp1p p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xm1tn tp1n p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-* top plates to the summing nodes in phase 2 (p side to sumn): inside the settling loop, 8/0.13 about 300 ohm
-* at ss 0 C, so Ron*Cs1 = 0.15 ns stays far above the loop's crossover
+* top plates to the summing nodes in phase 2 (p side to sumn): 8/0.13, 300 ohm, Ron*Cs1 0.15 ns beyond the loop's crossover
 xm2tp tp1p p2 sumn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 xm2tn tp1n p2 sump vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-* DAC, phase 2: p side to VREFP on dp (PMOS at 0.9 V, gate dpb) and to VREFN on dn (NMOS at 0.3 V); n side the
-* other way. In the settling path: PMOS 8/0.13 about 500 ohm, NMOS 6/0.13 about 400 ohm at ss 0 C (tau <= 0.25 ns)
+* DAC, phase 2 (p side VREFP on dp, VREFN on dn; n side the other way): PMOS 8/0.13 500 ohm, NMOS 6/0.13 400 ohm, tau <= 0.25 ns
 xmdpp vrefp dpb bp1p vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xmdnp bp1p dn vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xmdpn vrefp dnb bp1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
@@ -57,15 +54,12 @@ xmdnn bp1n dp vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 * ---- Cg = 12.8 fF each side: 2.87 um square (12.36 fF area + 0.46 fF perimeter) ----
 xcgp tgp bgp cap_cmim w=2.87u l=2.87u m=1
 xcgn tgn bgn cap_cmim w=2.87u l=2.87u m=1
-* top plates: to VREFN on p1, to the summing node on p2 (p side to sump: the -g*x2 cross-coupling).
-* 0.5/0.13: Cg is tiny, so about 5 kOhm gives tau < 0.1 ns and the least injection into the summing node
+* top plates: VREFN on p1, summing node on p2 (p side to sump: -g*x2); 0.5/0.13, 5 kOhm, tau < 0.1 ns, least injection
 xmg1p tgp p1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmg1n tgn p1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmg2p tgp p2 sump vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmg2n tgn p2 sumn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-* bottom plates: x2 in phase 1 (p1d), VCM in phase 2 (p2d), so their common mode is 0.6 V in both phases.
-* Long-L transmission gates, 1/1 each: about 20 kOhm at 0.6 V at ss 0 C, tau with 13 fF about 0.3 ns, which is
-* what the 4 kOhm rule is for; smaller than the Cs gates so x2 and the clocks see little load
+* bottom plates: x2 on p1d, VCM on p2d (0.6 V CM in both phases); TGs 1/1 + 1/1, 20 kOhm, tau 0.3 ns with 13 fF, light load on x2
 xmgsnp x2p p1d bgp vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xmgspp x2p p1db bgp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 xmgsnn x2n p1d bgn vss sg13_lv_nmos w=1u l=1u ng=1 m=1
@@ -75,16 +69,12 @@ xmgcpp vcm p2db bgp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 xmgcnn vcm p2d bgn vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xmgcpn vcm p2db bgn vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 
-* ---- reset (R1): summing nodes to VREFN (NMOS at 0.3 V), outputs shorted together (long-L TG); no switch
-* across Ci1. Each Ci1 half then holds VREFN against the output common mode that ota1's own CMFB sets (0.6 V):
-* x1 = 0 with no load on VCM. (Ties of each output to VCM, as first planned, let ota1 sink up to about 1 mA from
-* VCM at power-up while its outputs start low; VCM sagged below the CMFB pairs' range and the common-mode loop
-* latched with a VCM source of 500 ohm or more.)
-* 2/0.13: about 1.2 kOhm, holds the node against the OTA's input and Cs1's charge
+* ---- reset (R1): summing nodes to VREFN, outputs shorted together, no switch across Ci1, so x1 = 0 with no load on
+* VCM (ties to VCM latched the CM loop at power-up: Design failures, "Reset ties of the OTA outputs to VCM") ----
+* summing nodes: NMOS 2/0.13, 1.2 kOhm, holds the node against the OTA's input and Cs1's charge
 xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-* outputs: 12/1 NMOS + 12/1 PMOS, about 1.7 kOhm at 0.6 V at ss 0 C between outp and outn: loads ota1's
-* differential output so its offset leaves little difference on Ci1; long L for low Vth; not across Ci1
+* outputs: TG 12/1 + 12/1, 1.7 kOhm at ss 0 C, so ota1's offset leaves little difference on Ci1; long L for low Vth
 xmron outp rst outn vss sg13_lv_nmos w=12u l=1u ng=4 m=1
 xmrop outp rstb outn vdd sg13_lv_pmos w=12u l=1u ng=4 m=1
 

@@ -45,9 +45,7 @@ xm1tn tp2n p1 vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * top plates to the summing nodes in phase 2 (p side to sumn): in the settling loop, 4/0.13 about 600 ohm (0.15 ns)
 xm2tp tp2p p2 sumn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xm2tn tp2n p2 sump vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-* bottom plates in phase 2: each tied to VCM (which also shorts the halves together). Long-L TGs 6/1 + 6/1, about
-* 3.3 kOhm at 0.6 V at ss 0 C (<= 4 kOhm rule): tau with 0.25 pF about 0.8 ns, 20 tau in the 18 ns window.
-* No separate short between the halves: it would add a third gate (about 90 fF) on each of p2d and p2db
+* bottom plates to VCM in phase 2 (no extra short: 90 fF more on p2d): TGs 6/1 + 6/1, 3.3 kOhm at ss 0 C, tau 0.8 ns
 xmscnp vcm p2d bp2p vss sg13_lv_nmos w=6u l=1u ng=2 m=1
 xmscpp vcm p2db bp2p vdd sg13_lv_pmos w=6u l=1u ng=2 m=1
 xmscnn vcm p2d bp2n vss sg13_lv_nmos w=6u l=1u ng=2 m=1
@@ -66,15 +64,13 @@ xmdcnp vcm p1d bdp vss sg13_lv_nmos w=6u l=1u ng=2 m=1
 xmdcpp vcm p1db bdp vdd sg13_lv_pmos w=6u l=1u ng=2 m=1
 xmdcnn vcm p1d bdn vss sg13_lv_nmos w=6u l=1u ng=2 m=1
 xmdcpn vcm p1db bdn vdd sg13_lv_pmos w=6u l=1u ng=2 m=1
-* DAC, phase 2: p side to VREFP on dp (PMOS, gate dpb) and to VREFN on dn; n side the other way.
-* Cd2 is a quarter of Cs1: PMOS 4/0.13 about 1 kOhm, NMOS 3/0.13 about 800 ohm (tau about 0.13 ns)
+* DAC, phase 2 (p side VREFP on dp, VREFN on dn; n side the other way): PMOS 4/0.13 1 kOhm, NMOS 3/0.13 800 ohm, tau 0.13 ns
 xmdpp vrefp dpb bdp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmdnp bdp dn vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xmdpn vrefp dnb bdn vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmdnn bdn dp vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
-* ---- reset (R1): summing nodes to VREFN (NMOS 2/0.13 at 0.3 V), outputs shorted together (long-L TG, as in
-* integ1: no load on VCM, the output common mode is ota2's own CMFB's); none across Ci2 ----
+* ---- reset (R1): summing nodes to VREFN (NMOS 2/0.13), outputs shorted together (long-L TG); none across Ci2 ----
 xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * outputs: 6/1 + 6/1, about 3.3 kOhm: ota2 has half of ota1's currents, so half the gate loads it as much

@@ -1,0 +1,32 @@
+* mod_over: recovery from overload, the whole modulator on transistors (make levels). As mod, but the input is
+* 20 % beyond full scale (u = +1.2) from the release for 32 clocks and then steps to u = +0.25; the 256 clocks
+* after the step are counted. Prints density (the ideal loop, unbounded, gives 160/256 after the same sequence).
+.include mod_drive.inc
+
+* Input: u = +1.2 of full scale (0.96 / 0.24 V, beyond the references) until 32 clocks after the release (1570 ns,
+* mid phase 2), then +0.25; 0.6 V common mode, 100 ohm each side, 200 ps step.
+.param uov=1.2 u=0.25
+vip vips 0 pwl(0 0 100n {0.6 + 0.3 * uov} 1570n {0.6 + 0.3 * uov} 1570.2n {0.6 + 0.3 * u})
+rip vips vinp 100
+vin vins 0 pwl(0 0 100n {0.6 - 0.3 * uov} 1570n {0.6 - 0.3 * uov} 1570.2n {0.6 - 0.3 * u})
+rin vins vinn 100
+.save v(dout) v(vdd)
+
+* Tolerances and solver as in mod.
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.options klu trtol=10
+
+* Samples every 40 ns from the step (1570 ns): sample k (1..256) is the middle of phase 2 of counted clock k-1.
+.tran 40n 11820n 1570n 1n
+
+.control
+run
+linearize v(dout) v(vdd)
+let s = v(dout)[1,256]
+let thr = v(vdd)[1,256] / 2
+let ones = s gt thr
+let density = mean(ones)
+let ones_count = 256 * density
+print density ones_count
+.endc
+.end

@@ -1,0 +1,124 @@
+reudsm: the project's review table
+==================================
+
+Each finding of the design reviews of reudsm, with the run in this project that shows it handled, or marked open with
+its reason: the review of the plan (findings R1-R7), the second review of the plan (cases 1-3) and the review of the
+first circuit (findings F1-F4). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
+``signoff run`` of ``make test``; each figure names the run that made it and whether it comes from the schematic or the
+extracted layout of ota1.
+
+@RUN@
+
+Design review of the plan (R1-R7)
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 26 20
+
+   * - #
+     - finding, in short
+     - handled by
+     - shown by
+     - state
+   * - R1
+     - reset by a switch across Ci starves the PMOS pair; summing nodes must return to 0.3 V
+     - no switch across any Ci; rst ties both summing nodes of each integrator to VREFN (NMOS). Changed from the
+       plan: the OTA outputs are shorted to each other during reset, not tied to VCM (Design failures, "Reset ties of
+       the OTA outputs to VCM latched the common-mode loop"); dacsel holds both DAC controls low during reset
+     - ``mod`` prints the summing-node common mode one clock after release and at the last clock (``sum_cm_err_mv``,
+       the project's row ``sum_cm``, at most 50 mV, every corner)
+     - handled: @R1@
+   * - R2
+     - transmission gates at 0.6 V barely conduct at 1.08 V; sampling-switch distortion
+     - bootstrapped NMOS switches (``bootsw``) for Cs1 (input) and Cs2 (x1); the other mid-rail switches are long-L
+       transmission gates
+     - ``track`` at ss_cold and ff_hot: ``harm_db`` (the project's row ``track_harm``, at least 70 dB)
+     - handled: @R2@
+   * - R3
+     - the in-band error budget did not add up; SNDR must be judged at four tone bins
+     - the model prints ``sndr_db`` at four fixed bins
+     - the model is not built yet: the rows ``sndr`` and ``sndr_stretch`` are on the pending list
+     - open: the model is the next part of the specification's order of work
+   * - R4
+     - a tie at the first decision leaves the StrongARM metastable; both DAC controls could close together
+     - rst presets the SR latch to q = 1; clkgen holds the StrongARM clock low through the first p1 after release;
+       dacsel derives dp and dn from q alone and holds both low during reset
+     - ``quant`` at every corner: ``tie_ok`` = 1, ``held_ok`` = 1; ``mod`` at every corner (density)
+     - handled: @R4@
+   * - R5
+     - the StrongARM's NMOS pair at threshold at ss 0 C with a 0.6 V input
+     - input pair at L = 0.3 um (about 0.14 V of overdrive at ss_cold)
+     - ``quant`` at ss_cold: ``resolve_ns``
+     - handled: @R5@
+   * - R6
+     - CI did not fit: ``mod`` at most 4 minutes on one core at ss
+     - ``mod`` saves only dout, the summing nodes and the supply currents, runs at reltol 1e-3 with a 1 ns largest
+       step; KLU and trtol=40 (review of the first circuit, F3)
+     - the ``mod`` run time at each corner and CI's CPU and wall time, recorded in the closing note of each issue
+     - @R6@
+   * - R7
+     - slow-corner faults surfacing late
+     - ``int1_ac``, ``int1_step``, ``track`` and ``quant`` were run at ss_cold as well as tt as each block was built
+     - the figures at ss_cold in the datasheet and in the closing note of the first issue
+     - handled: @R7@
+
+Second review of the plan (cases 1-3)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 30
+
+   * - case
+     - in short
+     - state
+     - shown by
+   * - 1
+     - nothing set integ2's summing-node common mode: Cs2's bottom plates floated in phase 2 and Cd2's in phase 1
+     - fixed: Cd2's bottom plates are tied to VCM in phase 1, Cs2's and Cg's in phase 2 (long-L transmission gates),
+       so every branch's bottom plate is driven in both phases; @C1@
+     - ``cm`` prints ``sum2_cm_mv`` after 6 clocks at full swing under 20 mismatch samples at every corner (the
+       project's row ``sum2_cm_mismatch``, at most 50 mV); ``mod`` prints both integrators' summing-node common mode
+       at the first and the last clock (``sum_cm``)
+   * - 2
+     - SNDR can pass with the resonator missing or reversed, since the model keeps the ideal g
+     - not built yet: the model is the next part. Its rule, on the pending list: the model takes a1, a2, b2 and g,
+       with their signs, from clocked transistor simulations of integ1 and integ2 at each corner
+     - pending row ``model``
+   * - 3
+     - the decimator's 16-bit code is undefined and a signed reading wraps at positive full scale
+     - not built yet: the decimator is a later part. Its rule, on the pending list: two's complement output with
+       dout 1/0 read as +1/-1, saturating at +32767 (and -32768); the self-checking bench adds constant-one and
+       constant-zero streams with their expected codes written as numbers
+     - pending row ``decimator``
+
+Review of the first circuit (F1-F4)
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 30
+
+   * - #
+     - finding, in short
+     - state
+     - shown by
+   * - F1
+     - output common mode under mismatch misses 40 mV (ota1 53 mV, ota2 77 mV at ss_cold); the switched-capacitor
+       CMFB proposed is not the circuit that the specification names
+     - @F1@
+     - ``cm`` at every corner with 20 samples (rows ``ocm1``, ``ocm2``), the nominal part and the spread in the
+       datasheet; CM phase margins by ``int1_ac`` and ``int2_ac`` (rows ``ota1_cm_pm``, ``ota2_cm_pm``)
+   * - F2
+     - bootsw overstress: two inner nodes dip below vss at the clock edges, one device sees 1.52 V at ff_cold
+     - @F2@
+     - ``track`` at every corner: ``bootsw_vmax_v`` (the project's row ``bootsw_vmax``, at most 1.32 V)
+   * - F3
+     - R6 still open: ``mod`` takes about 10 minutes a corner against 4
+     - @F3@
+     - CI's CPU and wall time in the closing note; the ``mod`` run times above
+   * - F4
+     - the review table was at a path of the project's choosing
+     - fixed: this file, doc/design_review.rst, with the datasheet and the failure notes in doc/
+     - this file

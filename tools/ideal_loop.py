@@ -1,0 +1,42 @@
+"""The ideal loop of reudsm (architecture, section 1), for the densities that the transistor runs are set beside.
+
+    v[n]    = +1 if x2[n] >= 0 else -1
+    x1[n+1] = x1[n] + a1*(u[n] - v[n]) - g*x2[n]
+    x2[n+1] = x2[n] + a2*x1[n] - b2*v[n]
+    a1 = 1/4, a2 = 1/2, b2 = 1/4, g = 0.0064; u, v, x in units of 0.6 V differential; x1 = x2 = 0 at release.
+
+Usage: python3 tools/ideal_loop.py U [UOV NOV]
+  prints the density of the 256 decisions counted from release at a DC input U, or, with UOV and NOV, of the 256
+  decisions that follow NOV clocks at UOV (the overload), and the largest |x1|, |x2| over the run.
+"""
+import sys
+
+A1, A2, B2, G = 0.25, 0.5, 0.25, 0.0064
+
+
+def run(inputs):
+    """Decisions (+1/-1) and the largest state magnitudes for a list of inputs, one a clock, from zero states."""
+    x1 = x2 = 0.0
+    vs, peak1, peak2 = [], 0.0, 0.0
+    for u in inputs:
+        v = 1.0 if x2 >= 0 else -1.0
+        x1, x2 = x1 + A1 * (u - v) - G * x2, x2 + A2 * x1 - B2 * v
+        vs.append(v)
+        peak1, peak2 = max(peak1, abs(x1)), max(peak2, abs(x2))
+    return vs, peak1, peak2
+
+
+def main(argv):
+    if len(argv) not in (2, 4):
+        sys.exit(__doc__)
+    u = float(argv[1])
+    uov, nov = (float(argv[2]), int(argv[3])) if len(argv) == 4 else (u, 0)
+    vs, peak1, peak2 = run([uov] * nov + [u] * 256)
+    counted = vs[nov:]
+    ones = sum(1 for v in counted if v > 0)
+    print(f"u = {u:+.4f}, overload {uov:+.3f} for {nov} clocks: density = {ones / 256:.4f} ({ones}/256), "
+          f"ideal 0.5*(1+u) = {0.5 * (1 + u):.4f}, peak |x1| = {peak1:.3f}, |x2| = {peak2:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

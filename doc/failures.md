@@ -178,7 +178,7 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Fix: .nodeset on every copy's outputs (0.6 V) and summing nodes (0.3 V).
 - Run: `int2_ac` at every corner.
 
-## ocm1, ocm2: output common mode under mismatch, three attempts, still unmet
+## ocm1, ocm2: output common mode under mismatch, met after a fourth attempt
 - Symptom: over 20 fixed-seed mismatch samples the `cm` bench reads ota1's output common mode up to 66-68 mV from
   0.6 V (ss_cold, ss_hot) and ota2's up to 87.5 mV (ss_cold), against 40 mV; sigma 5-9 mV (ota1), 11-15 mV (ota2).
 - Cause: a DC mismatch analysis of ota1 alone at ss_cold (12 seeds, one device group at a time) puts the spread in the
@@ -195,7 +195,104 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   fast corners (42-52 mV) and the ff_hot CM phase margin 59 -> 55 degrees. Kept for the lower worst case.
 - Attempt 3: mirror devices at four times the area, the tail replica at twice the current: DC mismatch sigma 7.5 / 10.7
   mV, but ota2's CM phase margin 37.6 degrees at ff_hot. Dropped.
-- Next: a switched-capacitor CMFB driven by the phase clocks (no DC sensing error, no swing-dependent error); it
-  changes the OTA's ports and the integrators, so it is left for the next issue. The rows stay on the pending list.
-- Runs: `signoff sim signoff/reudsm.toml cm --corner CORNER --samples 20` at each corner; `int1_ac`, `int2_ac` at each
-  corner; the DC mismatch analysis on a copy of the `int2_ac` deck.
+- Split, before the fix (`cm`, 20 samples, schematic; nominal from a run without mismatch, `--samples 0`), in mV as
+  nominal / mean / sd / worst: ota1 ss_cold 15.4 / 29.5 / 13.0 / 53.2, ss_hot 20.8 / 28.6 / 7.6 / 44.8; ota2 ss_cold
+  18.4 / 25.7 / 19.4 / 77.2, tt 11.7 / 19.6 / 10.8 / 42.2. About 20-30 mV of the nominal error at tt and the fast corners
+  was the bench's VCM (10 kOhm, 20 pF) pushed up at power-up by the OTAs' vcm pins (mostly the replica MCR's gate
+  through RF/CF), decaying with 200 ns; a scratch copy of `cm` with the vcm pins isolated showed it.
+- Attempt 4 (the fix, review of the first circuit, F1): the CMFB gets gain of its own. Its load is a mirror (MX a diode
+  on the sensing side, MY copying it onto the reference side), so the two sides' currents are compared with each other
+  at a high-impedance node y, not against a bias copy of the tail. MY's gate gy is tied to x by RG (56 kOhm) and to y
+  by CG (0.49 pF): a mirror below about 5 MHz and a diode on y above, so the CM crossover stays where it was and a PI
+  zero sits near 5 MHz. Every error after y (M3 against MN, the tail against the CMFB current) is divided by the gain at
+  y. The replica stack (MR1, MR2, MCR, RF, CF), MNC, RPY and RPYM are gone, and so is MCR's start-up kick on VCM.
+  Worst over 20 samples: ocm1 53.2 -> 22.0 mV, ocm2 77.2 -> 20.8 mV (ss_hot). What is left: MX/MY and CMFB-tail
+  mismatch through RCA (sd 2-3.5 mV) and about -5 mV from y sitting 77 mV below x.
+- Dropped on the way: a current source at vcmfb (nominal -23 to +10 mV: its Vds against the tails', and this kit's NMOS
+  current moves 1.5-2.5 % per 100 mV even at L = 2-8 um); MN at 3/7 of M3 with 64/1 mirrors (CM margin 42-50 deg at
+  ff_hot, operating point failed at ff); a PI corner at 3.5 MHz (start-up not settled at the first read: 32.5 mV
+  nominal at ss_hot); a corner at 7 MHz (48.4 deg at ff_hot); degenerated MX/MY (-8 deg of margin); one tail per pair
+  with source resistors (off-side tail at 0.08 V at full swing).
+- Runs: `signoff sim signoff/reudsm.toml cm --schematic --corner CORNER --samples 0` (nominal) and `--samples 20` at
+  each corner; `int1_ac`, `int2_ac`, `int1_step` at each corner; a scratch DC deck of each OTA alone with its mismatch
+  switched on by device group.
+
+## ota1 layout: the generator's gate Metal2 strip too close to its own stripes
+- Symptom: 376 M2.b errors in the first drawn ota1.
+- Cause: with `conn_gates` and gate vias, the kit's MOS generator draws the gate's Metal2 strip 0.15 um from the
+  source and drain Metal2 stripes; the rule is 0.21 um.
+- Fix: `viasrc 80 viadrn 80`, so the stripe vias cover only the middle 80 % of each finger.
+- Run: `signoff run signoff/ota1.toml --only drc`.
+
+## ota1 layout: Magic's ntap type writes nBuLay
+- Symptom: NBL.b, NBL.c and NBL.d errors.
+- Cause: Magic's `ntap` type writes nBuLay (32/0) under the whole n-well.
+- Fix: well ties drawn as nsd/nsc and substrate ties as psd/psc.
+- Run: `signoff run signoff/ota1.toml --only drc`.
+
+## ota1 layout: dummies not dropped by LVS
+- Symptom: `signoff extract` found 6 NMOS and 4 PMOS more than the schematic; tail and tr unmatched.
+- Cause: one source/drain stripe of each dummy was left unconnected, so it was not a shorted dummy.
+- Fix: both stripes of every device, dummies too, connect to their net.
+- Run: `signoff extract signoff/ota1.toml ota1`.
+
+## ota1 layout: n-wells of different nets too close, EXTBlock notches, metal area at vias
+- Symptom: NW.b1 (1.8 um between n-wells on different nets), 11 EXTB.b, and M2.d / M3.d minimum-area errors.
+- Cause: gaps of 0.38-1.68 um between well segments and rows; EXTBlock copied from pSD shape by shape left notches,
+  with resistors too close together; lone 0.3 um via pads.
+- Fix: 3.6 um between well segments and 2.5 um between the resistor row's wells and the input-pair row; one EXTBlock
+  box per resistor over its pSD bounding box, 0.9 um between resistors; via pads 0.46 x 0.32 um along each layer's
+  direction, drops 0.32 um wide.
+- Run: `signoff run signoff/ota1.toml --only drc`.
+
+## mod: longer time steps stopped the slow corner
+- Symptom: with `.options klu trtol=40` (and 30, 20) `mod` stopped at ss_cold with "timestep too small ... trouble
+  with node vrefp" at 0.46-9.8 us; with trtol=40 alone (no KLU) too, at 9.8 us. reltol 2e-3 ran, but moved a decision
+  in 30 clocks.
+- Cause: a looser truncation-error bound lets the step grow across the reference-switch edges at the slow corner,
+  where Newton then fails to converge; the matrix solver is not the cause (KLU with the default trtol ran through).
+- Fix: KLU with trtol=10 (11 % fewer iterations than the default 7, the same decisions over 30 clocks at tt). A
+  profile of 30 clocks (ngspice `rusage all`) puts 92 % of the run in device evaluation, so the solver and the saved
+  nodes have little left to give: the cut is about 30 % (79 -> 61 s with KLU, 11 % more with trtol=10).
+- Run: `signoff sim signoff/reudsm.toml mod --corner ss_cold` with each setting (copies of the deck in build/), and
+  the 30-clock cut of the deck run by ngspice with `rusage all`.
+
+## bootsw: C1's bottom plate 0.2 V below vss at turn-on, 1.52 V across M8
+- Symptom: M8 saw 1.52 V (clk at 1.32 V, bot at -0.205 V) for about 0.15 ns after each p1d rising edge at ff_cold;
+  1.50 V at ff_hot, 1.42 V at tt (review of the first circuit, F2).
+- Cause: M3 lets go of bot on the same edge on which M5 connects C1's top to the switch gate. The gate's charge comes
+  from the top, which drops about 0.3 V, and C1 carries that drop onto the floating bot until the junctions clamp it
+  and M2 turns on.
+- Fix: M11 (4/0.13) holds bot at vss until the gate is up; its gate is dm inverted (M12 0.5/0.3, M13 0.3/0.13). A
+  clk-gated switch from the input to bot, tried first, lifted bot while M4 was still on and discharged C1 into vdd
+  (1.62 V across M4).
+- Run: `track` at the five corners; `bootsw_vmax_v` 1.525 -> 1.355 V at ff_cold.
+
+## quant_offset: "timestep too small" at the clock edge, node inp
+- Symptom: sample 19 of 20 at ss_hot stopped at 10.46 ns; the search went on with the previous measure's value.
+- Cause: the input nodes had only 50 ohm and the StrongARM gates on them, no capacitance.
+- Fix: ota2's output capacitance (30 fF a side) on the inputs, as in the modulator; tools/corners.py voids any sample
+  whose run reports an aborted analysis.
+- Run: `make mc`, quant_offset, ss_hot.
+
+## make corners: cm ran 20 mismatch samples at every corner
+- Symptom: the first `make corners` was heading for more than an hour.
+- Cause: `signoff sim` runs a sampled row's bench with its samples.
+- Fix: `--samples 0` for the corner runs; cm runs nominal there, and mismatch stays with `make mc`.
+- Run: `make corners`, first attempt, stopped.
+
+## bootsw: 10-40 mV past the rails at the fast corners after M11
+- Symptom: bootsw_vmax 1.355 V (ff_cold), 1.362 V (ff_hot) against 1.32 V after the fix above.
+- Cause: at turn-off nd fell 35-45 mV below vss, pulled by bot's 0.75 V fall through M11's gate-drain overlap; at
+  turn-on clkb's feedthrough and M10's channel charge pulled dm and g 20 mV below vss, and the gate's charging current
+  through M11 (4u) took bot 18 mV below vss.
+- Fix: M14 (2/0.13 MOS capacitor from clkb to nd), M15 (0.5/0.13 dummy of M10 on clk at dm), M11 8u, M12 1/0.3:
+  1.338 V (ff_cold), 1.331 V (ff_hot); track_harm >= 119 dB at all five corners; the boosted gate's peak 4-9 mV lower.
+- Still open (the row stays on the pending list): bot -17 mV at turn-off (g's fall through M2 while M3 holds bot), g
+  -11 mV at the p2d rising edge (the DAC step on Cs1's bottom plate through M1's overlap, held by M9 and M10 in
+  series), bot -10 mV at turn-on (the gate's charging current through M11). Each is current through a device that
+  holds a node; wider devices only shrink it. Attempts dropped: M11 8u and M12 1.5u without the cancelling devices
+  (1.359 / 1.365 V: nd fell further, showing M11's overlap as the path); M10 1u (1.342-1.353 V: a faster turn-off
+  pulled bot to -21 to -32 mV through M2); nd from a NAND of dm and clk with M8 to vss through a series device (its
+  inner node floated to -0.16 V, 1.48 V across M12).
+- Run: `signoff sim signoff/reudsm.toml track --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
