@@ -17,6 +17,8 @@ XRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 C       ?= tt
+# Python with KLayout's module (the layout's marker layers and plot); the machine sets PYTHON_EXE
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists typ test bench levels plots tables corners mc clean layout
 

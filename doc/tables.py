@@ -1,9 +1,10 @@
 """Prints the datasheet's table of figures by corner, in Markdown, from a sign-off run (make tables).
 
-It reads signoff/reudsm.toml (and the limits file it includes) for each row's figure, limit and unit, and
-build/signoff/reudsm/spec/values.csv, which `signoff run` (make test) writes, for the values. A row with mismatch
-samples shows its worst sample at each corner. Rows that were not measured show a dash. The table it prints is pasted
-into doc/datasheet.md and the README, which say so and name the run.
+It reads each configuration (signoff/reudsm.toml, signoff/ota1.toml, and the limits files they include) for each
+row's figure, limit and unit, and build/signoff/NAME/spec/values.csv, which `signoff run` (make test) writes, for the
+values and the netlist each was simulated on (schematic, or extracted where a drawn cell is in the bench). A row with
+mismatch samples shows its worst sample at each corner. Rows that were not measured show a dash. The tables it prints
+are pasted into doc/datasheet.md and the README, which say so and name the run.
 """
 
 import csv
@@ -15,29 +16,30 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
-def rows():
-    config = tomllib.loads((ROOT / "signoff" / "reudsm.toml").read_text())
+def rows(name):
+    config = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     return limits.get("spec", []) + config.get("spec", [])
 
 
 def values(path):
-    found = {}
+    found, views = {}, {}
     with open(path) as f:
         for entry in csv.DictReader(f):
             corner = entry["where"].split()[0]
             found.setdefault((entry["row"], corner), []).append(float(entry["value"]))
-    return found
+            views.setdefault(entry["row"], set()).add(entry["netlist"])
+    return found, views
 
 
-def main():
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "reudsm" / "spec" / "values.csv"
+def table(name, path):
     if not path.exists():
         sys.exit(f"tables: {path} is missing; run make test first")
-    measured = values(path)
-    print("| row | figure | limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
-    for row in rows():
+    measured, views = values(path)
+    print(f"Configuration {name} ({path}):\n")
+    print("| row | figure | limit | netlist | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS))
+    for row in rows(name):
         limit = " ".join(part for part in (f">= {row['min']:g}" if "min" in row else "",
                                            f"<= {row['max']:g}" if "max" in row else "") if part)
         unit = row.get("unit", "")
@@ -49,8 +51,16 @@ def main():
                 continue
             worst = max(got) if "max" in row and "min" not in row else min(got)
             cells.append(f"{worst:.4g}" + (f" ({len(got)} samples, worst)" if len(got) > 1 else ""))
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        print(f"| {name} | {row['figure']} | {limit} {unit} | " + " | ".join(cells) + " |")
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        view = ", ".join(sorted(views.get(row["name"], []))) or "-"
+        print(f"| {label} | {row['figure']} | {limit} {unit} | {view} | " + " | ".join(cells) + " |")
+    print()
+
+
+def main():
+    base = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"
+    for name in ("reudsm", "ota1"):
+        table(name, base / name / "spec" / "values.csv")
 
 
 if __name__ == "__main__":

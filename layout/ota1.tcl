@@ -12,7 +12,7 @@
 # Matching: input pair as 2 x 10 units in a 2-D common centroid (ABBAABBAAB over BAABBAABBA) with dummies at the ends;
 # first-stage loads M3A/M3B interdigitated finger by finger (ABBAABBAABBAAB) with dummies; second stages side by side
 # in the same orientation; CMFB pairs each ABBAABBAABBA; output sources M7A/M7B in 10-finger units crossed over two
-# rows (ABBA over BAAB); Miller capacitors the same size, stacked in the same orientation with the same tabs.
+# rows (ABBA over BAAB); Miller capacitors alike, stacked with the same tabs; CMFB mirror MX/MY as XYYXXYYX.
 
 set OUT [expr {[info exists env(OTA1_GDS)] ? $env(OTA1_GDS) : "build/layout/ota1_magic.gds"}]
 
@@ -131,18 +131,20 @@ proc depth {u} {
 # A row: orient, kind of well (n: psub, p: n-wells), segments {body units} drawn left to right from x0.
 proc row {chan orient rowkind yref segs {x0 1.0}} {
     set x $x0
-    # far extent of the row
-    set dmax 0
-    foreach seg $segs { foreach u [lindex $seg 1] { set dd [depth $u]; if {$dd > $dmax} { set dmax $dd } } }
-    # taps 1 um tall in n-wells, 0.6 um on the substrate, all on one line along the far side
+    # taps 1 um tall in n-wells, 0.6 um on the substrate, along the far side of each segment (LU.a: no p+ in an
+    # n-well more than 20 um from its tie, so a segment's taps follow its own depth, not its deepest neighbour's)
     set tapH [expr {$rowkind eq "p" ? 1.0 : 0.6}]
-    if {$orient eq "up"} {
-        set t1 [expr {$yref - $dmax - 0.4 - $tapH}]; set t2 [expr {$t1 + $tapH}]
-    } else {
-        set t1 [expr {$yref + $dmax + 0.4}]; set t2 [expr {$t1 + $tapH}]
-    }
+    set ext {}
     foreach seg $segs {
         lassign $seg body units
+        set dmax 0
+        foreach u $units { set dd [depth $u]; if {$dd > $dmax} { set dmax $dd } }
+        if {$orient eq "up"} {
+            set t1 [expr {$yref - $dmax - 0.4 - $tapH}]; set t2 [expr {$t1 + $tapH}]
+        } else {
+            set t1 [expr {$yref + $dmax + 0.4}]; set t2 [expr {$t1 + $tapH}]
+        }
+        lappend ext $t1 $t2
         # a segment of PMOS sits in its own n-well tied to its body net; any other on the substrate
         set wellkind [expr {[lindex $units 0 1] eq "p" ? "p" : "n"}]
         set xstart $x
@@ -179,7 +181,7 @@ proc row {chan orient rowkind yref segs {x0 1.0}} {
         # n-wells on different nets 1.8 um apart (NW.b1)
         set x [expr {$x + 3.6}]
     }
-    return [list $x [expr {min($t1, $t2)}] [expr {max($t1, $t2)}]]
+    return [list $x [tcl::mathfunc::min {*}$ext] [tcl::mathfunc::max {*}$ext]]
 }
 
 # The nets of a channel, in order of first use (tracks are stacked in that order from the lower row upward).
@@ -317,26 +319,28 @@ set MTA1 {MTA1 n 4 2 1 sa1 vbn rsa1}
 set MTA2 {MTA2 n 4 2 1 sa2 vbn rsa2}
 set MTB1 {MTB1 n 4 2 1 sb1 vbn rsb1}
 set MTB2 {MTB2 n 4 2 1 sb2 vbn rsb2}
-set MN   {MN n 2.5 0.7 7 nc vcmfb vss}
-set MNC  {MNC n 2.5 0.3 5 vcmfb vcasn nc}
-set MX   {MX p 4 0.5 4 x x vdd}
-set MY   {MY p 4 0.5 2 y y py}
-set MYM  {MYM p 4 0.5 5 vcmfb y pym}
-set MCR  {MCR n 4 1 24 vbn vcmf sr}
-set MB3  {MB3 n 4.125 2 2 sr vbn rb3}
+# CMFB current copy MN 17.5/0.7 ng 7, a diode at vcmfb, beside the second stages (same row as M3A/M3B's channel)
+set MN   {MN n 2.5 0.7 7 vcmfb vcmfb vss}
+# PMOS mirror MX (diode at x) and MY (gate gy), 32/0.5 ng 8 each, as 2-finger units XYYXXYYX with dummies; MYM
+# 32/0.5 ng 8 (gate y) beside them at the row's right end, next to the risers of y and vcmfb
+set MXY  [dict create X {p 4 0.5 2 x x vdd} Y {p 4 0.5 2 y gy vdd}]
+set PDUM4 {p 4 0.5 1 vdd vdd vdd}
+set MXYPAT XYYXXYYX
+set MYM  {MYM p 4 0.5 8 vcmfb y vdd}
+set MB3  {MB3 n 4 2 2 vbn vbn rb3}
 set MU   {MU n 2.5 0.3 1 vcasn vcasn mcas}
 set ML   {ML n 1 1 1 mcas vcasn vss}
 set MB1  {MB1 p 5 0.5 4 ib ib vdd}
 set MB4  {MB4 p 5 0.5 2 vcasn ib vdd}
-set M5R  {M5R p 5 0.5 4 tr ib vdd}
-set MR1  {MR1 p 5 0.5 4 vbn inp tr}
-set MR2  {MR2 p 5 0.5 4 vbn inn tr}
+set M5R  {M5R p 5 0.5 4 vbn ib vdd}
+# tail resistors over their devices MT*; RG beside MX/MY (short gy); RCA/RCB past MYM, next to the risers of sa*/sb*
 set RES_CMFB {
-    {RCA rhigh 0.5 8 sa1 sa2} {RCB rhigh 0.5 8 sb1 sb2}
     {RTA1 rppd 0.5 9.5 rsa1 vss} {RTA2 rppd 0.5 9.5 rsa2 vss} {RTB1 rppd 0.5 9.5 rsb1 vss} {RTB2 rppd 0.5 9.5 rsb2 vss}
-    {RB3 rppd 1 9.5 rb3 vss} {RPY rppd 1 9.5 py vdd} {RPYM rppd 2.5 9.5 pym vdd} {RF rhigh 0.5 12 vcm vcmf}
+    {RB3 rppd 1 9.5 rb3 vss}
 }
-set CAPS_CMFB {{CF 18.2 vcmf vss} {CRA 11.5 sa1 sa2} {CRB 11.5 sb1 sb2}}
+set RG   {RG rhigh 0.5 20 gy x}
+set RCAB {{RCA rhigh 0.5 6 sa1 sa2} {RCB rhigh 0.5 6 sb1 sb2}}
+set CAPS_CMFB {{CG 18 y gy} {CRA 16 sa1 sa2} {CRB 16 sb1 sb2}}
 
 # ---------------------------------------------------------------------------------------------------------------
 # Draw
@@ -346,31 +350,32 @@ load ota1
 
 set y 0
 # K1: second stages and the CMFB's current copy (R1), first-stage loads and cascodes (R2)
-set y [pair K1 $y n [list [list vss [list $M8A $M6A $M6B $M8B $MN $MNC]]] \
+set y [pair K1 $y n [list [list vss [list $M8A $M6A $M6B $M8B $MN]]] \
                   n [list [list vss [concat [list $M4A] [unitlist ABBAABBAABBAAB $M3 $NDUM] [list $M4B]]]]]
 set y [expr {$y + 0.6}]
 # K2: CMFB pairs A (R3) and B (R4) with their degenerated tails
 set y [pair K2 $y n [list [list vss [unitlist $CMPAT $CMA $NDUM]]] \
                   n [list [list vss [unitlist $CMPAT $CMB $NDUM]]]]
 set y [expr {$y + 0.6}]
-# K3: bias replica, cascode bias and the CMFB pairs' degenerated tails (R5); every resistor, and the CMFB's PMOS
-# diode and its mirror, each in its own n-well (R6)
-set y [pair K3 $y n [list [list vss [list $MCR $MB3 $MU $ML $MTA1 $MTA2 $MTB1 $MTB2]]] \
-                  n [list [list vss [concat [list $RZA $RZB] $RES_CMFB]] [list py [list $MY]] [list pym [list $MYM]]]]
+# K3: the CMFB pairs' degenerated tails, tail bias diode and cascode bias (R5); tail, bias and Miller resistors and
+# RG, the CMFB's PMOS mirror MX/MY and MYM in one n-well on vdd, then RCA/RCB (R6)
+set y [pair K3 $y n [list [list vss [list $MTA1 $MTA2 $MTB1 $MTB2 $MB3 $MU $ML]]] \
+                  n [list [list vss [concat $RES_CMFB [list $RZA $RZB $RG]]] \
+                          [list vdd [concat [unitlist $MXYPAT $MXY $PDUM4] [list $MYM]]] [list vss $RCAB]]]
 # R6's n-wells and P1's 1.8 um apart (NW.b1)
 set y [expr {$y + 2.5}]
-# K4: input pair (P1, P2) with the tail (P1) and the bias mirrors and replica pair (P2)
+# K4: input pair (P1, P2) with the tail (P1) and the bias mirrors (P2)
 set y [pair K4 $y p [list [list tail [unitlist ABBAABBAAB $PAIR $PDUM]] [list vdd [list $M5]]] \
-                  p [list [list tail [unitlist BAABBAABBA $PAIR $PDUM]] [list vdd [list $M5R $MB1 $MB4]] [list tr [list $MR1 $MR2]]]]
+                  p [list [list tail [unitlist BAABBAABBA $PAIR $PDUM]] [list vdd [list $M5R $MB1 $MB4]]]]
 set y [expr {$y + 1.5}]
-# K5: output sources crossed (P3, P4) and the CMFB's PMOS diode MX
+# K5: output sources crossed (P3, P4)
 set M7U {}
 foreach {r pat} {P3 ABBA P4 BAAB} {
     set us {}
     foreach c [split $pat ""] { lappend us [linsert [dict get $M7 $c] 0 M7$c[incr ::nd]] }
     dict set M7U $r $us
 }
-set ytop [pair K5 $y p [list [list vdd [concat [dict get $M7U P3] [list $MX]]]] \
+set ytop [pair K5 $y p [list [list vdd [dict get $M7U P3]]] \
                      p [list [list vdd [dict get $M7U P4]]]]
 
 # ---- risers: one Metal4 column in the right margin for each net in two or more channels or on a capacitor ----
