@@ -49,11 +49,11 @@ layout: netlists build/layout/ota1.gds
 doc/ota1_layout.png: build/layout/ota1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-typ: netlists
+typ: netlists build/layout/ota1.gds
 	signoff sim signoff/reudsm.toml mod --corner tt | tee build/typ.log
 	@grep -o "density=[0-9.eE+-]*" build/typ.log | head -1
 
-bench: netlists
+bench: netlists build/layout/ota1.gds
 	signoff sim signoff/reudsm.toml $(B) --corner $(C)
 
 test: netlists build/layout/ota1.gds
@@ -61,7 +61,7 @@ test: netlists build/layout/ota1.gds
 
 # The whole modulator at two more input levels (+0.6, -0.5 of full scale) and after 32 clocks at +1.2 (20 % beyond
 # full scale), at typical; each density beside the ideal loop's (tools/ideal_loop.py). Outside CI: about 3 runs of mod.
-levels: netlists
+levels: netlists build/layout/ota1.gds
 	@mkdir -p build/levels
 	signoff sim signoff/reudsm.toml mod --corner tt --at u=0.6,-0.5 --out build/levels/mod -j 2 > build/levels/mod.log 2>&1 & \
 	signoff sim signoff/reudsm.toml mod_over --corner tt --out build/levels/over -j 1 > build/levels/over.log 2>&1 & \
@@ -73,10 +73,10 @@ plots:
 	python3 doc/plots.py
 
 # tools/corners.py: one signoff sim per corner, two at a time (two cores); failures are listed in the tables too
-corners: netlists
+corners: netlists build/layout/ota1.gds
 	python3 tools/corners.py corners -j 2
 
-mc: netlists
+mc: netlists build/layout/ota1.gds
 	python3 tools/corners.py mc -j 2 --samples 20
 
 tables:
