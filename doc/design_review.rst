@@ -107,16 +107,25 @@ Review of the first circuit (F1-F4)
    * - F1
      - output common mode under mismatch misses 40 mV (ota1 53 mV, ota2 77 mV at ss_cold); the switched-capacitor
        CMFB proposed is not the circuit that the specification names
-     - @F1@
+     - handled: the CMFB keeps its two degenerated NMOS pairs and gets gain of its own from a mirror load (MX a diode on
+       the sensing side, MY copying it at the high-impedance node y, its gate AC-coupled by RG and CG for a PI zero
+       near 5 MHz); the replica stack, the vcm-side replica MCR and the diode-cascode MNC are gone. The switched-capacitor
+       proposal is withdrawn (Design failures, "ocm1, ocm2"). @F1RES@
      - ``cm`` at every corner with 20 samples (rows ``ocm1``, ``ocm2``), the nominal part and the spread in the
        datasheet; CM phase margins by ``int1_ac`` and ``int2_ac`` (rows ``ota1_cm_pm``, ``ota2_cm_pm``)
    * - F2
      - bootsw overstress: two inner nodes dip below vss at the clock edges, one device sees 1.52 V at ff_cold
-     - @F2@
+     - open: the cause (C1's bottom plate floating at the p1d edge, pulled 0.2 V below vss by the charge the gate takes
+       from C1's top) is mended by M11, which holds it until the gate is up; feedthrough cancellation (M14, M15)
+       followed. @F2RES@ The row stays on the pending list after three recorded attempts (Design failures, "bootsw:
+       10-40 mV past the rails")
      - ``track`` at every corner: ``bootsw_vmax_v`` (the project's row ``bootsw_vmax``, at most 1.32 V)
    * - F3
      - R6 still open: ``mod`` takes about 10 minutes a corner against 4
-     - @F3@
+     - open, in part: a profile of the run (ngspice ``rusage all`` over 30 clocks) puts 92 % of it in device evaluation;
+       KLU cut a 30-clock run from 79 to 61 s and trtol=10 took 11 % of the iterations off; trtol 20-40 stopped the
+       slow corner and reltol 2e-3 moved a decision, so neither is used (Design failures, "mod: longer time steps").
+       @F3RES@
      - CI's CPU and wall time in the closing note; the ``mod`` run times above
    * - F4
      - the review table was at a path of the project's choosing

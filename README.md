@@ -5,8 +5,10 @@ reudsm is a second-order, 1-bit switched-capacitor delta-sigma modulator IP on I
 (shown on the model, which is not built yet): it is the supply and thermal-diode monitor of an inference accelerator. The input is
 differential around 0.6 V with +/-0.6 V full scale, set by bench references of 0.9 V and 0.3 V.
 
-This tree holds the first transistor-level cut of the whole modulator: every block as transistors, judged on the
-schematic with estimated wire loads. The model, the decimator and the layout are later parts (see "Open items").
+This tree holds the whole modulator as transistors, every block judged at five corners of process, supply and
+temperature with fixed-seed mismatch where matching matters. The first integrator's OTA (ota1) is drawn in Magic and
+judged on its extracted netlist; the other blocks are schematics with junction areas and estimated wire loads. The
+model and the decimator are later parts (see "Open items").
 
 ## Block diagram
 
@@ -26,7 +28,8 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 | block | file | what it is |
 |---|---|---|
-| ota1, ota2 | cells/ota1.sch, cells/ota2.sch | fully differential two-stage Miller OTAs, PMOS input pair, cascoded loads, two-pair CMFB; ota2 is the half-current copy |
+| ota1, ota2 | cells/ota1.sch, cells/ota2.sch | fully differential two-stage Miller OTAs, PMOS input pair, cascoded loads, two-pair CMFB with a mirror load (gain of its own); ota2 is the half-current copy |
+| ota1 layout | layout/ota1.tcl | Magic Tcl with the kit's device generators: common-centroid input pair with dummies, interdigitated loads and CMFB pairs, mirrored Miller capacitors |
 | bootsw | cells/bootsw.sch | bootstrapped NMOS sampling switch (input and x1) |
 | strongarm, srlatch | cells/strongarm.sch, cells/srlatch.sch | StrongARM comparator and NAND SR latch |
 | clkgen, dacsel | cells/clkgen.sch, cells/dacsel.sch | non-overlapping two-phase clocks, StrongARM clock and reset timing; DAC controls |
@@ -64,23 +67,35 @@ The planted fault (ota1's Miller capacitors drawn 7 um in place of 23 um) is cau
 
 - `make typ`: the whole modulator as transistors at typical: VDD ramped from 0, reset, 256 counted clocks at +0.25 of
   full scale; prints the bitstream density (0.625 expected; 0.615-0.635 meets the row).
-- `make test`: netlists every leaf cell from its schematic, then runs `signoff run` whole on each configuration in
-  signoff/. This is the test command that CI (`.ci/run`) calls.
+- `make test`: netlists every leaf cell from its schematic, draws ota1, then runs `signoff run` whole on each
+  configuration in signoff/ (reudsm.toml: every row; ota1.toml: ota1's DRC, LVS, extraction and its extracted row).
+  This is the test command that CI (`.ci/run`) calls.
+- `make layout`: draws ota1 (layout/ota1.tcl), signs it off (DRC, LVS, extraction, the planted layout fault), and reruns
+  int1_ac and int1_step on the extracted netlist at every corner.
+- `make corners`: every bench but the whole-modulator ones at the five corners and at five crossings of the ranges
+  (signoff/crossings/reudsm_x.toml); prints a table (build/corners/table.md). About 30 minutes on 2 cores.
+- `make mc`: cm, ota_offset and quant_offset with 20 fixed-seed mismatch samples at each corner; prints mean, sd and
+  worst (build/mc/table.md). About 25 minutes on 3 cores.
+- `make levels`: the whole modulator at +0.6 and -0.5 of full scale and after 32 clocks at +1.2 (20 % beyond full
+  scale), at typical, beside the ideal loop (tools/ideal_loop.py). About 10 minutes on 3 cores.
 - `make bench B=quant C=ss_cold`: one bench at one corner.
+- `make plots`, `make tables`: the datasheet's plots and tables from the last `make test`.
+- `make sndr`, `make decim`: not written yet (the model and the decimator, see "Open items").
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), besides xschem, ngspice
-and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off; today the verdict is
-`SIGNOFF OPEN`, with every open item listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), besides xschem, ngspice,
+Magic, KLayout's Python module and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is
+signed off; today the verdict of signoff/reudsm.toml is `SIGNOFF OPEN`, with every open item listed in signoff/pending.
 
 ## Open items
 
 signoff/pending lists every row that fails today, with its figure and reason, and every part of the specification not
-built yet (the model, the agreement bench, the decimator, the layout, the make targets for corners, mismatch, layout and
-SNDR, and the planted faults still to come). CI prints it.
+built yet (the model and its agreement bench, the decimator, the model's and the logic's planted faults, the error
+budget and the whole modulator's area). CI prints it.
 
 ## Documents
 
-In doc/: the datasheet (figures by corner, power, plots, and what is estimated or not yet shown); the review table
-(each finding of the design reviews of the plan, with the run that shows it handled or why it is open); and the design
-failures (each failure met, with cause, fix and the run that showed it). `make plots` and `make tables` remake the
+In doc/: the datasheet (figures by corner, crossings, mismatch and offsets, input levels, ota1's layout, power, plots,
+and what is estimated or not yet shown); the review table, doc/design_review.rst (each finding of the design reviews,
+with the run that shows it handled or why it is open); and the design failures, doc/failures.md (each failure met, with
+cause, fix and the run that showed it). `make plots` and `make tables` remake the
 datasheet's plots and table from the last `make test`.

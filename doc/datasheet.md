@@ -1,9 +1,12 @@
-# reudsm datasheet (first transistor-level cut)
+# reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-Every figure here is from the schematic (leaf cells netlisted from xschem, levels above as SPICE, estimated wire loads
-and junction areas), simulated by `signoff run signoff/reudsm.toml` in the CI run of commit 185cbbe (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 934 s). No block is drawn yet, so no figure
-is from an extracted layout; the model is not built, so none is from the model.
+The figures by corner are from the CI run named in that section: `signoff run` of signoff/reudsm.toml and
+signoff/ota1.toml. ota1 is drawn (layout/ota1.tcl), so every bench that holds it simulates its extracted netlist
+(capacitance only); the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with
+junction areas and estimated wire loads. Each table says which. The crossings, mismatch and input-level tables are from
+`make corners`, `make mc` and `make levels` on commit 83c91f1, whose circuit and layout are the CI run's@SNAPNOTE@. The
+model is not built, so no figure is from the model.
 
 ## Operating conditions and pins
 
@@ -28,85 +31,149 @@ clock at ss_cold, against -0.1125 V and -0.1500 V).
 
 ## Figures by corner
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| ota1_gain | int1_ac.gain_db | >= 60 dB | 69.74 | 68.08 | 65.6 | 71.3 | 67.94 |
-| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | - | 227.7 | 144 | - | - |
-| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | - | 227.7 | 144 | - | - |
-| int1_settle | int1_step.settle_ns | <= 18 ns | 9.238 | 10.72 | 11.66 | 7.598 | 8.168 |
-| ota1_pm | int1_ac.pm_deg | >= 60 deg | 95.14 | 102.8 | 95.8 | 90.81 | 85.22 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | 84.98 | 97.91 | 83.59 | 74.28 | 55.21 |
-| ota2_pm | int2_ac.pm_deg | >= 60 deg | 97.62 | 106.5 | 99.32 | 93.95 | 89.51 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | 85.29 | 98.09 | 83.83 | 75.04 | 55.91 |
-| quant_resolve | quant.resolve_ns | <= 3 ns | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | 21.83 (20 samples, worst) | 53.21 (20 samples, worst) | 44.76 (20 samples, worst) | 23.05 (20 samples, worst) | 22.46 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | 42.18 (20 samples, worst) | 77.16 (20 samples, worst) | 41.74 (20 samples, worst) | 52.36 (20 samples, worst) | 42.56 (20 samples, worst) |
-| density_typ | mod.density | >= 0.615 <= 0.635  | 0.6211 | - | - | - | - |
-| density | mod.density | >= 0.615 <= 0.635  | 0.6211 | 0.625 | 0.625 | 0.625 | 0.625 |
-| power | mod.power_mw | <= 3.2 mW | 1.306 | - | - | - | - |
-| sndr | model.sndr_db | >= 56 dB | - | - | - | - | - |
-| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | - | - | - | - | - |
-| agree | agree.agree_pct_fs | <= 2 % | - | - | - | - | - |
-| decim_bench | decim.failures | <= 0  | - | - | - | - | - |
-| decim_reset | decim_reset.x_outputs | <= 0  | - | - | - | - | - |
-| decim_route | decim_flow.route_violations | <= 0  | - | - | - | - | - |
-| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | - | - | - | - | - |
-| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | - | - | - | - | - |
-| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | - | - | - | - | - |
-| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | - | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | - | 125.5 | - | - | 133.6 |
-| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
-| clk_p2_window | quant.p2w_ns | >= 18 ns | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
-| quant_tie | quant.tie_ok | >= 1  | 1 | 1 | 1 | 1 | 1 |
-| clkq_held | quant.held_ok | >= 1  | 1 | 1 | 1 | 1 | 1 |
-| sum_cm | mod.sum_cm_err_mv | <= 50 mV | 11.84 | 15 | 15.08 | 14.54 | 14.64 |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | 18.08 (20 samples, worst) | 35.34 (20 samples, worst) | 27.6 (20 samples, worst) | 13.62 (20 samples, worst) | 13.75 (20 samples, worst) |
+@CITABLE@
 
-The table is printed by doc/tables.py from the values that run wrote (`make tables`); a row with mismatch samples shows
-its worst sample. A dash is a corner where the row is not judged, or a row whose bench is not built yet (the model, the
-agreement bench and the decimator). Reading figures that no row judges, from the same run: ota1 draws 0.78 mW and ota2
-0.39 mW at tt (int1_ac, int2_ac operating points); the first integrator's step is 299.6 mV with a slew of 1.6 ns at tt;
-the quantizer's clock generator puts p1d 0.42 ns after p1 at tt.
+## Output common mode: nominal part and spread
+
+`cm` (both integrators clocked 6 cycles at full-scale swing, closed through the quantizer; the largest |CM - 600 mV|
+over the 12 phase ends) with ota1 extracted and ota2 schematic. Nominal: one run without mismatch (`make corners`,
+`--samples 0`); spread: 20 fixed-seed samples (`make mc`), on commit 83c91f1. mV:
+
+| corner | ocm1 nominal | ocm1 mean / sd / worst | ocm2 nominal | ocm2 mean / sd / worst |
+|---|---|---|---|---|
+| tt | 4.2 | 7.2 / 2.9 / 14.2 | 2.1 | 5.8 / 2.9 / 12.5 |
+| ss_cold | 8.6 | 10.1 / 2.4 / 14.5 | 8.3 | 11.4 / 3.7 / 17.4 |
+| ss_hot | 15.4 | 16.7 / 2.5 / 22.1 | 15.0 | 14.8 / 3.5 / 21.7 |
+| ff_cold | 5.1 | 6.9 / 2.5 / 13.4 | 4.0 | 6.1 / 2.9 / 13.8 |
+| ff_hot | 9.3 | 10.1 / 3.7 / 17.3 | 6.6 | 6.9 / 3.8 / 17.0 |
+
+Before the CMFB was given gain of its own (the first cut, schematic, CI run of 185cbbe), the same split read
+ota1 15.4 / 29.5 / 13.0 / 53.2 at ss_cold and ota2 18.4 / 25.7 / 19.4 / 77.2 (Design failures, "ocm1, ocm2"). The
+CMFB is two degenerated NMOS pairs with a mirror load (MX, MY) whose second device's gate is AC-coupled (RG, CG): the
+sensing and reference currents are compared at the high-impedance node y below a PI corner near 5 MHz, and every
+current-ratio error after y is divided by the gain there. What remains is MX/MY and CMFB-tail mismatch through the
+degeneration (sd 2.4-3.8 mV) and a nominal part that grows at ss_hot (15 mV), where the sensing pairs have the least
+headroom.
+
+## Offsets (untrimmed)
+
+`make mc` on commit 83c91f1: 20 fixed-seed mismatch samples at each corner; signed, input-referred, mV. Nominal offsets
+are zero (below 1e-9 mV). ota1 extracted, ota2 and the comparator schematic.
+
+| block (bench) | tt mean / sd / worst | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota1 (ota_offset: resistive DC loop, inputs at 0.3 V) | 0.08 / 1.28 / 3.25 | 0.08 / 1.29 / 3.30 | 0.07 / 1.25 / 3.17 | 0.08 / 1.28 / 3.26 | 0.07 / 1.23 / 3.13 |
+| ota2 (ota_offset) | -0.18 / 1.43 / 2.26 | -0.17 / 1.44 / 2.25 | -0.19 / 1.40 / 2.25 | -0.18 / 1.43 / 2.26 | -0.19 / 1.38 / 2.23 |
+| comparator, StrongARM + SR latch (quant_offset: 12-step binary search, 0.02 mV) | -0.69 / 8.21 / -15.4 | -0.54 / 8.40 / 16.2 | -0.62 / 10.0 / -18.0 | -0.75 / 7.63 / -15.0 | -0.91 / 8.31 / -16.9 |
+
+What they do to the modulator, from the loop equations (an estimate, not a transistor run): ota1's offset adds
+(a1 + g) Vos1 to x1 every clock and reaches the bitstream unshaped, as -(1 + g/a1) Vos1 = -1.026 Vos1; the
+comparator's moves the mean of x2 and reaches the input only through the resonator, -(g/a1) Vc = -0.026 Vc; ota2's
+shifts the mean of x1 and reaches the input only through integrator 1's leak (about 6e-4 Vos2). The input-referred DC
+offset of the bitstream is then about 0.1 mV mean and 1.3 mV sd (worst sample about 3.8 mV, 0.6 % of the 0.6 V full
+scale), set by ota1; the comparator's 8-10 mV sd is shaped to about 0.25 mV. No trim is provided; the power manager sees
+the offset as a fixed error of the reading.
+
+## Crossings of the ranges
+
+`make corners` on commit 83c91f1: every bench but the whole-modulator ones, nominal (no mismatch), at the five corners
+and five crossings (signoff/crossings/reudsm_x.toml): ss_cold_1v32 (slow, 0 C, 1.32 V), ff_hot_1v08 (fast, 110 C,
+1.08 V), ff_cold_1v08 (fast, 0 C, 1.08 V), ss_cold_pbcs (slow transistors, 0 C, 1.08 V, best-case resistors and
+capacitors), ff_hot_pwcs (fast transistors, 110 C, 1.32 V, worst-case resistors and capacitors). Rows as signoff judges
+them at each:
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_1v32 | ff_hot_1v08 | ff_cold_1v08 | ss_cold_pbcs | ff_hot_pwcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bootsw_vmax (V) | 1.23 | 1.154 | 1.125 | **1.338 missed** | **1.331 missed** | **1.358 missed** | 1.092 | 1.117 | 1.159 | **1.331 missed** |
+| clk_nonoverlap (ns) | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 | 0.7505 | 0.8263 | 0.7549 | 1.132 | 0.6326 |
+| clk_p2_window (ns) | 18.79 | 18.24 | 18.09 | 19.15 | 19 | 18.84 | 18.69 | 18.82 | 18.27 | 18.99 |
+| clkq_held | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| int1_settle (ns) | 8.938 | 10.73 | 11 | 7.148 | 6.568 | 10.69 | 4.968 | 6.918 | 7.058 | 11.02 |
+| ota1_cm_pm (deg) | 63.06 | 73.92 | 62.89 | 54.92 | **39.37 missed** | 73.05 | **38.05 missed** | 54.18 | 52.82 | 65.07 |
+| ota1_gain (dB) | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 | 70.83 | 64.17 | 68.19 | 68.22 | 67.69 |
+| ota1_pm (deg) | 85.31 | 91.74 | 87.72 | 80.3 | 76.58 | 89.28 | 76.68 | 80.85 | 82.03 | 86.82 |
+| ota1_ugf (MHz) | 203.4 | 218.6 | 140.6 | 236.3 | 159.6 | 243.8 | 153.1 | 220.5 | 203 | 161.3 |
+| ota1_ugf_stretch (MHz) | 203.4 | 218.6 | 140.6 | 236.3 | 159.6 | 243.8 | 153.1 | 220.5 | 203 | 161.3 |
+| ota2_cm_pm (deg) | 81.64 | 93.31 | 78.25 | 73.52 | 54.67 | 93.59 | 52.5 | 71.73 | 70.22 | 81.74 |
+| ota2_pm (deg) | 98 | 107.2 | 99.79 | 94.17 | 89.64 | 103.8 | 90.47 | 95.25 | 97.45 | 97.43 |
+| quant_resolve (ns) | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 | 0.6857 | 0.6362 | 0.6508 | 1.212 | 0.4697 |
+| quant_tie | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| track_harm (dB) | 129.9 | 119.5 | 128.9 | 130.4 | 137 | 133.1 | 130.5 | 126.3 | 118.6 | 134.4 |
+
+Every row but two is met at all ten. ota1_cm_pm misses on the extracted layout at ff_hot and at the crossing ff_hot_1v08
+(38.0 deg), and bootsw_vmax at the fast corners and ss_cold_1v32 (1.358 V): both are on the pending list, whose reasons
+cover the crossings too. Figures no row judges there: ota1's output common mode in `cm` (nominal) reads 38.9 mV at
+ss_cold_1v32 against 8.6 mV at ss_cold, close to the 40 mV that the specification holds under mismatch at the five
+corners; the crossings are run without mismatch, so that row is not judged there. int2_ac's swung copy, used only for
+its gain_sw_db reading, has settled to its full swing at every crossing in this run (vod_sw_mv 497.5-498.6 mV).
+
+## Input levels and overload
+
+`make levels` on commit 83c91f1, tt, the whole modulator as transistors (ota1 extracted), 256 counted clocks from
+reset; beside it the ideal loop (tools/ideal_loop.py, the equations above, unbounded states):
+
+| input | transistors: density (count of 256) | ideal loop | difference in input terms, 100 x 2 x (count difference)/256 |
+|---|---|---|---|
+| +0.25 of full scale (the rows' level; `mod` in CI) | see "Figures by corner" | 0.6250 (160) | - |
+| +0.6 of full scale | 0.7969 (204) | 0.7930 (203) | 0.8 % of full scale |
+| -0.5 of full scale | 0.2539 (65) | 0.2539 (65) | 0 |
+| +0.25 after 32 clocks at +1.2 (20 % beyond full scale) | 0.6367 (163) | 0.6250 (160) | 2.3 % of full scale |
+
+Both levels agree with the ideal loop within one count. After the overload the transistors' count is 3 above the ideal
+loop's: in the ideal loop the states run away without bound during the overload (x1 to 2.9, x2 to 10.8 full-scale
+units), while the OTAs clip near their output swing, so the two loops leave the overload from different states; the
+transistor loop recovers and counts within 1.2 % of the ideal +0.25 density over the 256 clocks that follow (the count
+moves by dx1/(2 a1) for a difference dx1 in the starting state).
+
+## Layout of ota1
+
+![ota1 layout](ota1_layout.png)
+
+ota1 as drawn by layout/ota1.tcl (Magic Tcl with the kit's device generators; `make layout`): rows of devices around
+routing channels, one Metal3 track a net in a channel. The input pair is a two-dimensional common centroid of 2 x 10
+two-finger units (ABBAABBAAB over BAABBAABBA) with dummies; the first-stage loads M3A/M3B are interleaved finger by
+finger with dummies; the second stages sit side by side in one orientation, M7A/M7B crossed over two rows; the CMFB
+pairs are each ABBAABBAABBA; MX, MY and MYM share one n-well (XYYXXYYX with dummies); the Miller capacitors are the same
+size and orientation. Substrate and well ties run along every row. Area @AREA@ um^2 (signoff's ota1.area_um2; the
+plan's target was 3600 um^2: the routing channels, up to 25 tracks, and the risers in the margin cost the difference).
+Extracted wiring capacitance @WIRING@ fF.
+
+DRC is the kit's KLayout deck through signoff (zero errors), LVS Magic and netgen through signoff (match). The kit's
+latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing rules
+M1.e/M1.f to M5.e/M5.f and TM2.b/TM2.bR are among the rules that signoff's DRC runs (its log lists each rule as it
+runs it), so the project writes no second check of them.
+
+Extracted beside schematic (int1_ac, int1_step, ota1 in its integrator):
+
+@EXTRACTED@
 
 ## Plots
 
 ![loop gain](int1_ac_loop.png)
 
 Differential loop gain of ota1 in its integrator, frozen in phase 2 with its feedback network and next stage attached
-(int1_ac, tt, schematic; `make plots` after `make test`).
+(int1_ac, tt, ota1 extracted; `make plots` after `make test`).
 
 ![states](mod_states.png)
 
-The two integrator states and the decision over the first 40 counted clocks at u = +0.25 (mod, tt, schematic, the same
-deck cut to 1.94 us).
+The two integrator states and the decision over the first 40 counted clocks at u = +0.25 (mod, tt, ota1 extracted,
+the same deck cut to 1.94 us).
 
 ## Power
 
-Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source:
-
-| source | tt | note |
-|---|---|---|
-| supply vdd | 1.222 mW | ota1 0.78 mW and ota2 0.39 mW of it (int1_ac, int2_ac operating points); clocks, DAC controls, quantizer and bias the rest |
-| vrefp | 0.058 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
-| vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
-| iref | 0.007 mW | 10 uA at the bias diode |
-| total (row power) | 1.306 mW | limit 3.2 mW; 1.13 mW at ss_cold, 1.50 mW at ff_hot (the same run, not judged there) |
+@POWER@
 
 ## What is not yet shown or is estimated
 
-- Output common mode under mismatch (rows ocm1, ocm2) is unmet: see the pending list and "Design failures".
-- Offsets are untrimmed and not yet reported as figures; the loop shapes them. The comparator's offset under mismatch
-  was -3 mV and +9 mV in two seeds at tt (a hand run of the quant deck, not a row).
+- ota1's common-mode loop phase margin on the extracted layout misses 50 degrees at ff_hot (pending list).
+- bootsw: the largest voltage across a device reaches 1.338 V at ff_cold and 1.331 V at ff_hot, above the 1.32 V
+  largest supply by 10-17 mV dips at the clock edges (pending list). The boosted gate against the substrate (gate-bulk
+  of M1, M2, M7 and M9's drain junction) reaches 1.61-1.86 V; those devices are inverted whenever it is high, so their
+  oxide sees Vgs and Vgd, which the row covers; `track` prints it apart as bootsw_vgsub_v.
 - No noise figure: ngspice has no periodic noise analysis and its devices are silent in transient; the error budget's
   amplifier-noise estimate from .noise is not done yet (pending).
-- bootsw: for under 0.2 ns at the clock edges two inner nodes dip below vss, where one device sees up to 1.32 V at
-  ss_cold and 1.52 V at ff_cold (1.32 V is the largest supply).
+- The offsets' effect on the bitstream is an estimate from the loop equations, not a transistor run.
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
-- The CMFB phase margins (cm_pm_deg) are read by AC on the OTA's vcm pin, which also reaches the bias replica MCR
-  through its 10 MHz low-pass: a scratch copy of ota1 with MCR's low-pass on a separate, quiet VCM read 61.0 degrees at
-  ff_hot and 86.5 at tt against the bench's 55.2 and 85.0, so the figures in the table are pessimistic by up to about
-  6 degrees at ff_hot.
 - `cm` takes about 20 s a run (closed through the real quantizer), over the 15 s that the design review budgeted.
-- The whole-modulator run (mod) takes 602 s (10.0 minutes) at ss_cold on one core of this run's fully loaded 8-core machine (587-630 s at the five corners), against the 4 minutes that the design review
-  budgeted (R6): not met.
+- @MODTIME@

@@ -296,3 +296,49 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   pulled bot to -21 to -32 mV through M2); nd from a NAND of dm and clk with M8 to vss through a series device (its
   inner node floated to -0.16 V, 1.48 V across M12).
 - Run: `signoff sim signoff/reudsm.toml track --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
+
+## ota1 layout: LU.a after the CMFB redraw
+- Symptom: DRC LU.a in 11 places (p+ in an n-well more than 20 um from its tie) at MX/MY.
+- Cause: a row's taps sat at the depth of its deepest device; RG (rhigh 0.5/20) put that row's taps 21 um from MX/MY.
+- Fix: each segment's taps follow that segment's own depth (layout/ota1.tcl, proc row).
+- Run: `signoff run signoff/ota1.toml`, first attempt after the redraw.
+
+## ota1 layout: no free column in a routing channel
+- Symptom: layout/ota1.tcl stopped with "no free column for vss/sa1/sa2 in K3".
+- Cause: the resistors' Metal4 drops (1.4 um pitch) crossed the channel over the single-finger tails' drops of the row
+  below.
+- Fix: the tails MT* first in their row, under their resistors RT*; RCA/RCB moved past MYM, next to their risers.
+- Run: `make build/layout/ota1.gds`.
+
+## ota1 extracted: CM phase margin 39 deg at ff_hot
+- Symptom: int1_ac cm_pm_deg on the extracted OTA 39.4 deg at ff_hot (row ota1_cm_pm, at least 50), 54.9 at ff_cold,
+  63.1 at tt, against 55.2 / 74.3 / 82.2 on the schematic. With the first CMFB the layout read 43.2 at ff_hot.
+- Cause: wire capacitance spread over the whole common-mode loop. At ff_hot, the schematic with groups of the
+  extracted capacitors added: devices alone -0.4 deg; wires on x, y, gy -7.6; on the pairs' sources sa*/sb* -5.8; on
+  the outputs and d1/d2 -6.1; on vcmfb, c1, c2 -4.2. The largest couplings: x-sa1 18.7 fF, y-sa2 19.1 fF, d2-outn
+  19.4 fF, vcmfb-outn 13.6 fF, sb1-outn 13.1 fF (Miller capacitor CCB's bottom plate over the rows), gy-z2 10.4 fF.
+- Tried: CG 30 x 30 um (ota2 15 x 30 um): 51.8 deg extracted at ff_hot, but cm at ss_hot over 20 samples read ocm1
+  48-72 mV and ocm2 43-60 mV (limit 40): the slower common-mode loop leaves more error at the phase ends. Reverted.
+  CRA/CRB 11 um or 22 um: worse than 16 um.
+- Runs: `signoff sim` of int1_ac with ota1's layout key at ff_hot, ff_cold, tt; cm at ss_hot with 20 samples.
+- Tried and not kept: the Miller nulling resistors RZA/RZB 5.25 -> 8 um long (rppd; about 2.1 k in ota1), so the
+  Miller zero moves from about 180 to about 110 MHz and adds phase lead at the CM crossover: 44.7 deg extracted at
+  ff_hot (the best figure met so far, still short of 50), but it lifts the differential crossover (f_u 219 -> 338 MHz
+  at ss_cold) and takes the differential margin at ss_cold from 91.7 to 61.8 deg, 1.8 deg above its row, with int2_ac
+  and the settling not rerun on it: not kept, so the design stays at the characterised 39.4 deg.
+- Tried: RZ 9 um: the differential pm_deg fell to 51.9 deg at ss_cold (row ota1_pm, at least 60), 55.4 at ff_cold,
+  58.3 at tt (the zero lifts the loop's crossover); 8 um read 61.9 at ss_cold. The CMFB mirror MX, MY, MYM at
+  L = 0.3 um instead of 0.5 um (40 % less gate capacitance on x, y, gy) with RZ 8 um: cm_pm_deg 50.4 deg at ff_hot
+  extracted, every int1_ac row met at all five corners, but cm at ss_cold read ocm1 37-71 mV over 20 samples (18 above
+  the 40 mV limit; ss_hot 23.0 mV): the shorter device's higher threshold at 0 C takes x down, and a sensing device
+  leaves saturation at full swing. Sample 19 with L back at 0.5 um read 12.2 mV. Reverted to 0.5 um.
+  Removing the largest extracted couplings one pair at a time (x-sa1 with y-sa2, d-out with vcmfb-out, sb1-outn with
+  gy-z2): about +1 deg each. A decoupling capacitor on vbn: -2.6 deg.
+- Runs: `signoff sim signoff/reudsm.toml int1_ac int2_ac` at all five corners on the extracted ota1; cm at ss_hot and
+  ss_cold with 20 samples; `signoff run signoff/ota1.toml` (DRC, LVS).
+- Where it stands: the row is on the pending list at 39.4 deg (ff_hot) and 38.0 deg at the crossing ff_hot_1v08. Each
+  attempt that reached 50 deg cost another row (ocm1 at ss_hot or ss_cold, or ota1_pm): the common-mode loop has
+  four poles of similar size after the CMFB pairs (x, y, vcmfb, the first stage's output), the layout adds 2-3 deg of
+  loss on each net, and the margin left on the schematic at ff_hot (55 deg) was too small to absorb it. The next step is
+  a CMFB with fewer high-impedance nodes in its path (the mirror load's sensing side driving the first-stage loads
+  directly) or a layout with the CMFB nets shielded from the Miller capacitors and from each other.
