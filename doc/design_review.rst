@@ -7,7 +7,9 @@ first circuit (findings F1-F4). Runs are ``signoff sim signoff/reudsm.toml BENCH
 ``signoff run`` of ``make test``; each figure names the run that made it and whether it comes from the schematic or the
 extracted layout of ota1.
 
-@RUN@
+Figures are from the CI run of commit 7a5b6f1 (``bash .ci/run`` on a fresh clone with an empty HOME, 2026-12-25,
+8 cores: ``make test`` 1608 s of wall time, 162.5 CPU-minutes), in which ota1 is simulated from its extracted layout and
+every other block from its schematic, unless a row says otherwise.
 
 Design review of the plan (R1-R7)
 ---------------------------------
@@ -28,13 +30,13 @@ Design review of the plan (R1-R7)
        the OTA outputs to VCM latched the common-mode loop"); dacsel holds both DAC controls low during reset
      - ``mod`` prints the summing-node common mode one clock after release and at the last clock (``sum_cm_err_mv``,
        the project's row ``sum_cm``, at most 50 mV, every corner)
-     - handled: @R1@
+     - handled: sum_cm_err_mv at most 17.2 mV (ff_hot) at every corner
    * - R2
      - transmission gates at 0.6 V barely conduct at 1.08 V; sampling-switch distortion
      - bootstrapped NMOS switches (``bootsw``) for Cs1 (input) and Cs2 (x1); the other mid-rail switches are long-L
        transmission gates
      - ``track`` at ss_cold and ff_hot: ``harm_db`` (the project's row ``track_harm``, at least 70 dB)
-     - handled: @R2@
+     - handled: harm_db 119.5 dB at ss_cold, 137.0 dB at ff_hot
    * - R3
      - the in-band error budget did not add up; SNDR must be judged at four tone bins
      - the model prints ``sndr_db`` at four fixed bins
@@ -45,23 +47,25 @@ Design review of the plan (R1-R7)
      - rst presets the SR latch to q = 1; clkgen holds the StrongARM clock low through the first p1 after release;
        dacsel derives dp and dn from q alone and holds both low during reset
      - ``quant`` at every corner: ``tie_ok`` = 1, ``held_ok`` = 1; ``mod`` at every corner (density)
-     - handled: @R4@
+     - handled: tie_ok = 1 and held_ok = 1 at every corner; density 0.621-0.625 at every corner
    * - R5
      - the StrongARM's NMOS pair at threshold at ss 0 C with a 0.6 V input
      - input pair at L = 0.3 um (about 0.14 V of overdrive at ss_cold)
      - ``quant`` at ss_cold: ``resolve_ns``
-     - handled: @R5@
+     - handled: resolve_ns 1.22 ns at ss_cold (limit 3, target 1.5)
    * - R6
      - CI did not fit: ``mod`` at most 4 minutes on one core at ss
      - ``mod`` saves only dout, the summing nodes and the supply currents, runs at reltol 1e-3 with a 1 ns largest
        step; KLU and trtol=40 (review of the first circuit, F3)
      - the ``mod`` run time at each corner and CI's CPU and wall time, recorded in the closing note of each issue
-     - @R6@
+     - open: ``mod`` took 14.2-14.9 minutes a corner in the CI run (five corners at once on the loaded 8-core machine, ota1
+       extracted), against 4 minutes; CI took 1608 s of wall time and 162.5 CPU-minutes on 8 cores, inside its 30-minute
+       aim
    * - R7
      - slow-corner faults surfacing late
      - ``int1_ac``, ``int1_step``, ``track`` and ``quant`` were run at ss_cold as well as tt as each block was built
      - the figures at ss_cold in the datasheet and in the closing note of the first issue
-     - handled: @R7@
+     - handled: at ss_cold int1_ac gain 67.3 dB, f_u 219 MHz, PM 91.7 deg (ota1 extracted); int1_step 10.7 ns; track 119.5 dB; quant 1.22 ns
 
 Second review of the plan (cases 1-3)
 -------------------------------------
@@ -77,7 +81,7 @@ Second review of the plan (cases 1-3)
    * - 1
      - nothing set integ2's summing-node common mode: Cs2's bottom plates floated in phase 2 and Cd2's in phase 1
      - fixed: Cd2's bottom plates are tied to VCM in phase 1, Cs2's and Cg's in phase 2 (long-L transmission gates),
-       so every branch's bottom plate is driven in both phases; @C1@
+       so every branch's bottom plate is driven in both phases; sum2_cm_mismatch worst 16.2 mV (ff_hot) over 20 samples; sum_cm worst 17.2 mV
      - ``cm`` prints ``sum2_cm_mv`` after 6 clocks at full swing under 20 mismatch samples at every corner (the
        project's row ``sum2_cm_mismatch``, at most 50 mV); ``mod`` prints both integrators' summing-node common mode
        at the first and the last clock (``sum_cm``)
@@ -110,14 +114,18 @@ Review of the first circuit (F1-F4)
      - handled: the CMFB keeps its two degenerated NMOS pairs and gets gain of its own from a mirror load (MX a diode on
        the sensing side, MY copying it at the high-impedance node y, its gate AC-coupled by RG and CG for a PI zero
        near 5 MHz); the replica stack, the vcm-side replica MCR and the diode-cascode MNC are gone. The switched-capacitor
-       proposal is withdrawn (Design failures, "ocm1, ocm2"). @F1RES@
+       proposal is withdrawn (Design failures, "ocm1, ocm2"). Met on the rows: ocm1 worst 22.1 mV and ocm2 worst 21.7 mV (ss_hot) over 20 samples at every corner (limit 40),
+       nominal and spread in the datasheet; ota2_cm_pm at least 54.7 deg (ff_hot). Open: the extracted layout of ota1
+       takes its common-mode margin to 39.4 deg at ff_hot (ota1_cm_pm, pending list; Design failures, "ota1 extracted:
+       CM phase margin")
      - ``cm`` at every corner with 20 samples (rows ``ocm1``, ``ocm2``), the nominal part and the spread in the
        datasheet; CM phase margins by ``int1_ac`` and ``int2_ac`` (rows ``ota1_cm_pm``, ``ota2_cm_pm``)
    * - F2
      - bootsw overstress: two inner nodes dip below vss at the clock edges, one device sees 1.52 V at ff_cold
      - open: the cause (C1's bottom plate floating at the p1d edge, pulled 0.2 V below vss by the charge the gate takes
        from C1's top) is mended by M11, which holds it until the gate is up; feedthrough cancellation (M14, M15)
-       followed. @F2RES@ The row stays on the pending list after three recorded attempts (Design failures, "bootsw:
+       followed. bootsw_vmax_v 1.230, 1.154, 1.125, 1.338, 1.331 V at tt, ss_cold, ss_hot, ff_cold, ff_hot (1.52 V at ff_cold
+       before); track_harm 119.5 dB at ss_cold, 137.0 dB at ff_hot. The row stays on the pending list after three recorded attempts (Design failures, "bootsw:
        10-40 mV past the rails")
      - ``track`` at every corner: ``bootsw_vmax_v`` (the project's row ``bootsw_vmax``, at most 1.32 V)
    * - F3
@@ -125,7 +133,8 @@ Review of the first circuit (F1-F4)
      - open, in part: a profile of the run (ngspice ``rusage all`` over 30 clocks) puts 92 % of it in device evaluation;
        KLU cut a 30-clock run from 79 to 61 s and trtol=10 took 11 % of the iterations off; trtol 20-40 stopped the
        slow corner and reltol 2e-3 moved a decision, so neither is used (Design failures, "mod: longer time steps").
-       @F3RES@
+       ``mod`` took 14.2-14.9 minutes a corner in the CI run, with ota1 extracted; CI 1608 s of wall time and 162.5
+       CPU-minutes on 8 cores. R6 stays open.
      - CI's CPU and wall time in the closing note; the ``mod`` run times above
    * - F4
      - the review table was at a path of the project's choosing

@@ -4,7 +4,7 @@ It takes a bench's run folder as signoff left it (run.sp, cells.spice and the .s
 line that writes the waveforms to a file, runs ngspice once more in a folder of its own under build/plots, and plots:
   doc/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
   doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (cut short)
-Each PNG names the bench, the corner and the view (schematic) in its title.
+Each PNG names the bench, the corner and the view (ota1 extracted, the rest schematic) in its title.
 """
 
 import os
@@ -65,7 +65,7 @@ def loop_gain():
     a.semilogx(f, mag)
     a.axhline(0, color="grey", lw=0.5)
     a.set_ylabel("|T| (dB)")
-    a.set_title("ota1 in integ1, phase 2: differential loop gain (int1_ac, tt, schematic)", fontsize=9)
+    a.set_title("ota1 in integ1, phase 2: differential loop gain (int1_ac, tt, ota1 extracted)", fontsize=9)
     b.semilogx(f, ph)
     b.axhline(-180, color="grey", lw=0.5)
     b.set_ylabel("phase (deg)")
@@ -92,7 +92,7 @@ def states():
     a.plot(t, x1[keep], label="x1 (V, differential)")
     a.plot(t, x2[keep], label="x2 (V, differential)")
     a.legend(fontsize=8)
-    a.set_title("the modulator at u = +0.25: states and decision (mod, tt, schematic)", fontsize=9)
+    a.set_title("the modulator at u = +0.25: states and decision (mod, tt, ota1 extracted)", fontsize=9)
     b.plot(t, dout[keep])
     b.set_ylabel("dout (V)")
     b.set_xlabel("clocks after the first counted p1")

@@ -2,7 +2,8 @@
 
 It reads each configuration (signoff/reudsm.toml, signoff/ota1.toml, and the limits files they include) for each
 row's figure, limit and unit, and build/signoff/NAME/spec/values.csv, which `signoff run` (make test) writes, for the
-values and the netlist each was simulated on (schematic, or extracted where a drawn cell is in the bench). A row with
+values. The netlist column says what was simulated: signoff's own word (schematic or layout) and, where the bench's run
+folder holds a cell extracted by Magic (its cells.spice says so), that cell's name. A row with
 mismatch samples shows its worst sample at each corner. Rows that were not measured show a dash. The tables it prints
 are pasted into doc/datasheet.md and the README, which say so and name the run.
 """
@@ -32,6 +33,16 @@ def values(path):
     return found, views
 
 
+def extracted_cells(spec_folder, bench):
+    """Cells that a bench's runs simulated from their extracted layout (the run folder's cells.spice names them)."""
+    found = set()
+    for cells in sorted((spec_folder / bench).glob("*/cells.spice"))[:1]:
+        for line in cells.read_text().splitlines():
+            if line.startswith("* ") and line.endswith(", extracted by Magic"):
+                found.add(line[2:].split(",")[0])
+    return found
+
+
 def table(name, path):
     if not path.exists():
         sys.exit(f"tables: {path} is missing; run make test first")
@@ -53,6 +64,9 @@ def table(name, path):
             cells.append(f"{worst:.4g}" + (f" ({len(got)} samples, worst)" if len(got) > 1 else ""))
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         view = ", ".join(sorted(views.get(row["name"], []))) or "-"
+        drawn = extracted_cells(path.parent, row["figure"].split(".")[0])
+        if drawn and view != "-":
+            view = f"{', '.join(sorted(drawn))} extracted, the rest schematic"
         print(f"| {label} | {row['figure']} | {limit} {unit} | {view} | " + " | ".join(cells) + " |")
     print()
 

@@ -38,30 +38,36 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the schematic (no block is drawn yet), from the CI run of commit 185cbbe (`bash .ci/run` on a fresh clone, 2026-12-25, 8 cores, 934 s); the worst corner is shown
-(the worst mismatch sample where the row has samples). The full table by corner is in the datasheet, section "Figures by corner".
+Each figure is from the CI run of commit 7a5b6f1 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25,
+8 cores: `make test` 1608 s of wall time, 162.5 CPU-minutes). ota1 is simulated from its extracted layout in every bench
+that holds it ("extracted" below); the other blocks from their schematics. The worst corner is shown (the worst mismatch
+sample where the row has samples). The full table by corner is in the datasheet, section "Figures by corner".
 
-| row | limit | worst | where | state |
-|---|---|---|---|---|
-| bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.6211 (159/256) | tt | met |
-| bitstream density, every corner | 0.615-0.635 | 0.6211; 0.625 (160/256) at the other four | tt | met |
-| modulator power | <= 3.2 mW | 1.306 mW | tt | met |
-| ota1 DC gain in its integrator | >= 60 dB | 65.6 dB | ss_hot | met |
-| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 144 MHz | ss_hot | met, stretch met |
-| integ1 settles to 0.4 % | <= 18 ns | 11.7 ns | ss_hot | met |
-| ota1 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 85.2 / 55.2 deg | ff_hot | met |
-| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 89.5 / 55.9 deg | ff_hot | met |
-| quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 53.2 mV | ss_cold | **unmet**, pending |
-| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 77.2 mV | ss_cold | **unmet**, pending |
-| SNDR (model), agreement, decimator rows | see the specification | not measured | - | not built yet, pending |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 125.5 dB | ss_cold | met |
-| clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | met |
-| latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | met |
-| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 15.1 mV | ss_hot | met |
-| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 35.3 mV | ss_cold | met |
+| row | limit | worst | where | view | state |
+|---|---|---|---|---|---|
+| bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.625 (160/256) | tt | ota1 extracted | met |
+| bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256); 0.625 at the other four | ss_cold | ota1 extracted | met |
+| modulator power | <= 3.2 mW | 1.330 mW | tt | ota1 extracted | met |
+| ota1 DC gain in its integrator | >= 60 dB | 65.4 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
+| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 140.6 MHz | ss_hot | extracted | met, stretch met |
+| integ1 settles to 0.4 % | <= 18 ns | 11.0 ns | ss_hot | extracted | met |
+| ota1 loop phase margin | >= 60 deg | 76.6 deg | ff_hot | extracted | met |
+| ota1 CMFB phase margin | >= 50 deg | 39.4 deg | ff_hot | extracted | **unmet**, pending (54.9-73.9 at the other corners) |
+| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 89.6 / 54.7 deg | ff_hot | schematic | met |
+| quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 22.1 mV | ss_hot | extracted | met |
+| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 21.7 mV | ss_hot | schematic | met |
+| SNDR (model), agreement, decimator rows | see the specification | not measured | - | - | not built yet, pending |
+| ota1 drawn: DRC, LVS, extraction, gain (signoff/ota1.toml) | zero errors, match, >= 60 dB | clean, match, 65.4 dB | ss_hot | extracted | SIGNOFF PASS; area 8647 um^2 |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 119.5 dB | ss_cold | schematic | met |
+| largest voltage across a bootsw device (project row, review F2) | <= 1.32 V | 1.338 V | ff_cold | schematic | **unmet**, pending (1.12-1.23 V at tt and ss) |
+| clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
+| latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
+| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 17.2 mV | ff_hot | ota1 extracted | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 16.2 mV | ff_hot | ota1 extracted | met |
 
-The planted fault (ota1's Miller capacitors drawn 7 um in place of 23 um) is caught: its phase-margin row fails.
+Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um (row
+ota2_pm fails), and in ota1's layout the cascode M4B's source strapped to c1 in place of c2 (LVS fails).
 
 ## Commands
 

@@ -1,11 +1,11 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run named in that section: `signoff run` of signoff/reudsm.toml and
+The figures by corner are from the CI run of commit 7a5b6f1 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, 8 cores: `make test` 1608 s of wall time, 162.5 CPU-minutes): `signoff run` of signoff/reudsm.toml and
 signoff/ota1.toml. ota1 is drawn (layout/ota1.tcl), so every bench that holds it simulates its extracted netlist
 (capacitance only); the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with
 junction areas and estimated wire loads. Each table says which. The crossings, mismatch and input-level tables are from
-`make corners`, `make mc` and `make levels` on commit 83c91f1, whose circuit and layout are the CI run's@SNAPNOTE@. The
+`make corners`, `make mc` and `make levels` on commit 83c91f1, whose circuit and layout are those of the CI run (7a5b6f1 changes only documents and the pending list). The
 model is not built, so no figure is from the model.
 
 ## Operating conditions and pins
@@ -31,7 +31,56 @@ clock at ss_cold, against -0.1125 V and -0.1500 V).
 
 ## Figures by corner
 
-@CITABLE@
+Printed by doc/tables.py (`make tables`) from the values of that run; a row with mismatch samples shows its worst
+sample; a dash is a corner where the row is not judged, or a row whose bench is not built yet (the model, the agreement
+bench and the decimator). "ota1 extracted, the rest schematic": the bench held ota1 from its extracted layout
+(capacitance only) and every other block from its schematic.
+
+Configuration reudsm (build/signoff/reudsm/spec/values.csv):
+
+| row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 |
+| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1 extracted, the rest schematic | - | 218.6 | 140.6 | - | - |
+| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1 extracted, the rest schematic | - | 218.6 | 140.6 | - | - |
+| int1_settle | int1_step.settle_ns | <= 18 ns | ota1 extracted, the rest schematic | 8.938 | 10.73 | 11 | 7.148 | 6.568 |
+| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1 extracted, the rest schematic | 85.31 | 91.74 | 87.72 | 80.3 | 76.58 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1 extracted, the rest schematic | 63.06 | 73.92 | 62.89 | 54.92 | 39.37 |
+| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1 extracted, the rest schematic | 98 | 107.2 | 99.79 | 94.17 | 89.64 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1 extracted, the rest schematic | 81.64 | 93.31 | 78.25 | 73.52 | 54.67 |
+| quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 14.22 (20 samples, worst) | 14.48 (20 samples, worst) | 22.07 (20 samples, worst) | 13.37 (20 samples, worst) | 17.31 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 12.49 (20 samples, worst) | 17.38 (20 samples, worst) | 21.74 (20 samples, worst) | 13.83 (20 samples, worst) | 17.04 (20 samples, worst) |
+| density_typ | mod.density | >= 0.615 <= 0.635  | ota1 extracted, the rest schematic | 0.625 | - | - | - | - |
+| density | mod.density | >= 0.615 <= 0.635  | ota1 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
+| power | mod.power_mw | <= 3.2 mW | ota1 extracted, the rest schematic | 1.331 | - | - | - | - |
+| sndr | model.sndr_db | >= 56 dB | - | - | - | - | - | - |
+| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | - | - | - | - | - | - |
+| agree | agree.agree_pct_fs | <= 2 % | - | - | - | - | - | - |
+| decim_bench | decim.failures | <= 0  | - | - | - | - | - | - |
+| decim_reset | decim_reset.x_outputs | <= 0  | - | - | - | - | - | - |
+| decim_route | decim_flow.route_violations | <= 0  | - | - | - | - | - | - |
+| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | - | - | - | - | - | - |
+| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | - | - | - | - | - | - |
+| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | - | - | - | - | - | - |
+| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | - | - | - | - | - | - |
+| track_harm | track.harm_db | >= 70 dB | schematic | - | 119.5 | - | - | 137 |
+| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.23 | 1.154 | 1.125 | 1.338 | 1.331 |
+| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
+| clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
+| quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
+| clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1 extracted, the rest schematic | 12.55 | 9.722 | 10.99 | 16.7 | 17.17 |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1 extracted, the rest schematic | 10.06 (20 samples, worst) | 11.68 (20 samples, worst) | 13.05 (20 samples, worst) | 12.48 (20 samples, worst) | 16.19 (20 samples, worst) |
+
+Configuration ota1 (build/signoff/ota1/spec/values.csv):
+
+| row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| ota1_gain_extracted | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 |
+
+Reading figures that no row judges, from the same run: ota1 draws 0.79 mW and ota2 0.40 mW at tt (int1_ac, int2_ac
+operating points); the first integrator's step is 301 mV with a slew of 1.37 ns at tt (int1_step).
 
 ## Output common mode: nominal part and spread
 
@@ -134,9 +183,9 @@ routing channels, one Metal3 track a net in a channel. The input pair is a two-d
 two-finger units (ABBAABBAAB over BAABBAABBA) with dummies; the first-stage loads M3A/M3B are interleaved finger by
 finger with dummies; the second stages sit side by side in one orientation, M7A/M7B crossed over two rows; the CMFB
 pairs are each ABBAABBAABBA; MX, MY and MYM share one n-well (XYYXXYYX with dummies); the Miller capacitors are the same
-size and orientation. Substrate and well ties run along every row. Area @AREA@ um^2 (signoff's ota1.area_um2; the
+size and orientation. Substrate and well ties run along every row. Area 8647.1 um^2 (signoff's ota1.area_um2; the
 plan's target was 3600 um^2: the routing channels, up to 25 tracks, and the risers in the margin cost the difference).
-Extracted wiring capacitance @WIRING@ fF.
+Extracted wiring capacitance 1147 fF.
 
 DRC is the kit's KLayout deck through signoff (zero errors), LVS Magic and netgen through signoff (match). The kit's
 latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing rules
@@ -145,7 +194,24 @@ runs it), so the project writes no second check of them.
 
 Extracted beside schematic (int1_ac, int1_step, ota1 in its integrator):
 
-@EXTRACTED@
+| figure | view | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| int1_ac.gain_db (dB) | schematic | 69.71 | 67.34 | 65.37 | 71.26 | 67.52 |
+| | extracted | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 |
+| int1_ac.ugf_mhz (MHz) | schematic | 218.7 | 237.8 | 147.8 | 257.5 | 170.8 |
+| | extracted | 203.4 | 218.6 | 140.6 | 236.3 | 159.6 |
+| int1_ac.pm_deg (deg) | schematic | 95.62 | 103.5 | 96.35 | 91.18 | 85.57 |
+| | extracted | 85.31 | 91.74 | 87.72 | 80.3 | 76.58 |
+| int1_ac.cm_pm_deg (deg) | schematic | 82.15 | 93.88 | 78.38 | 74.27 | 55.19 |
+| | extracted | 63.06 | 73.92 | 62.89 | 54.92 | **39.37** |
+| int1_step.settle_ns (ns) | schematic | 9.198 | 10.61 | 11.56 | 7.528 | 8.068 |
+| | extracted | 8.938 | 10.73 | 11.0 | 7.148 | 6.568 |
+
+Extracted: the CI run above. Schematic: `signoff sim signoff/reudsm.toml int1_ac int1_step --schematic` on the same
+circuit before ota1's estimated wire loads were taken out of its schematic (eight cparasitic of 2-5 fF on outp, outn,
+d1, d2, tail, vcmfb, y, vbn), run while the CMFB was changed (Design failures, "ocm1, ocm2"). The layout costs 7-8 % of
+the unity-gain frequency, 8-10 degrees of differential margin and 15-20 degrees of common-mode margin; the last takes
+ota1_cm_pm below its row at ff_hot (pending list; Design failures, "ota1 extracted: CM phase margin").
 
 ## Plots
 
@@ -161,7 +227,15 @@ the same deck cut to 1.94 us).
 
 ## Power
 
-@POWER@
+Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run:
+
+| source | tt | note |
+|---|---|---|
+| supply vdd | 1.247 mW | ota1 0.79 mW and ota2 0.40 mW of it (int1_ac, int2_ac operating points); clocks, DAC controls, quantizer and bias the rest |
+| vrefp | 0.058 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
+| vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
+| iref | 0.007 mW | 10 uA at the bias diode |
+| total (row power) | 1.330 mW | limit 3.2 mW; 1.158 mW at ss_cold, 1.515 mW at ff_hot (the same run, not judged there) |
 
 ## What is not yet shown or is estimated
 
@@ -176,4 +250,7 @@ the same deck cut to 1.94 us).
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
 - `cm` takes about 20 s a run (closed through the real quantizer), over the 15 s that the design review budgeted.
-- @MODTIME@
+- The whole-modulator run (mod) took 14.2-14.9 minutes of wall time at each corner in the CI run (five corners at once
+  on the loaded 8-core machine; ota1's extracted netlist has more nodes than its schematic), against the 4 minutes that
+  the design review budgeted (R6): not met. KLU and trtol=10 cut a 30-clock profile by about 30 %; 92 % of the run is
+  device evaluation (Design failures, "mod: longer time steps stopped the slow corner").
