@@ -56,7 +56,7 @@ T {RD1: upper half, first 2.5 k segment (1/9.6): 4 equal segments match the halv
 C {sg13g2_pr/rppd.sym} 1260 130 0 0 {name=RD2 w=1u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 100 0 1 {name=l27 lab=d1}
 C {lab_pin.sym} 1260 160 0 1 {name=l28 lab=vcm}
-T {RD2: upper half, second segment: 5 k per half, 60 uA (36 uW) from 0.6 V of reference; 2.5 k Thevenin, so the switch bottom plates tied to VCM (0.75 pF) and power-up cannot drag VCM away} 1280 165 0 0 0.12 0.12 {}
+T {RD2: upper half, second segment: 5 k a half, 60 uA; 2.5 k Thevenin holds VCM against 0.75 pF of bottom plates} 1280 165 0 0 0.12 0.12 {}
 C {sg13g2_pr/rppd.sym} 1460 0 0 0 {name=RD3 w=1u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 -30 0 1 {name=l29 lab=vcm}
 C {lab_pin.sym} 1460 30 0 1 {name=l30 lab=d2}
@@ -68,7 +68,7 @@ T {RD4: lower half, second segment} 1480 165 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1880 0 0 0 {name=CD model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 -30 0 1 {name=l33 lab=vcm}
 C {lab_pin.sym} 1880 30 0 1 {name=l34 lab=vss}
-T {CD: decoupling 6 pF, ten times the bottom-plate charge that VCM serves each clock; 2.5 k x 6 pF = 15 ns, so VCM follows the reference ramp within a few clocks} 1900 35 0 0 0.12 0.12 {}
+T {CD: 6 pF, ten times the bottom plates VCM serves; 2.5 k x 6 pF = 15 ns follows the reference ramp in a few clocks} 1900 35 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l35 lab=vcm}
 C {lab_pin.sym} 0 550 0 1 {name=l36 lab=vss}

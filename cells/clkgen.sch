@@ -76,7 +76,7 @@ T {x12: non-overlap delay, first part: sd3 cell (0.28 ns at ff 0 C)} 840 -400 0 
 C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1100 -450 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1060 -450 0 0 {name=l27 sig_type=std_logic lab=f1a}
 C {lab_pin.sym} 1140 -450 0 0 {name=l28 sig_type=std_logic lab=f1}
-T {x13: non-overlap delay, second part: sd2 cell (0.14 ns at ff 0 C); with x4, x15, x16 p2 rises >= 0.5 ns after p1d fell at ff 0 C, and p2 stays >= 18 ns wide at ss 110 C} 1040 -400 0 0 0.2 0.2 {}
+T {x13: non-overlap delay, sd2 cell (0.14 ns at ff 0 C): >= 0.5 ns non-overlap at ff 0 C, p2 >= 18 ns at ss 110 C} 1040 -400 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 300 150 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 260 150 0 0 {name=l29 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 340 150 0 0 {name=l30 sig_type=std_logic lab=m2}
@@ -120,7 +120,7 @@ T {x24: not rst, size 2: drives the flag's D and RESET_B} -60 750 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 650 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 650 0 0 {name=l49 sig_type=std_logic lab=flag}
 C {lab_pin.sym} 240 650 0 0 {name=l50 sig_type=std_logic lab=rsto}
-T {x25: rsto = not flag, size 4 (~90 fF of reset-switch gates and wire): the integrators stay in reset through the first p1 after release and leave it at that p1's end, so the first charge moves in a whole phase 2 with v = +1 (release mid phase 2 would enable the DAC mid-phase)} 140 700 0 0 0.2 0.2 {}
+T {x25: rsto = not flag, size 4 for ~90 fF of reset gates: reset ends with the first p1 after release, so the first charge moves in a whole phase 2} 140 700 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} 200 750 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 750 0 0 {name=l51 sig_type=std_logic lab=flag}
 C {lab_pin.sym} 240 750 0 0 {name=l52 sig_type=std_logic lab=rstob}

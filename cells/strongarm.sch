@@ -24,7 +24,7 @@ C {lab_pin.sym} -180 220 0 0 {name=l5 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -220 250 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -180 280 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -180 250 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {M1: input, 4/0.3: L = 0.3 lowers Vth to ~0.46 V at ss 0 C (0.14 V overdrive at 0.6 V); offset a few mV (two mismatch samples at tt: -3, +9 mV), shaped by the loop} -160 240 0 0 0.2 0.2 {}
+T {M1: input, 4/0.3: L = 0.3 for lower Vth, 0.14 V overdrive at 0.6 V at ss 0 C (offset sd 8 mV, shaped by the loop)} -160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M2 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l9 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 180 250 0 0 {name=l10 sig_type=std_logic lab=inn}
