@@ -67,6 +67,8 @@ levels: netlists build/layout/ota1.gds
 	signoff sim signoff/reudsm.toml mod_over --corner tt --out build/levels/over -j 1 > build/levels/over.log 2>&1 & \
 	wait
 	@cat build/levels/mod.log build/levels/over.log
+	@test $$(grep -c "density=" build/levels/mod.log) -eq 2 && grep -q "density=" build/levels/over.log \
+	  || { echo "levels: a run gave no density"; exit 1; }
 	@for a in "0.6" "-0.5" "0.25 1.2 32"; do python3 tools/ideal_loop.py $$a; done | tee build/levels/ideal.log
 
 plots:
