@@ -29,7 +29,8 @@ rrst rsts rst 50
 
 xq vdd 0 inp inn clkq rst q dout quantizer
 * loads: dacsel on q (idle), the decimator input and wire on dout
-vp2d p2d 0 0
+vp2d p2ds 0 0
+rp2d p2ds p2d 50
 vrstb rstbs 0 {vdd}
 rrstb rstbs rstb 50
 xds vdd 0 q p2d rstb dp dpb dn dnb dacsel
@@ -41,18 +42,26 @@ cdout dout 0 10f
 let lo = -40e-3
 let hi = 40e-3
 let k = 0
+let bad = 0
 while k < 12
   let mid = (lo + hi) / 2
   alterparam vid = $&mid
   reset
   tran 0.1n 35n 0 0.2n
+* a failed measure keeps its old value: qend is set out of range first, and a decision that stays so voids the run
+  let qend = -1
   meas tran qend find v(q) at=35n
+  let bad = bad + (qend lt 0)
   let up = qend gt 0.5 * v(vdd)[0]
   let hi = up * mid + (1 - up) * hi
   let lo = up * lo + (1 - up) * mid
   let k = k + 1
 end
 let comp_vos_mv = 500 * (lo + hi)
-print comp_vos_mv
+if bad > 0
+  echo "quant_offset: a decision run gave no value; no figure is printed"
+else
+  print comp_vos_mv
+end
 .endc
 .end

@@ -272,7 +272,8 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Symptom: sample 19 of 20 at ss_hot stopped at 10.46 ns; the search went on with the previous measure's value.
 - Cause: the input nodes had only 50 ohm and the StrongARM gates on them, no capacitance.
 - Fix: ota2's output capacitance (30 fF a side) on the inputs, as in the modulator; tools/corners.py voids any sample
-  whose run reports an aborted analysis.
+  whose run reports an aborted analysis, and the deck itself prints no figure when a decision's measure fails (each
+  measure starts from an out-of-range value, since a failed measure keeps its old one).
 - Run: `make mc`, quant_offset, ss_hot.
 
 ## make corners: cm ran 20 mismatch samples at every corner
