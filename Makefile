@@ -1,6 +1,6 @@
 # reudsm: build the leaf-cell netlists from their schematics, run benches and sign off.
 #   make typ                 the whole modulator at typical; prints the bitstream density
-#   make test                netlists, then `signoff run` whole on each configuration in signoff/
+#   make test                netlists, the SNDR estimator's tests, then `signoff run` whole on each signoff/ config
 #   make bench B=quant C=ss_cold   one bench at one corner (C defaults to tt)
 #   make levels              the modulator at +0.6, -0.5 and after overload, beside the ideal loop (outside CI)
 #   make netlists            xschem netlists of every leaf cell into build/cells/
@@ -9,6 +9,13 @@
 #   make corners             every bench but mod at the five corners and the crossings; table in build/corners/
 #   make mc                  cm, ota_offset, quant_offset with 20 fixed-seed mismatch samples a corner; build/mc/
 #   make layout              draw ota1 (layout/ota1.tcl), sign it off (signoff/ota1.toml), rerun int1_ac and int1_step on it
+#   make sndr [C=ss_cold]    the model's fits at a corner (both slow corners by default), then SNDR over 8192 clocks
+#   make area                the whole modulator's area: ota1 drawn, the rest estimated from device footprints
+#   make decim               the sinc3 decimator: synthesis check, then its bench, reset test and OpenROAD flow (signoff sim)
+#   make decim-synth OUT=D   rtl/reudsm_decim.sv through yosys (read_slang, synth, check -assert); log and cell count in D
+#   make decim-bench OUT=D   benches/decim_tb.sv around model/reudsm_model.sv; prints failures = N (signoff bench decim)
+#   make decim-reset OUT=D   benches/decim_reset_tb.sv; prints x_outputs = N (signoff bench decim_reset)
+#   make decim-flow OUT=D    flow/run.sh D: ORFS on sg13g2_stdcell, then violations and slack at slow and fast (decim_flow)
 
 CELLS   := ota1 ota2 strongarm srlatch clkgen dacsel bootsw bias
 SCH     := $(CELLS:%=cells/%.sch)
@@ -20,7 +27,7 @@ C       ?= tt
 # Python with KLayout's module (the layout's marker layers and plot); the machine sets PYTHON_EXE
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists typ test bench levels plots tables corners mc clean layout
+.PHONY: all netlists typ test bench levels plots tables corners mc clean layout sndr area decim decim-synth decim-bench decim-reset decim-flow
 
 all: netlists
 
@@ -42,26 +49,37 @@ build/layout/ota1.gds: layout/ota1.tcl layout/fixres.py
 	  || { tail -20 build/layout/ota1_magic.log; exit 1; }
 	$(PYTHON_EXE) layout/fixres.py build/layout/ota1_magic.gds $@
 
-layout: netlists build/layout/ota1.gds
+# ota1's extracted netlist as both configurations simulate it: Magic's (signoff extract, on a copy of ota1.toml without
+# its `extracted` key, which would hand back this file), parallel fingers merged into m = N instances
+# (tools/merge_fingers.py), every capacitor kept.
+EXT := build/extracted/ota1_merged.spice
+$(EXT): build/layout/ota1.gds build/cells/ota1.spice tools/merge_fingers.py signoff/ota1.toml
+	@mkdir -p build/extracted
+	sed '/^extracted = /d' signoff/ota1.toml > build/extracted/ota1_magic.toml
+	signoff extract build/extracted/ota1_magic.toml ota1
+	python3 tools/merge_fingers.py build/extracted/ota1.spice $@
+
+layout: netlists $(EXT)
 	signoff run signoff/ota1.toml
 	signoff sim signoff/reudsm.toml int1_ac int1_step -j 2 --out build/signoff/ota1_benches
 
 doc/ota1_layout.png: build/layout/ota1.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-typ: netlists build/layout/ota1.gds
+typ: netlists $(EXT)
 	signoff sim signoff/reudsm.toml mod --corner tt | tee build/typ.log
 	@grep -o "density=[0-9.eE+-]*" build/typ.log | head -1
 
-bench: netlists build/layout/ota1.gds
+bench: netlists $(EXT)
 	signoff sim signoff/reudsm.toml $(B) --corner $(C)
 
-test: netlists build/layout/ota1.gds
+test: netlists $(EXT)
+	python3 -m unittest tests/test_sndr.py
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # The whole modulator at two more input levels (+0.6, -0.5 of full scale) and after 32 clocks at +1.2 (20 % beyond
 # full scale), at typical; each density beside the ideal loop's (tools/ideal_loop.py). Outside CI: about 3 runs of mod.
-levels: netlists build/layout/ota1.gds
+levels: netlists $(EXT)
 	@mkdir -p build/levels
 	signoff sim signoff/reudsm.toml mod --corner tt --at u=0.6,-0.5 --out build/levels/mod -j 2 > build/levels/mod.log 2>&1 & \
 	signoff sim signoff/reudsm.toml mod_over --corner tt --out build/levels/over -j 1 > build/levels/over.log 2>&1 & \
@@ -75,14 +93,58 @@ plots:
 	python3 doc/plots.py
 
 # tools/corners.py: one signoff sim per corner, two at a time (two cores); failures are listed in the tables too
-corners: netlists build/layout/ota1.gds
+corners: netlists $(EXT)
 	python3 tools/corners.py corners -j 2
 
-mc: netlists build/layout/ota1.gds
+mc: netlists $(EXT)
 	python3 tools/corners.py mc -j 2 --samples 20
 
 tables:
 	python3 doc/tables.py
+
+# ---- The decimator (logic). OUT is the work folder: signoff's $SIGNOFF_DIR for its command benches. ----
+DECIM_RTL := rtl/reudsm_decim.sv
+MODEL_SV  := model/reudsm_model.sv
+OUT       ?= build/decim
+
+decim-synth: $(DECIM_RTL)
+	@mkdir -p $(OUT)
+	@yosys -q -l $(OUT)/synth.log -p 'read_slang $(DECIM_RTL) --top reudsm_decim; synth -top reudsm_decim; check -assert; tee -q -o $(OUT)/synth_stat.txt stat' \
+	  || { tail -20 $(OUT)/synth.log; exit 1; }
+	@echo "decim-synth: clean, $$(awk '$$2 == "cells" { print $$1; exit }' $(OUT)/synth_stat.txt) generic cells ($(OUT)/synth_stat.txt)"
+
+# A bench's log must end with its figure; a run that stops ($fatal: a stream missing or empty) or prints none fails.
+decim-bench: $(DECIM_RTL) $(MODEL_SV) benches/decim_tb.sv
+	@mkdir -p $(OUT)
+	@iverilog -g2012 -o $(OUT)/decim_tb.vvp -s decim_tb benches/decim_tb.sv $(DECIM_RTL) $(MODEL_SV)
+	@vvp -n $(OUT)/decim_tb.vvp +cases=$(CURDIR)/tests/cases > $(OUT)/decim_tb.log 2>&1 || { cat $(OUT)/decim_tb.log; exit 1; }
+	@cat $(OUT)/decim_tb.log
+	@grep -q "^failures = [0-9]" $(OUT)/decim_tb.log
+
+decim-reset: $(DECIM_RTL) benches/decim_reset_tb.sv
+	@mkdir -p $(OUT)
+	@iverilog -g2012 -o $(OUT)/decim_reset_tb.vvp -s decim_reset_tb benches/decim_reset_tb.sv $(DECIM_RTL)
+	@vvp -n $(OUT)/decim_reset_tb.vvp > $(OUT)/decim_reset_tb.log 2>&1 || { cat $(OUT)/decim_reset_tb.log; exit 1; }
+	@cat $(OUT)/decim_reset_tb.log
+	@grep -q "^x_outputs = [0-9]" $(OUT)/decim_reset_tb.log
+
+decim-flow: $(DECIM_RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+	@bash flow/run.sh $(OUT)
+
+# make decim: the synthesis check, then the three command benches through signoff sim, which prints each figure
+# beside its row (failures, x_outputs, route_violations and the four slacks).
+decim:
+	@rm -rf build/decim && mkdir -p build/decim
+	@$(MAKE) -s decim-synth OUT=build/decim/synth
+	signoff sim signoff/reudsm.toml decim decim_reset decim_flow --out build/decim/signoff
+
+# make area: tools/area.py (KLayout's module reads ota1's GDS for its drawn size)
+area: netlists build/layout/ota1.gds
+	$(PYTHON_EXE) tools/area.py
+
+# make sndr: the model bench (tools/model_bench.py) at C, or at the slow corners of its rows without C.
+sndr: netlists $(EXT)
+	signoff sim signoff/reudsm.toml model $(if $(filter command line,$(origin C)),--corner $(C),) -j 2
 
 clean:
 	rm -rf build

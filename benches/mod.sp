@@ -15,11 +15,13 @@ rin vins vinn 100
 * count, robust to the 1e-3 relative tolerance (0.6 mV at the integrator outputs against 150 mV steps). The largest
 * step is 1 ns: with 2 ns, ngspice stopped at a clock edge after a long step at ff_cold ("timestep too small").
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
-* Run time (design review R6): 92 % of it is device evaluation (PSP), the rest matrix work. KLU (built in) for the
-* matrix: 79 -> 61 s over 30 clocks at tt; trtol=10 lets the truncation-error control take longer steps between clock
-* edges: 11 % fewer iterations, the same decisions. trtol 20 to 40 cut up to 40 % more but stopped ss_cold mid-run
-* ("timestep too small"), and reltol 2e-3 changed a decision: neither is used.
-.options klu trtol=10
+* Run time (design review R6): 92 % of it is device evaluation (PSP), the rest matrix work; ota1's extracted fingers are
+* merged into m = N instances (tools/merge_fingers.py), which took a run from 13.4 to 7.8 minutes at tt. trtol=10 lets
+* the truncation-error control take longer steps between clock edges (11 % fewer iterations); trtol 20 to 40 stopped
+* ss_cold mid-run. The matrix solver is ngspice's own (sparse), not KLU: with KLU, 4 runs in about 40 stopped at a clock
+* edge ("timestep too small ... vrefp"), once on a trajectory that the sparse solver ran through; the sparse solver ran
+* 11 of 11 at 6 % more time (Design failures, "mod: KLU stopped about one run in ten").
+.options trtol=10
 
 * Samples every 40 ns from the release (290 ns): sample k (1..256) is the middle of phase 2 of counted clock k-1.
 .tran 40n 10540n 290n 1n

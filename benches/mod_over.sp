@@ -14,7 +14,7 @@ rin vins vinn 100
 
 * Tolerances and solver as in mod.
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
-.options klu trtol=10
+.options trtol=10
 
 * Samples every 40 ns from the step (1570 ns): sample k (1..256) is the middle of phase 2 of counted clock k-1.
 .tran 40n 11820n 1570n 1n

@@ -39,9 +39,15 @@ Design review of the plan (R1-R7)
      - handled: harm_db 119.5 dB at ss_cold, 137.0 dB at ff_hot
    * - R3
      - the in-band error budget did not add up; SNDR must be judged at four tone bins
-     - the model prints ``sndr_db`` at four fixed bins
-     - the model is not built yet: the rows ``sndr`` and ``sndr_stretch`` are on the pending list
-     - open: the model is the next part of the specification's order of work
+     - the model (model/reudsm_model.sv) with its parameters fitted at the corner from clocked transistor runs
+       (tools/model_bench.py) prints ``sndr_db`` at four fixed bins (14, 68, 85, 113: the worst bin of each quarter of a
+       121-bin sweep of the ideal loop), the ideal loop's figures beside it; the error budget is in the datasheet
+     - ``model`` at ss_cold and ss_hot (rows ``sndr``, ``sndr_stretch``), CI run RUNREF
+     - handled: sndr_db SNDR_SSC dB at ss_cold and SNDR_SSH dB at ss_hot (limit 56; the ideal loop 56.52 dB at the same
+       bins). Changed from the plan: the ideal loop's worst bin over 121 bins is 56.52 dB, not 57.3-57.7 dB (Design
+       failures, "model: the ideal loop's worst tone bin"), so the 56.5 dB design target at the worst bin is not held by
+       the ideal loop itself; thermal noise costs 0.1-0.2 dB (estimate from .noise). The stretch row (62 dB) is above the
+       ideal loop, as the review said: printed, unmet
    * - R4
      - a tie at the first decision leaves the StrongARM metastable; both DAC controls could close together
      - rst presets the SR latch to q = 1; clkgen holds the StrongARM clock low through the first p1 after release;
@@ -56,11 +62,10 @@ Design review of the plan (R1-R7)
    * - R6
      - CI did not fit: ``mod`` at most 4 minutes on one core at ss
      - ``mod`` saves only dout, the summing nodes and the supply currents, runs at reltol 1e-3 with a 1 ns largest
-       step; KLU and trtol=40 (review of the first circuit, F3)
+       step and trtol=10; ota1's extracted fingers merged into m = N instances (333 MOS instances to 54); ngspice's own
+       sparse solver, since KLU stopped about one run in ten (review of the first circuit, F3)
      - the ``mod`` run time at each corner and CI's CPU and wall time, recorded in the closing note of each issue
-     - open: ``mod`` took 14.2-14.9 minutes a corner in the CI run (five corners at once on the loaded 8-core machine, ota1
-       extracted), against 4 minutes; CI took 1608 s of wall time and 162.5 CPU-minutes on 8 cores, inside its 30-minute
-       aim
+     - open: MODTIME; CI CITIME
    * - R7
      - slow-corner faults surfacing late
      - ``int1_ac``, ``int1_step``, ``track`` and ``quant`` were run at ss_cold as well as tt as each block was built
@@ -87,15 +92,19 @@ Second review of the plan (cases 1-3)
        at the first and the last clock (``sum_cm``)
    * - 2
      - SNDR can pass with the resonator missing or reversed, since the model keeps the ideal g
-     - not built yet: the model is the next part. Its rule, on the pending list: the model takes a1, a2, b2 and g,
-       with their signs, from clocked transistor simulations of integ1 and integ2 at each corner
-     - pending row ``model``
+     - handled: the model bench fits a1, a1d, g, a2, b2 (with their signs), the leaks, offsets, settling, swing, the
+       quantizer's offset and hysteresis and the noise from clocked transistor runs of integ1, integ2 and the quantizer
+       at each corner; g reads FITG at the slow corners (ideal 0.0064). The planted fault
+       tests/faults/integ1_cg_reversed.patch (Cg's top plates to their own side's summing node) makes the fit read
+       g = -0.0063 and sndr_db 51.1 dB at ss_cold: caught by the row ``sndr``
+     - ``model`` at ss_cold and ss_hot; the fault in signoff/reudsm.toml, caught in CI run RUNREF
    * - 3
      - the decimator's 16-bit code is undefined and a signed reading wraps at positive full scale
-     - not built yet: the decimator is a later part. Its rule, on the pending list: two's complement output with
-       dout 1/0 read as +1/-1, saturating at +32767 (and -32768); the self-checking bench adds constant-one and
-       constant-zero streams with their expected codes written as numbers
-     - pending row ``decimator``
+     - handled: rtl/reudsm_decim.sv reads dout 1/0 as +1/-1, two's complement output saturating at +32767 and -32768;
+       its bench (benches/decim_tb.sv) holds constant-one and constant-zero streams to 32767 and -32768 written as
+       numbers, 1101 to 16384, and every word to a convolution computed in the bench; failures = 0. The planted fault
+       tests/faults/decim_sat_bound.patch (positive bound +32768) gives failures = 20: caught by ``decim_bench``
+     - ``decim`` (row ``decim_bench``), ``decim_reset``, ``decim_flow``, CI run RUNREF
 
 Review of the first circuit (F1-F4)
 -----------------------------------

@@ -4,6 +4,8 @@ It takes a bench's run folder as signoff left it (run.sp, cells.spice and the .s
 line that writes the waveforms to a file, runs ngspice once more in a folder of its own under build/plots, and plots:
   doc/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
   doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (cut short)
+  doc/model_spectrum.png the model's output spectrum at ss_cold (-6 dBFS, 8192 clocks, its worst judged tone bin),
+                         from the bitstream that the model bench left (tools/model_bench.py), beside the ideal loop's
 Each PNG names the bench, the corner and the view (ota1 extracted, the rest schematic) in its title.
 """
 
@@ -102,6 +104,45 @@ def states():
     fig.savefig(ROOT / "doc" / "mod_states.png", dpi=90)
 
 
+def spectrum(corner="ss_cold"):
+    """The model's bitstream spectrum at its worst judged bin, and the ideal loop's at the same bin (no rerun)."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    import sndr  # noqa: E402
+    for folder in (ROOT / "build" / "signoff" / "reudsm", ROOT / "build" / "signoff" / "reudsm.sim.model"):
+        work = folder / "spec" / "model" / corner
+        if (work / "command.log").exists():
+            break
+    else:
+        sys.exit(f"plots: no run of the model bench at {corner}; run `make test` or `make sndr` first")
+    figs = dict(re.findall(r"^(sndr_bin\d+_db) = ([-0-9.]+)$", (work / "command.log").read_text(), re.M))
+    if not figs:
+        sys.exit(f"plots: {work}/command.log holds no sndr_bin figures")
+    name = min(figs, key=lambda k: float(figs[k]))
+    k = int(re.search(r"\d+", name).group(0))
+    n = 8192
+    fig, axis = plt.subplots(figsize=(7, 3.6))
+    f = np.arange(n // 2 + 1) * 25e6 / n
+    for tag, colour in (("ideal", "0.6"), ("model", "C0")):
+        x = sndr.read_bits(str(work / "sndr" / f"{tag}_bin{k}.txt"), n)
+        w = np.blackman(n + 1)[:-1]
+        spec = np.abs(np.fft.rfft(x * w)) ** 2
+        spec_db = 10 * np.log10(spec / spec[k] + 1e-30)
+        label = f"{tag} ({sndr.sndr_db(x, k):.1f} dB SNDR)"
+        axis.semilogx(f[1:], spec_db[1:], color=colour, lw=0.6, label=label)
+    axis.axvline(25e6 / 64, color="k", lw=0.6, ls="--")
+    axis.text(25e6 / 64 * 1.05, -20, "band edge 390.6 kHz", fontsize=7)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dB below the tone")
+    axis.set_ylim(-130, 30)
+    axis.set_title(f"model bitstream, {corner}, -6 dBFS at bin {k} ({k * 25e6 / n / 1e3:.1f} kHz), 8192 clocks, "
+                   f"Blackman\nparameters fitted at {corner} (ota1 extracted, the rest schematic)", fontsize=8)
+    axis.legend(fontsize=7, loc="lower right")
+    axis.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "model_spectrum.png", dpi=90)
+
+
 if __name__ == "__main__":
     loop_gain()
     states()
+    spectrum()

@@ -3,7 +3,8 @@
 It reads each configuration (signoff/reudsm.toml, signoff/ota1.toml, and the limits files they include) for each
 row's figure, limit and unit, and build/signoff/NAME/spec/values.csv, which `signoff run` (make test) writes, for the
 values. The netlist column says what was simulated: signoff's own word (schematic or layout) and, where the bench's run
-folder holds a cell extracted by Magic (its cells.spice says so), that cell's name. A row with
+folder holds a cell extracted from its layout (its cells.spice says so), that cell's name; the model's rows say that
+they come from the model and what its fits simulated, the decimator's that they come from its RTL or its routed block. A row with
 mismatch samples shows its worst sample at each corner. Rows that were not measured show a dash. The tables it prints
 are pasted into doc/datasheet.md and the README, which say so and name the run.
 """
@@ -38,7 +39,7 @@ def extracted_cells(spec_folder, bench):
     found = set()
     for cells in sorted((spec_folder / bench).glob("*/cells.spice"))[:1]:
         for line in cells.read_text().splitlines():
-            if line.startswith("* ") and line.endswith(", extracted by Magic"):
+            if line.startswith("* ") and line.endswith((", extracted by Magic", ", extracted by the project")):
                 found.add(line[2:].split(",")[0])
     return found
 
@@ -67,6 +68,15 @@ def table(name, path):
         drawn = extracted_cells(path.parent, row["figure"].split(".")[0])
         if drawn and view != "-":
             view = f"{', '.join(sorted(drawn))} extracted, the rest schematic"
+        bench = row["figure"].split(".")[0]
+        if bench == "model" and view != "-":
+            view = f"model, fitted on {view}"
+        elif bench == "agree" and view != "-":
+            view = f"model against transistors ({view})"
+        elif bench in ("decim", "decim_reset") and view != "-":
+            view = "RTL (Icarus)"
+        elif bench == "decim_flow" and view != "-":
+            view = "routed block (OpenROAD)"
         print(f"| {label} | {row['figure']} | {limit} {unit} | {view} | " + " | ".join(cells) + " |")
     print()
 

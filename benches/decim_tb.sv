@@ -1,0 +1,207 @@
+// decim_tb: self-checking bench of reudsm_decim (Icarus: iverilog -g2012 -s decim_tb).
+//
+// Streams, one after another, each from a reset of the decimator (and of the model):
+//   tests/cases/decim_ones.txt    constant +1   whole-window words must read 32767 (+32768 saturated)
+//   tests/cases/decim_zeros.txt   constant -1   whole-window words must read -32768
+//   tests/cases/decim_1101.txt    1101 repeated whole-window words must read 16384
+//   tests/cases/decim_0100.txt    0100 repeated whole-window words must read -16384
+//   reudsm_model at u = +0.25 (DC), 2048 clocks, and at u = 0.5 sin(2 pi n / 1024) (-6 dBFS), 4096 clocks
+// File format: one character a sample, '1' = +1 and '0' = -1; blanks and line ends are skipped, '#' starts a comment
+// that runs to the end of its line; any other character, a missing file or a file with no sample stops the bench
+// with $fatal. The folder is +cases=DIR (default tests/cases, from the project's root).
+//
+// Hand derivation of the periodic codes: a 32-sample boxcar over a period-4 pattern holds exactly 8 periods whatever
+// its phase, so it sums 8 * (1 + 1 - 1 + 1) = 16 for 1101 and 8 * (-1 + 1 - 1 - 1) = -16 for 0100. The next two
+// boxcars see that constant: 16 * 32 * 32 = 16384 and -16384, i.e. the mean (+0.5, -0.5) times the gain 32768.
+//
+// Every word is checked twice over: its value against a reference computed here, and its clock against the timing
+// of the datasheet's decimator section (word k registered at edge 32k+32, edge 0 reading the first sample after reset). The reference is
+// a direct convolution of the stream the decimator saw with h = box * box * box, built below from three 32-sample
+// boxcars, with samples before the reset taken as 0 and the result saturated to [-32768, +32767]. Whole-window words
+// (k >= 2) of the four files are also held to the numbers above. Each mismatch is counted; the first 10 are printed,
+// and the last line is "failures = N".
+`timescale 1ns / 1ps
+
+module decim_tb;
+    localparam int NMAX = 8192;
+
+    logic        clk = 1'b0;
+    logic        rst = 1'b1;
+    logic        din = 1'b1;
+    real         u = 0.0;
+    logic        mdl_dout;
+    logic signed [15:0] dout_word;
+    logic        valid;
+
+    always #20 clk = ~clk;          // 25 MHz
+
+    reudsm_decim dut (.clk(clk), .rst(rst), .din(din), .dout_word(dout_word), .valid(valid));
+    reudsm_model mdl (.clk(clk), .rst(rst), .u(u), .dout(mdl_dout));
+
+    // ---- reference: h = box32 * box32 * box32, 94 taps ----
+    integer h [0:93];
+    integer h2 [0:62];
+
+    initial begin : build_h
+        integer m, a, s;
+        for (m = 0; m <= 62; m++) begin            // box * box: triangle
+            h2[m] = 0;
+            for (a = 0; a <= 31; a++) if (m - a >= 0 && m - a <= 31) h2[m] += 1;
+        end
+        s = 0;
+        for (m = 0; m <= 93; m++) begin            // (box * box) * box
+            h[m] = 0;
+            for (a = 0; a <= 62; a++) if (m - a >= 0 && m - a <= 31) h[m] += h2[a];
+            s += h[m];
+        end
+        if (s != 32768 || h[0] != 1 || h[93] != 1 || h[46] != h[47])
+            $fatal(1, "decim_tb: the sinc3 weights are wrong (sum %0d)", s);
+    end
+
+    // ---- what the decimator saw, and its words ----
+    logic   xs [0:NMAX-1];          // x[n], n = 0 at the first edge with rst low
+    integer n = 0;                  // edges since the reset was released
+    integer nw = 0;                 // words out since then
+    integer failures = 0;
+    integer steady_expect = 0;      // hand-derived code of whole-window words
+    logic   has_expect = 1'b0;
+    string  case_name = "";
+    real    word_sum = 0.0;         // whole-window words of the case, for the printed mean
+    integer word_cnt = 0;
+
+    function automatic integer ref_word(input integer k);
+        integer j, e, acc;
+        acc = 0;
+        e = 32 * k + 31;
+        for (j = 0; j <= 93; j++)
+            if (e - j >= 0) acc += xs[e - j] ? h[j] : -h[j];
+        if (acc > 32767) acc = 32767;
+        if (acc < -32768) acc = -32768;
+        return acc;
+    endfunction
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 10) $display("mismatch %0d: %s: %s", failures, case_name, what);
+    endtask
+
+    // Inputs change at falling edges only, so the bench reads at the rising edge exactly what the decimator reads.
+    always @(posedge clk) begin
+        if (!rst) begin
+            if (n >= NMAX) $fatal(1, "decim_tb: stream longer than %0d samples", NMAX);
+            xs[n] = din;
+            n = n + 1;
+        end
+    end
+
+    always @(negedge clk) begin : check
+        integer r, k;
+        if (valid !== 1'b0 && valid !== 1'b1)
+            fail($sformatf("valid unknown after clock %0d", n - 1));
+        else if (valid) begin
+            k = nw;
+            nw = nw + 1;
+            if (n - 1 != 32 * k + 32)
+                fail($sformatf("word %0d out at clock %0d, expected at clock %0d", k, n - 1, 32 * k + 32));
+            r = ref_word(k);
+            if (dout_word !== 16'(r))
+                fail($sformatf("word %0d: got %0d, reference %0d", k, dout_word, r));
+            if (has_expect && k >= 2 && dout_word !== 16'(steady_expect))
+                fail($sformatf("word %0d: got %0d, expected %0d", k, dout_word, steady_expect));
+            if (k >= 2) begin
+                word_sum += $itor(dout_word);
+                word_cnt++;
+            end
+        end
+    end
+
+    // ---- stimulus ----
+    logic   fbits [0:NMAX-1];
+
+    task automatic read_stream(input string path, output integer count);
+        integer fd, c;
+        count = 0;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "decim_tb: stream %s is missing", path);
+        c = $fgetc(fd);
+        while (c != -1) begin
+            if (c == "#") begin
+                while (c != -1 && c != "\n") c = $fgetc(fd);
+            end else if (c == "0" || c == "1") begin
+                if (count >= NMAX) $fatal(1, "decim_tb: %s is longer than %0d samples", path, NMAX);
+                fbits[count] = (c == "1");
+                count++;
+            end else if (c != " " && c != "\t" && c != "\r" && c != "\n") begin
+                $fatal(1, "decim_tb: %s holds a character that is not 0 or 1 (code %0d)", path, c);
+            end
+            if (c != -1) c = $fgetc(fd);
+        end
+        $fclose(fd);
+        if (count == 0) $fatal(1, "decim_tb: stream %s is empty", path);
+    endtask
+
+    // Reset for 3 clocks, then `count` samples and one clock more (the edge that strobes the last word).
+    task automatic start_case(input string name);
+        case_name = name;
+        rst = 1'b1;
+        repeat (3) @(negedge clk);
+        n = 0;
+        nw = 0;
+        word_sum = 0.0;
+        word_cnt = 0;
+    endtask
+
+    task automatic end_case(input integer count);
+        @(negedge clk);                         // one clock more: the check of the last word has run by now
+        if (nw != count / 32)
+            fail($sformatf("%0d words out of %0d samples, expected %0d", nw, count, count / 32));
+        $display("case %s: %0d samples, %0d words, mean of whole-window words %0.2f", case_name, count, nw,
+                 word_cnt > 0 ? word_sum / word_cnt : 0.0);
+        rst = 1'b1;
+    endtask
+
+    task automatic file_case(input string dir, input string name, input integer expect_code);
+        integer count, i;
+        read_stream({dir, "/", name, ".txt"}, count);
+        start_case(name);
+        has_expect = 1'b1;
+        steady_expect = expect_code;
+        for (i = 0; i <= count; i++) begin
+            rst = 1'b0;
+            din = (i < count) ? fbits[i] : 1'b0;
+            @(negedge clk);
+        end
+        end_case(count);
+        has_expect = 1'b0;
+    endtask
+
+    // The model's bitstream: din follows mdl_dout, resampled at each falling edge; tone_period 0 gives DC at u_dc.
+    task automatic model_case(input string name, input real u_dc, input real amp, input integer tone_period,
+                              input integer count);
+        integer i;
+        start_case(name);
+        u = u_dc;
+        din = mdl_dout;
+        for (i = 0; i <= count; i++) begin
+            rst = 1'b0;
+            if (tone_period > 0) u = u_dc + amp * $sin(6.283185307179586 * i / tone_period);
+            @(negedge clk);
+            din = mdl_dout;
+        end
+        end_case(count);
+    endtask
+
+    initial begin : main
+        string dir;
+        if (!$value$plusargs("cases=%s", dir)) dir = "tests/cases";
+        @(negedge clk);
+        file_case(dir, "decim_ones", 32767);
+        file_case(dir, "decim_zeros", -32768);
+        file_case(dir, "decim_1101", 16384);
+        file_case(dir, "decim_0100", -16384);
+        model_case("model_dc_0.25", 0.25, 0.0, 0, 2048);
+        model_case("model_tone_-6dBFS", 0.0, 0.5, 1024, 4096);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule

@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""The model's command benches: fit the loop's parameters from clocked transistor runs at this corner, then run the
+SystemVerilog model (model/reudsm_model.sv, Icarus).
+
+    model_bench.py model    fits, then SNDR at -6 dBFS over 8192 clocks at four fixed tone bins (tools/model_sndr.py)
+    model_bench.py agree    fits, then density over 256 clocks from reset at u = +0.25: the model against the transistor
+                            modulator (benches/mod.sp, run here too: benches share no results)
+
+Run by the sign-off tool once a corner, from the project's root, with $SIGNOFF_HEADER (models, corner, options),
+$SIGNOFF_NETLIST (every leaf cell, ota1 from its layout), $SIGNOFF_DIR (the work folder) and $SIGNOFF_TEMP set.
+Every number is printed as `name = value`; any failed simulation, missing output or unreadable figure exits non-zero.
+
+The fits (all signals in units of full scale, 0.6 V differential; clock k's states read at the end of its phase 1):
+  benches/fit_loop.sp   64 clocks of both integrators in their own loop, a pseudo-random input within +/-0.6:
+                          x1[k+1] - x1[k] = (p1-1) x1 + a1 (u + h2 u^2 + h3 u^3) - a1d v - g x2 + o1 - s1 d1^3 - r1 x1^3
+                          x2[k+1] - x2[k] = (p2-1) x2 + a2 x1 - b2 v + o2 - s2 d2^3 - r2 x2^3
+                        by least squares over clocks 3..64 (d1, d2: the ideal steps 0.25(u - v) - 0.0064 x2 and
+                        0.5 x1 - 0.25 v, so s1, s2 are the compression of a large step: slewing and settling);
+                        a reversed or missing Cg shows as g of the other sign or near 0 (second review, case 2)
+  benches/fit_swing.sp  both integrators driven into their OTAs' output limits: clip levels c1, c2
+  benches/fit_quant.sp  the quantizer on a +/-1.5 mV ramp up and down: offset and hysteresis
+  benches/int1_noise.sp, int2_noise.sp
+                        .noise of each OTA in its integrator (frozen in phase 2): the amplifier noise per clock, an
+                        ESTIMATE (ngspice has no periodic noise analysis and its devices are silent in transient)
+  kT/C                  4kT/Cs1 (both phases, both sides) with Cg's share, referred to u, and 4kT/Cs2 with Cd2's
+                        share, referred to x1: Cs1 as int1_noise reads it from the capacitor at this corner, Cg, Cs2
+                        and Cd2 in their drawn ratios to it (12.8/500, 1/2, 1/4), at this corner's temperature
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+FS = 0.6                      # full scale, volts differential
+KB = 1.380649e-23
+
+
+def die(msg):
+    print(f"model_bench: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        die(f"${name} is not set (run by signoff as a command bench)")
+    return v
+
+
+def inline(path, seen=()):
+    """A project file with its project includes inlined (absolute paths; the kit's libraries stay includes)."""
+    out = []
+    base = os.path.dirname(path)
+    for line in open(path).read().splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = os.path.normpath(os.path.join(base, m.group(1)))
+            if os.path.isfile(inc) and inc.startswith(ROOT):
+                if inc in seen:
+                    die(f"{path} includes {inc} twice")
+                out.append(f"* ---- {os.path.relpath(inc, ROOT)}")
+                out += inline(inc, seen + (inc,))
+                continue
+        out.append(line)
+    return out
+
+
+def spiceinit(work):
+    osdi = os.path.join(env("PDK_ROOT"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    files = sorted(f for f in os.listdir(osdi) if f.endswith(".osdi"))
+    if "psp103.osdi" not in files:
+        die(f"no psp103.osdi in {osdi}")
+    with open(os.path.join(work, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+        f.writelines(f"osdi {osdi}/{x}\n" for x in files)
+
+
+def simulate(work, bench, done, sub=False):
+    """Run benches/BENCH.sp at this corner; return its printed figures. `done` must be among them. With sub, the
+    run has a folder of its own, its log named run.log (as the sign-off tool names it, for a post script)."""
+    if sub:
+        work = os.path.join(work, bench)
+        os.makedirs(work, exist_ok=True)
+        spiceinit(work)
+    lines = inline(os.path.join(ROOT, "benches", bench + ".sp"))
+    deck = [lines[0], open(env("SIGNOFF_HEADER")).read().rstrip(), f".include {env('SIGNOFF_NETLIST')}"] + lines[1:]
+    sp = os.path.join(work, bench + ".sp")
+    with open(sp, "w") as f:
+        f.write("\n".join(deck) + "\n")
+    log = os.path.join(work, "run.log" if sub else bench + ".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", sp], cwd=work, stdout=f, stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    figs = dict((m.group(1), float(m.group(2)))
+                for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M))
+    bad = re.search(r"^.*(error|aborted|timestep too small).*$", text, re.I | re.M)
+    if rc != 0 or bad or done not in figs:
+        die(f"{bench} failed at {os.environ.get('SIGNOFF_CORNER')}: rc {rc}, "
+            f"{bad.group(0).strip() if bad else 'no ' + done} (log {log})")
+    return figs
+
+
+def table(path):
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f)
+    if data.ndim != 2 or data.shape[0] < 100:
+        die(f"{path}: too few rows")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def at(t, y, when):
+    return np.interp(when, t, y)
+
+
+# ---- the input of fit_loop: a fixed pseudo-random sequence (a 31-bit LCG, seed 12345) within +/-0.6 ----
+N_FIT = 64
+
+
+def fit_inputs(work):
+    s, u = 12345, []
+    for _ in range(N_FIT + 2):
+        s = (1103515245 * s + 12345) % 2**31
+        u.append(round(1.2 * s / 2**31 - 0.6, 4))
+    pts_p, pts_n = ["0 {:.5f}".format(0.6 + 0.3 * u[0])], ["0 {:.5f}".format(0.6 - 0.3 * u[0])]
+    for k in range(1, len(u)):
+        t = 30 + 40 * k            # middle of the phase 2 before clock k
+        pts_p += [f"{t}n {0.6 + 0.3 * u[k - 1]:.5f}", f"{t + 0.2:.1f}n {0.6 + 0.3 * u[k]:.5f}"]
+        pts_n += [f"{t}n {0.6 - 0.3 * u[k - 1]:.5f}", f"{t + 0.2:.1f}n {0.6 - 0.3 * u[k]:.5f}"]
+    with open(os.path.join(work, "fit_u.inc"), "w") as f:
+        f.write("* fit_loop's input, written by tools/model_bench.py: u[k] of full scale, 0.6 V common mode\n")
+        f.write("vip vips 0 pwl(" + " ".join(pts_p) + ")\n")
+        f.write("vin vins 0 pwl(" + " ".join(pts_n) + ")\n")
+
+
+def fit_loop(work, vdd):
+    fit_inputs(work)
+    simulate(work, "fit_loop", "fit_loop_done")
+    d = table(os.path.join(work, "fit_loop.txt"))
+    t = d["time"]
+    k = np.arange(1, N_FIT + 2)
+    te = (40 + 40 * k + 19.3) * 1e-9          # end of phase 1 of clock k
+    x1 = at(t, d["x1"], te) / FS
+    x2 = at(t, d["x2"], te) / FS
+    u = at(t, d["ud"], te) / FS
+    v = np.where(at(t, d["v(q)"], (40 + 40 * k + 30) * 1e-9) > vdd / 2, 1.0, -1.0)
+    r = slice(2, N_FIT)                       # clocks 3..64 (k index 2..63), each with its successor
+    X1, X2, U, V = x1[r], x2[r], u[r], v[r]
+    d1 = 0.25 * (U - V) - 0.0064 * X2
+    A = np.column_stack([X1, U, -V, -X2, np.ones_like(X1), -d1**3, -X1**3, U**2, U**3])
+    c1, res1, *_ = np.linalg.lstsq(A, x1[3:N_FIT + 1] - X1, rcond=None)
+    d2 = 0.5 * X1 - 0.25 * V
+    B = np.column_stack([X2, X1, -V, np.ones_like(X2), -d2**3, -X2**3])
+    c2, res2, *_ = np.linalg.lstsq(B, x2[3:N_FIT + 1] - X2, rcond=None)
+    e1 = x1[3:N_FIT + 1] - X1 - A @ c1
+    e2 = x2[3:N_FIT + 1] - X2 - B @ c2
+    p = dict(p1=1 + c1[0], a1=c1[1], a1d=c1[2], g=c1[3], o1=c1[4], s1=c1[5], r1=c1[6],
+             h2=c1[7] / c1[1], h3=c1[8] / c1[1],
+             p2=1 + c2[0], a2=c2[1], b2=c2[2], o2=c2[3], s2=c2[4], r2=c2[5])
+    fig = dict(fit1_rms=float(np.sqrt(np.mean(e1**2))), fit2_rms=float(np.sqrt(np.mean(e2**2))),
+               x1_peak=float(np.max(np.abs(x1))), x2_peak=float(np.max(np.abs(x2))))
+    return p, fig
+
+
+def fit_swing(work):
+    simulate(work, "fit_swing", "fit_swing_done")
+    d = table(os.path.join(work, "fit_swing.txt"))
+    te = (40 + 40 * np.arange(1, 25) + 19.3) * 1e-9
+    x1 = at(d["time"], d["x1"], te) / FS
+    x2 = at(d["time"], d["x2"], te) / FS
+    # held at each limit: clocks 6-8 (driven up) and 22-24 (driven down)
+    up, dn = slice(5, 8), slice(21, 24)
+    return dict(c1=float(min(x1[up].mean(), -x1[dn].mean())), c2=float(min(x2[up].mean(), -x2[dn].mean())))
+
+
+def fit_quant(work, vdd):
+    simulate(work, "fit_quant", "fit_quant_done")
+    d = table(os.path.join(work, "fit_quant.txt"))
+    t = d["time"]
+    k = np.arange(2, 63)                       # decisions at the StrongARM clock's edge, 40 + 40k + 0.5 ns
+    te = (40 + 40 * k + 0.5) * 1e-9
+    vin = at(t, d["vd"], te)
+    q = at(t, d["v(q)"], te + 29.5e-9) > vdd / 2
+    up = te <= 1320e-9
+    rise = [(vin[i - 1] + vin[i]) / 2 for i in range(1, len(k)) if up[i] and up[i - 1] and q[i] and not q[i - 1]]
+    fall = [(vin[i - 1] + vin[i]) / 2 for i in range(1, len(k))
+            if not up[i] and not up[i - 1] and not q[i] and q[i - 1]]
+    if len(rise) != 1 or len(fall) != 1:
+        die(f"fit_quant: {len(rise)} rising and {len(fall)} falling switching points on the ramp (one each expected)")
+    # switching where x2 + cmp_off + 0.5 hyst v_prev = 0: rising (v_prev = -1) at x2 = hyst/2 - off,
+    # falling (v_prev = +1) at x2 = -hyst/2 - off
+    return dict(cmp_off=float(-(rise[0] + fall[0]) / 2 / FS), hyst=float((rise[0] - fall[0]) / FS))
+
+
+def noise(work):
+    """Amplifier noise per clock (estimate from .noise) and kT/C, in units of full scale."""
+    f = {}
+    for b, stage in (("int1_noise", "int1"), ("int2_noise", "int2")):
+        f.update(simulate(work, b, "temp_c", sub=True))
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "noise_split.py"), stage],
+                           env=dict(os.environ, SIGNOFF_DIR=os.path.join(work, b)), capture_output=True, text=True)
+        got = dict((m.group(1), float(m.group(2)))
+                   for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)$", r.stdout, re.M))
+        if r.returncode != 0 or not got:
+            die(f"noise_split {stage}: exit {r.returncode}: {r.stderr.strip()}")
+        f.update(got)
+    kt = KB * (float(env("SIGNOFF_TEMP")) + 273.15)
+    cs1 = f["cs1_pf"] * 1e-12                  # this corner's Cs1, read by int1_noise from the capacitor
+    cg, cs2, cd2 = cs1 * 12.8 / 500, cs1 / 2, cs1 / 4   # Cg, Cs2, Cd2 scale with Cs1 (the same MIM, drawn sizes)
+    # kT/C of both phases on both sides: Cs1 (and Cg's charge, referred through Cs1) to u; Cs2 and Cd2 to x1
+    ktc1 = math.sqrt(4 * kt / cs1 * (1 + cg / cs1)) / FS
+    ktc2 = math.sqrt(4 * kt / cs2 * (1 + cd2 / cs2)) / FS
+    return dict(ktc1=ktc1, amp1=f["amp1_vn_eq_fs"], ktc2=ktc2, amp2=f["amp2_vn_fs"]), f
+
+
+def fits(work):
+    vdd = float(env("SIGNOFF_VDD"))
+    spiceinit(work)
+    p, fig = fit_loop(work, vdd)
+    p.update(fit_swing(work))
+    p.update(fit_quant(work, vdd))
+    n, nfig = noise(work)
+    p.update(n)
+    fig.update((k, nfig[k]) for k in ("amp1_inband_db", "amp2_inband_db", "ktc_inband_db"))
+    return p, fig
+
+
+def write_params(work, p, **over):
+    path = os.path.join(work, "model_params.txt")
+    with open(path, "w") as f:
+        f.write(f"# fitted at {os.environ.get('SIGNOFF_CORNER')} by tools/model_bench.py\n")
+        for k, v in {**p, **over}.items():
+            f.write(f"{k} = {v!r}\n" if k == "seed" else f"{k} = {v:.9g}\n")
+    return path
+
+
+def run_model_dc(work, p, u, n):
+    """The model from reset for n counted clocks at a DC input; its density."""
+    vvp = os.path.join(work, "model.vvp")
+    src = [os.path.join(ROOT, "model", f) for f in ("reudsm_model.sv", "model_tb.sv")]
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
+    if r.returncode != 0:
+        die(f"iverilog: {r.stderr.strip()}")
+    out = os.path.join(work, "agree_bits.txt")
+    plus = [f"+{k}={v:.9g}" for k, v in p.items()] + [f"+dc={u}", f"+n={n}", f"+out={out}"]
+    r = subprocess.run(["vvp", "-n", vvp] + plus, cwd=work, capture_output=True, text=True)
+    if r.returncode != 0:
+        die(f"vvp: exit {r.returncode}: {r.stdout[-400:]}{r.stderr[-400:]}")
+    bits = open(out).read().split()
+    if len(bits) != n or set(bits) - {"0", "1"}:
+        die(f"{out}: {len(bits)} decisions, {n} expected, or not 0/1")
+    return bits.count("1") / n
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agree"):
+        die("usage: model_bench.py model|agree")
+    what, work = sys.argv[1], env("SIGNOFF_DIR")
+    p, fig = fits(work)
+    for k, v in list(p.items()) + list(fig.items()):
+        print(f"fit_{k} = {v:.6g}" if k in p else f"{k} = {v:.6g}")
+    if what == "model":
+        # SNDR at the four fixed bins, noise on (seed 1), beside the ideal loop (tools/model_sndr.py)
+        params = write_params(work, p, seed=1)
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_sndr.py"),
+                            os.path.join(work, "sndr"), params], capture_output=True, text=True)
+        print(r.stdout, end="")
+        if r.returncode != 0:
+            die(f"model_sndr: exit {r.returncode}: {r.stderr.strip()}")
+    else:
+        # the transistor modulator: benches/mod.sp as the mod bench runs it, at this corner
+        t = simulate(work, "mod", "density", sub=True)
+        # the model from reset over the same 256 clocks at u = +0.25, noiseless as the transistor run is
+        quiet = dict(p, ktc1=0.0, amp1=0.0, ktc2=0.0, amp2=0.0)
+        write_params(work, quiet)
+        dm = run_model_dc(work, quiet, 0.25, 256)
+        u_m, u_t = 2 * dm - 1, 2 * t["density"] - 1
+        print(f"density_model = {dm:.6g}")
+        print(f"density_transistors = {t['density']:.6g}")
+        print(f"agree_pct_fs = {100 * abs(u_m - u_t):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -2,13 +2,16 @@
 
 reudsm is a second-order, 1-bit switched-capacitor delta-sigma modulator IP on IHP SG13G2 (sg13_lv devices only, one
 1.2 V supply, 1.08-1.32 V and 0-110 C). It samples at 25 MHz with an oversampling ratio of 32 and is specified for 56 dB SNDR in a 390 kHz band
-(shown on the model, which is not built yet): it is the supply and thermal-diode monitor of an inference accelerator. The input is
+(shown on its real-number model, fitted to the transistors at each corner): it is the supply and thermal-diode monitor
+of an inference accelerator. The input is
 differential around 0.6 V with +/-0.6 V full scale, set by bench references of 0.9 V and 0.3 V.
 
 This tree holds the whole modulator as transistors, every block judged at five corners of process, supply and
 temperature with fixed-seed mismatch where matching matters. The first integrator's OTA (ota1) is drawn in Magic and
-judged on its extracted netlist; the other blocks are schematics with junction areas and estimated wire loads. The
-model and the decimator are later parts (see "Open items").
+judged on its extracted netlist; the other blocks are schematics with junction areas and estimated wire loads. A
+SystemVerilog real-number model of the loop takes its parameters from clocked transistor runs at the same corner and
+gives the SNDR; it is held to the transistors' bitstream density at every corner. A sinc3 decimate-by-32 filter
+(SystemVerilog, 16-bit output) goes through the stock OpenROAD flow on sg13g2_stdcell.
 
 ## Block diagram
 
@@ -71,26 +74,39 @@ ota2_pm fails), and in ota1's layout the cascode M4B's source strapped to c1 in 
 
 ## Commands
 
+Every target builds what it needs first (the leaf-cell netlists from xschem, ota1's layout and its extracted netlist).
+
 - `make typ`: the whole modulator as transistors at typical: VDD ramped from 0, reset, 256 counted clocks at +0.25 of
-  full scale; prints the bitstream density (0.625 expected; 0.615-0.635 meets the row).
-- `make test`: netlists every leaf cell from its schematic, draws ota1, then runs `signoff run` whole on each
-  configuration in signoff/ (reudsm.toml: every row; ota1.toml: ota1's DRC, LVS, extraction and its extracted row).
-  This is the test command that CI (`.ci/run`) calls.
-- `make layout`: draws ota1 (layout/ota1.tcl), signs it off (DRC, LVS, extraction, the planted layout fault), and reruns
-  int1_ac and int1_step on the extracted netlist at every corner.
+  full scale; prints the bitstream density (0.625 expected; 0.615-0.635 meets the row), power and the summing-node
+  common mode.
+- `make test`: the SNDR estimator's tests, then `signoff run` whole on each configuration in signoff/ (reudsm.toml:
+  every row, the benches at their corners, the model, the agreement, the decimator and the planted faults; ota1.toml:
+  ota1's DRC, LVS, extraction and its extracted row). This is the test command that CI (`.ci/run`) calls; it prints
+  each row's figure and a verdict for each configuration.
 - `make corners`: every bench but the whole-modulator ones at the five corners and at five crossings of the ranges
-  (signoff/crossings/reudsm_x.toml); prints a table (build/corners/table.md). About 30 minutes on 2 cores.
+  (signoff/crossings/reudsm_x.toml); prints a table of every figure by corner (build/corners/table.md).
 - `make mc`: cm, ota_offset and quant_offset with 20 fixed-seed mismatch samples at each corner; prints mean, sd and
-  worst (build/mc/table.md). About 25 minutes on 3 cores.
+  worst of each figure (build/mc/table.md): the output common mode and the untrimmed offsets.
+- `make layout`: draws ota1 (layout/ota1.tcl), signs it off (DRC, LVS, extraction, the planted layout fault; prints
+  the verdict of signoff/ota1.toml), and reruns int1_ac and int1_step on the extracted netlist at every corner.
+- `make sndr` (`make sndr C=ss_cold` for one corner): the model bench at the slow corners: fits the model's
+  parameters from clocked transistor runs of both integrators and the quantizer and from the .noise estimate at that
+  corner, runs the SystemVerilog model for 8192 clocks with a -6 dBFS tone at four fixed bins, and prints each fitted
+  parameter, `sndr_db` (the worst bin) and the ideal loop's figures beside it.
+- `make decim`: the sinc3 decimator: a synthesis check (yosys), its self-checking bench around the model
+  (`failures`), the Icarus reset test (`x_outputs`) and the stock OpenROAD flow on sg13g2_stdcell (prints
+  `route_violations` and setup and hold slack at the slow and fast corners with a 5 % derate).
+- `make area`: the whole modulator's area: ota1 drawn, every other block estimated from its devices' footprints
+  (prints a table by block and `area_um2`).
 - `make levels`: the whole modulator at +0.6 and -0.5 of full scale and after 32 clocks at +1.2 (20 % beyond full
-  scale), at typical, beside the ideal loop (tools/ideal_loop.py). About 10 minutes on 3 cores.
-- `make bench B=quant C=ss_cold`: one bench at one corner.
-- `make plots`, `make tables`: the datasheet's plots and tables from the last `make test`.
-- `make sndr`, `make decim`: not written yet (the model and the decimator, see "Open items").
+  scale), at typical, beside the ideal loop (tools/ideal_loop.py); prints each density.
+- `make bench B=quant C=ss_cold`: one bench at one corner; prints all that the bench prints.
+- `make plots`, `make tables`: the datasheet's plots and table of figures by corner from the last `make test` (plots
+  need matplotlib).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), besides xschem, ngspice,
-Magic, KLayout's Python module and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is
-signed off; today the verdict of signoff/reudsm.toml is `SIGNOFF OPEN`, with every open item listed in signoff/pending.
+Magic, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3
+with NumPy, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## Open items
 

@@ -174,6 +174,136 @@ units), while the OTAs clip near their output swing, so the two loops leave the 
 transistor loop recovers and counts within 1.2 % of the ideal +0.25 density over the 256 clocks that follow (the count
 moves by dx1/(2 a1) for a difference dx1 in the starting state).
 
+## The model (make sndr)
+
+model/reudsm_model.sv is the loop in SystemVerilog reals, one update a clock (Icarus Verilog), every non-ideal term a
+parameter whose default is its ideal value; units are full scale (0.6 V differential):
+
+    us[n]   = u[n] + h2 u[n]^2 + h3 u[n]^3 + n1[n]                     sampling through bootsw, kT/C and ota1 noise
+    v[n]    = +1 if x2[n] + cmp_off + hyst/2 v[n-1] >= 0, else -1       StrongARM with offset and hysteresis
+    d1      = a1 us[n] - a1d v[n] - g x2[n]                             charge of phase 2 into integrator 1
+    x1[n+1] = clip(p1 x1[n] - r1 x1[n]^3 + d1 - s1 d1^3 + o1, c1)       leak (finite gain), gain drop over swing,
+    d2      = a2 (x1[n] + n2[n]) - b2 v[n]                               settling and slew of the step, offset,
+    x2[n+1] = clip(p2 x2[n] - r2 x2[n]^3 + d2 - s2 d2^3 + o2, c2)       output swing
+
+Every parameter comes from block simulations at the same corner, made by the model bench itself
+(tools/model_bench.py, a command bench of signoff/reudsm.toml; benches share no results):
+
+| parameters | bench | how |
+|---|---|---|
+| a1, a1d, g, p1, o1, s1, r1, h2, h3; a2, b2, p2, o2, s2, r2 | benches/fit_loop.sp: integ1, integ2, the quantizer and dacsel clocked in their own loop for 64 clocks of a fixed pseudo-random input within +/-0.6 | least squares of each state's step on its regressors, clock by clock (states read at the end of phase 1); g keeps its sign, so a reversed or missing Cg shows in the fitted g (second review, case 2) |
+| c1, c2 | benches/fit_swing.sp: both integrators driven into their OTAs' output limits (decision forced through dacsel) | the states held at each limit |
+| cmp_off, hyst | benches/fit_quant.sp: the quantizer on a +/-1.5 mV ramp up and down (0.1 mV a clock) | the rising and falling switching points |
+| amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
+| ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
+
+Fitted at the slow corners and at tt (MODELRUN), ota1 extracted, the rest schematic:
+
+MODELTABLE
+
+The fits leave 6-12 uV rms of full scale... (see table: fit1_rms, fit2_rms, in full-scale units). The comparator's
+offset and hysteresis read within one step of the ramp (0.1 mV, 1.7e-4 of full scale) of zero: below what the fit
+resolves, at the nominal corners (no mismatch). The sampling switch's terms h2, h3 are a few 1e-5 to 1e-4, in line with
+the -119 dB harmonics of `track`.
+
+SNDR at -6 dBFS over 8192 clocks (Blackman window, band 390.6 kHz = bins 3-128, seed 1 for the noise), at the four
+fixed tone bins of design review R3, beside the ideal loop (the same model with no parameters) at the same bins:
+
+SNDRTABLE
+
+The row is judged at the worst of the four (sndr_db). The bins are the worst bin of each quarter of a 121-bin sweep of
+the ideal loop (median 59.0 dB, worst 56.52 dB at bin 85; Design failures, "model: the ideal loop's worst tone bin").
+One 8192-clock record judges a bin to about +/-1 dB, and the ideal loop's figures at these bins are its worst by
+choice: with any term changed, the noise pattern at a bin is a new draw, so the fitted model can read above the ideal
+loop's figure at the same bin. The stretch row (62 dB) is above this loop's ideal: a second-order loop at OSR 32 with
+its zeros at the in-band optimum estimates 61.6 dB with a unit quantizer gain and 58.0 dB with the 0.62-0.64 gain that
+the 1-bit quantizer shows here; the simulated ideal loop has a median of 59.0 dB over 121 bins and peaks at 60.2 dB
+(median) at -4 dBFS. 62 dB would need an OSR near 37-41, a multi-bit quantizer or a third-order loop (model/README.md
+has the analysis). It is printed and gates nothing.
+
+![model spectrum](model_spectrum.png)
+
+The model's bitstream at ss_cold at its worst judged bin, beside the ideal loop's (from the CI run's model bench;
+`make plots`).
+
+## Agreement with the transistors
+
+`agree_pct_fs = 100 |u_model - u_transistors|`, with u = 2 density - 1 over the 256 clocks of `mod` from reset at
+u = +0.25 (so 2 % of full scale is 2.56 counts). The agreement bench fits the model as the model bench does, runs the
+transistor modulator (benches/mod.sp) itself, and runs the model from reset over the same 256 clocks without its noise
+terms (the transistor run is noiseless):
+
+AGREETABLE
+
+## In-band error budget at -6 dBFS
+
+Signal 0.045 V^2 (a sine of 0.3 V amplitude, differential). Each line is a power in the 390.6 kHz band referred to the
+input, in V^2 and in dB below the signal. The amplifier lines are an **estimate from .noise** (int1_noise,
+int2_noise: each OTA in its integrator frozen in phase 2, the noise of the charge kept on Ci; their comments give the
+derivation); kT/C is 4kT/(Cs1 OSR) at the corner's Cs1 and temperature; quantization is the ideal loop at the judged
+bins. Against it, the SNDR that the model prints at the same corner.
+
+BUDGETTABLE
+
+Thermal noise (kT/C and both amplifiers) is 73-75 dB below the signal, 15-17 dB under quantization, and costs 0.1-0.2 dB.
+The kit's poly resistors (rppd, rhigh; r3_cmc) make their 4kTR noise in `.noise` (a single rppd gave 1.000001 x 4kTR),
+so the amplifier estimate includes ota1's nulling and CMFB resistors (about 17 % of ota1's held noise). Left out of
+the estimate: ota1's noise in phase 1 as integ2 samples it, Cs2's and Cd2's kT/C beyond the model's ktc2 (first- and
+second-order shaped), the references' noise, mismatch, flicker below 1 kHz.
+
+## Decimator (make decim)
+
+rtl/reudsm_decim.sv, synthesisable SystemVerilog: sinc3, decimation 32 (differential delay 1),
+H(z) = ((1 - z^-32) / (1 - z^-1))^3, 94 taps, gain 32^3 = 32768; three integrators at the input rate, three combs
+once every 32 clocks; 17-bit registers with wrap-around (2 + 3 log2 32 bits: every word lies in [-32768, +32768], so
+the combs undo the integrators' wrap exactly). Output rate 781.25 kHz at a 25 MHz clock.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | 25 MHz, the modulator's clock; every register on its rising edge |
+| `rst` | in | 1 | synchronous, active high; resets every register (integrators, comb delays, counter, outputs) |
+| `din` | in | 1 | the bitstream, the modulator's `dout`: 1 = +1, 0 = -1; read at each rising edge with `rst` low |
+| `dout_word` | out | 16 | two's complement word, held between strobes; 0 after reset; saturates at +32767 and -32768 (second review, case 3) |
+| `valid` | out | 1 | high for the one clock after a new word is registered; low in reset |
+
+| timing | value |
+|---|---|
+| word k | y[k] = sum_{j=0..93} h[j] x[32k + 31 - j], x[n] = +/-1 and 0 before the first sample; registered at rising edge 32k + 32 (edge 0, the first with `rst` low, reads x[0]); `valid` high from that edge to the next |
+| first word (k = 0) | 32 input clocks after the first sample (1.28 us); covers x[0..31] only |
+| start-up words | k = 0 and 1: their windows reach back before the reset (partial sums) |
+| first whole-window word | k = 2, at edge 96 (3.84 us after the first sample) |
+| word period | 32 input clocks (1.28 us) |
+| delay from a window's centre to its word | 47.5 input clocks |
+| codes | constant 1 -> +32768, read as +32767; constant 0 -> -32768; a stream of mean m -> 32768 m (1101 repeated: +16384) |
+| `din` | sampled at the rising edge; the modulator's `dout` changes just after that edge, so each edge reads the decision of the previous clock |
+
+Checks, each a command bench of signoff/reudsm.toml run once (no corner bears on them):
+- `decim` (benches/decim_tb.sv, Icarus): every word, start-up words included, against a direct convolution computed in
+  the bench with h built there from three 32-sample boxcars, saturated, and each word's clock against the table above;
+  the streams of tests/cases/ (constant 1 -> +32767, constant 0 -> -32768, 1101 -> +16384, 0100 -> -16384, written as
+  numbers), then the model's bitstream (model/reudsm_model.sv, ideal parameters) at u = +0.25 and with a -6 dBFS tone.
+  Prints `failures`.
+- `decim_reset` (benches/decim_reset_tb.sv, Icarus): from the first reset edge on, 404 clocks (4 in reset, 400 after),
+  every output bit checked for X or Z. Prints `x_outputs`.
+- `decim_flow` (flow/run.sh): the stock OpenROAD-flow-scripts on ihp-sg13g2, sg13g2_stdcell (flow/config.mk,
+  flow/constraint.sdc: 40 ns clock, 0.2 ns uncertainty, inputs and outputs 0-10 ns about the clock), repaired at the
+  slow and fast corners (CORNERS = slow fast); then the worst slack in one OpenROAD session per corner (slow 1.08 V
+  125 C, fast 1.32 V -40 C Liberty) with `set_timing_derate -early 0.95 -late 1.05` on the flow's extracted parasitics
+  (the platform has one set of RC rules). Prints `route_violations` and the four slacks.
+- The planted logic fault tests/faults/decim_sat_bound.patch (the positive bound written as +32768) must make `decim`
+  fail; signoff runs it in CI.
+
+DECIMTABLE
+
+## Area
+
+`make area` (tools/area.py): ota1 as drawn; every other block an **estimate** from its devices: transistor and
+resistor footprints (source/drain contacts, poly end caps) times the overhead that ota1's drawn layout needed for its
+own devices (its drawn area less its capacitors, over its devices' footprints: 3.55), capacitors at their own footprint
+(MIM with its bottom-plate margin), kit logic cells at a 70 % row utilisation:
+
+AREATABLE
+
 ## Layout of ota1
 
 ![ota1 layout](ota1_layout.png)
@@ -223,7 +353,7 @@ Differential loop gain of ota1 in its integrator, frozen in phase 2 with its fee
 ![states](mod_states.png)
 
 The two integrator states and the decision over the first 40 counted clocks at u = +0.25 (mod, tt, ota1 extracted,
-the same deck cut to 1.94 us).
+the same deck cut to 1.94 us). The model's output spectrum at ss_cold is in "The model" above.
 
 ## Power
 

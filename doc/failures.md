@@ -343,3 +343,74 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   loss on each net, and the margin left on the schematic at ff_hot (55 deg) was too small to absorb it. The next step is
   a CMFB with fewer high-impedance nodes in its path (the mirror load's sensing side driving the first-stage loads
   directly) or a layout with the CMFB nets shielded from the Miller capacitors and from each other.
+
+## mod: the extracted ota1 tripled the transistors to evaluate
+- Symptom: `mod` took 13.4 minutes at tt (14-15 a corner in CI) once ota1 was simulated from its layout, against about
+  10 with the schematic.
+- Cause: Magic writes every finger of a drawn multi-finger device as its own instance: 333 MOS instances for the
+  schematic's 31 devices, more than the rest of the modulator holds (about 350 with the kit's logic cells), and the
+  kit's PSP model is evaluated once per instance.
+- Fix: tools/merge_fingers.py merges fingers with the same model, nodes, w, l and junction geometry into one instance
+  with m = N (54 instances; every capacitor and resistor kept), and both configurations sign off on that netlist
+  (`extracted`, checked by signoff against the schematic and Magic's capacitance). `mod` at tt: 7.8 minutes, with the
+  same figures (density 0.625, power 1.3306 against 1.3307 mW, sum_cm_err 12.544 against 12.545 mV). The kit scales a
+  device's mismatch by 1/sqrt(m w l), so a sample keeps the spread of N independent fingers.
+- Run: `signoff sim signoff/reudsm.toml mod --corner tt`, Magic's netlist against the merged one.
+
+## mod: trapezoidal integration and a looser charge tolerance stopped most corners
+- Symptom: on a 40-clock cut of `mod` at ss_cold, `method=trap` ran 30 % faster and `method=trap chgtol=1e-13` 2.1 times
+  faster (22 430 Newton iterations against 47 348), but over the 256 clocks the latter stopped at tt, ss_cold, ff_cold
+  and ff_hot ("timestep too small ... trouble with node vrefp"); `chgtol=1e-13` alone (gear) stopped ss_hot and ff_hot at
+  3.7-3.9 us, chgtol=1e-12 and trtol=7 with chgtol=1e-13 stopped the cut itself.
+- Cause: the reference node (5 ohm into 100 pF, the bench's reference buffer) takes the DAC's charge at each phase-2
+  edge; with a looser truncation-error bound the step grows across those edges and Newton fails there.
+- Fix: none kept; `mod` stays at trtol=10 (with ngspice's own solver since: next note). The cut also showed that any two tolerance settings give different
+  decision sequences after about 8 clocks with the same count (25 of 40 in each): the loop is chaotic near x2 = 0, so
+  the density, not the sequence, is the figure to compare a setting by.
+- Run: copies of the deck in build/ with each option set, `signoff sim` at ss_cold (40 clocks) and at every corner
+  (256 clocks).
+
+## mod: KLU stopped about one run in ten
+- Symptom: with ota1's merged netlist, 3 of 32 whole `mod` runs with KLU stopped with "timestep too small ... trouble
+  with node vrefp" (or vrefn): ss_hot in the first five-corner run, ff_cold with a 0.5 ohm series resistance on the
+  reference decoupling and rshunt=1e10 together, tt (u = 0.2501) with the fingers merged as ng = N in place of m = N;
+  a 56-clock cut at ss_hot stopped at 2.22 us every time with the same trajectory (gmin=1e-10 and itl4=40 left it
+  unchanged and failed at the same point). The old count from CI (10 of 10, Magic's unmerged netlist) had hidden it.
+- Cause: Newton stopped converging at a StrongARM regeneration (clkq edge, 5.8 mV on x2, not a metastable decision)
+  and the step was cut to 1.25e-21 s; on that trajectory the run had needed 112 518 iterations by 2.22 us, against
+  about 63 000 for 2.54 us on others. The same deck with ngspice's own sparse solver ran through.
+- Fix: the sparse solver for mod, mod_over and the model's fit decks: 10 of 10 whole runs (five corners, u = 0.2501 and
+  0.2503) and the failing cut passed, 6 % slower than KLU under the same load. KLU stays in track and quant_offset,
+  which have run clean. An intermittent stop in a CI bench is a failed run, so robustness comes before the 6 %.
+- Run: copies of the deck in build/ with each setting, `signoff sim` at every corner with `--at u=...`.
+
+## model: the ideal loop's worst tone bin is 56.5 dB, not 57.3-57.7 dB
+- Symptom: a sweep of the ideal loop (the model with no plusargs) over tone bins 5-125 at -6 dBFS, 8192 clocks, gave a
+  median of 59.0 dB and a worst of 56.52 dB at bin 85 (plan: 59.5 median, 57.3-57.7 worst).
+- Cause: the plan's figures came from 8 and 21 bins; one 8192-clock record judges a bin to about +/-1 dB (0.96 dB rms
+  over the sweep with no trend across the band), so a wider sweep finds a lower worst bin.
+- Fix: none to the loop (its coefficients are the plan's optimum for a second-order loop at OSR 32). The four judged bins
+  (14, 68, 85, 113) are the worst of each quarter of the sweep, so the row is held at the ideal loop's weakest tones;
+  the ideal loop's margin there is 0.5 dB, which the design review's 56.5 dB target at the worst bin does not leave.
+  The model's own record at a bin is a fresh draw once any term changes, so its figure can read above the ideal
+  loop's at the same bins (design review R3 in doc/design_review.rst).
+- Run: the sweep with tools/model_sndr.py's settings (Blackman window, band bins 3-128), build/hB_model/ (not kept).
+
+## Model fits: two benches first read the wrong figure
+- Symptom: fit_swing gave x2's output limit as 0.45 of full scale at tt, below the 0.65 that fit_loop's states reached;
+  fit_quant took 2.5 minutes for 60 decisions.
+- Cause: after 10 clocks of the downward drive x2 was still on its way down (x1 leaves its limit about 3 clocks after
+  the drive turns); fit_quant ran clkgen from the clock pin, 140 transistors of logic cells, for a quantizer of 37.
+- Fix: 16 clocks of downward drive, each limit the mean of the last three clocks of its drive; fit_quant clocked from
+  sources with real edges, as fit_loop is.
+- Run: `model` at tt and ss_cold (scratch configuration with the command bench).
+
+## int1_noise: the split of the noise by device did not add up to the total
+- Symptom: the integrated output noise of the held charge summed over devices (onoise_total_DEVICE) gave 581 uV, the
+  run's onoise_total 54.4 uV (int1_noise at tt).
+- Cause: ngspice 45 stores a wrong device total for OSDI devices (PSP, r3_cmc): onoise_total_DEVICE holds the
+  input-referred figure of one of its generators (checked on one NMOS: the value equals inoise_total_DEVICE_idid).
+  The generators' own entries (onoise_total_DEVICE_GENERATOR) are right.
+- Fix: benches/noise_split.py sums each device from its generators and exits 1 unless the sum over all generators equals
+  onoise_total to 0.5 % (it does to 1e-13 at tt).
+- Run: `int1_noise` at tt.
