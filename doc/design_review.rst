@@ -7,9 +7,10 @@ first circuit (findings F1-F4). Runs are ``signoff sim signoff/reudsm.toml BENCH
 ``signoff run`` of ``make test``; each figure names the run that made it and whether it comes from the schematic or the
 extracted layout of ota1.
 
-Figures are from the CI run of commit 7a5b6f1 (``bash .ci/run`` on a fresh clone with an empty HOME, 2026-12-25,
-8 cores: ``make test`` 1608 s of wall time, 162.5 CPU-minutes), in which ota1 is simulated from its extracted layout and
-every other block from its schematic, unless a row says otherwise.
+Figures are from the CI run of commit 61b5595 (``bash .ci/run`` on a fresh clone with an empty HOME, 2026-12-25,
+8 cores: ``make test`` 1762 s of wall time, 160.4 CPU-minutes), in which ota1 is simulated from its extracted layout and
+every other block from its schematic, and the model from parameters fitted at the same corner, unless a row says
+otherwise.
 
 Design review of the plan (R1-R7)
 ---------------------------------
@@ -42,8 +43,8 @@ Design review of the plan (R1-R7)
      - the model (model/reudsm_model.sv) with its parameters fitted at the corner from clocked transistor runs
        (tools/model_bench.py) prints ``sndr_db`` at four fixed bins (14, 68, 85, 113: the worst bin of each quarter of a
        121-bin sweep of the ideal loop), the ideal loop's figures beside it; the error budget is in the datasheet
-     - ``model`` at ss_cold and ss_hot (rows ``sndr``, ``sndr_stretch``), CI run RUNREF
-     - handled: sndr_db SNDR_SSC dB at ss_cold and SNDR_SSH dB at ss_hot (limit 56; the ideal loop 56.52 dB at the same
+     - ``model`` at ss_cold and ss_hot (rows ``sndr``, ``sndr_stretch``), CI run 61b5595
+     - handled: sndr_db 58.86 dB at ss_cold and 57.58 dB at ss_hot (limit 56; the ideal loop 56.52 dB at the same
        bins). Changed from the plan: the ideal loop's worst bin over 121 bins is 56.52 dB, not 57.3-57.7 dB (Design
        failures, "model: the ideal loop's worst tone bin"), so the 56.5 dB design target at the worst bin is not held by
        the ideal loop itself; thermal noise costs 0.1-0.2 dB (estimate from .noise). The stretch row (62 dB) is above the
@@ -65,7 +66,9 @@ Design review of the plan (R1-R7)
        step and trtol=10; ota1's extracted fingers merged into m = N instances (333 MOS instances to 54); ngspice's own
        sparse solver, since KLU stopped about one run in ten (review of the first circuit, F3)
      - the ``mod`` run time at each corner and CI's CPU and wall time, recorded in the closing note of each issue
-     - open: MODTIME; CI CITIME
+     - open: ``mod`` took 8.3-8.5 minutes a corner in the CI run (14.2-14.9 before the fingers were merged), against 4;
+       CI took 1762 s of wall time and 160.4 CPU-minutes on 8 cores, with ``agree`` running the transistor modulator
+       again at every corner (11-12 minutes each); on 2 cores that is about 80 minutes, inside the 120-minute limit
    * - R7
      - slow-corner faults surfacing late
      - ``int1_ac``, ``int1_step``, ``track`` and ``quant`` were run at ss_cold as well as tt as each block was built
@@ -94,17 +97,17 @@ Second review of the plan (cases 1-3)
      - SNDR can pass with the resonator missing or reversed, since the model keeps the ideal g
      - handled: the model bench fits a1, a1d, g, a2, b2 (with their signs), the leaks, offsets, settling, swing, the
        quantizer's offset and hysteresis and the noise from clocked transistor runs of integ1, integ2 and the quantizer
-       at each corner; g reads FITG at the slow corners (ideal 0.0064). The planted fault
+       at each corner; g reads 0.00642 and 0.00638 at the slow corners (ideal 0.0064). The planted fault
        tests/faults/integ1_cg_reversed.patch (Cg's top plates to their own side's summing node) makes the fit read
        g = -0.0063 and sndr_db 51.1 dB at ss_cold: caught by the row ``sndr``
-     - ``model`` at ss_cold and ss_hot; the fault in signoff/reudsm.toml, caught in CI run RUNREF
+     - ``model`` at ss_cold and ss_hot; the fault in signoff/reudsm.toml, caught in CI run 61b5595
    * - 3
      - the decimator's 16-bit code is undefined and a signed reading wraps at positive full scale
      - handled: rtl/reudsm_decim.sv reads dout 1/0 as +1/-1, two's complement output saturating at +32767 and -32768;
        its bench (benches/decim_tb.sv) holds constant-one and constant-zero streams to 32767 and -32768 written as
        numbers, 1101 to 16384, and every word to a convolution computed in the bench; failures = 0. The planted fault
        tests/faults/decim_sat_bound.patch (positive bound +32768) gives failures = 20: caught by ``decim_bench``
-     - ``decim`` (row ``decim_bench``), ``decim_reset``, ``decim_flow``, CI run RUNREF
+     - ``decim`` (row ``decim_bench``), ``decim_reset``, ``decim_flow``, CI run 61b5595
 
 Review of the first circuit (F1-F4)
 -----------------------------------
@@ -123,7 +126,7 @@ Review of the first circuit (F1-F4)
      - handled: the CMFB keeps its two degenerated NMOS pairs and gets gain of its own from a mirror load (MX a diode on
        the sensing side, MY copying it at the high-impedance node y, its gate AC-coupled by RG and CG for a PI zero
        near 5 MHz); the replica stack, the vcm-side replica MCR and the diode-cascode MNC are gone. The switched-capacitor
-       proposal is withdrawn (Design failures, "ocm1, ocm2"). Met on the rows: ocm1 worst 22.1 mV and ocm2 worst 21.7 mV (ss_hot) over 20 samples at every corner (limit 40),
+       proposal is withdrawn (Design failures, "ocm1, ocm2"). Met on the rows: ocm1 worst 21.0 mV and ocm2 worst 25.8 mV (ss_hot) over 20 samples at every corner (limit 40),
        nominal and spread in the datasheet; ota2_cm_pm at least 54.7 deg (ff_hot). Open: the extracted layout of ota1
        takes its common-mode margin to 39.4 deg at ff_hot (ota1_cm_pm, pending list; Design failures, "ota1 extracted:
        CM phase margin")
@@ -139,11 +142,11 @@ Review of the first circuit (F1-F4)
      - ``track`` at every corner: ``bootsw_vmax_v`` (the project's row ``bootsw_vmax``, at most 1.32 V)
    * - F3
      - R6 still open: ``mod`` takes about 10 minutes a corner against 4
-     - open, in part: a profile of the run (ngspice ``rusage all`` over 30 clocks) puts 92 % of it in device evaluation;
-       KLU cut a 30-clock run from 79 to 61 s and trtol=10 took 11 % of the iterations off; trtol 20-40 stopped the
-       slow corner and reltol 2e-3 moved a decision, so neither is used (Design failures, "mod: longer time steps").
-       ``mod`` took 14.2-14.9 minutes a corner in the CI run, with ota1 extracted; CI 1608 s of wall time and 162.5
-       CPU-minutes on 8 cores. R6 stays open.
+     - open, in part: ota1's extracted fingers (333 MOS instances) are merged into m = N instances (54), the same devices:
+       ``mod`` 13.4 -> 7.8 minutes at tt, the same figures; 8.3-8.5 minutes a corner in the CI run. 92 % of the run is
+       device evaluation. trtol 20-40, trapezoidal integration and a looser charge tolerance each stopped corners;
+       KLU stopped about one run in ten (Design failures, "mod: KLU stopped about one run in ten"), so ``mod`` uses
+       ngspice's own solver. CI 1762 s of wall time, 160.4 CPU-minutes on 8 cores, ``agree`` included. R6 stays open.
      - CI's CPU and wall time in the closing note; the ``mod`` run times above
    * - F4
      - the review table was at a path of the project's choosing

@@ -24,6 +24,8 @@ gives the SNDR; it is held to the transistors' bitstream density at every corner
         │                     └── Cg ───┼──────────── x2 (resonator branch, -g x2) ◄────                │
         └─────────────── dacsel: dp = p2d.q, dn = p2d.not q (low in reset) ◄────────────────────────────┘
    clk ── clkgen: p1, p1d, p2, p2d (+ complements), clkq, reset      iref ── bias: 20 uA, 10 uA, VCM = 0.6 V
+
+   dout ── reudsm_decim (sinc3, decimate by 32, logic on sg13g2_stdcell) ── 16-bit words, valid, at 781.25 kHz
 ```
 
 Loop (architecture, section 1): x1[n+1] = x1[n] + a1 (u[n] - v[n]) - g x2[n], x2[n+1] = x2[n] + a2 x1[n] - b2 v[n],
@@ -38,11 +40,13 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 | clkgen, dacsel | cells/clkgen.sch, cells/dacsel.sch | non-overlapping two-phase clocks, StrongARM clock and reset timing; DAC controls |
 | bias | cells/bias.sch | cascoded mirror of the bench current, VCM divider |
 | integ1, integ2, quantizer, modulator | netlists/*.spice | the levels above, hand-written SPICE |
+| reudsm_model | model/reudsm_model.sv | real-number model of the loop (Icarus), parameters fitted from transistor runs by tools/model_bench.py |
+| reudsm_decim | rtl/reudsm_decim.sv, flow/ | sinc3 decimate-by-32 filter, 16-bit two's complement, saturating; the stock OpenROAD flow by flow/run.sh |
 
 ## Results
 
-Each figure is from the CI run of commit 7a5b6f1 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25,
-8 cores: `make test` 1608 s of wall time, 162.5 CPU-minutes). ota1 is simulated from its extracted layout in every bench
+Each figure is from the CI run of commit 61b5595 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25,
+8 cores: `make test` 1762 s of wall time, 160.4 CPU-minutes). ota1 is simulated from its extracted layout in every bench
 that holds it ("extracted" below); the other blocks from their schematics. The worst corner is shown (the worst mismatch
 sample where the row has samples). The full table by corner is in the datasheet, section "Figures by corner".
 
@@ -58,19 +62,25 @@ sample where the row has samples). The full table by corner is in the datasheet,
 | ota1 CMFB phase margin | >= 50 deg | 39.4 deg | ff_hot | extracted | **unmet**, pending (54.9-73.9 at the other corners) |
 | ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 89.6 / 54.7 deg | ff_hot | schematic | met |
 | quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 22.1 mV | ss_hot | extracted | met |
-| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 21.7 mV | ss_hot | schematic | met |
-| SNDR (model), agreement, decimator rows | see the specification | not measured | - | - | not built yet, pending |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 21.0 mV | ss_hot | extracted | met |
+| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 25.8 mV | ss_hot | schematic | met |
+| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 57.58 dB (58.86 at ss_cold; ideal loop 56.52) | ss_hot | model | met, stretch missed (above the ideal loop) |
+| model against transistors, density over 256 clocks | <= 2 % of full scale | 0.78 % (one count); 0 at the other four | ss_hot | model, ota1 extracted | met |
+| decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met |
+| decimator routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 24.88 / 0.442 ns slow, 27.75 / 0.058 ns fast | slow, fast | routed block | met |
 | ota1 drawn: DRC, LVS, extraction, gain (signoff/ota1.toml) | zero errors, match, >= 60 dB | clean, match, 65.4 dB | ss_hot | extracted | SIGNOFF PASS; area 8647 um^2 |
 | phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 119.5 dB | ss_cold | schematic | met |
 | largest voltage across a bootsw device (project row, review F2) | <= 1.32 V | 1.338 V | ff_cold | schematic | **unmet**, pending (1.12-1.23 V at tt and ss) |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
 | summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 17.2 mV | ff_hot | ota1 extracted | met |
-| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 16.2 mV | ff_hot | ota1 extracted | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 18.6 mV | ff_hot | ota1 extracted | met |
 
 Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um (row
-ota2_pm fails), and in ota1's layout the cascode M4B's source strapped to c1 in place of c2 (LVS fails).
+ota2_pm fails); Cg's cross-coupling reversed in integ1 (the model's fitted g changes sign and sndr fails); the
+decimator's positive saturation bound written as +32768 (decim_bench fails); and in ota1's layout the cascode M4B's
+source strapped to c1 in place of c2 (LVS fails). Area: ota1 8647 um^2 drawn, the whole modulator about 27 700 um^2
+(the rest estimated from device footprints, `make area`).
 
 ## Commands
 
@@ -110,14 +120,16 @@ with NumPy, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line i
 
 ## Open items
 
-signoff/pending lists every row that fails today, with its figure and reason, and every part of the specification not
-built yet (the model and its agreement bench, the decimator, the model's and the logic's planted faults, the error
-budget and the whole modulator's area). CI prints it.
+signoff/pending lists every row that fails today, with its figure and reason; CI prints it. Two rows are open, each
+after three recorded attempts: ota1's common-mode phase margin on the extracted layout (39.4 deg at ff_hot against 50)
+and the largest voltage across a bootsw device (1.338 V at ff_cold against 1.32 V). Whole-modulator run time stays
+over the design review's 4-minute budget (about 8.4 minutes a corner).
 
 ## Documents
 
-In doc/: the datasheet (figures by corner, crossings, mismatch and offsets, input levels, ota1's layout, power, plots,
-and what is estimated or not yet shown); the review table, doc/design_review.rst (each finding of the design reviews,
+In doc/: the datasheet (figures by corner, crossings, mismatch and offsets, input levels, the model and its fitted
+parameters, the agreement, the error budget, the decimator's ports and timing, area, ota1's layout, power, plots, and
+what is estimated or not yet shown); the review table, doc/design_review.rst (each finding of the design reviews,
 with the run that shows it handled or why it is open); and the design failures, doc/failures.md (each failure met, with
 cause, fix and the run that showed it). `make plots` and `make tables` remake the
 datasheet's plots and table from the last `make test`.

@@ -1,12 +1,16 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run of commit 7a5b6f1 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25, 8 cores: `make test` 1608 s of wall time, 162.5 CPU-minutes): `signoff run` of signoff/reudsm.toml and
+The figures by corner are from the CI run of commit 61b5595 (`bash .ci/run` on a fresh clone with an empty HOME,
+2026-12-25, 8 cores: `make test` 1762 s of wall time, 160.4 CPU-minutes): `signoff run` of signoff/reudsm.toml and
 signoff/ota1.toml. ota1 is drawn (layout/ota1.tcl), so every bench that holds it simulates its extracted netlist
-(capacitance only); the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with
-junction areas and estimated wire loads. Each table says which. The crossings, mismatch and input-level tables are from
-`make corners`, `make mc` and `make levels` on commit 83c91f1, whose circuit and layout are those of the CI run (7a5b6f1 changes only documents and the pending list). The
-model is not built, so no figure is from the model.
+(capacitance only; Magic's netlist with its parallel fingers merged into m = N instances, the same devices); the other
+blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and estimated wire
+loads. Figures marked model come from the SystemVerilog model with its parameters fitted in that run at the same
+corner. Each table says which. The crossings, mismatch and input-level tables are from `make corners`, `make mc` and
+`make levels` on commit 83c91f1, whose circuit and layout are those of the CI run; its ota1 netlist was Magic's with
+every finger an instance (the same devices, so the nominal figures agree to the digits shown, as the by-corner table
+shows; a mismatch sample draws differently, since a merged device takes one draw scaled by 1/sqrt(m)).
 
 ## Operating conditions and pins
 
@@ -32,9 +36,11 @@ clock at ss_cold, against -0.1125 V and -0.1500 V).
 ## Figures by corner
 
 Printed by doc/tables.py (`make tables`) from the values of that run; a row with mismatch samples shows its worst
-sample; a dash is a corner where the row is not judged, or a row whose bench is not built yet (the model, the agreement
-bench and the decimator). "ota1 extracted, the rest schematic": the bench held ota1 from its extracted layout
-(capacitance only) and every other block from its schematic.
+sample; a dash is a corner where the row is not judged. "ota1 extracted, the rest schematic": the bench held ota1 from
+its extracted layout (capacitance only) and every other block from its schematic; "model, fitted on ...": the model's
+figure with the parameters fitted from those netlists at that corner; the decimator's rows come from its RTL (Icarus)
+and its routed block (OpenROAD). The two failing rows are on the pending list (ota1_cm_pm at ff_hot, bootsw_vmax at
+ff_cold and ff_hot).
 
 Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 
@@ -49,29 +55,29 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1 extracted, the rest schematic | 98 | 107.2 | 99.79 | 94.17 | 89.64 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1 extracted, the rest schematic | 81.64 | 93.31 | 78.25 | 73.52 | 54.67 |
 | quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 14.22 (20 samples, worst) | 14.48 (20 samples, worst) | 22.07 (20 samples, worst) | 13.37 (20 samples, worst) | 17.31 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 12.49 (20 samples, worst) | 17.38 (20 samples, worst) | 21.74 (20 samples, worst) | 13.83 (20 samples, worst) | 17.04 (20 samples, worst) |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 13.13 (20 samples, worst) | 20.33 (20 samples, worst) | 20.98 (20 samples, worst) | 12.49 (20 samples, worst) | 15.26 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 15.4 (20 samples, worst) | 22.23 (20 samples, worst) | 25.76 (20 samples, worst) | 13.7 (20 samples, worst) | 18.36 (20 samples, worst) |
 | density_typ | mod.density | >= 0.615 <= 0.635  | ota1 extracted, the rest schematic | 0.625 | - | - | - | - |
 | density | mod.density | >= 0.615 <= 0.635  | ota1 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
 | power | mod.power_mw | <= 3.2 mW | ota1 extracted, the rest schematic | 1.331 | - | - | - | - |
-| sndr | model.sndr_db | >= 56 dB | - | - | - | - | - | - |
-| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | - | - | - | - | - | - |
-| agree | agree.agree_pct_fs | <= 2 % | - | - | - | - | - | - |
-| decim_bench | decim.failures | <= 0  | - | - | - | - | - | - |
-| decim_reset | decim_reset.x_outputs | <= 0  | - | - | - | - | - | - |
-| decim_route | decim_flow.route_violations | <= 0  | - | - | - | - | - | - |
-| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | - | - | - | - | - | - |
-| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | - | - | - | - | - | - |
-| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | - | - | - | - | - | - |
-| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | - | - | - | - | - | - |
+| sndr | model.sndr_db | >= 56 dB | model, fitted on ota1 extracted, the rest schematic | - | 58.86 | 57.58 | - | - |
+| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | model, fitted on ota1 extracted, the rest schematic | - | 58.86 | 57.58 | - | - |
+| agree | agree.agree_pct_fs | <= 2 % | model against transistors (ota1 extracted, the rest schematic) | 0 | 0 | 0.7812 | 0 | 0 |
+| decim_bench | decim.failures | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
+| decim_reset | decim_reset.x_outputs | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
+| decim_route | decim_flow.route_violations | <= 0  | routed block (OpenROAD) | 0 | - | - | - | - |
+| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 24.88 | - | - | - | - |
+| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.442 | - | - | - | - |
+| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 27.75 | - | - | - | - |
+| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.058 | - | - | - | - |
 | track_harm | track.harm_db | >= 70 dB | schematic | - | 119.5 | - | - | 137 |
 | bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.23 | 1.154 | 1.125 | 1.338 | 1.331 |
 | clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
 | clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
-| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1 extracted, the rest schematic | 12.55 | 9.722 | 10.99 | 16.7 | 17.17 |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1 extracted, the rest schematic | 10.06 (20 samples, worst) | 11.68 (20 samples, worst) | 13.05 (20 samples, worst) | 12.48 (20 samples, worst) | 16.19 (20 samples, worst) |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1 extracted, the rest schematic | 12.54 | 9.737 | 10.99 | 16.7 | 17.17 |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1 extracted, the rest schematic | 13.38 (20 samples, worst) | 14.75 (20 samples, worst) | 15.99 (20 samples, worst) | 15.76 (20 samples, worst) | 18.59 (20 samples, worst) |
 
 Configuration ota1 (build/signoff/ota1/spec/values.csv):
 
@@ -95,6 +101,9 @@ over the 12 phase ends) with ota1 extracted and ota2 schematic. Nominal: one run
 | ss_hot | 15.4 | 16.7 / 2.5 / 22.1 | 15.0 | 14.8 / 3.5 / 21.7 |
 | ff_cold | 5.1 | 6.9 / 2.5 / 13.4 | 4.0 | 6.1 / 2.9 / 13.8 |
 | ff_hot | 9.3 | 10.1 / 3.7 / 17.3 | 6.6 | 6.9 / 3.8 / 17.0 |
+
+The CI run of 61b5595 draws other samples (ota1's merged fingers each take one draw): worst ocm1 20.98 mV and ocm2
+25.76 mV, both at ss_hot ("Figures by corner"), against 22.1 and 21.7 mV in this table.
 
 Before the CMFB was given gain of its own (the first cut, schematic, CI run of 185cbbe), the same split read
 ota1 15.4 / 29.5 / 13.0 / 53.2 at ss_cold and ota2 18.4 / 25.7 / 19.4 / 77.2 (Design failures, "ocm1, ocm2"). The
@@ -197,19 +206,62 @@ Every parameter comes from block simulations at the same corner, made by the mod
 | amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
 | ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
 
-Fitted at the slow corners and at tt (MODELRUN), ota1 extracted, the rest schematic:
+Fitted in the CI run of commit 61b5595 (the model bench at ss_cold and ss_hot, the agreement bench at every corner:
+the same fits), ota1 extracted, the rest schematic:
 
-MODELTABLE
+| parameter (full-scale units) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| a1 (Cs1/Ci1; ideal 0.25) | 0.2497 | 0.2496 | 0.2496 | 0.2498 | 0.2498 |
+| a1d (DAC into integrator 1) | 0.2495 | 0.2496 | 0.2496 | 0.2492 | 0.2492 |
+| g (Cg/Ci1; ideal 0.0064) | 0.006309 | 0.006419 | 0.006378 | 0.006275 | 0.006355 |
+| p1 (leak) | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9998 |
+| o1 (offset a clock) | -6.413e-06 | 2.38e-06 | -3.653e-06 | -1.118e-05 | -1.288e-05 |
+| s1 (step compression) | -0.0002271 | 0.0001027 | -7.696e-07 | -0.0002552 | 2.502e-05 |
+| r1 (gain drop over swing) | -1.299e-05 | -1.656e-05 | -0.0001358 | -3.623e-06 | -0.0002732 |
+| h2 (sampling, 2nd order) | 9.874e-06 | -4.583e-05 | -2.924e-05 | 5.282e-05 | -2.932e-05 |
+| h3 (sampling, 3rd order) | 0.0002199 | 0.0001493 | 0.0001101 | 5.179e-05 | -5.581e-05 |
+| a2 (Cs2/Ci2; ideal 0.5) | 0.4998 | 0.4993 | 0.4989 | 0.5 | 0.4999 |
+| b2 (Cd2/Ci2; ideal 0.25) | 0.2496 | 0.2497 | 0.2495 | 0.2492 | 0.2492 |
+| p2 | 0.9998 | 0.9998 | 0.9997 | 0.9999 | 0.9999 |
+| o2 | -9.102e-06 | -2.275e-06 | -4.081e-06 | -1.742e-05 | -1.95e-05 |
+| s2 | 0.0002708 | 9.405e-05 | 0.0002713 | 0.0002169 | 6.326e-05 |
+| r2 | -0.0002222 | -2.4e-05 | -0.0001089 | -0.0003148 | -0.000146 |
+| c1 (x1 swing) | 1.416 | 1.676 | 1.733 | 1.376 | 1.386 |
+| c2 (x2 swing) | 1.439 | 1.748 | 1.741 | 1.377 | 1.39 |
+| cmp_off | 8.333e-05 | 8.415e-12 | 1.553e-11 | -1.111e-07 | -4.197e-12 |
+| hyst | 4.165e-06 | -0.0001625 | 0.0001708 | 0.0001703 | -0.0001608 |
+| ktc1 (rms a clock) | 0.0003074 | 0.0002797 | 0.0003312 | 0.000309 | 0.0003659 |
+| amp1 (rms a clock, estimate from .noise) | 0.0003405 | 0.0002997 | 0.0003564 | 0.0003407 | 0.0003912 |
+| ktc2 | 0.0005257 | 0.0004783 | 0.0005664 | 0.0005285 | 0.0006258 |
+| amp2 (estimate from .noise) | 0.0004638 | 0.0003778 | 0.0004473 | 0.0004872 | 0.0005409 |
+| residual of the x1 fit (rms) | 1.224e-05 | 7.676e-06 | 6.253e-06 | 1.905e-05 | 2.009e-05 |
+| residual of the x2 fit (rms) | 5.053e-06 | 3.12e-06 | 3.27e-06 | 8.756e-06 | 6.741e-06 |
 
-The fits leave 6-12 uV rms of full scale... (see table: fit1_rms, fit2_rms, in full-scale units). The comparator's
-offset and hysteresis read within one step of the ramp (0.1 mV, 1.7e-4 of full scale) of zero: below what the fit
-resolves, at the nominal corners (no mismatch). The sampling switch's terms h2, h3 are a few 1e-5 to 1e-4, in line with
-the -119 dB harmonics of `track`.
+The fits leave residuals of 3e-6 to 2e-5 of full scale (2-12 uV) a clock. Every coefficient is within 0.4 % of the
+plan's capacitor ratios (g within 2 %), the leaks (1 - p) are 1e-4 to 3e-4 a clock (finite gain), and the states'
+swing limits (1.4-1.7 of full scale) are twice the largest state in use (0.68). The comparator's offset and hysteresis
+read within one step of the ramp (0.1 mV, 1.7e-4 of full scale) of zero: below what the fit resolves, at these corners
+without mismatch (untrimmed offsets under mismatch: "Offsets"). The sampling switch's terms h2, h3 are 1e-5 to 2e-4.
 
 SNDR at -6 dBFS over 8192 clocks (Blackman window, band 390.6 kHz = bins 3-128, seed 1 for the noise), at the four
 fixed tone bins of design review R3, beside the ideal loop (the same model with no parameters) at the same bins:
 
-SNDRTABLE
+| bin (tone) | model, ss_cold | model, ss_hot | ideal loop |
+|---|---|---|---|
+| 14 (42.7 kHz) | 60.10 | 59.33 | 56.93 |
+| 68 (207.5 kHz) | 58.98 | **57.58** | 57.09 |
+| 85 (259.4 kHz) | **58.86** | 59.66 | **56.52** |
+| 113 (344.8 kHz) | 61.38 | 59.45 | 57.38 |
+| sndr_db (worst of four) | 58.86 | 57.58 | 56.52 |
+
+dB, from the CI run of commit 61b5595 (model). Row sndr: at least 56 dB at ss_cold and ss_hot: met. Row sndr_stretch
+(62 dB): missed, printed, gates nothing.
+
+Over a sweep of bins 5-125 (121 tones, run by hand with the parameter files that the CI run's model bench fitted,
+model/reudsm_model.sv and tools/sndr.py; not a make target), mean / median / worst: ideal loop 58.95 / 59.01 /
+56.52 dB; fitted at ss_cold 58.84 / 58.78 / 56.73 dB (58.89 / 58.87 / 56.51 without the noise terms); fitted at ss_hot
+59.02 / 59.13 / 56.46 dB. The fitted terms and the noise cost about 0.1 dB on the mean, inside the record's own scatter
+(0.96 dB rms a bin, 0.09 dB on a mean of 121), and no tone of the sweep falls below 56 dB.
 
 The row is judged at the worst of the four (sndr_db). The bins are the worst bin of each quarter of a 121-bin sweep of
 the ideal loop (median 59.0 dB, worst 56.52 dB at bin 85; Design failures, "model: the ideal loop's worst tone bin").
@@ -233,7 +285,17 @@ u = +0.25 (so 2 % of full scale is 2.56 counts). The agreement bench fits the mo
 transistor modulator (benches/mod.sp) itself, and runs the model from reset over the same 256 clocks without its noise
 terms (the transistor run is noiseless):
 
-AGREETABLE
+| corner | transistors: density (count) | model: density (count) | agree_pct_fs |
+|---|---|---|---|
+| tt | 0.6250 (160) | 0.6250 (160) | 0 |
+| ss_cold | 0.6211 (159) | 0.6211 (159) | 0 |
+| ss_hot | 0.6250 (160) | 0.6211 (159) | 0.78 |
+| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 |
+| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 |
+
+From the CI run of commit 61b5595 (model against transistors, ota1 extracted, the rest schematic). Row agree: at most
+2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_hot. The ideal loop gives 160 at every corner;
+at ss_cold the fitted model reproduces the transistors' 159.
 
 ## In-band error budget at -6 dBFS
 
@@ -243,9 +305,21 @@ int2_noise: each OTA in its integrator frozen in phase 2, the noise of the charg
 derivation); kT/C is 4kT/(Cs1 OSR) at the corner's Cs1 and temperature; quantization is the ideal loop at the judged
 bins. Against it, the SNDR that the model prints at the same corner.
 
-BUDGETTABLE
+From the CI run of commit 61b5595: the noise lines are the model bench's own .noise runs at each corner; the
+quantization line is the ideal loop (model, no parameters).
 
-Thermal noise (kT/C and both amplifiers) is 73-75 dB below the signal, 15-17 dB under quantization, and costs 0.1-0.2 dB.
+| corner | kT/C | amplifier 1 (estimate) | amplifier 2 (estimate) | thermal total | quantization, ideal loop: worst judged bin / median of 121 bins | sum | SNDR from the sum | SNDR the model prints (worst of four bins) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 8.58e-10 V^2, 77.2 dB | 1.01e-09 V^2, 76.5 dB | 9.43e-11 V^2, 86.8 dB | 1.96e-09 V^2, 73.6 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.02e-07 / 5.85e-08 V^2 | 56.44 / 58.86 dB | 58.86 dB |
+| ss_hot | 1.20e-09 V^2, 75.7 dB | 1.43e-09 V^2, 75.0 dB | 1.34e-10 V^2, 85.3 dB | 2.77e-09 V^2, 72.1 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.03e-07 / 5.93e-08 V^2 | 56.40 / 58.80 dB | 57.58 dB |
+
+Thermal noise (kT/C and both amplifiers) is 72-74 dB below the signal, 13-17 dB under quantization, and costs 0.1-0.2
+dB. Quantization of the ideal loop dominates, and its spread from tone to tone (56.5-61.5 dB) is larger than every
+other term together: the model's figures sit on the median line, not on the worst-bin line, because each judged bin is
+a fresh draw once any term changes (see "The model"). The non-thermal terms that the fits carry (leaks, settling and
+slew, swing, offsets, sampling-switch terms) cost about 0.06 dB on the mean of the 121-bin sweep at ss_cold, inside
+the plan's allowance of 1 dB.
+
 The kit's poly resistors (rppd, rhigh; r3_cmc) make their 4kTR noise in `.noise` (a single rppd gave 1.000001 x 4kTR),
 so the amplifier estimate includes ota1's nulling and CMFB resistors (about 17 % of ota1's held noise). Left out of
 the estimate: ota1's noise in phase 1 as integ2 samples it, Cs2's and Cd2's kT/C beyond the model's ktc2 (first- and
@@ -293,7 +367,11 @@ Checks, each a command bench of signoff/reudsm.toml run once (no corner bears on
 - The planted logic fault tests/faults/decim_sat_bound.patch (the positive bound written as +32768) must make `decim`
   fail; signoff runs it in CI.
 
-DECIMTABLE
+From the CI run of commit 61b5595: failures = 0, x_outputs = 0 (404 clocks), route_violations = 0; setup / hold slack
+24.881 / 0.442 ns at the slow corner and 27.752 / 0.058 ns at the fast corner (5 % derate); the flow took 146 s. Die
+245.76 x 245.76 um, 1487 cells placed (fill excluded), 19 318 um^2 of cells (44 % of the core). The
+planted fault gave failures > 0 (signoff's faults check: 3 of 3 caught in that run). The fast corner's hold slack is
+small: the paths from `rst` and `din` (0 ns of input delay) to the first registers, which the flow pads with hold buffers.
 
 ## Area
 
@@ -302,7 +380,21 @@ resistor footprints (source/drain contacts, poly end caps) times the overhead th
 own devices (its drawn area less its capacitors, over its devices' footprints: 3.55), capacitors at their own footprint
 (MIM with its bottom-plate margin), kit logic cells at a 70 % row utilisation:
 
-AREATABLE
+From `make area` on commit 61b5595 (the circuit of the CI run):
+
+| block | devices um^2 | capacitors um^2 | logic cells um^2 | estimate um^2 |
+|---|---|---|---|---|
+| bias | 248 | 4122 | 0 | 5002 |
+| clkgen | 0 | 0 | 517 | 739 |
+| integ1 (ota1 drawn inside) | 2049 | 6216 | 0 | 13492 |
+| integ2 | 1460 | 2949 | 0 | 8133 |
+| quantizer | 54 | 0 | 24 | 227 |
+| dacsel | 0 | 0 | 74 | 106 |
+
+Whole modulator: about 27 700 um^2 (0.028 mm^2), of which ota1 is 8647 um^2 as drawn and the rest an estimate. The
+capacitors take 13 300 um^2 of footprint (integ1's 2 pF Ci1 pair alone about 2 800 um^2, the bias cell's VCM decoupling 4 100 um^2; ota1's own 2 100 um^2 included); the
+plan's capacitor area (5.0 pF in integ1 and 1.75 pF in integ2 at 1.5 fF/um^2) is the same order. The decimator is not
+in this figure: its routed block is 245.8 x 245.8 um (decim_flow; see "Decimator").
 
 ## Layout of ota1
 
@@ -369,18 +461,22 @@ Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivere
 
 ## What is not yet shown or is estimated
 
-- ota1's common-mode loop phase margin on the extracted layout misses 50 degrees at ff_hot (pending list).
+- ota1's common-mode loop phase margin on the extracted layout misses 50 degrees at ff_hot (39.4 deg; pending list).
 - bootsw: the largest voltage across a device reaches 1.338 V at ff_cold and 1.331 V at ff_hot, above the 1.32 V
   largest supply by 10-17 mV dips at the clock edges (pending list). The boosted gate against the substrate (gate-bulk
   of M1, M2, M7 and M9's drain junction) reaches 1.61-1.86 V; those devices are inverted whenever it is high, so their
   oxide sees Vgs and Vgd, which the row covers; `track` prints it apart as bootsw_vgsub_v.
-- No noise figure: ngspice has no periodic noise analysis and its devices are silent in transient; the error budget's
-  amplifier-noise estimate from .noise is not done yet (pending).
+- Noise: ngspice has no periodic noise analysis and its devices are silent in transient; the amplifier noise in the
+  model and the error budget is an estimate from .noise on each OTA in its integrator frozen in phase 2. Not counted:
+  ota1's noise in phase 1, the references' noise, mismatch.
+- The SNDR is the model's, with parameters fitted from transistor runs; no transistor run is long enough for a
+  spectrum. The stretch row (62 dB) is above the ideal loop at this OSR: printed, unmet.
+- The area of every block but ota1 is an estimate from device footprints ("Area").
 - The offsets' effect on the bitstream is an estimate from the loop equations, not a transistor run.
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
 - `cm` takes about 20 s a run (closed through the real quantizer), over the 15 s that the design review budgeted.
-- The whole-modulator run (mod) took 14.2-14.9 minutes of wall time at each corner in the CI run (five corners at once
-  on the loaded 8-core machine; ota1's extracted netlist has more nodes than its schematic), against the 4 minutes that
-  the design review budgeted (R6): not met. KLU and trtol=10 cut a 30-clock profile by about 30 %; 92 % of the run is
-  device evaluation (Design failures, "mod: longer time steps stopped the slow corner").
+- The whole-modulator run (mod) took 8.3-8.5 minutes of wall time at each corner in the CI run (one thread each; the
+  agreement bench runs it again inside its 11-12 minutes), against the 4 minutes that the design review budgeted (R6): not met. Merging
+  ota1's extracted fingers took it from 14.2-14.9 minutes; 92 % of the run is device evaluation; KLU is not used there,
+  since it stopped about one run in ten (Design failures, "mod: KLU stopped about one run in ten").
