@@ -99,7 +99,7 @@ Second review of the plan (cases 1-3)
        quantizer's offset and hysteresis and the noise from clocked transistor runs of integ1, integ2 and the quantizer
        at each corner; g reads 0.00642 and 0.00638 at the slow corners (ideal 0.0064). The planted fault
        tests/faults/integ1_cg_reversed.patch (Cg's top plates to their own side's summing node) makes the fit read
-       g = -0.0063 and sndr_db 51.1 dB at ss_cold: caught by the row ``sndr``
+       g = -0.00634 and -0.00639 and sndr_db 49.76 and 50.51 dB at ss_cold and ss_hot: caught by the row ``sndr``
      - ``model`` at ss_cold and ss_hot; the fault in signoff/reudsm.toml, caught in CI run 61b5595
    * - 3
      - the decimator's 16-bit code is undefined and a signed reading wraps at positive full scale
