@@ -414,3 +414,26 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Fix: benches/noise_split.py sums each device from its generators and exits 1 unless the sum over all generators equals
   onoise_total to 0.5 % (it does to 1e-13 at tt).
 - Run: `int1_noise` at tt.
+
+## decim_flow: the first flow run took six minutes
+- Symptom: the first run of flow/run.sh took 355 s; pin access took 76 s in each routing step (858 unique instance
+  patterns) and detailed routing 230 s.
+- Cause: the platform's routing tracks lie off the standard cells' grid, and the speed-oriented mapping gave more and
+  larger cells than a 40 ns clock needs.
+- Fix: flow/tracks.tcl (tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5), flow/fastroute.tcl (30 % of each
+  layer held back in global routing) and ABC_AREA = 1: the flow takes 129-146 s, both routing steps 88 s.
+- Run: flow/run.sh in scratch folders under build/ before and after.
+
+## decim_flow: a clean route read as a missing report
+- Symptom: flow/run.sh stopped on an empty 5_route_drc.rpt after a run with no violation.
+- Cause: the flow writes the violation report (and the antenna report) empty when routing is clean.
+- Fix: the script requires the report to exist, and reads the counts from the router's metrics (5_2_route.json), taking
+  the report's count where it is larger.
+- Run: flow/run.sh on the first clean route.
+
+## decim_reset: Icarus reported known outputs as unknown
+- Symptom: `$isunknown` on the decimator's outputs joined into one vector kept returning 1 for outputs that were 0 or 1.
+- Cause: Icarus Verilog 13.0's `$isunknown` on that concatenation of port nets (a tool fault, not the design's).
+- Fix: the reset test checks the reduction XOR of all output bits against 1'bx (`^{...} === 1'bx`), which is X exactly
+  when a bit is X or Z.
+- Run: a two-line Icarus test beside the reset bench, in a scratch folder.
