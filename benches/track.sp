@@ -6,7 +6,8 @@
 * The charge sampled on Cs1, as the voltage across it, is read at the end of each p1d (after the top plate opened):
 * 64 samples of one input period (fs/64, coherent), after 4 clocks of warm-up; a 64-point DFT gives the harmonics.
 * Prints hd2_db, hd3_db (distance below the carrier, dB) and harm_db, the smaller of the two; bootsw_vmax_v, the
-* largest voltage across a terminal pair of any device of both bootsw over the run, and bootsw_vgsub_v (see below).
+* largest voltage across a terminal pair of any device of both bootsw, and bootsw_vgsub_v (see below), over this run
+* and a second one at full scale (0.3 V per side, 0.6 V peak differential: the whole input range, review G6).
 .include ../netlists/integ1.spice
 .options klu
 
@@ -78,7 +79,12 @@ xt vdd 0 vinp vinn vrefp vrefn vcm x2p x2n outp outn sgp sgn p1 p1b p1d p1db p2 
 .save v(xt.xs1p.g) v(xt.xs1p.bot) v(xt.xs1p.top) v(xt.xs1p.x) v(xt.xs1p.dm) v(xt.xs1p.nd)
 .save v(xt.xs1n.g) v(xt.xs1n.bot) v(xt.xs1n.top) v(xt.xs1n.x) v(xt.xs1n.dm) v(xt.xs1n.nd)
 .control
+let bootsw_vmax_v = 0
+let bootsw_vgsub_v = 0
+let run = 0
+while run < 2
 tran 0.05n 2720n 0 0.1n
+if run = 0
 let vd = v(xt.tp1p) - v(xt.bp1p) - v(xt.tp1n) + v(xt.bp1n)
 let sv = vector(64)
 let k = 0
@@ -97,13 +103,12 @@ let hd3_db = 20 * log10(a1 / a3)
 let harm_db = (hd2_db lt hd3_db) * hd2_db + (hd2_db ge hd3_db) * hd3_db
 let amp_mv = 2000 * a1
 print amp_mv hd2_db hd3_db harm_db
+end
 * ---- largest |voltage| across a terminal pair of any bootsw device (both switches), over the whole run ----
 * Pairs of M1-M15 (d g s b; NMOS bulk vss, PMOS bulk top) and C1, as node differences: vi in, vo out, vg gate,
 * vb C1 bottom, vt C1 top, vx M5's gate, vm M9/M10 node, vn M11's gate, vc clk, vcb clkb, vs vdd (vss = 0).
 * The gate to substrate of M1, M2, M7 (gate-bulk) and M9 (drain-bulk junction), in + about 0.8 VDD while on, is
 * printed apart as bootsw_vgsub_v: the channel of M1, M2, M7 is then inverted, so their oxide sees Vgs and Vgd.
-let bootsw_vmax_v = 0
-let bootsw_vgsub_v = 0
 let k = 0
 while k < 2
   if k = 0
@@ -135,6 +140,11 @@ while k < 2
   let pmax = vecmax(abs(vg))
   let bootsw_vgsub_v = bootsw_vgsub_v + (pmax - bootsw_vgsub_v) * (pmax gt bootsw_vgsub_v)
   let k = k + 1
+end
+* second run: full scale, 0.3 V per side
+alter @vip[sin] = [ 0.6 0.3 390.625k 0 0 0 ]
+alter @vin[sin] = [ 0.6 -0.3 390.625k 0 0 0 ]
+let run = run + 1
 end
 print bootsw_vmax_v bootsw_vgsub_v
 .endc
