@@ -2,10 +2,10 @@
 //
 // Registers start unknown (Icarus gives a 4-state register X until it is written). din is a known stream from time 0:
 // 1101 repeated, so that every word is non-zero once the filter has started. rst is high for the first 4 rising edges,
-// then low for 400 clocks (12 words). From the first rising edge under reset on, every bit of dout_word and valid is
-// checked for X or Z after each rising edge (at the falling edge). The last line is "x_outputs = N", N the number of
-// checked clocks with any unknown output bit. The bench stops with $fatal if it checked fewer clocks than planned or
-// saw no word, so that a run that checks nothing cannot pass.
+// then low for 400 clocks (12 words, the last 10 valid). From the first rising edge under reset on, every bit of
+// dout_word and valid is checked for X or Z after each rising edge (at the falling edge). The last line is
+// "x_outputs = N", N the number of checked clocks with any unknown output bit. The bench stops with $fatal if it
+// checked fewer clocks than planned or saw no word, so that a run that checks nothing cannot pass.
 `timescale 1ns / 1ps
 
 module decim_reset_tb;

@@ -5,6 +5,9 @@
 //   tests/cases/decim_zeros.txt   constant -1   whole-window words must read -32768
 //   tests/cases/decim_1101.txt    1101 repeated whole-window words must read 16384
 //   tests/cases/decim_0100.txt    0100 repeated whole-window words must read -16384
+//   start-up: 200 clocks of constant -1, a reset mid-block, then 1101 repeated (mean +0.5) for 384 clocks: no valid
+//   word at clocks 32 and 64 (the start-up words, flagged as 3136 and 14016 before review G4; 3392 and 14272 in the
+//   review, whose stream began 1110), then the words listed in su_expect below, the first of them at clock 96
 //   reudsm_model at u = +0.25 (DC), 2048 clocks, and at u = 0.5 sin(2 pi n / 1024) (-6 dBFS), 4096 clocks
 // File format: one character a sample, '1' = +1 and '0' = -1; blanks and line ends are skipped, '#' starts a comment
 // that runs to the end of its line; any other character, a missing file or a file with no sample stops the bench
@@ -14,12 +17,12 @@
 // its phase, so it sums 8 * (1 + 1 - 1 + 1) = 16 for 1101 and 8 * (-1 + 1 - 1 - 1) = -16 for 0100. The next two
 // boxcars see that constant: 16 * 32 * 32 = 16384 and -16384, i.e. the mean (+0.5, -0.5) times the gain 32768.
 //
-// Every word is checked twice over: its value against a reference computed here, and its clock against the timing
-// of the datasheet's decimator section (word k registered at edge 32k+32, edge 0 reading the first sample after reset). The reference is
+// valid is checked at every clock against its rule (high for the one clock after edge 32k+32 for k >= 2 only, edge 0
+// reading the first sample after reset; low in reset and at every other clock): words 0 and 1, whose windows reach
+// back before reset, are never flagged (review G4). Every flagged word is checked against a reference computed here:
 // a direct convolution of the stream the decimator saw with h = box * box * box, built below from three 32-sample
-// boxcars, with samples before the reset taken as 0 and the result saturated to [-32768, +32767]. Whole-window words
-// (k >= 2) of the four files are also held to the numbers above. Each mismatch is counted; the first 10 are printed,
-// and the last line is "failures = N".
+// boxcars, saturated to [-32768, +32767]. Words of the four files and of the start-up case are also held to the
+// numbers above. Each mismatch is counted; the first 10 are printed, and the last line is "failures = N".
 `timescale 1ns / 1ps
 
 module decim_tb;
@@ -66,6 +69,10 @@ module decim_tb;
     integer steady_expect = 0;      // hand-derived code of whole-window words
     logic   has_expect = 1'b0;
     string  case_name = "";
+    logic   su_case = 1'b0;         // the start-up case runs: its words are held to su_expect
+    integer su_first = -1;          // clock of its first valid word
+    // start-up case, 1101 after reset: words 2..11 (words 0 and 1 not valid); 8 * (1 + 1 - 1 + 1) * 32 * 32 each
+    integer su_expect [2:11] = '{16384, 16384, 16384, 16384, 16384, 16384, 16384, 16384, 16384, 16384};
     real    word_sum = 0.0;         // whole-window words of the case, for the printed mean
     integer word_cnt = 0;
 
@@ -86,32 +93,43 @@ module decim_tb;
     endtask
 
     // Inputs change at falling edges only, so the bench reads at the rising edge exactly what the decimator reads.
+    // A rising edge under reset sets the count back: edge 0 is the first with rst low.
     always @(posedge clk) begin
-        if (!rst) begin
+        if (rst) begin
+            n = 0;
+        end else begin
             if (n >= NMAX) $fatal(1, "decim_tb: stream longer than %0d samples", NMAX);
             xs[n] = din;
             n = n + 1;
         end
     end
 
+    // After edge e = n - 1 (e = -1 in reset): valid expected exactly when e = 32k + 32 with k >= 2.
     always @(negedge clk) begin : check
-        integer r, k;
+        integer r, k, e;
+        logic   want;
+        e = n - 1;
+        want = (e >= 96) && (e % 32 == 0);
+        k = (e - 32) / 32;
+        if (su_case && valid === 1'b1 && su_first < 0) su_first = e;
         if (valid !== 1'b0 && valid !== 1'b1)
-            fail($sformatf("valid unknown after clock %0d", n - 1));
+            fail($sformatf("valid unknown after clock %0d", e));
+        else if (valid !== want)
+            fail($sformatf("valid %0b after clock %0d (word %0d), expected %0b", valid, e, dout_word, want));
         else if (valid) begin
-            k = nw;
             nw = nw + 1;
-            if (n - 1 != 32 * k + 32)
-                fail($sformatf("word %0d out at clock %0d, expected at clock %0d", k, n - 1, 32 * k + 32));
             r = ref_word(k);
             if (dout_word !== 16'(r))
                 fail($sformatf("word %0d: got %0d, reference %0d", k, dout_word, r));
-            if (has_expect && k >= 2 && dout_word !== 16'(steady_expect))
+            if (has_expect && dout_word !== 16'(steady_expect))
                 fail($sformatf("word %0d: got %0d, expected %0d", k, dout_word, steady_expect));
-            if (k >= 2) begin
-                word_sum += $itor(dout_word);
-                word_cnt++;
+            if (su_case) begin
+                if (k > 11 || dout_word !== 16'(su_expect[k]))
+                    fail($sformatf("start-up word %0d: got %0d, expected %0d", k, dout_word,
+                                   k > 11 ? 0 : su_expect[k]));
             end
+            word_sum += $itor(dout_word);
+            word_cnt++;
         end
     end
 
@@ -145,7 +163,6 @@ module decim_tb;
         case_name = name;
         rst = 1'b1;
         repeat (3) @(negedge clk);
-        n = 0;
         nw = 0;
         word_sum = 0.0;
         word_cnt = 0;
@@ -153,9 +170,9 @@ module decim_tb;
 
     task automatic end_case(input integer count);
         @(negedge clk);                         // one clock more: the check of the last word has run by now
-        if (nw != count / 32)
-            fail($sformatf("%0d words out of %0d samples, expected %0d", nw, count, count / 32));
-        $display("case %s: %0d samples, %0d words, mean of whole-window words %0.2f", case_name, count, nw,
+        if (nw != count / 32 - 2)
+            fail($sformatf("%0d valid words out of %0d samples, expected %0d", nw, count, count / 32 - 2));
+        $display("case %s: %0d samples, %0d valid words, mean %0.2f", case_name, count, nw,
                  word_cnt > 0 ? word_sum / word_cnt : 0.0);
         rst = 1'b1;
     endtask
@@ -173,6 +190,31 @@ module decim_tb;
         end
         end_case(count);
         has_expect = 1'b0;
+    endtask
+
+    // Start-up (review G4): the decimator runs on constant -1 for 200 clocks (reset lands mid-block, with every state
+    // non-zero), then reset and 1101 repeated for 384 clocks; its words are held to su_expect, the first at clock 96.
+    task automatic startup_case();
+        integer i;
+        logic [3:0] pat;
+        pat = 4'b1101;
+        start_case("startup_before_reset");
+        for (i = 0; i < 200; i++) begin         // the stream before the reset: its valid words are checked too
+            rst = 1'b0;
+            din = 1'b0;
+            @(negedge clk);
+        end
+        start_case("startup_1101");
+        su_case = 1'b1;
+        su_first = -1;
+        for (i = 0; i <= 384; i++) begin
+            rst = 1'b0;
+            din = (i < 384) ? pat[3 - (i % 4)] : 1'b0;
+            @(negedge clk);
+        end
+        end_case(384);
+        su_case = 1'b0;
+        if (su_first != 96) fail($sformatf("first valid word at clock %0d, expected 96", su_first));
     endtask
 
     // The model's bitstream: din follows mdl_dout, resampled at each falling edge; tone_period 0 gives DC at u_dc.
@@ -199,6 +241,7 @@ module decim_tb;
         file_case(dir, "decim_zeros", -32768);
         file_case(dir, "decim_1101", 16384);
         file_case(dir, "decim_0100", -16384);
+        startup_case();
         model_case("model_dc_0.25", 0.25, 0.0, 0, 2048);
         model_case("model_tone_-6dBFS", 0.0, 0.5, 1024, 4096);
         $display("failures = %0d", failures);

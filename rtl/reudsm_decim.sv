@@ -5,8 +5,8 @@
 //     y[k] = sum_{j=0..93} h[j] x[32k+31-j],   h = box32 * box32 * box32 (94 taps, sum 32^3 = 32768),
 // with x[n] = 0 before the first sample after reset, saturated to [-32768, +32767].
 // Timing (clock edges counted from 0, the first rising edge with rst low, which reads x[0]): word k is registered
-// at edge 32k+32, and valid is high for the one clock after that edge. Words 0 and 1 are the filter's start-up
-// (their windows reach back before reset); word 2 is the first whole window.
+// at edge 32k+32 and valid is high for the one clock after that edge, both for k >= 2 only: words 0 and 1 reach back
+// before reset, so dout_word stays 0 and valid low until word 2, at edge 96, the first whole window (review G4).
 
 `timescale 1ns / 1ps
 
@@ -27,6 +27,7 @@ module reudsm_decim (
 
     logic [4:0]          ph;            // sample count within the block of 32, 0 at the edge that reads x[32k]
     logic                run;           // low for the first clock after reset only: ph = 0 there starts block 0, not ends one
+    logic [1:0]          nst;           // start-up words seen since reset, 0..2; at 2 every word is a whole window
     logic signed [W-1:0] i1, i2, i3;    // integrators, wrapping
     logic signed [W-1:0] d1, d2, d3;    // comb delays: each comb's input at the previous word
     logic signed [W-1:0] x, i1n, i2n, i3n, c1, c2, c3;
@@ -53,6 +54,7 @@ module reudsm_decim (
         if (rst) begin              // every register reset: no unknown state after the first reset edge
             ph        <= '0;
             run       <= 1'b0;
+            nst       <= '0;
             i1        <= '0;
             i2        <= '0;
             i3        <= '0;
@@ -67,12 +69,13 @@ module reudsm_decim (
             i1  <= i1n;
             i2  <= i2n;
             i3  <= i3n;
-            valid <= strobe;
+            valid <= strobe && nst[1];
             if (strobe) begin
                 d1        <= i3;
                 d2        <= c1;
                 d3        <= c2;
-                dout_word <= sat;
+                if (nst[1]) dout_word <= sat;
+                else        nst       <= nst + 2'd1;
             end
         end
     end
