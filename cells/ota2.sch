@@ -171,33 +171,33 @@ C {lab_pin.sym} 1300 840 0 1 {name=l116 lab=vcm}
 C {lab_pin.sym} 1340 870 0 1 {name=l117 lab=sb2}
 C {lab_pin.sym} 1340 840 0 1 {name=l118 lab=vss}
 T {MCB2 24u/1u: CMFB pair B, reference side (vcm)} 1360 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 1760 1700 0 0 {name=RCA1 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 1760 1700 0 0 {name=RCA1 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1760 1670 0 1 {name=lRCA1a lab=sa1}
 C {lab_pin.sym} 1760 1730 0 1 {name=lRCA1b lab=sam1}
-C {sg13g2_pr/rppd.sym} 1920 1700 0 0 {name=RCA2 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 1920 1700 0 0 {name=RCA2 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1920 1670 0 1 {name=lRCA2a lab=sam1}
 C {lab_pin.sym} 1920 1730 0 1 {name=lRCA2b lab=sam2}
-C {sg13g2_pr/rppd.sym} 2080 1700 0 0 {name=RCA3 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2080 1700 0 0 {name=RCA3 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2080 1670 0 1 {name=lRCA3a lab=sam2}
 C {lab_pin.sym} 2080 1730 0 1 {name=lRCA3b lab=sam3}
-C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RCA4 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RCA4 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2240 1670 0 1 {name=lRCA4a lab=sam3}
 C {lab_pin.sym} 2240 1730 0 1 {name=lRCA4b lab=sa2}
-T {RCA1-4 4x rppd 0.5u/17.5u, 36 k: CMFB pair A degeneration at half the current of ota1; rppd so the CM zero holds over corners (review G1)} 1780 1755 0 0 0.12 0.12 {}
+T {RCA1-4 4x rppd 0.5u/26.2u, 54 k: twice ota1 at half its current (the same drop); with CRA a lead pair under the CM crossover; rppd so the zero holds over corners (review G1)} 1780 1755 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 840 0 0 {name=CRA model=cap_cmim w=8u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 810 0 1 {name=l121 lab=sa1}
 C {lab_pin.sym} 1920 870 0 1 {name=l122 lab=sa2}
-T {CRA 8u x 16u, 0.19 pF: bypasses RCA above about 23 MHz: phase lead at the CM crossover} 1940 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 2400 1700 0 0 {name=RCB1 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+T {CRA 8u x 16u, 0.19 pF: bypasses RCA above about 15 MHz: phase lead at the CM crossover} 1940 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 2400 1700 0 0 {name=RCB1 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2400 1670 0 1 {name=lRCB1a lab=sb1}
 C {lab_pin.sym} 2400 1730 0 1 {name=lRCB1b lab=sbm1}
-C {sg13g2_pr/rppd.sym} 2560 1700 0 0 {name=RCB2 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2560 1700 0 0 {name=RCB2 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2560 1670 0 1 {name=lRCB2a lab=sbm1}
 C {lab_pin.sym} 2560 1730 0 1 {name=lRCB2b lab=sbm2}
-C {sg13g2_pr/rppd.sym} 2720 1700 0 0 {name=RCB3 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2720 1700 0 0 {name=RCB3 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2720 1670 0 1 {name=lRCB3a lab=sbm2}
 C {lab_pin.sym} 2720 1730 0 1 {name=lRCB3b lab=sbm3}
-C {sg13g2_pr/rppd.sym} 2880 1700 0 0 {name=RCB4 w=0.5u l=17.5u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2880 1700 0 0 {name=RCB4 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2880 1670 0 1 {name=lRCB4a lab=sbm3}
 C {lab_pin.sym} 2880 1730 0 1 {name=lRCB4b lab=sb2}
 T {RCB1-4: match RCA1-4} 2420 1755 0 0 0.12 0.12 {}
@@ -257,29 +257,29 @@ C {lab_pin.sym} 420 1400 0 1 {name=l156 lab=gy}
 C {lab_pin.sym} 460 1370 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 460 1400 0 1 {name=l158 lab=vdd}
 T {MY 16u/0.5u: = MX; gate on gy: mirror of MX at DC (y high impedance: CMFB gain), diode on y above the RG-CG corner} 480 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RG1 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RG1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 0 1950 0 1 {name=lRG1a lab=x}
 C {lab_pin.sym} 0 2010 0 1 {name=lRG1b lab=gm1}
-C {sg13g2_pr/rppd.sym} 160 1980 0 0 {name=RG2 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 160 1980 0 0 {name=RG2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 160 1950 0 1 {name=lRG2a lab=gm1}
 C {lab_pin.sym} 160 2010 0 1 {name=lRG2b lab=gm2}
-C {sg13g2_pr/rppd.sym} 320 1980 0 0 {name=RG3 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 320 1980 0 0 {name=RG3 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 320 1950 0 1 {name=lRG3a lab=gm2}
 C {lab_pin.sym} 320 2010 0 1 {name=lRG3b lab=gm3}
-C {sg13g2_pr/rppd.sym} 480 1980 0 0 {name=RG4 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 480 1980 0 0 {name=RG4 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 480 1950 0 1 {name=lRG4a lab=gm3}
 C {lab_pin.sym} 480 2010 0 1 {name=lRG4b lab=gy}
-T {RG1-4 4x rppd 0.5u/38u, 79 k from x to gy: with CG a corner near 5.5 MHz (tau 29 ns), a PI zero below the CM crossover; rppd units so the zero holds over corners (review G1)} 20 2035 0 0 0.12 0.12 {}
+T {RG1-4 4x rppd 0.5u/19u, 40 k from x to gy: twice ota1 against half its CG, the same corner near 6.5 MHz (tau 24 ns); rppd units so the zero holds over corners (review G1)} 20 2035 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1400 0 0 {name=MYM l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1430 0 1 {name=l161 lab=vcmfb}
 C {lab_pin.sym} 860 1400 0 1 {name=l162 lab=y}
 C {lab_pin.sym} 900 1370 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 900 1400 0 1 {name=l164 lab=vdd}
 T {MYM 16u/0.5u: CMFB output, 25 uA into MN; y follows the output common-mode error} 920 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1400 0 0 {name=CG model=cap_cmim w=9u l=27u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1400 0 0 {name=CG model=cap_cmim w=9u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1370 0 1 {name=lg3 lab=y}
 C {lab_pin.sym} 1040 1430 0 1 {name=lg4 lab=gy}
-T {CG 9u x 27u, 0.36 pF: couples y onto the MY gate above the PI corner; large against gy's gate and wire C (review G1)} 1060 1435 0 0 0.12 0.12 {}
+T {CG 9u x 45u, 0.61 pF: half of ota1's CG, couples y onto the MY gate above the PI corner; large against gy's gate and wire C (review G1)} 1060 1435 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1400 0 0 {name=MN l=0.7u w=8.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 1370 0 1 {name=l167 lab=vcmfb}
 C {lab_pin.sym} 1300 1400 0 1 {name=l168 lab=vcmfb}
