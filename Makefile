@@ -1,21 +1,24 @@
 # reudsm: build the leaf-cell netlists from their schematics, run benches and sign off.
-#   make typ                 the whole modulator at typical; prints the bitstream density
+#   make typ                 the whole modulator at typical (the deck alone, bench mod_deck); prints the bitstream density
 #   make test                netlists, the SNDR estimator's tests, then `signoff run` whole on each signoff/ config
 #   make bench B=quant C=ss_cold   one bench at one corner (C defaults to tt)
-#   make levels              the modulator at +0.6, -0.5 and after overload, beside the ideal loop (outside CI)
+#   make levels              the modulator at +0.6, -0.5 and after overload, beside the ideal loop, and the overload's
+#                            states beside the model's (outside CI)
 #   make netlists            xschem netlists of every leaf cell into build/cells/
 #   make plots               the datasheet's PNG plots from the runs of make test (needs matplotlib)
 #   make tables              the datasheet's table of figures by corner from the last make test
 #   make corners             every bench but mod at the five corners and the crossings; table in build/corners/
 #   make mc                  cm, ota_offset, quant_offset with 20 fixed-seed mismatch samples a corner; build/mc/
-#   make layout              draw ota1 (layout/ota1.tcl), sign it off (signoff/ota1.toml), rerun int1_ac and int1_step on it
+#   make layout              draw ota1 and ota2 (layout/ota1.tcl), sign both off (signoff/ota1.toml, ota2.toml), rerun
+#                            int1_ac, int1_step and int2_ac on them
 #   make sndr [C=ss_cold]    the model's fits at a corner (both slow corners by default), then SNDR over 8192 clocks
-#   make area                the whole modulator's area: ota1 drawn, the rest estimated from device footprints
+#   make area                the whole modulator's area: ota1 and ota2 drawn, the rest estimated from device footprints
 #   make decim               the sinc3 decimator: synthesis check, then its bench, reset test and OpenROAD flow (signoff sim)
 #   make decim-synth OUT=D   rtl/reudsm_decim.sv through yosys (read_slang, synth, check -assert); log and cell count in D
 #   make decim-bench OUT=D   benches/decim_tb.sv around model/reudsm_model.sv; prints failures = N (signoff bench decim)
 #   make decim-reset OUT=D   benches/decim_reset_tb.sv; prints x_outputs = N (signoff bench decim_reset)
 #   make decim-flow OUT=D    flow/run.sh D: ORFS on sg13g2_stdcell, then violations and slack at slow and fast (decim_flow)
+#   make words [P='F ...']   tools/dc_words.py: each model file's DC transfer, idle tones, usable band of the words
 
 CELLS   := ota1 ota2 strongarm srlatch clkgen dacsel bootsw bias
 SCH     := $(CELLS:%=cells/%.sch)
@@ -41,33 +44,38 @@ build/cells/%.spice: cells/%.sch
 	@grep -q "IS MISSING" build/cells/$*.raw && { grep "IS MISSING" build/cells/$*.raw; exit 1; } || true
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/cells/$*.raw > $@
 
-# ota1 drawn by Magic with the kit's generators, then the resistor marker layers that Magic leaves out.
+# ota1 and ota2 drawn by Magic with the kit's generators (layout/ota1.tcl, each at its own sizes), then the resistor
+# marker layers that Magic leaves out.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-build/layout/ota1.gds: layout/ota1.tcl layout/fixres.py
-	@mkdir -p build/layout
-	OTA1_GDS=build/layout/ota1_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl > build/layout/ota1_magic.log 2>&1 \
-	  || { tail -20 build/layout/ota1_magic.log; exit 1; }
-	$(PYTHON_EXE) layout/fixres.py build/layout/ota1_magic.gds $@
+OTAS    := ota1 ota2
+$(OTAS:%=build/layout/%.gds): build/layout/%.gds: layout/ota1.tcl layout/fixres.py
+	@mkdir -p build/layout && rm -f build/layout/$*_magic.gds
+	OTA=$* OTA_GDS=build/layout/$*_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl > build/layout/$*_magic.log 2>&1; \
+	  test -s build/layout/$*_magic.gds || { tail -20 build/layout/$*_magic.log; exit 1; }
+	$(PYTHON_EXE) layout/fixres.py build/layout/$*_magic.gds $@
 
-# ota1's extracted netlist as both configurations simulate it: Magic's (signoff extract, on a copy of ota1.toml without
-# its `extracted` key, which would hand back this file), parallel fingers merged into m = N instances
-# (tools/merge_fingers.py), every capacitor kept.
-EXT := build/extracted/ota1_merged.spice
-$(EXT): build/layout/ota1.gds build/cells/ota1.spice tools/merge_fingers.py signoff/ota1.toml
+# Each OTA's extracted netlist as the configurations simulate it: Magic's (signoff extract, on a copy of its analog
+# configuration without the `extracted` key, which would hand back this file), parallel fingers merged into m = N
+# instances (tools/merge_fingers.py), every capacitor kept.
+EXT := $(OTAS:%=build/extracted/%_merged.spice)
+$(EXT): build/extracted/%_merged.spice: build/layout/%.gds build/cells/%.spice tools/merge_fingers.py signoff/%.toml
 	@mkdir -p build/extracted
-	sed '/^extracted = /d' signoff/ota1.toml > build/extracted/ota1_magic.toml
-	signoff extract build/extracted/ota1_magic.toml ota1
-	python3 tools/merge_fingers.py build/extracted/ota1.spice $@
+	sed '/^extracted = /d' signoff/$*.toml > build/extracted/$*_magic.toml
+	signoff extract build/extracted/$*_magic.toml $*
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
 
+# Both OTAs signed off (DRC, LVS, extraction, each one's locked row; ota1's planted layout fault), then the benches
+# of their rows in the modulator's configuration on the extracted netlists.
 layout: netlists $(EXT)
 	signoff run signoff/ota1.toml
-	signoff sim signoff/reudsm.toml int1_ac int1_step -j 2 --out build/signoff/ota1_benches
+	signoff run signoff/ota2.toml
+	signoff sim signoff/reudsm.toml int1_ac int1_step int2_ac -j 3 --out build/signoff/ota_benches
 
-doc/ota1_layout.png: build/layout/ota1.gds layout/plot.py
+$(OTAS:%=doc/%_layout.png): doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 typ: netlists $(EXT)
-	signoff sim signoff/reudsm.toml mod --corner tt | tee build/typ.log
+	signoff sim signoff/reudsm.toml mod_deck --corner tt | tee build/typ.log
 	@grep -o "density=[0-9.eE+-]*" build/typ.log | head -1
 
 bench: netlists $(EXT)
@@ -77,16 +85,20 @@ test: netlists $(EXT)
 	python3 -m unittest tests/test_sndr.py
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# The whole modulator at two more input levels (+0.6, -0.5 of full scale) and after 32 clocks at +1.2 (20 % beyond
-# full scale), at typical; each density beside the ideal loop's (tools/ideal_loop.py). Outside CI: about 3 runs of mod.
+# The whole modulator at two more input levels (+0.6, -0.5 of full scale; the deck alone) and after 32 clocks at +1.2
+# (20 % beyond full scale; mod_over, with the model's fits and its states beside the transistors'), at typical; each
+# density beside the ideal loop's (tools/ideal_loop.py). Outside CI: about 3 runs of mod and one set of fits.
+OVERLOG := build/levels/over/spec/mod_over/tt/command.log
 levels: netlists $(EXT)
 	@mkdir -p build/levels
-	signoff sim signoff/reudsm.toml mod --corner tt --at u=0.6,-0.5 --out build/levels/mod -j 2 > build/levels/mod.log 2>&1 & \
+	signoff sim signoff/reudsm.toml mod_deck --corner tt --at u=0.6,-0.5 --out build/levels/mod -j 2 > build/levels/mod.log 2>&1 & \
 	signoff sim signoff/reudsm.toml mod_over --corner tt --out build/levels/over -j 1 > build/levels/over.log 2>&1 & \
 	wait
 	@cat build/levels/mod.log build/levels/over.log
-	@test $$(grep -c "density=" build/levels/mod.log) -eq 2 && grep -q "density=" build/levels/over.log \
+	@test $$(grep -c "density=" build/levels/mod.log) -eq 2 && grep -q "^density = " $(OVERLOG) \
 	  || { echo "levels: a run gave no density"; exit 1; }
+	@grep -E "^(density|density_model|x[12]_peak_.*|x[12]_rms_pct_fs) = " $(OVERLOG)
+	@sed -n '/^states at the end of phase 1/,$$p' $(OVERLOG)
 	@for a in "0.6" "-0.5" "0.25 1.2 32"; do python3 tools/ideal_loop.py $$a; done | tee build/levels/ideal.log
 
 plots:
@@ -138,13 +150,23 @@ decim:
 	@$(MAKE) -s decim-synth OUT=build/decim/synth
 	signoff sim signoff/reudsm.toml decim decim_reset decim_flow --out build/decim/signoff
 
-# make area: tools/area.py (KLayout's module reads ota1's GDS for its drawn size)
-area: netlists build/layout/ota1.gds
+# make area: tools/area.py (KLayout's module reads both OTAs' GDS for their drawn size)
+area: netlists $(OTAS:%=build/layout/%.gds)
 	$(PYTHON_EXE) tools/area.py
 
 # make sndr: the model bench (tools/model_bench.py) at C, or at the slow corners of its rows without C.
 sndr: netlists $(EXT)
 	signoff sim signoff/reudsm.toml model $(if $(filter command line,$(origin C)),--corner $(C),) -j 2
+
+# make words: what the power manager reads from the tone mode's words (tools/dc_words.py), one table for each model
+# parameter file P (default: those the model bench left under build/signoff), the ideal loop's figures beside; the
+# bitstream from the model, every word from rtl/reudsm_decim.sv in Icarus. One file: 48 s on 2 cores, 1.5 CPU-minutes.
+P ?= $(wildcard build/signoff/reudsm/spec/model/*/model_params.txt)
+.PHONY: words
+words: $(DECIM_RTL) $(MODEL_SV) model/model_tb.sv tools/dc_words.py
+	@rm -rf build/words && mkdir -p build/words
+	python3 tools/dc_words.py --out build/words -j 2 $(P) > build/words/words.log || { cat build/words/words.log; exit 1; }
+	@cat build/words/words.log
 
 clean:
 	rm -rf build

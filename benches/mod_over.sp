@@ -1,6 +1,8 @@
-* mod_over: recovery from overload, the whole modulator on transistors (make levels). As mod, but the input is
-* 20 % beyond full scale (u = +1.2) from the release for 32 clocks and then steps to u = +0.25; the 256 clocks
-* after the step are counted. Prints density (the ideal loop, unbounded, gives 160/256 after the same sequence).
+* mod_over: recovery from overload, the whole modulator on transistors (make levels).
+* As mod, but the input is 20 % beyond full scale (u = +1.2) from the release for 32 clocks and then steps to
+* u = +0.25; the 256 clocks after the step are counted. Prints density (the ideal loop, unbounded, gives 160/256 after
+* the same sequence) and writes the input, both states and dout (mod_over_states.txt) for the model bench
+* (tools/model_bench.py over), which sets the model's states beside these clock by clock.
 .include mod_drive.inc
 
 * Input: u = +1.2 of full scale (0.96 / 0.24 V, beyond the references) until 32 clocks after the release (1570 ns,
@@ -10,20 +12,27 @@ vip vips 0 pwl(0 0 100n {0.6 + 0.3 * uov} 1570n {0.6 + 0.3 * uov} 1570.2n {0.6 +
 rip vips vinp 100
 vin vins 0 pwl(0 0 100n {0.6 - 0.3 * uov} 1570n {0.6 - 0.3 * uov} 1570.2n {0.6 - 0.3 * u})
 rin vins vinn 100
-.save v(dout) v(vdd)
+.save v(dout) v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vinp) v(vinn)
 
 * Tolerances and solver as in mod.
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .options trtol=10
 
-* Samples every 40 ns from the step (1570 ns): sample k (1..256) is the middle of phase 2 of counted clock k-1.
-.tran 40n 11820n 1570n 1n
+* Samples every 40 ns from the release (290 ns): sample m is the middle of phase 2 of clock m-1 after the release;
+* samples 33..288 are the 256 counted clocks after the step (1610 ns on).
+.tran 40n 11820n 290n 1n
 
 .control
 run
+let x1 = v(xmod.x1p) - v(xmod.x1n)
+let x2 = v(xmod.x2p) - v(xmod.x2n)
+let ud = v(vinp) - v(vinn)
+set wr_singlescale
+set wr_vecnames
+wrdata mod_over_states.txt x1 x2 ud v(dout)
 linearize v(dout) v(vdd)
-let s = v(dout)[1,256]
-let thr = v(vdd)[1,256] / 2
+let s = v(dout)[33,288]
+let thr = v(vdd)[33,288] / 2
 let ones = s gt thr
 let density = mean(ones)
 let ones_count = 256 * density

@@ -17,6 +17,9 @@
 //     ktc1, amp1, ktc2, amp2   rms noise of the sampled input and of the sampled x1 (kT/C and amplifier)
 //     cmp_off, hyst            comparator offset and hysteresis (referred to x2)
 //     seed     seed of the noise generator (the same seed gives the same stream)
+// Driven mode, +decisions=FILE (one +1 or -1 a line, line n for the n-th clock after reset): v[n] is read from the
+// file in place of the comparator, so the loop follows another run's decisions (a transistor run's) and its states
+// can be set beside that run's clock by clock; a decision that differs cannot throw the two runs apart.
 // rst is synchronous and active high: x1 = x2 = 0 and the latch preset to +1 (dout = 1).
 // dout is the decision of the clock: 1 = +1, 0 = -1.
 
@@ -40,6 +43,11 @@ module reudsm_model (
     real x1 = 0.0, x2 = 0.0;        // integrator outputs
     real vprev = 1.0;               // previous decision (latch preset to +1)
     real us, v, d1, d2, n1, n2, sig1, sig2;
+    real vdrive[$];                 // decisions of the driven mode, empty otherwise
+    integer nclk = 0;               // clocks since reset
+    string  dfile;
+    integer fd;
+    real    val;
 
     initial begin
         void'($value$plusargs("a1=%f", a1));
@@ -66,11 +74,29 @@ module reudsm_model (
         void'($value$plusargs("cmp_off=%f", cmp_off));
         void'($value$plusargs("hyst=%f", hyst));
         void'($value$plusargs("seed=%d", seed));
+        if ($value$plusargs("decisions=%s", dfile)) begin
+            fd = $fopen(dfile, "r");
+            if (fd == 0) $fatal(1, "reudsm_model: cannot read %s", dfile);
+            while ($fscanf(fd, "%f", val) == 1) begin
+                if (val != 1.0 && val != -1.0) $fatal(1, "reudsm_model: %s holds %f, not +1 or -1", dfile, val);
+                vdrive.push_back(val);
+            end
+            $fclose(fd);
+            if (vdrive.size() == 0) $fatal(1, "reudsm_model: no decision in %s", dfile);
+        end
         sig1 = $sqrt(ktc1 * ktc1 + amp1 * amp1);
         sig2 = $sqrt(ktc2 * ktc2 + amp2 * amp2);
         seed = seed * 7919 + 104729;                          // spread small seeds apart
         repeat (4) void'($random(seed));                      // and drop the generator's first draws
     end
+
+    // v[n]: the comparator, or in the driven mode the file's decision for this clock
+    function automatic real decide();
+        if (vdrive.size() == 0) return (x2 + cmp_off + 0.5 * hyst * vprev >= 0.0) ? 1.0 : -1.0;
+        if (nclk >= vdrive.size())
+            $fatal(1, "reudsm_model: clock %0d after reset, %0d decisions given", nclk, vdrive.size());
+        return vdrive[nclk];
+    endfunction
 
     function automatic real clip(input real x, input real c);
         return (x > c) ? c : ((x < -c) ? -c : x);
@@ -89,17 +115,19 @@ module reudsm_model (
             x1 = 0.0;
             x2 = 0.0;
             vprev = 1.0;
+            nclk = 0;
             dout <= 1'b1;
         end else begin
             n1 = sig1 * gauss();                                             // both draws every clock: repeatable streams
             n2 = sig2 * gauss();
             us = u + h2 * u * u + h3 * u * u * u + n1;                        // sampled input through the bootstrapped switch
-            v  = (x2 + cmp_off + 0.5 * hyst * vprev >= 0.0) ? 1.0 : -1.0;    // comparator with offset and hysteresis
+            v  = decide();                                                   // comparator (offset, hysteresis) or driven
             d1 = a1 * us - a1d * v - g * x2;                                 // phase-2 charge into integrator 1
             d2 = a2 * (x1 + n2) - b2 * v;                                    // phase-2 charge into integrator 2 (old x1)
             x1 = clip(p1 * x1 - r1 * x1 * x1 * x1 + d1 - s1 * d1 * d1 * d1 + o1, c1);   // leak, gain drop, settling, offset, swing
             x2 = clip(p2 * x2 - r2 * x2 * x2 * x2 + d2 - s2 * d2 * d2 * d2 + o2, c2);   // the same for integrator 2
             vprev = v;
+            nclk = nclk + 1;
             dout <= (v > 0.0);
         end
     end

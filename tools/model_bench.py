@@ -2,22 +2,29 @@
 """The model's command benches: fit the loop's parameters from clocked transistor runs at this corner, then run the
 SystemVerilog model (model/reudsm_model.sv, Icarus).
 
-    model_bench.py model    fits, then SNDR at -6 dBFS over 8192 clocks at four fixed tone bins (tools/model_sndr.py)
-    model_bench.py agree    fits, then density over 256 clocks from reset at u = +0.25: the model against the transistor
-                            modulator (benches/mod.sp, run here too: benches share no results)
+    model_bench.py model   fits, then SNDR at -6 dBFS over 8192 clocks at four fixed tone bins (tools/model_sndr.py)
+    model_bench.py mod     fits, then the transistor modulator once (benches/mod.sp: density, power, summing-node
+                           common mode, both states at each clock), then the model over the same 256 clocks from reset:
+                           in its own loop at the same input (agree_pct_fs, from the densities) and driven by the
+                           transistors' input and decisions (x1_rms_pct_fs, x2_rms_pct_fs, from the states)
+    model_bench.py over    fits, then the overload run (benches/mod_over.sp: 32 clocks at +1.2 of full scale, then 256
+                           at +0.25) and the model driven by its input and decisions: the states side by side
 
 Run by the sign-off tool once a corner, from the project's root, with $SIGNOFF_HEADER (models, corner, options),
-$SIGNOFF_NETLIST (every leaf cell, ota1 from its layout), $SIGNOFF_DIR (the work folder) and $SIGNOFF_TEMP set.
-Every number is printed as `name = value`; any failed simulation, missing output or unreadable figure exits non-zero.
+$SIGNOFF_NETLIST (every leaf cell, ota1 from its layout), $SIGNOFF_DIR (the work folder) and $SIGNOFF_TEMP set
+($SIGNOFF_U, from --at u=..., sets the input of mod and over). Every number is printed as `name = value`; any failed
+simulation, missing output or unreadable figure exits non-zero.
 
-The fits (all signals in units of full scale, 0.6 V differential; clock k's states read at the end of its phase 1):
+Every deck is clocked through clkgen from a clock source, so the fits see the modulator's own phase widths, and every
+state is read 19.3 ns after the clock's rising edge (the end of its phase 1, where both integrators hold). The fits
+(all signals in units of full scale, 0.6 V differential):
   benches/fit_loop.sp   64 clocks of both integrators in their own loop, a pseudo-random input within +/-0.6:
                           x1[k+1] - x1[k] = (p1-1) x1 + a1 (u + h2 u^2 + h3 u^3) - a1d v - g x2 + o1 - s1 d1^3 - r1 x1^3
                           x2[k+1] - x2[k] = (p2-1) x2 + a2 x1 - b2 v + o2 - s2 d2^3 - r2 x2^3
                         by least squares over clocks 3..64 (d1, d2: the ideal steps 0.25(u - v) - 0.0064 x2 and
                         0.5 x1 - 0.25 v, so s1, s2 are the compression of a large step: slewing and settling);
                         a reversed or missing Cg shows as g of the other sign or near 0 (second review, case 2)
-  benches/fit_swing.sp  both integrators driven into their OTAs' output limits: clip levels c1, c2
+  benches/fit_swing.sp  both integrators, loaded as in the modulator, driven into their OTAs' output limits: c1, c2
   benches/fit_quant.sp  the quantizer on a +/-1.5 mV ramp up and down: offset and hysteresis
   benches/int1_noise.sp, int2_noise.sp
                         .noise of each OTA in its integrator (frozen in phase 2): the amplifier noise per clock, an
@@ -36,6 +43,8 @@ import numpy as np
 
 ROOT = os.getcwd()
 FS = 0.6                      # full scale, volts differential
+READ = 19.3e-9                # a clock's states are read this long after its rising clk edge (end of its phase 1)
+DECIDE = 30e-9                # and its decision in the middle of its phase 2
 KB = 1.380649e-23
 
 
@@ -79,15 +88,19 @@ def spiceinit(work):
         f.writelines(f"osdi {osdi}/{x}\n" for x in files)
 
 
-def simulate(work, bench, done, sub=False):
+def simulate(work, bench, done, sub=False, params=None):
     """Run benches/BENCH.sp at this corner; return its printed figures. `done` must be among them. With sub, the
-    run has a folder of its own, its log named run.log (as the sign-off tool names it, for a post script)."""
+    run has a folder of its own, its log named run.log (as the sign-off tool names it, for a post script). params:
+    .param values that override the deck's (written last, before .end)."""
     if sub:
         work = os.path.join(work, bench)
         os.makedirs(work, exist_ok=True)
         spiceinit(work)
     lines = inline(os.path.join(ROOT, "benches", bench + ".sp"))
     deck = [lines[0], open(env("SIGNOFF_HEADER")).read().rstrip(), f".include {env('SIGNOFF_NETLIST')}"] + lines[1:]
+    if params:
+        end = max(i for i, x in enumerate(deck) if x.strip().lower() == ".end")
+        deck[end:end] = [f".param {k}={v}" for k, v in params.items()]
     sp = os.path.join(work, bench + ".sp")
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n")
@@ -143,11 +156,11 @@ def fit_loop(work, vdd):
     d = table(os.path.join(work, "fit_loop.txt"))
     t = d["time"]
     k = np.arange(1, N_FIT + 2)
-    te = (40 + 40 * k + 19.3) * 1e-9          # end of phase 1 of clock k
+    te = (40 + 40 * k) * 1e-9 + READ            # end of phase 1 of clock k
     x1 = at(t, d["x1"], te) / FS
     x2 = at(t, d["x2"], te) / FS
     u = at(t, d["ud"], te) / FS
-    v = np.where(at(t, d["v(q)"], (40 + 40 * k + 30) * 1e-9) > vdd / 2, 1.0, -1.0)
+    v = np.where(at(t, d["v(q)"], (40 + 40 * k) * 1e-9 + DECIDE) > vdd / 2, 1.0, -1.0)
     r = slice(2, N_FIT)                       # clocks 3..64 (k index 2..63), each with its successor
     X1, X2, U, V = x1[r], x2[r], u[r], v[r]
     d1 = 0.25 * (U - V) - 0.0064 * X2
@@ -169,11 +182,11 @@ def fit_loop(work, vdd):
 def fit_swing(work):
     simulate(work, "fit_swing", "fit_swing_done")
     d = table(os.path.join(work, "fit_swing.txt"))
-    te = (40 + 40 * np.arange(1, 25) + 19.3) * 1e-9
+    te = (40 + 40 * np.arange(1, 26)) * 1e-9 + READ
     x1 = at(d["time"], d["x1"], te) / FS
     x2 = at(d["time"], d["x2"], te) / FS
-    # held at each limit: clocks 6-8 (driven up) and 22-24 (driven down)
-    up, dn = slice(5, 8), slice(21, 24)
+    # held in overload at each side: clocks 7-9 (high) and 23-25 (low)
+    up, dn = slice(6, 9), slice(22, 25)
     return dict(c1=float(min(x1[up].mean(), -x1[dn].mean())), c2=float(min(x2[up].mean(), -x2[dn].mean())))
 
 
@@ -238,32 +251,66 @@ def write_params(work, p, **over):
     return path
 
 
-def run_model_dc(work, p, u, n):
-    """The model from reset for n counted clocks at a DC input; its density."""
+def run_model(work, p, n, name, **plus):
+    """The model from reset for n counted clocks (model/model_tb.sv) with parameters p and the testbench's plusargs;
+    returns its decisions (+1/-1) and its states file (n, u, x1, x2 before the clock's update, v) as arrays."""
     vvp = os.path.join(work, "model.vvp")
-    src = [os.path.join(ROOT, "model", f) for f in ("reudsm_model.sv", "model_tb.sv")]
-    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
-    if r.returncode != 0:
-        die(f"iverilog: {r.stderr.strip()}")
-    out = os.path.join(work, "agree_bits.txt")
-    plus = [f"+{k}={v:.9g}" for k, v in p.items()] + [f"+dc={u}", f"+n={n}", f"+out={out}"]
-    r = subprocess.run(["vvp", "-n", vvp] + plus, cwd=work, capture_output=True, text=True)
-    if r.returncode != 0:
-        die(f"vvp: exit {r.returncode}: {r.stdout[-400:]}{r.stderr[-400:]}")
+    if not os.path.isfile(vvp):
+        src = [os.path.join(ROOT, "model", f) for f in ("reudsm_model.sv", "model_tb.sv")]
+        r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
+        if r.returncode != 0:
+            die(f"iverilog: {r.stderr.strip()}")
+    out, st = os.path.join(work, name + "_bits.txt"), os.path.join(work, name + "_states.txt")
+    args = [f"+{k}={v:.9g}" for k, v in p.items()] + [f"+n={n}", f"+out={out}", f"+states={st}"]
+    args += [f"+{k}={v}" for k, v in plus.items()]
+    r = subprocess.run(["vvp", "-n", vvp] + args, cwd=work, capture_output=True, text=True)
+    if r.returncode != 0 or "FATAL" in r.stdout:
+        die(f"vvp ({name}): exit {r.returncode}: {r.stdout[-400:]}{r.stderr[-400:]}")
     bits = open(out).read().split()
     if len(bits) != n or set(bits) - {"0", "1"}:
         die(f"{out}: {len(bits)} decisions, {n} expected, or not 0/1")
-    return bits.count("1") / n
+    states = np.loadtxt(st, comments="#", ndmin=2)
+    if states.shape != (n, 5):
+        die(f"{st}: {states.shape} values, ({n}, 5) expected")
+    return np.where(np.array(bits) == "1", 1.0, -1.0), states
+
+
+def transistor_states(work, name, t0, n, vdd):
+    """Input, states and decisions of a whole-modulator run (BENCH_states.txt, written by the deck) for n clocks whose
+    clk rises at t0 + 40k ns: u[k] and x[k] at the end of phase 1 of clock k, v[k] in its phase 2."""
+    d = table(os.path.join(work, name + "_states.txt"))
+    t, k = d["time"], np.arange(n)
+    tr = t0 + 40e-9 * k + READ
+    if tr[-1] > t[-1] or tr[0] < t[0]:
+        die(f"{name}_states.txt covers {t[0]:.4g}-{t[-1]:.4g} s, clocks read at {tr[0]:.4g}-{tr[-1]:.4g} s")
+    v = np.where(at(t, d["v(dout)"], t0 + 40e-9 * k + DECIDE) > vdd / 2, 1.0, -1.0)
+    return at(t, d["ud"], tr) / FS, at(t, d["x1"], tr) / FS, at(t, d["x2"], tr) / FS, v
+
+
+def write_column(path, values):
+    with open(path, "w") as f:
+        f.writelines(f"{x:.9g}\n" for x in values)
+    return path
+
+
+def drive(work, quiet, name, u, v):
+    """The model driven by a transistor run's input u[k] and decisions v[k]; its states x1[k], x2[k]."""
+    vm, st = run_model(work, quiet, len(v), name,
+                       inputs=write_column(os.path.join(work, name + "_u.txt"), u),
+                       decisions=write_column(os.path.join(work, name + "_v.txt"), v))
+    if np.any(vm != v):
+        die(f"{name}: the driven model's decisions differ from the ones it was given")
+    return st[:, 2], st[:, 3]
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agree"):
-        die("usage: model_bench.py model|agree")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "mod", "over"):
+        die("usage: model_bench.py model|mod|over")
     what, work = sys.argv[1], env("SIGNOFF_DIR")
     p, fig = fits(work)
-    for k, v in list(p.items()) + list(fig.items()):
-        print(f"fit_{k} = {v:.6g}" if k in p else f"{k} = {v:.6g}")
+    fitted = [f"fit_{k} = {v:.6g}" for k, v in p.items()] + [f"{k} = {v:.6g}" for k, v in fig.items()]
     if what == "model":
+        print("\n".join(fitted))
         # SNDR at the four fixed bins, noise on (seed 1), beside the ideal loop (tools/model_sndr.py)
         params = write_params(work, p, seed=1)
         r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_sndr.py"),
@@ -271,17 +318,59 @@ def main():
         print(r.stdout, end="")
         if r.returncode != 0:
             die(f"model_sndr: exit {r.returncode}: {r.stderr.strip()}")
-    else:
-        # the transistor modulator: benches/mod.sp as the mod bench runs it, at this corner
-        t = simulate(work, "mod", "density", sub=True)
-        # the model from reset over the same 256 clocks at u = +0.25, noiseless as the transistor run is
-        quiet = dict(p, ktc1=0.0, amp1=0.0, ktc2=0.0, amp2=0.0)
-        write_params(work, quiet)
-        dm = run_model_dc(work, quiet, 0.25, 256)
-        u_m, u_t = 2 * dm - 1, 2 * t["density"] - 1
+        return
+    vdd = float(env("SIGNOFF_VDD"))
+    u = float(os.environ.get("SIGNOFF_U", "0.25"))
+    at_u = {"u": u} if "SIGNOFF_U" in os.environ else None
+    # the model noiseless, as the transistor runs are
+    quiet = dict(p, ktc1=0.0, amp1=0.0, ktc2=0.0, amp2=0.0)
+    write_params(work, quiet)
+    if what == "mod":
+        # the transistor modulator once: its own figures, then its input, states and decisions at each clock
+        t = simulate(work, "mod", "density", sub=True, params=at_u)
+        for k in ("density", "power_mw", "sum_cm_err_mv"):
+            print(f"{k} = {t[k]:.6g}")
+        ut, x1t, x2t, vt = transistor_states(os.path.join(work, "mod"), "mod", 300e-9, 256, vdd)
+        if abs(np.mean(vt > 0) - t["density"]) > 1e-9:
+            die(f"mod: {np.sum(vt > 0):.0f} decisions +1 read from the states file, the deck counts "
+                f"{256 * t['density']:.0f}")
+        # the model in its own loop over the same 256 clocks from reset: the density agreement
+        vm, _ = run_model(work, quiet, 256, "loop", dc=u, amp=0)
+        dm = float(np.mean(vm > 0))
         print(f"density_model = {dm:.6g}")
-        print(f"density_transistors = {t['density']:.6g}")
-        print(f"agree_pct_fs = {100 * abs(u_m - u_t):.4g}")
+        print(f"agree_pct_fs = {100 * abs((2 * dm - 1) - (2 * t['density'] - 1)):.4g}")
+        # the model driven by the transistors' input and decisions: the states clock by clock
+        x1m, x2m = drive(work, quiet, "driven", ut, vt)
+        e1, e2 = x1m - x1t, x2m - x2t
+        print(f"x1_peak_fs = {np.max(np.abs(x1t)):.4g}")
+        print(f"x2_peak_fs = {np.max(np.abs(x2t)):.4g}")
+        print(f"x1_max_err_pct_fs = {100 * np.max(np.abs(e1)):.4g}")
+        print(f"x2_max_err_pct_fs = {100 * np.max(np.abs(e2)):.4g}")
+        print(f"x1_rms_pct_fs = {100 * np.sqrt(np.mean(e1 ** 2)):.4g}")
+        print(f"x2_rms_pct_fs = {100 * np.sqrt(np.mean(e2 ** 2)):.4g}")
+        print("\n".join(fitted))
+        return
+    # over: 32 clocks at +1.2 from the release, then 256 at u; the states side by side
+    t = simulate(work, "mod_over", "density", sub=True, params=at_u)
+    n_ov, n = 32, 32 + 256
+    ut, x1t, x2t, vt = transistor_states(os.path.join(work, "mod_over"), "mod_over", 300e-9, n, vdd)
+    x1m, x2m = drive(work, quiet, "driven", ut, vt)
+    vm, st = run_model(work, quiet, n, "loop", inputs=write_column(os.path.join(work, "loop_u.txt"),
+                                                                   [1.2] * n_ov + [u] * (n - n_ov)))
+    print(f"density = {t['density']:.6g}")
+    print(f"density_model = {np.mean(vm[n_ov:] > 0):.6g}")
+    for name, x1, x2 in (("transistors", x1t, x2t), ("model_driven", x1m, x2m), ("model_loop", st[:, 2], st[:, 3])):
+        print(f"x1_peak_{name} = {np.max(np.abs(x1)):.4g}")
+        print(f"x2_peak_{name} = {np.max(np.abs(x2)):.4g}")
+    print(f"x1_rms_pct_fs = {100 * np.sqrt(np.mean((x1m - x1t) ** 2)):.4g}")
+    print(f"x2_rms_pct_fs = {100 * np.sqrt(np.mean((x2m - x2t) ** 2)):.4g}")
+    print("\n".join(fitted))
+    print("states at the end of phase 1 (full scale 0.6 V): transistors (t), the model driven by their input and "
+          "decisions (d), the model in its own loop (m)")
+    print("  clock      u   v_t    x1_t    x1_d    x1_m    x2_t    x2_d    x2_m")
+    for k in list(range(0, 48)) + list(range(48, n, 16)):
+        print(f"  {k:5d} {ut[k]:+6.3f} {vt[k]:+4.0f} {x1t[k]:+7.3f} {x1m[k]:+7.3f} {st[k, 2]:+7.3f} "
+              f"{x2t[k]:+7.3f} {x2m[k]:+7.3f} {st[k, 3]:+7.3f}")
 
 
 if __name__ == "__main__":

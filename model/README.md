@@ -7,9 +7,16 @@ Figures here are from the model (Icarus Verilog 13, 8192 clocks, -6 dBFS unless 
 
     iverilog -g2012 -o build/model.vvp model/reudsm_model.sv model/model_tb.sv
     vvp -n build/model.vvp +out=build/bits.txt +bin=85 +amp=0.5 [+states=build/states.txt] [+p1=0.999 ...]
+    vvp -n build/model.vvp +out=build/bits.txt +n=256 +inputs=u.txt +decisions=v.txt +states=build/states.txt
     python3 tools/sndr.py build/bits.txt 85 8192
     python3 tools/model_sndr.py DIR [PARAMS] [name=value ...]      # sndr_bin<K>_db, sndr_db, ideal_*
     python3 -m unittest tests/test_sndr.py
+
+The third line is the driven mode: the input u[n] and the decisions v[n] (+1/-1) come from files, one line a clock
+after reset, in place of the tone and of the model's own comparator, so the model's states follow another run's
+decisions and can be set beside that run's states clock by clock (the `mod` bench does this with the transistor
+modulator's input and decisions; a decision that differs would otherwise throw the two runs apart). Driven by its own
+decisions, the model gives its own states again, bit for bit.
 
 With default parameters the model's bitstream equals, bit for bit, the loop equations of the architecture run in NumPy
 (8192 clocks at bin 37; over the 121-bin sweep below the two agree within the 0.01 dB rounding). Peak states at the four bins:
