@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {ota2: ota1 at half current, every width halved and lengths kept (own cell, own mismatch draw); resistors narrower than 0.5 um keep 0.5 um at twice the length; ib sinks 10 uA} 0 -400 0 0 0.3 0.3 {}
+T {No estimated wire loads: ota2 is drawn (layout/ota1.tcl at its sizes), and its extracted netlist carries the real wiring capacitance} 0 -1100 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -300 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 120 -300 0 0 {name=p1 lab=vss}
 C {ipin.sym} 240 -300 0 0 {name=p2 lab=inp}
@@ -257,19 +258,19 @@ C {lab_pin.sym} 420 1400 0 1 {name=l156 lab=gy}
 C {lab_pin.sym} 460 1370 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 460 1400 0 1 {name=l158 lab=vdd}
 T {MY 16u/0.5u: = MX; gate on gy: mirror of MX at DC (y high impedance: CMFB gain), diode on y above the RG-CG corner} 480 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RG1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RG1 w=0.5u l=14.25u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 0 1950 0 1 {name=lRG1a lab=x}
 C {lab_pin.sym} 0 2010 0 1 {name=lRG1b lab=gm1}
-C {sg13g2_pr/rppd.sym} 160 1980 0 0 {name=RG2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 160 1980 0 0 {name=RG2 w=0.5u l=14.25u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 160 1950 0 1 {name=lRG2a lab=gm1}
 C {lab_pin.sym} 160 2010 0 1 {name=lRG2b lab=gm2}
-C {sg13g2_pr/rppd.sym} 320 1980 0 0 {name=RG3 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 320 1980 0 0 {name=RG3 w=0.5u l=14.25u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 320 1950 0 1 {name=lRG3a lab=gm2}
 C {lab_pin.sym} 320 2010 0 1 {name=lRG3b lab=gm3}
-C {sg13g2_pr/rppd.sym} 480 1980 0 0 {name=RG4 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 480 1980 0 0 {name=RG4 w=0.5u l=14.25u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 480 1950 0 1 {name=lRG4a lab=gm3}
 C {lab_pin.sym} 480 2010 0 1 {name=lRG4b lab=gy}
-T {RG1-4 4x rppd 0.5u/19u, 40 k from x to gy: twice ota1 against half its CG, the same corner near 6.5 MHz (tau 24 ns); rppd units so the zero holds over corners (review G1)} 20 2035 0 0 0.12 0.12 {}
+T {RG1-4 4x rppd 0.5u/14.25u, 30 k from x to gy: with CG a corner near 9 MHz (tau 18 ns), a PI zero below the CM crossover; at tau 24 ns the drawn ota2 recovered too slowly from power-up and reset at ss_cold (ocm2 43.5 mV); rppd units so the zero holds over corners (review G1)} 20 2035 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1400 0 0 {name=MYM l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 1430 0 1 {name=l161 lab=vcmfb}
 C {lab_pin.sym} 860 1400 0 1 {name=l162 lab=y}
@@ -286,35 +287,3 @@ C {lab_pin.sym} 1300 1400 0 1 {name=l168 lab=vcmfb}
 C {lab_pin.sym} 1340 1430 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 1340 1400 0 1 {name=l170 lab=vss}
 T {MN 8.75u/0.7u: diode at vcmfb, 1:1 with M3A/B (M3 mismatch is divided by the gain at y)} 1360 1435 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1650 0 1 {name=l175 lab=outp}
-C {lab_pin.sym} 0 1710 0 1 {name=l176 lab=vss}
-T {CW1: wire load on outp} 20 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 220 1680 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 220 1650 0 1 {name=l177 lab=outn}
-C {lab_pin.sym} 220 1710 0 1 {name=l178 lab=vss}
-T {CW2: wire load on outn} 240 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 440 1680 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 440 1650 0 1 {name=l179 lab=d1}
-C {lab_pin.sym} 440 1710 0 1 {name=l180 lab=vss}
-T {CW3: wire load on d1} 460 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 660 1680 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 660 1650 0 1 {name=l181 lab=d2}
-C {lab_pin.sym} 660 1710 0 1 {name=l182 lab=vss}
-T {CW4: wire load on d2} 680 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1680 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 880 1650 0 1 {name=l183 lab=tail}
-C {lab_pin.sym} 880 1710 0 1 {name=l184 lab=vss}
-T {CW5: wire load on tail} 900 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1680 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 1650 0 1 {name=l185 lab=vcmfb}
-C {lab_pin.sym} 1100 1710 0 1 {name=l186 lab=vss}
-T {CW6: wire load on vcmfb} 1120 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 1680 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 1650 0 1 {name=l187 lab=y}
-C {lab_pin.sym} 1320 1710 0 1 {name=l188 lab=vss}
-T {CW7: wire load on y} 1340 1715 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 1540 1680 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1540 1650 0 1 {name=l189 lab=vbn}
-C {lab_pin.sym} 1540 1710 0 1 {name=l190 lab=vss}
-T {CW8: wire load on vbn} 1560 1715 0 0 0.12 0.12 {}

@@ -1,4 +1,4 @@
-"""Render the ota1 GDS to a small PNG for the datasheet: python layout/plot.py IN.gds OUT.png"""
+"""Render an OTA's GDS (ota1, ota2) to a small PNG for the datasheet: python layout/plot.py IN.gds OUT.png"""
 import sys
 import klayout.db as db
 import klayout.lay as lay

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Area of the whole modulator (make area): ota1 as drawn, every other block estimated from its devices.
+"""Area of the whole modulator (make area): ota1 and ota2 as drawn, every other block estimated from its devices.
 
-ota1's area is its drawn layout's bounding box (build/layout/ota1.gds). Every other block is an ESTIMATE, walked
-through the netlist hierarchy from `modulator` (netlists/*.spice over the leaf cells' build/cells/*.spice): its
-transistors', resistors' and logic cells' footprints times the overhead that ota1's layout needed for its own
-(ota1's drawn area less its capacitors' footprints, over its other devices' footprints: wiring, wells, ties and
-spacing), plus its capacitors' footprints as they are (a MIM capacitor is its own block) and its logic cells at a
-row's utilisation. Footprints, from the kit's
+Each drawn OTA's area is its layout's bounding box (build/layout/ota1.gds, ota2.gds). Every other block is an
+ESTIMATE, walked through the netlist hierarchy from `modulator` (netlists/*.spice over the leaf cells'
+build/cells/*.spice): its transistors', resistors' and logic cells' footprints times the overhead that the drawn OTAs
+needed for their own (their drawn area less their capacitors' footprints, over their other devices' footprints:
+wiring, wells, ties and spacing), plus its capacitors' footprints as they are (a MIM capacitor is its own block) and
+its logic cells at a row's utilisation. Footprints, from the kit's
 rules in round numbers:
   MOS         m (w/ng + 0.6) (ng (l + 0.48) + 0.48) um^2: contacted source/drain 0.48 um beside each finger,
               0.3 um of poly end cap on each side
@@ -98,39 +98,51 @@ def total(sub, subs, lef, memo):
     return acc
 
 
-def drawn_ota1():
+DRAWN = ("ota1", "ota2")
+
+
+def drawn(cell):
     import klayout.db as db
     layout = db.Layout()
-    layout.read(os.path.join(ROOT, "build", "layout", "ota1.gds"))
+    layout.read(os.path.join(ROOT, "build", "layout", f"{cell}.gds"))
     top = layout.top_cell()
     return top.dbbox().width() * top.dbbox().height()
+
+
+def count(sub, cell, subs):
+    """Instances of cell anywhere under sub."""
+    if sub == cell:
+        return 1
+    return sum(float(p.get("m", "1")) * count(model, cell, subs) for model, p in subs.get(sub, []) if model in subs)
 
 
 def main():
     subs, lef = netlists(), lef_sizes()
     memo = {}
-    ota1_drawn = drawn_ota1()
-    o = total("ota1", subs, lef, memo)
-    ota1_fp = sum(o.values())
-    ratio = (ota1_drawn - o["capacitors"]) / o["devices"]
+    area = {c: drawn(c) for c in DRAWN}
+    fp = {c: total(c, subs, lef, memo) for c in DRAWN}
+    ratio = sum(area[c] - fp[c]["capacitors"] for c in DRAWN) / sum(fp[c]["devices"] for c in DRAWN)
     top = [(model, p) for model, p in subs["modulator"] if model in subs]
     rows, whole = [], 0.0
     for model, p in top:
-        fp = total(model, subs, lef, memo)
-        n_ota1 = sum(1 for m, q in subs.get(model, []) if m == "ota1") if model != "ota1" else 1
-        est = ((fp["devices"] - n_ota1 * o["devices"]) * ratio + fp["logic cells"] / 0.7
-               + fp["capacitors"] - n_ota1 * o["capacitors"] + n_ota1 * ota1_drawn)
-        rows.append((model, fp["devices"], fp["capacitors"], fp["logic cells"], est, n_ota1))
+        f = total(model, subs, lef, memo)
+        n = {c: count(model, c, subs) for c in DRAWN}
+        est = ((f["devices"] - sum(n[c] * fp[c]["devices"] for c in DRAWN)) * ratio + f["logic cells"] / 0.7
+               + f["capacitors"] - sum(n[c] * fp[c]["capacitors"] for c in DRAWN) + sum(n[c] * area[c] for c in DRAWN))
+        rows.append((model, f["devices"], f["capacitors"], f["logic cells"], est, [c for c in DRAWN if n[c]]))
         whole += est
-    print(f"ota1 drawn {ota1_drawn:.0f} um^2; its footprints: devices {o['devices']:.0f}, capacitors "
-          f"{o['capacitors']:.0f} um^2; overhead on devices {ratio:.2f}")
+    for c in DRAWN:
+        print(f"{c} drawn {area[c]:.0f} um^2; its footprints: devices {fp[c]['devices']:.0f}, capacitors "
+              f"{fp[c]['capacitors']:.0f} um^2")
+    print(f"overhead on devices (both drawn OTAs) {ratio:.2f}")
     print("| block | devices um^2 | capacitors um^2 | logic cells um^2 | estimate um^2 |")
     print("|---|---|---|---|---|")
-    for name, d, c, lg, est, n in rows:
-        note = " (ota1 drawn inside)" if n else ""
+    for name, d, c, lg, est, inside in rows:
+        note = f" ({', '.join(inside)} drawn inside)" if inside else ""
         print(f"| {name}{note} | {d:.0f} | {c:.0f} | {lg:.0f} | {est:.0f} |")
     print(f"area_um2 = {whole:.0f}")
-    print(f"ota1_drawn_um2 = {ota1_drawn:.1f}")
+    for c in DRAWN:
+        print(f"{c}_drawn_um2 = {area[c]:.1f}")
     print(f"footprint_ratio = {ratio:.3f}")
 
 
