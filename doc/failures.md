@@ -314,7 +314,11 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 ## ota1 extracted: CM phase margin 39 deg at ff_hot
 - Symptom: int1_ac cm_pm_deg on the extracted OTA 39.4 deg at ff_hot (row ota1_cm_pm, at least 50), 54.9 at ff_cold,
   63.1 at tt, against 55.2 / 74.3 / 82.2 on the schematic. With the first CMFB the layout read 43.2 at ff_hot.
-- Cause: wire capacitance spread over the whole common-mode loop. At ff_hot, the schematic with groups of the
+- Cause, as first written: wire capacitance spread over the whole common-mode loop. Corrected (review of the second
+  landing, G1): the margin followed the CMFB's rhigh resistors (RCA, RCB, RG), 0.61x typical at ff_hot (bcs, -2300
+  ppm/K); with the same extracted netlist, the resistors alone at wcs gave 53.9 deg, and over the ten corners and
+  crossings the margin tracked the rhigh factor. The wiring is a second, real share (the next entry). The first
+  reading, for the record: at ff_hot, the schematic with groups of the
   extracted capacitors added: devices alone -0.4 deg; wires on x, y, gy -7.6; on the pairs' sources sa*/sb* -5.8; on
   the outputs and d1/d2 -6.1; on vcmfb, c1, c2 -4.2. The largest couplings: x-sa1 18.7 fF, y-sa2 19.1 fF, d2-outn
   19.4 fF, vcmfb-outn 13.6 fF, sb1-outn 13.1 fF (Miller capacitor CCB's bottom plate over the rows), gy-z2 10.4 fF.
@@ -437,3 +441,167 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Fix: the reset test checks the reduction XOR of all output bits against 1'bx (`^{...} === 1'bx`), which is X exactly
   when a bit is X or Z.
 - Run: a two-line Icarus test beside the reset bench, in a scratch folder.
+
+## bootsw: 1.3396 V with a full-scale input, dips cut by half, still over the supply
+- Symptom: with the input at full scale (0.3 V per side, `track`'s second run) bootsw_vmax read 1.3396 V at ff_cold
+  (1.338 V at -6 dBFS); the pairs over 1.32 V: clkb to bot 1.340 V, nd to vdd 1.336 V, g to vdd 1.333 V, clk to bot
+  1.330 V, each a node held at vss that dips below it while another terminal sits at vdd.
+- Cause: three charge packets through the devices that hold those nodes: at turn-off, the gate's discharge through M5
+  and C1 pulls bot 19 mV below vss through M3 (1/0.13), and bot's fall pulls nd 16 mV down through M11's overlap; at the
+  p2d edge the DAC steps Cs1's bottom plate by up to 0.6 V, which pulls the off gate 13 mV down through M1's overlap
+  against M9 and M10 in series; at turn-on the gate's charging current through C1 and M11 takes bot 9 mV down.
+- Fix: M3 4/0.13, M9 6/0.5 with M10 1/0.13 (and M15 1/0.13 to match M10), M14 4/0.13, M5 0.7/0.13 (a gate rise of
+  about 0.4 ns draws less current through C1): bot -5 mV, nd -0.3 mV, g -7.6 mV, dm -5.5 mV at ff_cold; bootsw_vmax
+  1.3276 V (ff_cold), 1.3285 V (ff_hot), 1.3291 V at the crossing ss_cold_1v32 (1.358 V before), 1.15-1.21 V at tt and
+  ss; track_harm 118.4-133.2 dB. Not kept: M11 12-16u (nd -23 to -37 mV through its larger overlap), M3 6u with them.
+- Why the row stays open: the remaining 5-8 mV are edge feedthrough of the kind every switching CMOS node shows. A
+  plain kit inverter (sg13_lv 1u/2u at 0.13 um, 5 fF load) driven through 50 ohm by the same 150 ps edge at ff, 0 C,
+  1.32 V overshoots to 1.338 V and undershoots to -12.7 mV, so 1.333-1.338 V stand across its own devices; clkgen,
+  dacsel and the latches do the same in every run. A limit equal to the largest supply leaves no room for that, so
+  the row is on the pending list with its best figure, after four recorded attempts (this one and the three above).
+- Runs: `signoff sim signoff/reudsm.toml track --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`;
+  `signoff sim signoff/crossings/reudsm_x.toml track --corner ss_cold_1v32,ff_hot_1v08,ff_cold_1v08`; device sweeps on
+  the ff_cold deck of that run; the inverter in a six-line ngspice deck at mos_ff, 0 C, 1.32 V.
+
+## ota1, ota2: CM loop rebuilt on rppd; rppd alone was not enough
+- Symptom: with every resistor of ota1's CM loop in rppd at its old value (RCA, RCB 18 k; RG 59 k), int1_ac's cm_pm_deg
+  on the old layout's extraction (its capacitances kept, the resistors substituted) read 47.1 deg at ff_hot against 50
+  (39.4 with rhigh), 54.9 at ff_cold; the schematic 64.9 at ff_hot. The layout still took 18 deg.
+- Cause: rppd at ff_hot is 0.92x typical, not 1.0x; and the wiring of the CMFB nets costs 2-5 deg a net (x 2.7, y 2.4,
+  gy 3.7, vcmfb 3.1, sa* 4.7, sb* 1.8, vbn 3.4 deg at ff_hot, each net's extracted capacitors removed alone); with all
+  of them removed, 60.0 deg.
+- Tried: RCA/RCB doubled (36 k): 55.7 deg, and with CG 1.5x 60.0 deg, but ocm1 at ss_hot read 36.8 mV mean over 20
+  samples, 40.3 worst (limit 40; 16.1 with 18 k): with more drop across RCA the low side's source follows its gate to
+  about 50 mV at full swing and its tail leaves saturation at 1.08 V. CG 3x with RG halved: 57.3 deg, but ocm1 63.5
+  mV at ss_cold (sample 10). CRA halved or doubled: 43.4 / 37.4 deg. A decoupling capacitor on vbn, 0.34 pF: -1.8 deg.
+  MX, MY 1.5x wider: +1.6 deg.
+- Fix: RCA, RCB 27 k (4 x rppd 0.5/13.1 um each), CG 1.2 pF (18 x 45 um), RG 20 k (4 x rppd 0.5/9.5 um): the HF
+  divider CG / (CG + C_gy) near one, so MY is a diode on y at the crossover, and the lead pair RCA-CRA lower; the PI
+  corner moves from 5.5 to 6.5 MHz. On the old layout's extraction: 57.0 deg at ff_hot, 67.3 ff_cold, 71.2 ss_hot,
+  72.6 tt, 81.1 ss_cold; every other int1_ac row held. ocm1 28.9 mV, ocm2 30.0 mV worst over 20 samples at the five
+  corners. ota2 the same, scaled (RCA, RCB 54 k, RG 40 k, CG 0.61 pF): int2_ac cm_pm_deg 68.6 deg at ff_hot on its
+  schematic (64.5 with its old values in rppd); ocm2 24.4 mV worst at ss_cold over 20 samples.
+- Runs: `signoff sim signoff/reudsm.toml int1_ac int2_ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the stand-in
+  extraction; device sweeps on those decks at ff_hot; `signoff sim signoff/reudsm.toml cm --samples 20` at the five
+  corners, and at ss_cold and ss_hot after ota2's change.
+
+## Model fits through clkgen: fit_loop four times slower at the configuration's tolerance
+- Symptom: with clkgen on its clocks (review of the second landing, G7), fit_loop took 207 s for its first 13 clocks at
+  ss_cold and 852 s whole, against 55 s for the same 13 clocks with mod's tolerances.
+- Cause: clkgen's 28 logic cells switch four phases a clock; at reltol 1e-4 and the default trtol ngspice took about 600
+  time points a clock on their edges.
+- Fix: fit_loop and fit_swing take mod's tolerances (reltol 1e-3, trtol 10), those of the transistor run the model is
+  held to: fit_loop 277 s whole. The fitted terms moved by at most 3e-5 (a1 0.249611 -> 0.249582, a1d 0.249612 ->
+  0.249609, g 0.006384 -> 0.006373, o1 -4.2e-6 -> -3.2e-6; rms residual 9.7e-6 -> 1.2e-5 of full scale).
+- Run: fit_loop's deck as the model bench writes it, at ss_cold, both tolerances (scratch folders in /tmp).
+
+## fit_quant: a wrong decision at mod's tolerance
+- Symptom: `mod` at tt stopped in its fits: fit_quant found one rising and two falling switching points; -0.101 mV was
+  decided +1 after -0.001 mV had been decided -1.
+- Cause: at reltol 1e-3 the StrongARM's regeneration carries a numerical error larger than the ramp's 0.1 mV step.
+- Fix: fit_quant keeps the configuration's reltol of 1e-4 (230 s at tt with clkgen); fit_loop and fit_swing, whose
+  inputs are tens of millivolts, keep mod's.
+- Run: `signoff sim signoff/reudsm.toml mod --corner tt`.
+
+## fit_swing: clip levels at the OTAs' rails, above the modulator's overload
+- Symptom: fit_swing gave c1 = 1.748 and c2 = 1.750 at ss_cold with the modulator's loads on both integrators (the
+  quantizer on x2, the wire loads, clkgen; 1.68 and 1.75 without them); in mod_over at ss_cold x2 sat at 1.52-1.65
+  and x1 peaked at 1.685 and then fell to 1.52 while the input was still +1.2.
+- Cause: the drive, not the load. +/-0.9 of full scale against the opposite decision moves x1 by 0.475 and x2 by up to
+  1.1 a clock, which pins both outputs to the rails; in overload the decision follows the input, x1 creeps by 0.04 a
+  clock, and an integrator whose OTA has lost its virtual ground loses charge every clock (Cs1's top plate returns its
+  summing-node error to VREFN), so its state sits below the rail.
+- Fix: each half of fit_swing runs both states to one side and then holds them with the overload's own drive (u = +/-1.2
+  with v = +/-1 for six clocks); the clip levels are the states over the last three clocks of each hold: c1 1.643,
+  c2 1.684 at ss_cold on the same netlist. With ota2's rebuilt CM loop the held states wander (1.38-1.74 at ss_cold)
+  and the levels read 1.47-1.52. make levels prints the overload's states beside the model's.
+- Run: fit_swing at ss_cold through the model bench's functions; mod_over's deck at ss_cold to 3 us, states saved.
+
+## mod: x2 of the driven model 1.15 % of full scale off the transistors
+- Symptom: states_x2 = 1.149 % (limit 1) at ss_cold, x1 0.098 %; the difference swung with a period of about 111 clocks,
+  the resonator's (2 pi / sqrt(g a2)).
+- Cause: the model's one-step residuals on the transistors' own states went with the decision: +2.17e-4 v in x1 and
+  +2.09e-4 v in x2, i.e. both DAC steps were 0.085 % smaller in the modulator than in fit_loop. The modulator's bias
+  cell draws about 60 uA through the references' 5 ohm (0.3 mV on each, 0.1 % of VREFP - VREFN); fit_loop had a VCM
+  source and ideal bias currents.
+- Fix: fit_loop and fit_swing take the bias cell, fed as in the modulator, with the supply and references ramped
+  together (a supply ramped under references already up stopped at 5.3 ns at ss_cold, timestep too small on vdd).
+- Run: `signoff sim signoff/reudsm.toml mod --corner ss_cold`; fit_loop again with the bias cell on that run's
+  netlist, the model driven by that run's input and decisions: x1 0.052 %, x2 0.485 % rms (a1d 0.249614 -> 0.249415,
+  b2 0.249647 -> 0.249437); then `mod` at tt: 0.050 % and 0.459 %.
+
+## mod: speed-ups that changed the decisions
+- Symptom: three option changes to mod, with the circuit and the measures unchanged, gave other decisions at ss_cold:
+  chgtol = 1e-13 (default 1e-14) ran the first 3 us in a third of the time with 21 ones in 67 clocks against 42;
+  method = trap cut the whole run's iterations by 29 % but decided x2 = +0.030 of full scale (18 mV) as -1 at clock 7
+  (count 159 against 160); trtol = 15 cut them by 13 % and moved x2 by up to 0.13 % of full scale before a decision
+  changed at clock 56 (count 159).
+- Cause: chgtol bounds the truncation error of every capacitor's charge, and 1e-13 C is more than a small node moves in
+  a step; the trapezoidal rule has no damping, and the StrongARM's regeneration is the stiffest event of the clock (not
+  looked into further); trtol 15 lets the states' error grow to a quarter of the model's own (0.48 % rms in x2).
+- Fix: not kept: mod stays on gear, trtol 10, chgtol at its default (itl4 = 30 and maxord = 3 changed nothing).
+- Run: copies of mod's deck at ss_cold (the first 3 us, and whole with the states saved) beside
+  `signoff sim signoff/reudsm.toml mod --corner ss_cold`.
+
+## ota1, ota2 layout: Metal2 and Metal4 spacing at narrow fingers and shared drops
+- Symptom: the first redraw read 6 M2.b (ota1); the first ota2 138 M2.b, 3 M4.b and 2 V3.b.
+- Cause: drops of two nets ending at neighbouring tracks from opposite rows in one column (via pads 0.12 um apart:
+  the column check allowed 0.35 um of overlap in y, 0.67 are needed); on ota2's 1.25 um fingers the strap vias' Metal2
+  pads came within 0.2 um of the gate strip's contact pads, and on ML's 0.5 um finger the generator's Metal2 stripe,
+  held to its minimum area, reached the gate strip; two vss drops from the two rows of a channel landed 0.3-0.4 um
+  apart on the same track (the check skipped drops of the same net).
+- Fix: 0.7 um between drop ends in one column; strap vias at least 0.39 um from the diffusion's edge on the channel
+  side; fingers under 0.9 um get no Metal2 stripe and their own via1; drops of one net share a column, or meet at the
+  track from opposite sides and are joined there on their own layer; a substrate segment's tap may drop at either end.
+- Run: `signoff run signoff/ota1.toml --only drc,lvs`, the same on signoff/ota2.toml.
+
+## Makefile: a Magic script that stopped left the previous GDS in place
+- Symptom: `make build/layout/ota2.gds` succeeded after an error in layout/ota1.tcl, and DRC judged the old drawing.
+- Cause: Magic exits with 0 when its script stops on a Tcl error, and fixres.py read the GDS of the run before.
+- Fix: the rule deletes the Magic GDS first and fails when none was written.
+- Run: `make build/layout/ota2.gds` after the error, then `signoff run signoff/ota2.toml --only drc`.
+
+## ota2 extracted: CM phase margin 49-50 deg at ff_hot
+- Symptom: with ota2's first rppd CM loop (RC 4 x 0.5/17.5, RG 4 x 0.5/38, CG 9 x 27 um), int2_ac cm_pm_deg on the first
+  extracted ota2 read 48.98 deg at ff_hot (row ota2_cm_pm, at least 50), against 65.1 on its schematic without wire
+  loads (68.6 with the estimated ones it carried). ota1 from the same drawing: 62.1-62.4 against 65 on its schematic
+  (the previous ota1 layout, with the new resistors: 57).
+- Cause: ota2 has ota1's finger counts and lengths at half the widths, so its wiring is as long as ota1's at half the
+  device capacitance. With every wire capacitor removed the extracted ota2 read 64.9 deg; the loss was spread: the
+  wire capacitors of y alone cost 2.8 deg, vcmfb 2.5, x 2.2, sb2 2.0, ib 1.9, sa2 1.5, vbn 1.5, outn 1.5, outp 1.2,
+  gy 1.2, vcasn 1.0, the others under 1.
+- Tried: CMFB tracks and risers 1.2 um from other nets (0.7 before): 50.3 deg, kept. K3 below K2 with the tall
+  resistors at the bottom (vcmfb's riser 40 % shorter, outn 114 -> 88 fF): 49.3 with the 1.2 um spacing, 49.0 with 0.7,
+  46.8 with the CMFB tracks packed at 0.26 um (x, sa*, sb* each 10-15 fF more). M5R beside MB1/MB4 (ib local to K4/K5,
+  vbn on a riser): 50.1. Not kept.
+- Where it stands: ota2's CM loop was rescaled from ota1's in its schematic meanwhile (RC 4 x 0.5/26.2, RG 4 x 0.5/19,
+  CG 9 x 45 um); drawn at those sizes the extracted ota2 reads 56.8 deg at ff_hot (69.0 on its schematic), 66.5-80.7 at
+  the other corners.
+- Runs: `signoff sim signoff/reudsm.toml int2_ac --corner ff_hot` with ota2's layout key after each redraw; the ff_hot
+  deck rerun by ngspice with the wire capacitors of one net at a time removed from the extracted ota2; int2_ac at the
+  five corners on the final drawing.
+
+## ota2_miller_cap: a layout patch alone stopped the extraction
+- Symptom: with the fault moved to ota2's size table in layout/ota1.tcl, `make build/extracted/ota2_merged.spice`
+  stopped: signoff extract refused the layout (CCA and CCB area 24.5 against 264.5 um^2) and wrote no netlist, so no row
+  could run.
+- Cause: the extraction used by both configurations matches the layout against the schematic first.
+- Fix: the patch sizes CCA and CCB 3.5 x 7 um in the schematic and in the size table alike; its [[fault]] in
+  signoff/ota2.toml redraws and re-extracts ota2, and row ota2_pm_extracted fails (10.5-18.1 deg at the five corners).
+- Run: the patch applied to a copy of the tree, `make netlists build/extracted/ota2_merged.spice`, then
+  `signoff sim signoff/ota2.toml int2_ac --corner ff_hot` (11.7 deg, first sizes); `signoff run signoff/ota2.toml`
+  (faults).
+
+## ota2 extracted: output common mode 43.5 mV from 0.6 V at ss_cold
+- Symptom: cm with 20 samples on both extracted OTAs: ocm2 worst 43.5 mV at ss_cold (row ocm2, at most 40; samples 11
+  and 7 above it), 12.9-21.2 mV at the other corners; on ota2's schematic 24.2 mV at ss_cold. ocm1 24.0 mV worst.
+- Cause: the first read, 29 ns after reset is released: the extracted ota2's output common mode overshoots to 658 mV
+  during power-up and reset (618 mV on the schematic) and is still at 632 mV there (607 mV), nominal 32.4 mV against
+  9.0. The later reads agree within 2 mV. The wire capacitance on x and gy, either side of RG, slows the recovery: with
+  all of ota2's wire capacitors removed the nominal run reads 10.9 mV, without those of x alone 18.4, of gy alone
+  21.0, of vcasn alone 24.7, of any other net 29-37 mV.
+- Fix: none yet; the row fails with ota2 drawn. It wants x and gy shorter in ota2 (x runs over both CMFB pair rows of
+  K2 and across MX/MY in K3) or a CM loop in ota2's schematic that recovers faster from reset at ss_cold.
+- Runs: `signoff sim signoff/reudsm.toml cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20`; cm at ss_cold
+  with `--samples 0`, extracted and `--schematic`; that deck rerun by ngspice with the common mode printed every 4 ns
+  and with the wire capacitors of one net at a time removed.
