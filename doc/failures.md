@@ -605,3 +605,25 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Runs: `signoff sim signoff/reudsm.toml cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20`; cm at ss_cold
   with `--samples 0`, extracted and `--schematic`; that deck rerun by ngspice with the common mode printed every 4 ns
   and with the wire capacitors of one net at a time removed.
+
+## ota2 drawn: CM margin at the crossing ff_hot_1v08
+- Symptom: int2_ac cm_pm_deg 49.92 deg on the extracted ota2 at the crossing ff_hot_1v08 (fast, 110 C, 1.08 V) against
+  50; 51.8 deg at ff_hot, the lowest of the five corners.
+- Cause: ota2's RG was cut from 40 to 30 k (tau 18 ns) so that its CM loop recovers from power-up and reset at ss_cold
+  (ocm2 43.5 mV at tau 24 ns, drawn); the lower PI corner's phase at the crossover is what the crossing loses.
+- Not mended in this issue: a larger CG with the same tau (0.73 pF with 25 k: 52.1 deg at ff_hot) kept ocm2 at 18-20 mV
+  on the two worst samples, but was not carried through the layout and the 20-sample runs in the session's time.
+  The crossing is judged by `make corners`, not by CI; the row holds at the five corners.
+- Run: `signoff sim signoff/crossings/reudsm_x.toml int1_ac int2_ac --corner ss_cold_1v32,ff_hot_1v08,ff_cold_1v08,ss_cold_pbcs,ff_hot_pwcs`.
+
+## mod: x2 of the model against the transistors at the slow corners
+- Symptom: the project's row states_x2 (rms of the driven model's x2 against the transistors' over the 256 clocks of
+  `mod`, at most 1 % of full scale) read 1.061 % at ss_cold and 1.084 % at ss_hot in the CI run with ota2 drawn, its
+  largest clock 1.93 %; 0.36-0.44 % at tt, ff_cold and ff_hot. With ota2 from its schematic the same bench read
+  0.43 % at ss_cold (x1 0.05 %), after the bias cell was put into the fits (the entry above: 1.149 % before).
+- Cause: not yet found. The error is x2's alone (x1 within 0.12 %) and at the slow corners alone, where ota2 drawn
+  settles slowest; candidates are a settling or slew term that fit_loop's 64 clocks do not excite the way the
+  modulator's 256 clocks at u = +0.25 do, and ota2's extracted output load in the fits' clocking.
+- Where it stands: on the pending list with its figures; the locked agreement row (agree_pct_fs) is met at every
+  corner (worst one count, 0.78 %, at ss_cold).
+- Run: the CI run of 075ec41 (`mod` at the five corners).
