@@ -2,8 +2,9 @@ reudsm: the project's review table
 ==================================
 
 Each finding of the design reviews of reudsm, with the run in this project that shows it handled, or marked open with
-its reason: the review of the plan (findings R1-R7), the second review of the plan (cases 1-3) and the review of the
-first circuit (findings F1-F4). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
+its reason: the review of the plan (findings R1-R7), the second review of the plan (cases 1-3), the review of the
+first circuit (findings F1-F4), the review of the second landing (G1-G7) and the review of the monitor-mode plan
+(A1-A5). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
 ``signoff run`` of ``make test``; each figure names the run that made it and whether it comes from the schematic or the
 extracted layout of ota1.
 
@@ -68,7 +69,11 @@ Design review of the plan (R1-R7)
      - the ``mod`` run time at each corner and CI's CPU and wall time, recorded in the closing note of each issue
      - open: ``mod`` took 8.3-8.5 minutes a corner in the CI run (14.2-14.9 before the fingers were merged), against 4;
        CI took 1762 s of wall time and 160.4 CPU-minutes on 8 cores, with ``agree`` running the transistor modulator
-       again at every corner (11-12 minutes each); on 2 cores that is about 80 minutes, inside the 120-minute limit
+       again at every corner (11-12 minutes each); on 2 cores that is about 80 minutes, inside the 120-minute limit.
+       Since the merged ``mod`` (one transistor run a corner, G5) and ota2 drawn: the CI run of 075ec41 took 3630 s of
+       wall time and 336.2 CPU-minutes (``mod`` about 34 minutes a corner on the loaded machine, the fits through clkgen
+       12 of them; ``cm`` 77 minutes over its 100 runs): over the 170 CPU-minutes budgeted, and on 2 cores it would not
+       finish inside 120 minutes. Open, the first item for the next issue
    * - R7
      - slow-corner faults surfacing late
      - ``int1_ac``, ``int1_step``, ``track`` and ``quant`` were run at ss_cold as well as tt as each block was built
@@ -127,9 +132,9 @@ Review of the first circuit (F1-F4)
        the sensing side, MY copying it at the high-impedance node y, its gate AC-coupled by RG and CG for a PI zero
        near 5 MHz); the replica stack, the vcm-side replica MCR and the diode-cascode MNC are gone. The switched-capacitor
        proposal is withdrawn (Design failures, "ocm1, ocm2"). Met on the rows: ocm1 worst 21.0 mV and ocm2 worst 25.8 mV (ss_hot) over 20 samples at every corner (limit 40),
-       nominal and spread in the datasheet; ota2_cm_pm at least 54.7 deg (ff_hot). Open: the extracted layout of ota1
-       takes its common-mode margin to 39.4 deg at ff_hot (ota1_cm_pm, pending list; Design failures, "ota1 extracted:
-       CM phase margin")
+       nominal and spread in the datasheet; ota2_cm_pm at least 54.7 deg (ff_hot). The extracted ota1's common-mode
+       margin of 39.4 deg at ff_hot, open then, is met since the CM loop was rebuilt on rppd and ota1 redrawn (G1 below:
+       62.4 deg at ff_hot in the CI run of 075ec41, ocm1 24.4 mV and ocm2 34.9 mV worst over 20 samples)
      - ``cm`` at every corner with 20 samples (rows ``ocm1``, ``ocm2``), the nominal part and the spread in the
        datasheet; CM phase margins by ``int1_ac`` and ``int2_ac`` (rows ``ota1_cm_pm``, ``ota2_cm_pm``)
    * - F2
@@ -137,8 +142,9 @@ Review of the first circuit (F1-F4)
      - open: the cause (C1's bottom plate floating at the p1d edge, pulled 0.2 V below vss by the charge the gate takes
        from C1's top) is mended by M11, which holds it until the gate is up; feedthrough cancellation (M14, M15)
        followed. bootsw_vmax_v 1.230, 1.154, 1.125, 1.338, 1.331 V at tt, ss_cold, ss_hot, ff_cold, ff_hot (1.52 V at ff_cold
-       before); track_harm 119.5 dB at ss_cold, 137.0 dB at ff_hot. The row stays on the pending list after three recorded attempts (Design failures, "bootsw:
-       10-40 mV past the rails")
+       before); track_harm 119.5 dB at ss_cold, 137.0 dB at ff_hot. The row stays on the pending list; a fourth
+       attempt (G6 below) took it to 1.3276 / 1.3285 V at ff_cold / ff_hot with a full-scale input too (Design failures,
+       "bootsw: 10-40 mV past the rails" and "bootsw: 1.3396 V with a full-scale input")
      - ``track`` at every corner: ``bootsw_vmax_v`` (the project's row ``bootsw_vmax``, at most 1.32 V)
    * - F3
      - R6 still open: ``mod`` takes about 10 minutes a corner against 4
@@ -152,3 +158,94 @@ Review of the first circuit (F1-F4)
      - the review table was at a path of the project's choosing
      - fixed: this file, doc/design_review.rst, with the datasheet and the failure notes in doc/
      - this file
+
+Review of the second landing (G1-G7)
+------------------------------------
+
+Figures in this section are from the CI run of commit 075ec41 unless a row names another run; ota1 and ota2 are
+simulated from their extracted layouts in every bench that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 30
+
+   * - #
+     - finding, in short
+     - state
+     - shown by
+   * - G1
+     - ota1's extracted CM margin followed the CMFB's rhigh resistors (0.61x typical at ff_hot), and the layout took
+       16 deg more
+     - handled: every resistor of both CM loops is rppd, as series units (ota1: RCA, RCB 27 k, RG 20 k; ota2: 54 k and
+       30 k); rppd alone gave 47.1 deg on the old layout's wiring, so ota1's CMFB degeneration went from 18 to 27 k
+       and CG from 0.49 to 1.2 pF (ota2 scaled; its RG kept at tau 18 ns for its start-up, Design failures). ota1 and
+       ota2 redrawn: the capacitors in a column of their own, the resistor chains as meanders, the CMFB nets apart from
+       the outputs; the layout now costs ota1 6.5 deg (68.9 -> 62.4 at ff_hot). ota1_cm_pm met: 62.4-85.5 deg extracted over the five corners (39.4 at ff_hot before); ota2_cm_pm
+       met: 51.8-77.3 deg (ff_hot worst; ota2 drawn in this issue); ocm1 24.4 mV, ocm2 34.9 mV (ss_cold) over 20 samples at every corner. The cause in the failure note and the
+       pending row's history is corrected (Design failures, "ota1 extracted: CM phase margin 39 deg at ff_hot")
+     - ``int1_ac`` and ``int2_ac`` on the extracted OTAs at the five corners (CI) and at the five crossings
+       (``signoff sim signoff/crossings/reudsm_x.toml int1_ac int2_ac``: ota1 60.0-88.6 deg at the five crossings (38.0 at ff_hot_1v08 before); ota2 49.92 deg at ff_hot_1v08, 0.08 deg short, a crossing CI does not judge (Design failures)); ``cm`` with 20 samples (CI)
+   * - G2
+     - the resonator leaves the ideal loop a DC gain error (-0.55 %) and nonlinearity
+     - stated: the tone mode's DC transfer is in the datasheet ("What the power manager reads"), from the model's long
+       records at every corner (``make words`` on the parameter files of the CI run). The monitor mode with Cg open is
+       the next issue's work
+     - ``make words``
+   * - G3
+     - the decimate-by-32 words do not carry the band at the bitstream's SNDR
+     - stated: the words' SNDR against tone frequency (50 kHz to the band edge, -6 dBFS) beside the bitstream's, the
+       words from rtl/reudsm_decim.sv in Icarus, in the datasheet; the specification's SNDR stays the bitstream's
+     - ``make words``
+   * - G4
+     - ``valid`` flagged the two start-up words
+     - fixed: ``valid`` stays low until the first word whose whole window lies after reset (the third word, edge 96);
+       the case "reset, then mean +0.5" in benches/decim_tb.sv with its words written as numbers (16384 from the first
+       valid word; the old RTL gives 17 failures on it); decim_bench failures = 0, x_outputs = 0, route_violations = 0, setup / hold slack 24.39 / 0.458 ns slow, 27.55 / 0.067 ns fast
+     - ``decim`` (row ``decim_bench``), ``decim_reset``, ``decim_flow`` (CI)
+   * - G5
+     - the agreement row cannot tell a fitted model from the ideal loop
+     - handled: ``mod`` drives the model with the transistors' own input and decisions over the same 256 clocks and
+       compares x1 and x2 clock by clock; the project's rows ``states_x1`` and ``states_x2`` (rms at most 1 % of full
+       scale, every corner): x1 0.03-0.12 % met at every corner; x2 0.36-0.44 % at tt and the fast corners, 1.061 % at ss_cold and 1.084 % at ss_hot: unmet, on the pending list (Design failures, "mod: x2 of the model against the transistors at the slow corners"). The first cut read x2 1.15 % at ss_cold: the fits had an ideal bias and VCM,
+       the modulator draws 60 uA through the references (Design failures)
+     - ``mod`` at every corner (CI)
+   * - G6
+     - bootsw at 1.3396 V with a full-scale input
+     - open: ``track`` now also runs a full-scale input; the devices that hold the off nodes were resized (M3, M5,
+       M9, M10, M14, M15): bootsw_vmax 1.208, 1.155, 1.159, 1.3276, 1.3285 V at tt, ss_cold, ss_hot, ff_cold, ff_hot with -6 dBFS and full-scale inputs (1.3396 before). The remaining 5-8 mV are edge feedthrough that a plain kit
+       inverter shows too; pending after four recorded attempts (Design failures, "bootsw: 1.3396 V with a full-scale
+       input")
+     - ``track`` at every corner (row ``bootsw_vmax``)
+   * - G7
+     - fit_loop clocked the integrators with a wider phase 2 than clkgen gives
+     - fixed: the fit decks (fit_loop, fit_swing, fit_quant) are clocked through the clkgen cell from a 25 MHz source,
+       with the modulator's loads and bias cell, so the phase widths are clkgen's own at each corner
+     - ``mod`` and ``model`` (CI): the fitted parameters by corner in the datasheet
+
+Review of the monitor-mode plan (A1-A5)
+---------------------------------------
+
+The monitor mode (architecture, section 8) is not built yet; each finding stays open until the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - finding, in short
+     - state
+   * - A1
+     - chopped offset is limited by the charge injection of the switches outside the chopper
+     - open: the monitor mode is not built (no chopped-offset bench yet)
+   * - A2
+     - an output chopper in series with ota1's outputs costs 25 deg of margin
+     - open: the choppers are not drawn yet; ota1 was redrawn in this issue for the CM loop (G1), without them
+   * - A3
+     - the CPU budget of the monitor mode's transistor runs
+     - open: the merged ``mod`` is timed in this issue (CI: 336.2 CPU-minutes and 3630 s of wall time for `make test`, over the 170 CPU-minutes budgeted), the monitor mode's runs are not built
+   * - A4
+     - DC targets must hold at every corner; a1d differs from a1 at the fast corners
+     - open: the fits of ``mod`` at every corner are in place; the monitor mode's DC rows are not built
+   * - A5
+     - ``valid`` must restart on a change of ratio
+     - open: the decimator has one ratio (32) today; the start-up rule of G4 is in place

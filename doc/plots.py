@@ -3,7 +3,7 @@
 It takes a bench's run folder as signoff left it (run.sp, cells.spice and the .spiceinit that signoff wrote), adds a
 line that writes the waveforms to a file, runs ngspice once more in a folder of its own under build/plots, and plots:
   doc/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
-  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (cut short)
+  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (bench mod_deck, cut short)
   doc/model_spectrum.png the model's output spectrum at ss_cold (-6 dBFS, 8192 clocks, its worst judged tone bin),
                          from the bitstream that the model bench left (tools/model_bench.py), beside the ideal loop's
 Each PNG names the bench, the corner and the view (ota1 extracted, the rest schematic) in its title.
@@ -86,7 +86,7 @@ def states():
                       "wrdata states.txt v(xmod.x1p)-v(xmod.x1n) v(xmod.x2p)-v(xmod.x2n) v(dout)\n.endc", text)
         return re.sub(r"(?m)^\.save .*$", ".save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(dout)", text)
 
-    work = rerun("mod", edit)
+    work = rerun("mod_deck", edit)
     t, (x1, x2, dout) = columns(work / "states.txt")
     keep = t >= 280e-9
     t = (t[keep] - 300e-9) / 40e-9
@@ -94,7 +94,7 @@ def states():
     a.plot(t, x1[keep], label="x1 (V, differential)")
     a.plot(t, x2[keep], label="x2 (V, differential)")
     a.legend(fontsize=8)
-    a.set_title("the modulator at u = +0.25: states and decision (mod, tt, ota1 extracted)", fontsize=9)
+    a.set_title("the modulator at u = +0.25: states and decision (mod_deck, tt, ota1 and ota2 extracted)", fontsize=9)
     b.plot(t, dout[keep])
     b.set_ylabel("dout (V)")
     b.set_xlabel("clocks after the first counted p1")

@@ -1,6 +1,6 @@
 """Prints the datasheet's table of figures by corner, in Markdown, from a sign-off run (make tables).
 
-It reads each configuration (signoff/reudsm.toml, signoff/ota1.toml, and the limits files they include) for each
+It reads each configuration (signoff/reudsm.toml, signoff/ota1.toml, signoff/ota2.toml, and the limits files they include) for each
 row's figure, limit and unit, and build/signoff/NAME/spec/values.csv, which `signoff run` (make test) writes, for the
 values. The netlist column says what was simulated: signoff's own word (schematic or layout) and, where the bench's run
 folder holds a cell extracted from its layout (its cells.spice says so), that cell's name; the model's rows say that
@@ -71,7 +71,7 @@ def table(name, path):
         bench = row["figure"].split(".")[0]
         if bench == "model" and view != "-":
             view = f"model, fitted on {view}"
-        elif bench == "agree" and view != "-":
+        elif row["figure"] in ("mod.agree_pct_fs", "mod.x1_rms_pct_fs", "mod.x2_rms_pct_fs") and view != "-":
             view = f"model against transistors ({view})"
         elif bench in ("decim", "decim_reset") and view != "-":
             view = "RTL (Icarus)"
@@ -83,7 +83,7 @@ def table(name, path):
 
 def main():
     base = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"
-    for name in ("reudsm", "ota1"):
+    for name in ("reudsm", "ota1", "ota2"):
         table(name, base / name / "spec" / "values.csv")
 
 

@@ -7,10 +7,12 @@ of an inference accelerator. The input is
 differential around 0.6 V with +/-0.6 V full scale, set by bench references of 0.9 V and 0.3 V.
 
 This tree holds the whole modulator as transistors, every block judged at five corners of process, supply and
-temperature with fixed-seed mismatch where matching matters. The first integrator's OTA (ota1) is drawn in Magic and
-judged on its extracted netlist; the other blocks are schematics with junction areas and estimated wire loads. A
+temperature with fixed-seed mismatch where matching matters. Both integrators' OTAs (ota1, ota2) are drawn in Magic by
+one script and judged on their extracted netlists; the other blocks are schematics with junction areas and estimated
+wire loads. A
 SystemVerilog real-number model of the loop takes its parameters from clocked transistor runs at the same corner and
-gives the SNDR; it is held to the transistors' bitstream density at every corner. A sinc3 decimate-by-32 filter
+gives the SNDR; it is held to the transistors' bitstream density and, driven by their decisions, to their states clock
+by clock, at every corner, from one transistor run of the modulator a corner. A sinc3 decimate-by-32 filter
 (SystemVerilog, 16-bit output) goes through the stock OpenROAD flow on sg13g2_stdcell.
 
 ## Block diagram
@@ -33,8 +35,8 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 | block | file | what it is |
 |---|---|---|
-| ota1, ota2 | cells/ota1.sch, cells/ota2.sch | fully differential two-stage Miller OTAs, PMOS input pair, cascoded loads, two-pair CMFB with a mirror load (gain of its own); ota2 is the half-current copy |
-| ota1 layout | layout/ota1.tcl | Magic Tcl with the kit's device generators: common-centroid input pair with dummies, interdigitated loads and CMFB pairs, mirrored Miller capacitors |
+| ota1, ota2 | cells/ota1.sch, cells/ota2.sch | fully differential two-stage Miller OTAs, PMOS input pair, cascoded loads, two-pair CMFB with a mirror load (gain of its own), every resistor of the CM loop rppd; ota2 is the half-current copy |
+| ota1, ota2 layout | layout/ota1.tcl (OTA=ota1 or ota2) | Magic Tcl with the kit's device generators, one size table per OTA: common-centroid input pair with dummies, interdigitated loads and CMFB pairs, mirrored Miller capacitors, capacitors in a column of their own, the CMFB's resistor chains as meanders |
 | bootsw | cells/bootsw.sch | bootstrapped NMOS sampling switch (input and x1) |
 | strongarm, srlatch | cells/strongarm.sch, cells/srlatch.sch | StrongARM comparator and NAND SR latch |
 | clkgen, dacsel | cells/clkgen.sch, cells/dacsel.sch | non-overlapping two-phase clocks, StrongARM clock and reset timing; DAC controls |
@@ -45,71 +47,84 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the CI run of commit 61b5595 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25,
-8 cores: `make test` 1762 s of wall time, 160.4 CPU-minutes). ota1 is simulated from its extracted layout in every bench
-that holds it ("extracted" below); the other blocks from their schematics. The worst corner is shown (the worst mismatch
-sample where the row has samples). The full table by corner is in the datasheet, section "Figures by corner".
+Each figure is from the CI run of commit 075ec41 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-26,
+8 cores: `make test` 3630 s of wall time, 336.2 CPU-minutes, over the 170 budgeted: see "Open items"). That run ended
+SIGNOFF PASS for ota1 and ota2 and SIGNOFF FAIL for reudsm on one row, states_x2, which the next commit (c13582a,
+pending list and notes only) lists as unmet with its figures; no fresh-clone run of that commit was completed in the
+session. ota1 and ota2 are simulated from their extracted layouts in every bench that holds them ("extracted" below);
+the other blocks from their schematics. The worst corner is shown (the worst mismatch sample where the row has
+samples). The full table by corner is in the datasheet, section "Figures by corner".
 
 | row | limit | worst | where | view | state |
 |---|---|---|---|---|---|
-| bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.625 (160/256) | tt | ota1 extracted | met |
-| bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256); 0.625 at the other four | ss_cold | ota1 extracted | met |
-| modulator power | <= 3.2 mW | 1.330 mW | tt | ota1 extracted | met |
-| ota1 DC gain in its integrator | >= 60 dB | 65.4 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
-| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 140.6 MHz | ss_hot | extracted | met, stretch met |
-| integ1 settles to 0.4 % | <= 18 ns | 11.0 ns | ss_hot | extracted | met |
-| ota1 loop phase margin | >= 60 deg | 76.6 deg | ff_hot | extracted | met |
-| ota1 CMFB phase margin | >= 50 deg | 39.4 deg | ff_hot | extracted | **unmet**, pending (54.9-73.9 at the other corners) |
-| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 89.6 / 54.7 deg | ff_hot | schematic | met |
+| bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.625 (160/256) | tt | ota1, ota2 extracted | met |
+| bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256); 0.625 at the other four | ss_cold | ota1, ota2 extracted | met |
+| modulator power | <= 3.2 mW | 1.333 mW | tt | ota1, ota2 extracted | met |
+| ota1 DC gain in its integrator | >= 60 dB | 65.0 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
+| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 141.7 MHz | ss_hot | extracted | met, stretch met |
+| integ1 settles to 0.4 % | <= 18 ns | 10.8 ns | ss_hot | extracted | met |
+| ota1 loop phase margin | >= 60 deg | 77.9 deg | ff_hot | extracted | met |
+| ota1 CMFB phase margin | >= 50 deg | 62.4 deg | ff_hot | extracted | met (39.4 at the last landing; 60.0 at the worst crossing) |
+| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 81.2 / 51.8 deg | ff_hot | extracted | met (ota2_pm_extracted in signoff/ota2.toml too) |
 | quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 21.0 mV | ss_hot | extracted | met |
-| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 25.8 mV | ss_hot | schematic | met |
-| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 57.58 dB (58.86 at ss_cold; ideal loop 56.52) | ss_hot | model | met, stretch missed (above the ideal loop) |
-| model against transistors, density over 256 clocks | <= 2 % of full scale | 0.78 % (one count); 0 at the other four | ss_hot | model, ota1 extracted | met |
-| decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met |
-| decimator routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 24.88 / 0.442 ns slow, 27.75 / 0.058 ns fast | slow, fast | routed block | met |
-| ota1 drawn: DRC, LVS, extraction, gain (signoff/ota1.toml) | zero errors, match, >= 60 dB | clean, match, 65.4 dB | ss_hot | extracted | SIGNOFF PASS; area 8647 um^2 |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 119.5 dB | ss_cold | schematic | met |
-| largest voltage across a bootsw device (project row, review F2) | <= 1.32 V | 1.338 V | ff_cold | schematic | **unmet**, pending (1.12-1.23 V at tt and ss) |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 24.4 mV | ss_cold | extracted | met |
+| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 34.9 mV | ss_cold | extracted | met |
+| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 57.41 dB (57.44 at ss_hot; ideal loop 56.52) | ss_cold | model | met, stretch missed (above the ideal loop) |
+| model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count); 0 at the other four | ss_cold | model, transistors | met |
+| model's x1 / x2 against the transistors', driven, rms (project rows, G5) | <= 1 % / <= 1 % | 0.118 % / 1.084 % | ss_hot | model, transistors | x1 met; **x2 unmet** at ss_cold (1.061) and ss_hot, pending |
+| decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met (valid from the first whole window, G4) |
+| decimator routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 24.39 / 0.458 ns slow, 27.55 / 0.067 ns fast | slow, fast | routed block | met |
+| ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.0 dB / 81.2 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 118.4 dB | ss_cold | schematic | met |
+| largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3285 V | ff_hot | schematic | **unmet**, pending (1.3276 at ff_cold; 1.16-1.21 V at tt and ss) |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
-| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 17.2 mV | ff_hot | ota1 extracted | met |
-| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 18.6 mV | ff_hot | ota1 extracted | met |
+| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 16.6 mV | ff_hot | extracted | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 14.8 mV | ff_hot | extracted | met |
 
-Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um (row
-ota2_pm fails); Cg's cross-coupling reversed in integ1 (the model's fitted g changes sign and sndr fails); the
-decimator's positive saturation bound written as +32768 (decim_bench fails); and in ota1's layout the cascode M4B's
-source strapped to c1 in place of c2 (LVS fails). Area: ota1 8647 um^2 drawn, the whole modulator about 27 700 um^2
-(the rest estimated from device footprints, `make area`).
+Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um, in its
+schematic and its layout's size table (row ota2_pm_extracted fails, signoff/ota2.toml); Cg's cross-coupling reversed in
+integ1 (the model's fitted g changes sign and sndr fails); the decimator's positive saturation bound written as +32768
+(decim_bench fails); and in ota1's layout the cascode M4B's source strapped to c1 in place of c2 (LVS fails). Area:
+ota1 14 468 um^2 and ota2 12 781 um^2 drawn, the whole modulator about 43 500 um^2 (the rest estimated from device
+footprints, `make area`).
 
 ## Commands
 
-Every target builds what it needs first (the leaf-cell netlists from xschem, ota1's layout and its extracted netlist).
+Every target builds what it needs first (the leaf-cell netlists from xschem, ota1's and ota2's layouts and their
+extracted netlists).
 
-- `make typ`: the whole modulator as transistors at typical: VDD ramped from 0, reset, 256 counted clocks at +0.25 of
-  full scale; prints the bitstream density (0.625 expected; 0.615-0.635 meets the row), power and the summing-node
-  common mode.
+- `make typ`: the whole modulator as transistors at typical (the deck alone, bench `mod_deck`): VDD ramped from 0,
+  reset, 256 counted clocks at +0.25 of full scale; prints the bitstream density (0.625 expected; 0.615-0.635 meets
+  the row), power and the summing-node common mode.
 - `make test`: the SNDR estimator's tests, then `signoff run` whole on each configuration in signoff/ (reudsm.toml:
-  every row, the benches at their corners, the model, the agreement, the decimator and the planted faults; ota1.toml:
-  ota1's DRC, LVS, extraction and its extracted row). This is the test command that CI (`.ci/run`) calls; it prints
-  each row's figure and a verdict for each configuration.
+  every row, the benches at their corners, the model, the merged `mod` bench, the decimator and the planted faults;
+  ota1.toml and ota2.toml: each drawn OTA's DRC, LVS, extraction, its extracted row and its planted fault). This is the
+  test command that CI (`.ci/run`) calls; it prints each row's figure and a verdict for each configuration.
 - `make corners`: every bench but the whole-modulator ones at the five corners and at five crossings of the ranges
   (signoff/crossings/reudsm_x.toml); prints a table of every figure by corner (build/corners/table.md).
 - `make mc`: cm, ota_offset and quant_offset with 20 fixed-seed mismatch samples at each corner; prints mean, sd and
   worst of each figure (build/mc/table.md): the output common mode and the untrimmed offsets.
-- `make layout`: draws ota1 (layout/ota1.tcl), signs it off (DRC, LVS, extraction, the planted layout fault; prints
-  the verdict of signoff/ota1.toml), and reruns int1_ac and int1_step on the extracted netlist at every corner.
+- `make layout`: draws ota1 and ota2 (layout/ota1.tcl), signs each off (DRC, LVS, extraction, its planted fault; prints
+  the verdicts of signoff/ota1.toml and signoff/ota2.toml), and reruns int1_ac, int1_step and int2_ac on the extracted
+  netlists at every corner.
 - `make sndr` (`make sndr C=ss_cold` for one corner): the model bench at the slow corners: fits the model's
-  parameters from clocked transistor runs of both integrators and the quantizer and from the .noise estimate at that
-  corner, runs the SystemVerilog model for 8192 clocks with a -6 dBFS tone at four fixed bins, and prints each fitted
-  parameter, `sndr_db` (the worst bin) and the ideal loop's figures beside it.
+  parameters from clocked transistor runs of both integrators and the quantizer (through clkgen, with the modulator's
+  loads) and from the .noise estimate at that corner, runs the SystemVerilog model for 8192 clocks with a -6 dBFS tone
+  at four fixed bins, and prints each fitted parameter, `sndr_db` (the worst bin) and the ideal loop's figures beside it.
 - `make decim`: the sinc3 decimator: a synthesis check (yosys), its self-checking bench around the model
   (`failures`), the Icarus reset test (`x_outputs`) and the stock OpenROAD flow on sg13g2_stdcell (prints
   `route_violations` and setup and hold slack at the slow and fast corners with a 5 % derate).
-- `make area`: the whole modulator's area: ota1 drawn, every other block estimated from its devices' footprints
-  (prints a table by block and `area_um2`).
+- `make words` (`make words P='FILE ...'`): what the power manager reads, from model parameter files (default: those
+  the last `make test` fitted): the tone mode's DC transfer over +/-0.9 of full scale (gain error, offset, deviation
+  from the best line, word noise), idle tones at DC, the decimate-by-32 words' SNDR against tone frequency beside the
+  bitstream's, and long DC records at +/-0.75 and +/-0.9; the bitstream from the model, every word from
+  rtl/reudsm_decim.sv in Icarus, the ideal loop's figures beside.
+- `make area`: the whole modulator's area: ota1 and ota2 drawn, every other block estimated from its devices'
+  footprints (prints a table by block and `area_um2`).
 - `make levels`: the whole modulator at +0.6 and -0.5 of full scale and after 32 clocks at +1.2 (20 % beyond full
-  scale), at typical, beside the ideal loop (tools/ideal_loop.py); prints each density.
+  scale), at typical, beside the ideal loop (tools/ideal_loop.py); prints each density, and the overload's states
+  beside the fitted model's.
 - `make bench B=quant C=ss_cold`: one bench at one corner; prints all that the bench prints.
 - `make plots`, `make tables`: the datasheet's plots and table of figures by corner from the last `make test` (plots
   need matplotlib).
@@ -120,16 +135,28 @@ with NumPy, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line i
 
 ## Open items
 
-signoff/pending lists every row that fails today, with its figure and reason; CI prints it. Two rows are open, each
-after three recorded attempts: ota1's common-mode phase margin on the extracted layout (39.4 deg at ff_hot against 50)
-and the largest voltage across a bootsw device (1.338 V at ff_cold against 1.32 V). Whole-modulator run time stays
-over the design review's 4-minute budget (about 8.4 minutes a corner).
+signoff/pending lists every row that fails today, with its figure and reason; CI prints it. Two rows are open:
+- the largest voltage across a bootsw device (best 1.3276 V at ff_cold, 1.3285 V at ff_hot against 1.32 V), after four
+  recorded attempts; the remaining 5-8 mV are edge feedthrough that a plain kit inverter shows too (failure notes);
+- the driven model's x2 against the transistors' (states_x2): 1.061 % at ss_cold and 1.084 % at ss_hot against 1 %,
+  met at the other three corners; the x2 fit's residual is 20 times larger at the slow corners; cause not yet found.
+
+ota1's common-mode phase margin, open at the last landing (39.4 deg), is met on the redrawn layout (62.4 deg).
+
+Not on the pending list, and as important: `make test` took 336.2 CPU-minutes and 3630 s of wall time in the CI run of
+075ec41, against the 170 CPU-minutes budgeted; on a 2-core machine it would not finish inside CI's 120 minutes. The
+merged `mod` bench is one transistor run a corner, but its fits through clkgen (at reltol 1e-4 for the quantizer) and
+the transistor run with both OTAs extracted cost about twice the last landing's, and `cm` (100 runs) about 77
+CPU-minutes. This is the first item for the next issue. Known outside CI: ota2's CM margin misses by 0.08 deg at the
+crossing ff_hot_1v08 (`make corners`); the transistor run of the modulator stays at about 8.4 minutes a corner on an
+unloaded core against the 6 aimed at (nothing tried kept its decisions while cutting more than 4 %).
 
 ## Documents
 
 In doc/: the datasheet (figures by corner, crossings, mismatch and offsets, input levels, the model and its fitted
-parameters, the agreement, the error budget, the decimator's ports and timing, area, ota1's layout, power, plots, and
-what is estimated or not yet shown); the review table, doc/design_review.rst (each finding of the design reviews,
+parameters, the agreement and the states, the error budget, what the power manager reads (DC transfer, word noise,
+idle tones, the words' usable band, start-up latency, supply rejection, references and input drive), the decimator's
+ports and timing, area, both OTAs' layouts, power, plots, and what is estimated or not yet shown); the review table, doc/design_review.rst (each finding of the design reviews,
 with the run that shows it handled or why it is open); and the design failures, doc/failures.md (each failure met, with
 cause, fix and the run that showed it). `make plots` and `make tables` remake the
 datasheet's plots and table from the last `make test`.

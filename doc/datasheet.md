@@ -1,16 +1,16 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run of commit 61b5595 (`bash .ci/run` on a fresh clone with an empty HOME,
-2026-12-25, 8 cores: `make test` 1762 s of wall time, 160.4 CPU-minutes): `signoff run` of signoff/reudsm.toml and
-signoff/ota1.toml. ota1 is drawn (layout/ota1.tcl), so every bench that holds it simulates its extracted netlist
-(capacitance only; Magic's netlist with its parallel fingers merged into m = N instances, the same devices); the other
-blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and estimated wire
-loads. Figures marked model come from the SystemVerilog model with its parameters fitted in that run at the same
-corner. Each table says which. The crossings, mismatch and input-level tables are from `make corners`, `make mc` and
-`make levels` on commit 83c91f1, whose circuit and layout are those of the CI run; its ota1 netlist was Magic's with
-every finger an instance (the same devices, so the nominal figures agree to the digits shown, as the by-corner table
-shows; a mismatch sample draws differently, since a merged device takes one draw scaled by 1/sqrt(m)).
+The figures by corner are from the CI run of commit 075ec41 (`bash .ci/run` on a fresh clone with an empty HOME,
+2026-12-26, 8 cores: `make test` 3630 s of wall time, 336.2 CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF FAIL on states_x2, which the next commit, c13582a, puts on the pending list with its figures): `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
+and ota2 are drawn (layout/ota1.tcl at each one's sizes), so every bench that holds them simulates their extracted
+netlists (capacitance only; Magic's netlist with its parallel fingers merged into m = N instances, the same devices);
+the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and
+estimated wire loads. Figures marked model come from the SystemVerilog model with its parameters fitted in that run at
+the same corner. Each table says which. The crossings, mismatch and input-level tables marked "commit 83c91f1" are
+from `make corners`, `make mc` and `make levels` on that earlier commit, before this issue rebuilt both OTAs' common-
+mode loops on rppd, resized bootsw and redrew ota1 and drew ota2: they describe that circuit, not this one, except
+where a table says it was rerun; the rows of this circuit at the five corners are in "Figures by corner".
 
 ## Operating conditions and pins
 
@@ -39,54 +39,63 @@ Printed by doc/tables.py (`make tables`) from the values of that run; a row with
 sample; a dash is a corner where the row is not judged. "ota1 extracted, the rest schematic": the bench held ota1 from
 its extracted layout (capacitance only) and every other block from its schematic; "model, fitted on ...": the model's
 figure with the parameters fitted from those netlists at that corner; the decimator's rows come from its RTL (Icarus)
-and its routed block (OpenROAD). The two failing rows are on the pending list (ota1_cm_pm at ff_hot, bootsw_vmax at
-ff_cold and ff_hot).
+and its routed block (OpenROAD). The two failing rows are on the pending list (bootsw_vmax at ff_cold and ff_hot,
+states_x2 at ss_cold and ss_hot); ota1_cm_pm, open at the last landing, is met.
 
 Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 |
-| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1 extracted, the rest schematic | - | 218.6 | 140.6 | - | - |
-| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1 extracted, the rest schematic | - | 218.6 | 140.6 | - | - |
-| int1_settle | int1_step.settle_ns | <= 18 ns | ota1 extracted, the rest schematic | 8.938 | 10.73 | 11 | 7.148 | 6.568 |
-| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1 extracted, the rest schematic | 85.31 | 91.74 | 87.72 | 80.3 | 76.58 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1 extracted, the rest schematic | 63.06 | 73.92 | 62.89 | 54.92 | 39.37 |
-| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1 extracted, the rest schematic | 98 | 107.2 | 99.79 | 94.17 | 89.64 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1 extracted, the rest schematic | 81.64 | 93.31 | 78.25 | 73.52 | 54.67 |
+| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
+| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
+| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
+| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.598 | 10.32 | 10.82 | 6.788 | 6.318 |
+| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 87.31 | 94.37 | 89.23 | 82.35 | 77.9 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 77.98 | 85.49 | 74.84 | 73.74 | 62.36 |
+| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 89.82 | 98.71 | 92.24 | 85.36 | 81.24 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 68.3 | 77.26 | 66.49 | 62.87 | 51.76 |
 | quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 13.13 (20 samples, worst) | 20.33 (20 samples, worst) | 20.98 (20 samples, worst) | 12.49 (20 samples, worst) | 15.26 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1 extracted, the rest schematic | 15.4 (20 samples, worst) | 22.23 (20 samples, worst) | 25.76 (20 samples, worst) | 13.7 (20 samples, worst) | 18.36 (20 samples, worst) |
-| density_typ | mod.density | >= 0.615 <= 0.635  | ota1 extracted, the rest schematic | 0.625 | - | - | - | - |
-| density | mod.density | >= 0.615 <= 0.635  | ota1 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
-| power | mod.power_mw | <= 3.2 mW | ota1 extracted, the rest schematic | 1.331 | - | - | - | - |
-| sndr | model.sndr_db | >= 56 dB | model, fitted on ota1 extracted, the rest schematic | - | 58.86 | 57.58 | - | - |
-| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | model, fitted on ota1 extracted, the rest schematic | - | 58.86 | 57.58 | - | - |
-| agree | agree.agree_pct_fs | <= 2 % | model against transistors (ota1 extracted, the rest schematic) | 0 | 0 | 0.7812 | 0 | 0 |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 12.38 (20 samples, worst) | 24.36 (20 samples, worst) | 17.84 (20 samples, worst) | 10.57 (20 samples, worst) | 12.44 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 13.19 (20 samples, worst) | 34.89 (20 samples, worst) | 22.87 (20 samples, worst) | 9.445 (20 samples, worst) | 16.48 (20 samples, worst) |
+| density_typ | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | - | - | - | - |
+| density | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
+| power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.333 | - | - | - | - |
+| sndr | model.sndr_db | >= 56 dB | model, fitted on ota1, ota2 extracted, the rest schematic | - | 57.41 | 57.44 | - | - |
+| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | model, fitted on ota1, ota2 extracted, the rest schematic | - | 57.41 | 57.44 | - | - |
+| agree | mod.agree_pct_fs | <= 2 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0 | 0.7812 | 0 | 0 | 0 |
 | decim_bench | decim.failures | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_reset | decim_reset.x_outputs | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_route | decim_flow.route_violations | <= 0  | routed block (OpenROAD) | 0 | - | - | - | - |
-| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 24.88 | - | - | - | - |
-| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.442 | - | - | - | - |
-| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 27.75 | - | - | - | - |
-| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.058 | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | schematic | - | 119.5 | - | - | 137 |
-| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.23 | 1.154 | 1.125 | 1.338 | 1.331 |
+| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 24.39 | - | - | - | - |
+| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.458 | - | - | - | - |
+| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 27.55 | - | - | - | - |
+| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.067 | - | - | - | - |
+| track_harm | track.harm_db | >= 70 dB | schematic | - | 118.4 | - | - | 127.8 |
+| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.155 | 1.159 | 1.328 | 1.328 |
 | clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
 | clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
-| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1 extracted, the rest schematic | 12.54 | 9.737 | 10.99 | 16.7 | 17.17 |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1 extracted, the rest schematic | 13.38 (20 samples, worst) | 14.75 (20 samples, worst) | 15.99 (20 samples, worst) | 15.76 (20 samples, worst) | 18.59 (20 samples, worst) |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 12.1 | 10.38 | 10.94 | 16.12 | 16.61 |
+| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.04537 | 0.112 | 0.1181 | 0.03009 | 0.03962 |
+| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.4167 | 1.061 | 1.084 | 0.4357 | 0.3637 |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 8.908 (20 samples, worst) | 7.656 (20 samples, worst) | 10.21 (20 samples, worst) | 11.65 (20 samples, worst) | 14.8 (20 samples, worst) |
 
 Configuration ota1 (build/signoff/ota1/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain_extracted | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 |
+| ota1_gain_extracted | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
+
+Configuration ota2 (build/signoff/ota2/spec/values.csv):
+
+| row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| ota2_pm_extracted | int2_ac.pm_deg | >= 60 deg | ota2 extracted, the rest schematic | 89.82 | 98.71 | 92.24 | 85.36 | 81.24 |
+
 
 Reading figures that no row judges, from the same run: ota1 draws 0.79 mW and ota2 0.40 mW at tt (int1_ac, int2_ac
-operating points); the first integrator's step is 301 mV with a slew of 1.37 ns at tt (int1_step).
+operating points).
 
 ## Output common mode: nominal part and spread
 
@@ -115,7 +124,7 @@ headroom.
 
 ## Offsets (untrimmed)
 
-`make mc` on commit 83c91f1: 20 fixed-seed mismatch samples at each corner; signed, input-referred, mV. Nominal offsets
+`make mc` on commit 83c91f1 (before this issue's changes): 20 fixed-seed mismatch samples at each corner; signed, input-referred, mV. Nominal offsets
 are zero (below 1e-9 mV). ota1 extracted, ota2 and the comparator schematic.
 
 | block (bench) | tt mean / sd / worst | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -134,7 +143,7 @@ the offset as a fixed error of the reading.
 
 ## Crossings of the ranges
 
-`make corners` on commit 83c91f1: every bench but the whole-modulator ones, nominal (no mismatch), at the five corners
+`make corners` on commit 83c91f1 (before this issue's changes): every bench but the whole-modulator ones, nominal (no mismatch), at the five corners
 and five crossings (signoff/crossings/reudsm_x.toml): ss_cold_1v32 (slow, 0 C, 1.32 V), ff_hot_1v08 (fast, 110 C,
 1.08 V), ff_cold_1v08 (fast, 0 C, 1.08 V), ss_cold_pbcs (slow transistors, 0 C, 1.08 V, best-case resistors and
 capacitors), ff_hot_pwcs (fast transistors, 110 C, 1.32 V, worst-case resistors and capacitors). Rows as signoff judges
@@ -158,7 +167,24 @@ them at each:
 | quant_tie | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | track_harm (dB) | 129.9 | 119.5 | 128.9 | 130.4 | 137 | 133.1 | 130.5 | 126.3 | 118.6 | 134.4 |
 
-Every row but two is met at all ten. ota1_cm_pm misses on the extracted layout at ff_hot and at the crossing ff_hot_1v08
+Rerun in this issue on the final circuit (ota1 and ota2 extracted; `signoff sim signoff/crossings/reudsm_x.toml int1_ac
+int2_ac track` at the five crossings, the corners from the CI run), the rows that the CM-loop and bootsw changes move:
+
+| row | ss_cold_1v32 | ff_hot_1v08 | ff_cold_1v08 | ss_cold_pbcs | ff_hot_pwcs |
+|---|---|---|---|---|---|
+| ota1_cm_pm (deg) | 88.58 | 60.0 | 71.18 | 68.42 | 80.03 |
+| ota1_pm (deg) | 92.31 | 77.93 | 82.74 | 83.77 | 88.56 |
+| ota1_gain (dB) | 70.84 | 63.77 | 67.75 | 67.45 | 67.75 |
+| ota2_cm_pm (deg) | 78.94 | **49.92 missed** | 61.12 | 58.88 | 70.73 |
+| ota2_pm (deg) | 95.61 | 82.12 | 86.5 | 88.33 | 90.02 |
+| bootsw_vmax (V) | **1.3291 missed** | 1.0873 | 1.0989 | - | - |
+
+ota1's CM margin is met at every crossing (60.0 deg at ff_hot_1v08, 38.0 before). ota2's misses by 0.08 deg at
+ff_hot_1v08 (fast transistors at 110 C and 1.08 V), a crossing that CI does not judge; its row is met at the five
+corners (worst 51.8 deg at ff_hot). Recorded in Design failures ("ota2 drawn: CM margin at the crossing ff_hot_1v08").
+bootsw_vmax: see the pending list. track at ss_cold_pbcs and ff_hot_pwcs was not rerun.
+
+The table above this one, from commit 83c91f1: every row but two is met at all ten. ota1_cm_pm misses on the extracted layout at ff_hot and at the crossing ff_hot_1v08
 (38.0 deg), and bootsw_vmax at the fast corners and ss_cold_1v32 (1.358 V): both are on the pending list, whose reasons
 cover the crossings too. Figures no row judges there: ota1's output common mode in `cm` (nominal) reads 38.9 mV at
 ss_cold_1v32 against 8.6 mV at ss_cold, close to the 40 mV that the specification holds under mismatch at the five
@@ -167,7 +193,7 @@ its gain_sw_db reading, has settled to its full swing at every crossing in this 
 
 ## Input levels and overload
 
-`make levels` on commit 83c91f1, tt, the whole modulator as transistors (ota1 extracted), 256 counted clocks from
+`make levels` on commit 83c91f1 (before this issue's changes), tt, the whole modulator as transistors (ota1 extracted), 256 counted clocks from
 reset; beside it the ideal loop (tools/ideal_loop.py, the equations above, unbounded states):
 
 | input | transistors: density (count of 256) | ideal loop | difference in input terms, 100 x 2 x (count difference)/256 |
@@ -206,57 +232,61 @@ Every parameter comes from block simulations at the same corner, made by the mod
 | amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
 | ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
 
-Fitted in the CI run of commit 61b5595 (the model bench at ss_cold and ss_hot, the agreement bench at every corner:
-the same fits), ota1 extracted, the rest schematic:
+Fitted in the CI run of commit 075ec41 (the `mod` bench at every corner; the model bench at ss_cold and ss_hot runs
+the same fits), ota1 and ota2 extracted, the rest schematic; the fit decks are clocked through clkgen with the
+modulator's loads and bias cell (review G7):
 
 | parameter (full-scale units) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | a1 (Cs1/Ci1; ideal 0.25) | 0.2497 | 0.2496 | 0.2496 | 0.2498 | 0.2498 |
-| a1d (DAC into integrator 1) | 0.2495 | 0.2496 | 0.2496 | 0.2492 | 0.2492 |
-| g (Cg/Ci1; ideal 0.0064) | 0.006309 | 0.006419 | 0.006378 | 0.006275 | 0.006355 |
-| p1 (leak) | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9998 |
-| o1 (offset a clock) | -6.413e-06 | 2.38e-06 | -3.653e-06 | -1.118e-05 | -1.288e-05 |
-| s1 (step compression) | -0.0002271 | 0.0001027 | -7.696e-07 | -0.0002552 | 2.502e-05 |
-| r1 (gain drop over swing) | -1.299e-05 | -1.656e-05 | -0.0001358 | -3.623e-06 | -0.0002732 |
-| h2 (sampling, 2nd order) | 9.874e-06 | -4.583e-05 | -2.924e-05 | 5.282e-05 | -2.932e-05 |
-| h3 (sampling, 3rd order) | 0.0002199 | 0.0001493 | 0.0001101 | 5.179e-05 | -5.581e-05 |
-| a2 (Cs2/Ci2; ideal 0.5) | 0.4998 | 0.4993 | 0.4989 | 0.5 | 0.4999 |
-| b2 (Cd2/Ci2; ideal 0.25) | 0.2496 | 0.2497 | 0.2495 | 0.2492 | 0.2492 |
-| p2 | 0.9998 | 0.9998 | 0.9997 | 0.9999 | 0.9999 |
-| o2 | -9.102e-06 | -2.275e-06 | -4.081e-06 | -1.742e-05 | -1.95e-05 |
-| s2 | 0.0002708 | 9.405e-05 | 0.0002713 | 0.0002169 | 6.326e-05 |
-| r2 | -0.0002222 | -2.4e-05 | -0.0001089 | -0.0003148 | -0.000146 |
-| c1 (x1 swing) | 1.416 | 1.676 | 1.733 | 1.376 | 1.386 |
-| c2 (x2 swing) | 1.439 | 1.748 | 1.741 | 1.377 | 1.39 |
-| cmp_off | 8.333e-05 | 8.415e-12 | 1.553e-11 | -1.111e-07 | -4.197e-12 |
-| hyst | 4.165e-06 | -0.0001625 | 0.0001708 | 0.0001703 | -0.0001608 |
+| a1d (DAC into integrator 1) | 0.2493 | 0.2494 | 0.2493 | 0.2492 | 0.2492 |
+| g (Cg/Ci1; ideal 0.0064) | 0.006385 | 0.006354 | 0.006372 | 0.006423 | 0.006431 |
+| p1 (leak) | 0.9999 | 0.9999 | 0.9998 | 1 | 0.9999 |
+| o1 (offset a clock) | 1.367e-06 | -1.653e-06 | 3.5e-06 | 2.848e-06 | 4.095e-06 |
+| s1 (step compression) | 0.0002148 | -5.393e-05 | -0.0009849 | 0.000577 | 0.0003085 |
+| r1 (gain drop over swing) | 0.0001509 | -6.153e-05 | -3.157e-05 | 0.0001649 | 0.0001864 |
+| h2 (sampling, 2nd order) | -5.138e-05 | -8.093e-05 | -0.0003595 | -7.756e-06 | -1.018e-05 |
+| h3 (sampling, 3rd order) | -0.0002592 | 1.732e-05 | 0.0002087 | -0.0003114 | -0.0003216 |
+| a2 (Cs2/Ci2; ideal 0.5) | 0.4996 | 0.4972 | 0.4973 | 0.5 | 0.4999 |
+| b2 (Cd2/Ci2; ideal 0.25) | 0.2495 | 0.2494 | 0.2492 | 0.2494 | 0.2493 |
+| p2 | 1 | 1.004 | 1.003 | 0.9998 | 0.9997 |
+| o2 | -1.513e-05 | -0.0001327 | -9.519e-05 | -2.256e-06 | -3.237e-06 |
+| s2 | -0.001013 | -0.009646 | -0.007093 | 0.0003829 | 0.0004307 |
+| r2 | 0.0008212 | 0.02082 | 0.01605 | -0.0003872 | -0.0003812 |
+| c1 (x1 swing) | 1.514 | 1.467 | 1.695 | 1.509 | 1.593 |
+| c2 (x2 swing) | 1.488 | 1.493 | 1.707 | 1.481 | 1.563 |
+| cmp_off | 8.08e-14 | 4.907e-12 | 5.235e-12 | -3.107e-10 | -1.469e-11 |
+| hyst | -0.0001625 | -0.0001625 | -0.0001625 | -0.0001625 | -0.0001625 |
 | ktc1 (rms a clock) | 0.0003074 | 0.0002797 | 0.0003312 | 0.000309 | 0.0003659 |
-| amp1 (rms a clock, estimate from .noise) | 0.0003405 | 0.0002997 | 0.0003564 | 0.0003407 | 0.0003912 |
+| amp1 (rms a clock, estimate from .noise) | 0.0003375 | 0.0002965 | 0.0003528 | 0.0003378 | 0.0003875 |
 | ktc2 | 0.0005257 | 0.0004783 | 0.0005664 | 0.0005285 | 0.0006258 |
-| amp2 (estimate from .noise) | 0.0004638 | 0.0003778 | 0.0004473 | 0.0004872 | 0.0005409 |
-| residual of the x1 fit (rms) | 1.224e-05 | 7.676e-06 | 6.253e-06 | 1.905e-05 | 2.009e-05 |
-| residual of the x2 fit (rms) | 5.053e-06 | 3.12e-06 | 3.27e-06 | 8.756e-06 | 6.741e-06 |
+| amp2 (estimate from .noise) | 0.0004406 | 0.0003625 | 0.0004326 | 0.0004545 | 0.0005132 |
+| residual of the x1 fit (rms) | 1.612e-05 | 1.974e-05 | 6.93e-05 | 1.457e-05 | 1.731e-05 |
+| residual of the x2 fit (rms) | 6.191e-05 | 0.0008756 | 0.0006351 | 3.086e-05 | 3.518e-05 |
 
-The fits leave residuals of 3e-6 to 2e-5 of full scale (2-12 uV) a clock. Every coefficient is within 0.4 % of the
-plan's capacitor ratios (g within 2 %), the leaks (1 - p) are 1e-4 to 3e-4 a clock (finite gain), and the states'
-swing limits (1.4-1.7 of full scale) are twice the largest state in use (0.68). The comparator's offset and hysteresis
-read within one step of the ramp (0.1 mV, 1.7e-4 of full scale) of zero: below what the fit resolves, at these corners
-without mismatch (untrimmed offsets under mismatch: "Offsets"). The sampling switch's terms h2, h3 are 1e-5 to 2e-4.
+The fits leave residuals of 2e-5 to 6e-5 of full scale a clock, except the x2 fit at ss_cold and ss_hot (6e-4 to
+9e-4), where the driven model's x2 also misses its row (Design failures, "mod: x2 of the model against the transistors
+at the slow corners"). Every coefficient is within 0.4 % of the plan's capacitor ratios (g within 2 %), the leaks are
+1e-4 to 3e-4 a clock (finite gain), and the swing limits, now fitted in the modulator's own loading and overload drive
+(fit_swing), are 1.4-1.5 of full scale, within 1 % of where the transistor modulator's states flatten in overload
+(`mod_over` at ss_cold: peaks 1.477 / 1.521 against the model's 1.469 / 1.509; the old fit read 1.68 / 1.75). The
+comparator's offset and hysteresis read within one step of the ramp (0.1 mV) of zero at these corners without mismatch.
 
 SNDR at -6 dBFS over 8192 clocks (Blackman window, band 390.6 kHz = bins 3-128, seed 1 for the noise), at the four
 fixed tone bins of design review R3, beside the ideal loop (the same model with no parameters) at the same bins:
 
 | bin (tone) | model, ss_cold | model, ss_hot | ideal loop |
 |---|---|---|---|
-| 14 (42.7 kHz) | 60.10 | 59.33 | 56.93 |
-| 68 (207.5 kHz) | 58.98 | **57.58** | 57.09 |
-| 85 (259.4 kHz) | **58.86** | 59.66 | **56.52** |
-| 113 (344.8 kHz) | 61.38 | 59.45 | 57.38 |
-| sndr_db (worst of four) | 58.86 | 57.58 | 56.52 |
+| 14 (42.7 kHz) | 58.77 | 59.24 | 56.93 |
+| 68 (207.5 kHz) | 59.27 | **57.44** | 57.09 |
+| 85 (259.4 kHz) | **57.41** | 58.64 | **56.52** |
+| 113 (344.8 kHz) | 59.18 | 58.09 | 57.38 |
+| sndr_db (worst of four) | 57.41 | 57.44 | 56.52 |
 
-dB, from the CI run of commit 61b5595 (model). Row sndr: at least 56 dB at ss_cold and ss_hot: met. Row sndr_stretch
+dB, from the CI run of commit 075ec41 (model). Row sndr: at least 56 dB at ss_cold and ss_hot: met. Row sndr_stretch
 (62 dB): missed, printed, gates nothing.
 
+The sweep below is from the previous landing (commit 61b5595, its fitted parameters), not rerun on this circuit:
 Over a sweep of bins 5-125 (121 tones, run by hand with the parameter files that the CI run's model bench fitted,
 model/reudsm_model.sv and tools/sndr.py; not a make target), mean / median / worst: ideal loop 58.95 / 59.01 /
 56.52 dB; fitted at ss_cold 58.84 / 58.78 / 56.73 dB (58.89 / 58.87 / 56.51 without the noise terms); fitted at ss_hot
@@ -275,27 +305,33 @@ has the analysis). It is printed and gates nothing.
 
 ![model spectrum](model_spectrum.png)
 
-The model's bitstream at ss_cold at its worst judged bin, beside the ideal loop's (from the CI run's model bench;
-`make plots`).
+The model's bitstream at ss_cold at its worst judged bin, beside the ideal loop's (from the CI run of 61b5595's model
+bench, the previous landing; `make plots`; not remade in this issue).
 
 ## Agreement with the transistors
 
-`agree_pct_fs = 100 |u_model - u_transistors|`, with u = 2 density - 1 over the 256 clocks of `mod` from reset at
-u = +0.25 (so 2 % of full scale is 2.56 counts). The agreement bench fits the model as the model bench does, runs the
-transistor modulator (benches/mod.sp) itself, and runs the model from reset over the same 256 clocks without its noise
-terms (the transistor run is noiseless):
+One command bench a corner, `mod` (tools/model_bench.py mod): the fits, then the transistor modulator once
+(benches/mod.sp: supply ramp, reset, 256 counted clocks at u = +0.25: density, power, summing-node common mode, and
+the input, x1, x2 and dout saved), then the model, noiseless as the transistor run is, over the same 256 clocks from
+reset, twice: in its own loop at the same DC input, `agree_pct_fs = 100 |u_model - u_transistors|` with u = 2 density
+- 1 (so 2 % of full scale is 2.56 counts); and driven by the transistors' own input and decisions (read at the end of
+each phase 1 and at mid phase 2), so that one differing decision cannot throw the comparison apart:
+`x1_rms_pct_fs`, `x2_rms_pct_fs`, the rms of the state differences clock by clock in % of full scale (review of the
+second landing, G5). The whole modulator is simulated once a corner.
 
-| corner | transistors: density (count) | model: density (count) | agree_pct_fs |
-|---|---|---|---|
-| tt | 0.6250 (160) | 0.6250 (160) | 0 |
-| ss_cold | 0.6211 (159) | 0.6211 (159) | 0 |
-| ss_hot | 0.6250 (160) | 0.6211 (159) | 0.78 |
-| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 |
-| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 |
+| corner | transistors: density (count) | model: density (count) | agree_pct_fs | x1_rms_pct_fs | x2_rms_pct_fs | x1 / x2 largest difference (% of full scale) | power_mw | sum_cm_err_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.04537 | 0.4167 | 0.07262 / 0.7149 | 1.333 | 12.1 |
+| ss_cold | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.112 | 1.061 | 0.1958 / 1.928 | 1.159 | 10.38 |
+| ss_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.1181 | 1.084 | 0.2064 / 1.923 | 1.169 | 10.94 |
+| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.03009 | 0.4357 | 0.09265 / 1.09 | 1.516 | 16.12 |
+| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.03962 | 0.3637 | 0.06712 / 0.656 | 1.52 | 16.61 |
 
-From the CI run of commit 61b5595 (model against transistors, ota1 extracted, the rest schematic). Row agree: at most
-2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_hot. The ideal loop gives 160 at every corner;
-at ss_cold the fitted model reproduces the transistors' 159.
+From the CI run of commit 075ec41 (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
+(locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_cold. Rows states_x1 and
+states_x2 (the project's, at most 1 %): x1 met at every corner (worst 0.12 %); x2 met at tt and the fast corners
+(0.36-0.44 %) and missed at ss_cold and ss_hot (1.06 and 1.08 %): on the pending list. The ideal loop gives 160 at
+every corner.
 
 ## In-band error budget at -6 dBFS
 
@@ -305,13 +341,13 @@ int2_noise: each OTA in its integrator frozen in phase 2, the noise of the charg
 derivation); kT/C is 4kT/(Cs1 OSR) at the corner's Cs1 and temperature; quantization is the ideal loop at the judged
 bins. Against it, the SNDR that the model prints at the same corner.
 
-From the CI run of commit 61b5595: the noise lines are the model bench's own .noise runs at each corner; the
-quantization line is the ideal loop (model, no parameters).
+From the CI run of commit 075ec41: the noise lines are the model bench's own .noise runs at each corner (ota1 and ota2
+extracted); the quantization line is the ideal loop (model, no parameters).
 
 | corner | kT/C | amplifier 1 (estimate) | amplifier 2 (estimate) | thermal total | quantization, ideal loop: worst judged bin / median of 121 bins | sum | SNDR from the sum | SNDR the model prints (worst of four bins) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 8.58e-10 V^2, 77.2 dB | 1.01e-09 V^2, 76.5 dB | 9.43e-11 V^2, 86.8 dB | 1.96e-09 V^2, 73.6 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.02e-07 / 5.85e-08 V^2 | 56.44 / 58.86 dB | 58.86 dB |
-| ss_hot | 1.20e-09 V^2, 75.7 dB | 1.43e-09 V^2, 75.0 dB | 1.34e-10 V^2, 85.3 dB | 2.77e-09 V^2, 72.1 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.03e-07 / 5.93e-08 V^2 | 56.40 / 58.80 dB | 57.58 dB |
+| ss_cold | 8.58e-10 V^2, 77.2 dB | 9.89e-10 V^2, 76.6 dB | 8.78e-11 V^2, 87.1 dB | 1.94e-09 V^2, 73.7 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.02e-07 / 5.84e-08 V^2 | 56.45 / 58.87 dB | 57.41 dB |
+| ss_hot | 1.2e-09 V^2, 75.7 dB | 1.4e-09 V^2, 75.1 dB | 1.26e-10 V^2, 85.5 dB | 2.73e-09 V^2, 72.2 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.03e-07 / 5.92e-08 V^2 | 56.42 / 58.81 dB | 57.44 dB |
 
 Thermal noise (kT/C and both amplifiers) is 72-74 dB below the signal, 13-17 dB under quantization, and costs 0.1-0.2
 dB. Quantization of the ideal loop dominates, and its spread from tone to tone (56.5-61.5 dB) is larger than every
@@ -325,6 +361,122 @@ so the amplifier estimate includes ota1's nulling and CMFB resistors (about 17 %
 the estimate: ota1's noise in phase 1 as integ2 samples it, Cs2's and Cd2's kT/C beyond the model's ktc2 (first- and
 second-order shaped), the references' noise, mismatch, flicker below 1 kHz.
 
+## What the power manager reads
+
+For the IP's user, who reads slowly varying voltages (a supply through a divider, a thermal diode) from the
+decimate-by-32 words of the tone mode. Each figure names its run and view. The model figures come from `make words`
+(tools/dc_words.py) on parameter files rebuilt from the fitted values that the CI run's `mod` bench printed at each
+corner (075ec41; the noise terms as fitted, seed 1): the bitstream from model/reudsm_model.sv, every word from
+rtl/reudsm_decim.sv in Icarus; the ideal loop (the same model with no parameters, noiseless) beside it.
+
+DC transfer of the tone mode, model, 41 DC levels over +/-0.9 of full scale, 256 valid words each (16-bit words,
+LSB = 1.2 V / 65536 = 18.3 uV of differential input); gain error and offset of the best straight line through all
+41, deviation from that line; word noise: the rms of the words about their mean, the worst level's beside:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ideal loop |
+|---|---|---|---|---|---|---|
+| gain error over +/-0.9 (%) | -0.6851 | -0.7074 | -0.7225 | -0.6054 | -0.5901 | -0.8132 |
+| gain error over +/-0.5 (%) | -0.4092 | -0.4670 | -0.4569 | -0.3239 | -0.3180 | -0.5478 |
+| offset (uV) | -22.8 | 10.9 | -30.5 | 20.3 | 7.4 | 1.6 |
+| largest deviation from the best line, +/-0.5 (uV) | 77.1 | 95.4 | 128.0 | 135.5 | 110.9 | 61.5 |
+| largest deviation from the best line, +/-0.9 (uV) | 3427.0 | 2330.3 | 2818.0 | 2980.3 | 2950.2 | 2645.4 |
+| word noise, rms over the 41 levels (uV) | 355.4 | 318.3 | 335.1 | 406.6 | 313.0 | 330.3 |
+| word noise, worst level (uV) | 1184.2 | 976.1 | 1196.2 | 1484.3 | 728.9 | 927.2 |
+
+The gain error is the resonator's: at DC the mean of x1's step is zero, so mean(v) = u - (g/a1) mean(x2) (review of
+the second landing, G2). In the ideal loop it is -0.55 % within +/-0.5 of full scale and grows with the input as
+mean(x2) grows (-0.81 % over +/-0.9 as one straight line; -0.74 % of reading at +/-0.75, -1.31 % at +/-0.9); a longer
+decimation does not remove it. The fitted loops read 0.1-0.2 % less (-0.59 to -0.72 % over +/-0.9), mostly through
+their fitted g (0.0063 against 0.0064) and a1d. The deviation from the best line, 3-4 mV over +/-0.9, is that growth
+of the gain error, not noise; within +/-0.5 it is 77-136 uV. The word noise of a decimate-by-32 word (300-400 uV rms,
+about 20 LSB) is the second-order loop's shaped quantization noise left in a 390 kHz band: the tone mode reads a DC
+level to about 20 uV only by averaging some 300 words (a 2.6 kHz reading rate). The next issue's monitor mode (Cg
+open, decimation by 256) is the mode for DC readings.
+
+The offsets in the table (-31 to +20 uV) are the fits' nominal ones, without mismatch; the untrimmed offset under
+mismatch, set by ota1 (1.3 mV sd at the last landing's `make mc`, "Offsets"), is two orders larger and is the reading's
+main fixed error in the tone mode.
+
+Long DC records (2048 valid words, model, `make words`; the `make levels` inputs):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ideal loop |
+|---|---|---|---|---|---|---|
+| +0.75: mean word | 24424.71 | 24406.39 | 24401.20 | 24443.63 | 24445.33 | 24395.69 |
+| +0.75: error, % of reading | -0.6156 | -0.6901 | -0.7113 | -0.5386 | -0.5317 | -0.7337 |
+| +0.75: word noise (uV rms) | 295.6 | 308.2 | 374.2 | 388.0 | 380.3 | 270.5 |
+| -0.75: mean word | -24424.58 | -24413.92 | -24421.86 | -24443.99 | -24444.21 | -24394.47 |
+| -0.75: error, % of reading | -0.6161 | -0.6595 | -0.6272 | -0.5372 | -0.5363 | -0.7387 |
+| -0.75: word noise (uV rms) | 312.4 | 303.0 | 293.2 | 377.1 | 393.0 | 275.5 |
+| +0.9: mean word | 29150.03 | 29129.59 | 29127.11 | 29153.07 | 29155.51 | 29105.05 |
+| +0.9: error, % of reading | -1.1569 | -1.2262 | -1.2346 | -1.1466 | -1.1383 | -1.3094 |
+| +0.9: word noise (uV rms) | 462.8 | 242.5 | 153.6 | 521.3 | 524.9 | 525.0 |
+| -0.9: mean word | -29149.36 | -29131.43 | -29127.10 | -29142.29 | -29156.77 | -29105.74 |
+| -0.9: error, % of reading | -1.1591 | -1.2199 | -1.2346 | -1.1831 | -1.1340 | -1.3070 |
+| -0.9: word noise (uV rms) | 457.2 | 283.9 | 162.1 | 801.3 | 626.2 | 529.9 |
+
+Idle tones at DC (1024 valid words, model): the largest spur of the words' spectrum in dB of full scale, and its
+height above the local floor:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ideal loop |
+|---|---|---|---|---|---|---|
+| u = 0: largest spur, dBFS / above the floor, dB | -83.6 / 2.8 | -83.9 / 3.1 | -79.8 / 9.6 | -83.1 / 3.2 | -81.3 / 4.6 | -81.2 / 7.4 |
+| u = +0.001: largest spur, dBFS / above the floor, dB | -68.7 / 15.6 | -70.1 / 13.5 | -70.5 / 13.8 | -69.4 / 15.2 | -69.8 / 14.5 | -69.7 / 15.3 |
+| u = +0.003: largest spur, dBFS / above the floor, dB | -72.0 / 13.0 | -70.8 / 12.4 | -71.0 / 16.2 | -70.9 / 14.4 | -70.8 / 13.1 | -70.5 / 14.8 |
+| u = +0.01: largest spur, dBFS / above the floor, dB | -80.2 / 3.2 | -78.1 / 7.6 | -80.2 / 5.2 | -78.5 / 4.0 | -78.8 / 3.5 | -81.0 / 3.6 |
+| u = -0.01: largest spur, dBFS / above the floor, dB | -78.6 / 6.9 | -80.1 / 5.8 | -80.2 / 3.6 | -81.3 / 4.4 | -81.1 / 3.5 | -80.0 / 4.3 |
+
+Only small inputs (+0.001 and +0.003 of full scale) show a distinct tone, about -70 dBFS and 14-15 dB above the floor,
+as the ideal loop does; elsewhere the largest spur is the noise hump, 3-7 dB above the floor.
+
+Usable band of the words (review G3): SNDR of the decimate-by-32 words against tone frequency at -6 dBFS (coherent
+tones, 390.6 kHz band), beside the bitstream's SNDR in the same band; the words' Nyquist frequency is the band edge,
+noise from 0.39-1.17 MHz folds in and the sinc3 droops:
+
+| tone | tt: words / bitstream | ss_cold: words / bitstream | ss_hot: words / bitstream | ff_cold: words / bitstream | ff_hot: words / bitstream | ideal loop: words / bitstream | tone's level in the words (dBFS) |
+|---|---|---|---|---|---|---|---|
+| 051.9 kHz | 60.80 / 57.45 | 62.35 / 58.35 | 60.07 / 59.52 | 62.15 / 59.61 | 60.40 / 58.84 | 61.29 / 58.25 | -6.25 |
+| 100.7 kHz | 59.63 / 58.48 | 59.81 / 59.57 | 58.98 / 58.09 | 60.80 / 59.59 | 59.53 / 57.99 | 58.90 / 57.79 | -6.77 |
+| 149.5 kHz | 59.22 / 57.35 | 59.42 / 58.96 | 60.13 / 59.42 | 58.14 / 59.10 | 59.34 / 59.75 | 59.38 / 59.02 | -7.64 |
+| 198.4 kHz | 56.72 / 58.99 | 58.92 / 60.52 | 57.97 / 57.51 | 58.78 / 59.07 | 57.46 / 58.16 | 58.63 / 58.00 | -8.86 |
+| 247.2 kHz | 56.60 / 59.00 | 56.56 / 59.06 | 56.34 / 58.82 | 56.19 / 59.00 | 56.86 / 58.92 | 55.94 / 57.07 | -10.47 |
+| 296.0 kHz | 54.31 / 59.62 | 53.96 / 57.84 | 54.02 / 59.02 | 54.16 / 57.46 | 53.52 / 58.53 | 54.98 / 59.34 | -12.49 |
+| 344.8 kHz | 52.60 / 58.49 | 52.52 / 59.79 | 51.57 / 57.78 | 51.46 / 59.71 | 53.22 / 60.06 | 51.93 / 57.45 | -14.97 |
+| 381.5 kHz | 49.63 / 60.09 | 49.58 / 58.50 | 49.92 / 59.13 | 48.72 / 58.64 | 51.17 / 60.06 | 49.80 / 60.19 | -17.15 |
+
+The specification's SNDR (56 dB) is the bitstream's (57.5-60.5 dB here at every corner and tone). The words hold 56 dB
+to about 250 kHz; above that the sinc3's droop (the tone's level in the words: -10.5 dBFS at 247 kHz, -17.2 dBFS at
+381 kHz for a -6 dBFS input) and the noise folded from 0.39-1.17 MHz take them to 54 dB at 296 kHz and 49-51 dB at the
+band edge. The words' usable band at 56 dB is therefore about 250 kHz; a user who needs the whole 390 kHz band reads the
+bitstream or decimates with a flatter filter.
+
+Start-up latency: `valid` rises with the third word after reset, the first whose whole 94-clock window follows it
+(edge 96, 3.84 us after the first sample; G4); an input step settles fully in three words (the sinc3's window). The
+modulator itself leaves reset at the end of the first p1 after release, with the first decision +1 (design review R4).
+
+DC supply rejection: ota_offset (each OTA in a resistive DC loop) at 1.08 and 1.32 V, tt, 10 fixed-seed mismatch
+samples, ota1 and ota2 extracted (`signoff sim signoff/reudsm.toml ota_offset --corner tt --at vdd=1.08,1.32
+--samples 10`, this issue's tree): the untrimmed offsets move by at most 6.7 uV (ota1) and 10.4 uV (ota2) over the
+0.24 V of supply, 91 and 87 dB. ota1's reaches the bitstream as -(1 + g/a1) Vos1 ("Offsets"), ota2's only through the
+first integrator's leak: the supply moves the reading by well under one 16-bit LSB. The references come from the
+user's bench and set full scale directly: the reading follows VREFP - VREFN one for one.
+
+References: the DAC draws from VREFP (and returns to VREFN), per clock, Cs1 x 0.3 V (1 - u) or (1 + u) on each side,
+on average 3.75 uA x (1 - u^2) at 25 MHz, plus 0.94 uA for Cd2 (0.125 pF through 0.3 V each clock), on top of the
+VCM divider's 60 uA (loop equations; an estimate). Each clock moves up to 0.3 pC a side in steps at the p2d edge.
+Every bench in this tree, and every figure in this datasheet, feeds each reference through 5 ohm with 100 pF of
+decoupling: the step is then 3 mV and settles with a 0.5 ns time constant, 36 time constants in the 18 ns window.
+Weaker references were not characterised; as an estimate from settling alone, a source resistance R with only the
+DAC's own 0.6 pF a side must keep R x 0.6 pF well under 2 ns (9 time constants in the window), about 3 kOhm.
+
+Input: each side samples 0.5 pF (Cs1) in phase 1 through a bootstrapped switch, from the bottom-plate level left by
+the previous phase 2 (the DAC reference). The switched load is 0.5 pF a clock, 80 kOhm a side at 25 MHz for a
+changing input; at DC its mean current is zero, since the mean DAC level equals the input (loop equations). Every
+bench drives the input through 100 ohm. As an estimate from settling alone (the charge moved each clock must settle
+within phase 1, 19 ns, to better than the 16-bit LSB), a source of R ohm without decoupling must keep R x 0.5 pF
+under 2 ns, about 4 kOhm; a higher-impedance source (a divider) wants a decoupling capacitor at the input of at least
+several hundred times Cs1 (the kick 0.5 pF x 0.6 V is then under 1 mV before the source restores it). Not simulated
+in this tree.
+
 ## Decimator (make decim)
 
 rtl/reudsm_decim.sv, synthesisable SystemVerilog: sinc3, decimation 32 (differential delay 1),
@@ -337,15 +489,15 @@ the combs undo the integrators' wrap exactly). Output rate 781.25 kHz at a 25 MH
 | `clk` | in | 1 | 25 MHz, the modulator's clock; every register on its rising edge |
 | `rst` | in | 1 | synchronous, active high; resets every register (integrators, comb delays, counter, outputs) |
 | `din` | in | 1 | the bitstream, the modulator's `dout`: 1 = +1, 0 = -1; read at each rising edge with `rst` low |
-| `dout_word` | out | 16 | two's complement word, held between strobes; 0 after reset; saturates at +32767 and -32768 (second review, case 3) |
-| `valid` | out | 1 | high for the one clock after a new word is registered; low in reset |
+| `dout_word` | out | 16 | two's complement word, held between strobes; 0 after reset and through the two start-up words; saturates at +32767 and -32768 (second review, case 3) |
+| `valid` | out | 1 | high for the one clock after a new word is registered, from the third word after reset on (the first whose whole window follows reset; review of the second landing, G4); low in reset and for the two start-up words |
 
 | timing | value |
 |---|---|
 | word k | y[k] = sum_{j=0..93} h[j] x[32k + 31 - j], x[n] = +/-1 and 0 before the first sample; registered at rising edge 32k + 32 (edge 0, the first with `rst` low, reads x[0]); `valid` high from that edge to the next |
 | first word (k = 0) | 32 input clocks after the first sample (1.28 us); covers x[0..31] only |
-| start-up words | k = 0 and 1: their windows reach back before the reset (partial sums) |
-| first whole-window word | k = 2, at edge 96 (3.84 us after the first sample) |
+| start-up words | k = 0 and 1: their windows reach back before the reset (partial sums); not flagged, `dout_word` stays 0 |
+| first valid word | k = 2, the first whole-window word, at edge 96 (3.84 us after the first sample): the start-up latency is three words |
 | word period | 32 input clocks (1.28 us) |
 | delay from a window's centre to its word | 47.5 input clocks |
 | codes | constant 1 -> +32768, read as +32767; constant 0 -> -32768; a stream of mean m -> 32768 m (1101 repeated: +16384) |
@@ -354,9 +506,11 @@ the combs undo the integrators' wrap exactly). Output rate 781.25 kHz at a 25 MH
 Checks, each a command bench of signoff/reudsm.toml run once (no corner bears on them):
 - `decim` (benches/decim_tb.sv, Icarus): every word, start-up words included, against a direct convolution computed in
   the bench with h built there from three 32-sample boxcars, saturated, and each word's clock against the table above;
-  the streams of tests/cases/ (constant 1 -> +32767, constant 0 -> -32768, 1101 -> +16384, 0100 -> -16384, written as
-  numbers), then the model's bitstream (model/reudsm_model.sv, ideal parameters) at u = +0.25 and with a -6 dBFS tone.
-  Prints `failures`.
+  `valid` at every clock against the rule above (high only at edge 32k + 32 with k >= 2); the streams of tests/cases/
+  (constant 1 -> +32767, constant 0 -> -32768, 1101 -> +16384, 0100 -> -16384, written as numbers), the start-up case
+  (a reset in mid-block, then 1101: no valid word before edge 96, then 16384 from the first valid word on; the RTL
+  before G4 gives 17 failures on it), then the model's bitstream (model/reudsm_model.sv, ideal parameters) at u = +0.25
+  and with a -6 dBFS tone. Prints `failures`.
 - `decim_reset` (benches/decim_reset_tb.sv, Icarus): from the first reset edge on, 404 clocks (4 in reset, 400 after),
   every output bit checked for X or Z. Prints `x_outputs`.
 - `decim_flow` (flow/run.sh): the stock OpenROAD-flow-scripts on ihp-sg13g2, sg13g2_stdcell (flow/config.mk,
@@ -375,72 +529,81 @@ small: the paths from `rst` and `din` (0 ns of input delay) to the first registe
 
 ## Area
 
-`make area` (tools/area.py): ota1 as drawn; every other block an **estimate** from its devices: transistor and
-resistor footprints (source/drain contacts, poly end caps) times the overhead that ota1's drawn layout needed for its
-own devices (its drawn area less its capacitors, over its devices' footprints: 3.55), capacitors at their own footprint
-(MIM with its bottom-plate margin), kit logic cells at a 70 % row utilisation:
+`make area` (tools/area.py): ota1 and ota2 as drawn; every other block an **estimate** from its devices: transistor and
+resistor footprints (source/drain contacts, poly end caps) times the overhead that the drawn OTAs needed for their own
+devices (their drawn area less their capacitors, over their devices' footprints: 6.54 since the redraw, 3.55 before),
+capacitors at their own footprint (MIM with its bottom-plate margin), kit logic cells at a 70 % row utilisation.
 
-From `make area` on commit 61b5595 (the circuit of the CI run):
+From `make area` on this issue's final circuit:
 
 | block | devices um^2 | capacitors um^2 | logic cells um^2 | estimate um^2 |
 |---|---|---|---|---|
-| bias | 248 | 4122 | 0 | 5002 |
+| bias | 248 | 4122 | 0 | 5743 |
 | clkgen | 0 | 0 | 517 | 739 |
-| integ1 (ota1 drawn inside) | 2049 | 6216 | 0 | 13492 |
-| integ2 | 1460 | 2949 | 0 | 8133 |
-| quantizer | 54 | 0 | 24 | 227 |
+| integ1 (ota1 drawn inside, 14 468) | 2257 | 6734 | 0 | 20094 |
+| integ2 (ota2 drawn inside, 12 781) | 1805 | 3224 | 0 | 16442 |
+| quantizer | 54 | 0 | 24 | 389 |
 | dacsel | 0 | 0 | 74 | 106 |
 
-Whole modulator: about 27 700 um^2 (0.028 mm^2), of which ota1 is 8647 um^2 as drawn and the rest an estimate. The
-capacitors take 13 300 um^2 of footprint (integ1's 2 pF Ci1 pair alone about 2 800 um^2, the bias cell's VCM decoupling 4 100 um^2; ota1's own 2 100 um^2 included); the
-plan's capacitor area (5.0 pF in integ1 and 1.75 pF in integ2 at 1.5 fF/um^2) is the same order. The decimator is not
-in this figure: its routed block is 245.8 x 245.8 um (decim_flow; see "Decimator").
+Whole modulator: about 43 500 um^2 (0.044 mm^2), of which ota1 and ota2 are 27 249 um^2 as drawn and the rest an
+estimate (27 700 um^2 at the last landing). Most of the growth is the drawn OTAs' own (their capacitor columns and the
+spacing of the CMFB nets) and the overhead factor that the estimate takes from them, which inflates the undrawn blocks'
+share too; the estimate is pessimistic for blocks without a CMFB. The decimator is not in this figure: its routed
+block is 245.8 x 245.8 um (decim_flow; see "Decimator").
 
-## Layout of ota1
+## Layout of ota1 and ota2
 
-![ota1 layout](ota1_layout.png)
+![ota1 layout](ota1_layout.png) ![ota2 layout](ota2_layout.png)
 
-ota1 as drawn by layout/ota1.tcl (Magic Tcl with the kit's device generators; `make layout`): rows of devices around
-routing channels, one Metal3 track a net in a channel. The input pair is a two-dimensional common centroid of 2 x 10
-two-finger units (ABBAABBAAB over BAABBAABBA) with dummies; the first-stage loads M3A/M3B are interleaved finger by
-finger with dummies; the second stages sit side by side in one orientation, M7A/M7B crossed over two rows; the CMFB
-pairs are each ABBAABBAABBA; MX, MY and MYM share one n-well (XYYXXYYX with dummies); the Miller capacitors are the same
-size and orientation. Substrate and well ties run along every row. Area 8647.1 um^2 (signoff's ota1.area_um2; the
-plan's target was 3600 um^2: the routing channels, up to 25 tracks, and the risers in the margin cost the difference).
-Extracted wiring capacitance 1147 fF.
+Both OTAs are drawn by layout/ota1.tcl (Magic Tcl with the kit's device generators; `OTA=ota1` or `OTA=ota2`, one size
+table per OTA; `make layout`): rows of devices around routing channels, one Metal3 track a net in a channel. The input
+pair is a two-dimensional common centroid of 2 x 10 two-finger units (ABBAABBAAB over BAABBAABBA) with dummies; the
+first-stage loads M3A/M3B are interleaved finger by finger with dummies; the second stages sit side by side in one
+orientation; the CMFB pairs are each ABBAABBAABBA; MX, MY and MYM share one n-well (XYYXXYYX with dummies); the Miller
+capacitors are the same size and orientation. Redrawn in this issue for the CM loop (review G1): the capacitors stand
+in a column of their own beside the rows, over no wiring (the Miller capacitor CCB's bottom plate lay over the CMFB rows
+and coupled 13 fF from outn into sb1); the series rppd units of RC and RG are meanders whose inner nodes never reach a
+channel, the RG chain ends next to MX/MY (gy 33 fF of wire, 46 before); CMFB tracks and risers keep 1.2 um from other
+nets, and a vss riser stands between the signal risers and the CMFB's. The largest couplings left on the CMFB nets are
+x-y 14.1 fF and sa1-x 8.2 fF (18.7 before); d2-outn, vcmfb-outn and gy-z2 are below 1 fF (19.4, 13.6, 10.4 before).
+Substrate and well ties run along every row. ota2 has ota1's finger counts and lengths at half the widths, with its own
+resistor and capacitor sizes.
 
-DRC is the kit's KLayout deck through signoff (zero errors), LVS Magic and netgen through signoff (match). The kit's
-latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the wide-line spacing rules
-M1.e/M1.f to M5.e/M5.f and TM2.b/TM2.bR are among the rules that signoff's DRC runs (its log lists each rule as it
-runs it), so the project writes no second check of them.
+Area (bounding box, signoff's area_um2): ota1 107.1 x 135.0 = 14 468 um^2 (8647 before the redraw: the capacitor
+column and the wider spacing of the CMFB nets cost the difference), ota2 94.6 x 135.0 = 12 781 um^2. DRC is the kit's
+KLayout deck through signoff (zero errors), LVS Magic and netgen through signoff (match), for each.
 
-Extracted beside schematic (int1_ac, int1_step, ota1 in its integrator):
+Extracted beside schematic (int1_ac, int1_step, int2_ac, each OTA in its integrator; schematic without wire loads):
 
 | figure | view | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| int1_ac.gain_db (dB) | schematic | 69.71 | 67.34 | 65.37 | 71.26 | 67.52 |
-| | extracted | 69.71 | 67.33 | 65.37 | 71.26 | 67.51 |
-| int1_ac.ugf_mhz (MHz) | schematic | 218.7 | 237.8 | 147.8 | 257.5 | 170.8 |
-| | extracted | 203.4 | 218.6 | 140.6 | 236.3 | 159.6 |
-| int1_ac.pm_deg (deg) | schematic | 95.62 | 103.5 | 96.35 | 91.18 | 85.57 |
-| | extracted | 85.31 | 91.74 | 87.72 | 80.3 | 76.58 |
-| int1_ac.cm_pm_deg (deg) | schematic | 82.15 | 93.88 | 78.38 | 74.27 | 55.19 |
-| | extracted | 63.06 | 73.92 | 62.89 | 54.92 | **39.37** |
-| int1_step.settle_ns (ns) | schematic | 9.198 | 10.61 | 11.56 | 7.528 | 8.068 |
-| | extracted | 8.938 | 10.73 | 11.0 | 7.148 | 6.568 |
+| int1_ac.gain_db (dB) | schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.73 |
+| | extracted | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
+| int1_ac.ugf_mhz (MHz) | schematic | 219.2 | 238.4 | 148.1 | 258.1 | 171.1 |
+| | extracted | - | 222.3 | 141.7 | - | - |
+| int1_ac.pm_deg (deg) | schematic | 95.81 | 103.7 | 96.53 | 91.36 | 85.72 |
+| | extracted | 87.31 | 94.37 | 89.23 | 82.35 | 77.9 |
+| int1_ac.cm_pm_deg (deg) | schematic | 83.58 | 89.77 | 78.89 | 80.77 | 68.87 |
+| | extracted | 77.98 | 85.49 | 74.84 | 73.74 | 62.36 |
+| int1_step.settle_ns (ns) | schematic | 9.268 | 10.75 | 11.69 | 7.548 | 8.138 |
+| | extracted | 8.598 | 10.32 | 10.82 | 6.788 | 6.318 |
+| int2_ac.pm_deg (deg) | schematic | 98.24 | 107.5 | 100 | 94.41 | 89.86 |
+| | extracted | 89.82 | 98.71 | 92.24 | 85.36 | 81.24 |
+| int2_ac.cm_pm_deg (deg) | schematic | 78.25 | 85.46 | 73.81 | 74.96 | 62.56 |
+| | extracted | 68.3 | 77.26 | 66.49 | 62.87 | 51.76 |
 
-Extracted: the CI run above. Schematic: `signoff sim signoff/reudsm.toml int1_ac int1_step --schematic` on the same
-circuit before ota1's estimated wire loads were taken out of its schematic (eight cparasitic of 2-5 fF on outp, outn,
-d1, d2, tail, vcmfb, y, vbn), run while the CMFB was changed (Design failures, "ocm1, ocm2"). The layout costs 7-8 % of
-the unity-gain frequency, 8-10 degrees of differential margin and 15-20 degrees of common-mode margin; the last takes
-ota1_cm_pm below its row at ff_hot (pending list; Design failures, "ota1 extracted: CM phase margin").
+Extracted: the CI run of commit 075ec41 (ota1_ugf is judged at the slow corners only there). Schematic: `signoff sim
+signoff/reudsm.toml int1_ac int1_step int2_ac --schematic` at the five corners on the same circuit. The layout now costs
+ota1 6.5 deg of CM margin at ff_hot (68.9 -> 62.4; 16 deg before the redraw) and ota2 about 11 deg (62.6 -> 51.8): ota2's
+wiring is as long as ota1's at half the device capacitance (Design failures, "ota2 extracted: CM phase margin").
 
 ## Plots
 
 ![loop gain](int1_ac_loop.png)
 
 Differential loop gain of ota1 in its integrator, frozen in phase 2 with its feedback network and next stage attached
-(int1_ac, tt, ota1 extracted; `make plots` after `make test`).
+(int1_ac, tt, ota1 extracted; `make plots` after `make test`). This plot and the two below are from the previous
+landing's CI run (commit 61b5595: ota1's first layout and rhigh CM loop), not remade in this issue.
 
 ![states](mod_states.png)
 
@@ -449,34 +612,43 @@ the same deck cut to 1.94 us). The model's output spectrum at ss_cold is in "The
 
 ## Power
 
-Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run:
+Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run of
+commit 075ec41 (ota1 and ota2 extracted, the rest schematic):
 
 | source | tt | note |
 |---|---|---|
-| supply vdd | 1.247 mW | ota1 0.79 mW and ota2 0.40 mW of it (int1_ac, int2_ac operating points); clocks, DAC controls, quantizer and bias the rest |
+| supply vdd | 1.250 mW | ota1 0.79 mW and ota2 0.40 mW of it (int1_ac, int2_ac operating points); clocks, DAC controls, quantizer and bias the rest |
 | vrefp | 0.058 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
 | vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
 | iref | 0.007 mW | 10 uA at the bias diode |
-| total (row power) | 1.330 mW | limit 3.2 mW; 1.158 mW at ss_cold, 1.515 mW at ff_hot (the same run, not judged there) |
+| total (row power) | 1.333 mW | limit 3.2 mW; 1.159 mW at ss_cold, 1.520 mW at ff_hot (the same run, not judged there) |
 
 ## What is not yet shown or is estimated
 
-- ota1's common-mode loop phase margin on the extracted layout misses 50 degrees at ff_hot (39.4 deg; pending list).
-- bootsw: the largest voltage across a device reaches 1.338 V at ff_cold and 1.331 V at ff_hot, above the 1.32 V
-  largest supply by 10-17 mV dips at the clock edges (pending list). The boosted gate against the substrate (gate-bulk
-  of M1, M2, M7 and M9's drain junction) reaches 1.61-1.86 V; those devices are inverted whenever it is high, so their
-  oxide sees Vgs and Vgd, which the row covers; `track` prints it apart as bootsw_vgsub_v.
+- bootsw: the largest voltage across a device reaches 1.3276 V at ff_cold and 1.3285 V at ff_hot (1.3291 V at the
+  crossing ss_cold_1v32), above the 1.32 V largest supply by 5-8 mV dips at the clock edges (pending list, after four
+  recorded attempts; a plain kit inverter driven by the same edges shows 1.338 V). The boosted gate against the
+  substrate (gate-bulk of M1, M2, M7 and M9's drain junction) reaches 1.74-1.93 V; those devices are inverted whenever
+  it is high, so their oxide sees Vgs and Vgd, which the row covers; `track` prints it apart as bootsw_vgsub_v.
+- ota2's CM margin at the crossing ff_hot_1v08: 49.92 deg against 50 (not a CI corner; "Crossings of the ranges").
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient; the amplifier noise in the
   model and the error budget is an estimate from .noise on each OTA in its integrator frozen in phase 2. Not counted:
   ota1's noise in phase 1, the references' noise, mismatch.
 - The SNDR is the model's, with parameters fitted from transistor runs; no transistor run is long enough for a
   spectrum. The stretch row (62 dB) is above the ideal loop at this OSR: printed, unmet.
-- The area of every block but ota1 is an estimate from device footprints ("Area").
-- The offsets' effect on the bitstream is an estimate from the loop equations, not a transistor run.
+- The area of every block but ota1 and ota2 is an estimate from device footprints ("Area").
+- The offsets' effect on the bitstream is an estimate from the loop equations, not a transistor run; the offsets,
+  output common-mode split, crossings and input levels of commit 83c91f1 were not all rerun on this circuit (each
+  table says what was).
+- The reference current and decoupling, and the input's tolerated source impedance, are estimates from the loop
+  equations and settling ("What the power manager reads"); every bench uses 5 ohm and 100 pF per reference and 100 ohm
+  at the input.
 - The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
   from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
 - `cm` takes about 20 s a run (closed through the real quantizer), over the 15 s that the design review budgeted.
-- The whole-modulator run (mod) took 8.3-8.5 minutes of wall time at each corner in the CI run (one thread each; the
-  agreement bench runs it again inside its 11-12 minutes), against the 4 minutes that the design review budgeted (R6): not met. Merging
-  ota1's extracted fingers took it from 14.2-14.9 minutes; 92 % of the run is device evaluation; KLU is not used there,
-  since it stopped about one run in ten (Design failures, "mod: KLU stopped about one run in ten").
+- The whole-modulator run: `mod` is one command bench a corner (the fits through clkgen, the transistor modulator
+  once, the model twice); its transistor run takes about 8.4 minutes at a corner on one core against the 6 aimed at
+  (architecture, section 5) and the design review's 4 (R6): not met. A profile at ss_cold: 90 % of the run is device
+  evaluation, 6 % factoring; 65 100 time points, 25 % rejected. trtol 15 and trapezoidal integration cut 13 % and 29 %
+  of the iterations but flipped a decision; chgtol 1e-13 broke the count; itl4 and maxord changed nothing (Design
+  failures). KLU is not used, since it stopped about one run in ten.

@@ -600,8 +600,9 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   9.0. The later reads agree within 2 mV. The wire capacitance on x and gy, either side of RG, slows the recovery: with
   all of ota2's wire capacitors removed the nominal run reads 10.9 mV, without those of x alone 18.4, of gy alone
   21.0, of vcasn alone 24.7, of any other net 29-37 mV.
-- Fix: none yet; the row fails with ota2 drawn. It wants x and gy shorter in ota2 (x runs over both CMFB pair rows of
-  K2 and across MX/MY in K3) or a CM loop in ota2's schematic that recovers faster from reset at ss_cold.
+- Fix: ota2's RG cut from 40 to 30 k (4 x rppd 0.5/14.25 um; tau 24 -> 18 ns), so its CM loop recovers faster from
+  power-up and reset: ocm2 14.4 and 20.0 mV on the two worst samples (43.5 and 40.2 before), 34.9 mV worst over 20 samples at ss_cold in the CI run.
+  It costs CM margin: 51.8 deg at ff_hot (56.8 before); the next entry.
 - Runs: `signoff sim signoff/reudsm.toml cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 20`; cm at ss_cold
   with `--samples 0`, extracted and `--schematic`; that deck rerun by ngspice with the common mode printed every 4 ns
   and with the wire capacitors of one net at a time removed.
@@ -620,8 +621,11 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Symptom: the project's row states_x2 (rms of the driven model's x2 against the transistors' over the 256 clocks of
   `mod`, at most 1 % of full scale) read 1.061 % at ss_cold and 1.084 % at ss_hot in the CI run with ota2 drawn, its
   largest clock 1.93 %; 0.36-0.44 % at tt, ff_cold and ff_hot. With ota2 from its schematic the same bench read
-  0.43 % at ss_cold (x1 0.05 %), after the bias cell was put into the fits (the entry above: 1.149 % before).
-- Cause: not yet found. The error is x2's alone (x1 within 0.12 %) and at the slow corners alone, where ota2 drawn
+  0.43 % at ss_cold (x1 0.05 %), after the bias cell was put into the fits ("mod: x2 of the driven model 1.15 % of
+  full scale off the transistors": 1.149 % before).
+- Cause: not yet found. The fit itself shows it: the x2 fit's residual at ss_cold and ss_hot is 8.8e-4 and 6.4e-4 of
+  full scale a clock, against 3e-5 to 6e-5 at the other corners, so fit_loop's model of integrator 2 misses a term there.
+  The error is x2's alone (x1 within 0.12 %) and at the slow corners alone, where ota2 drawn
   settles slowest; candidates are a settling or slew term that fit_loop's 64 clocks do not excite the way the
   modulator's 256 clocks at u = +0.25 do, and ota2's extracted output load in the fits' clocking.
 - Where it stands: on the pending list with its figures; the locked agreement row (agree_pct_fs) is met at every
