@@ -154,14 +154,14 @@ decim:
 area: netlists $(OTAS:%=build/layout/%.gds)
 	$(PYTHON_EXE) tools/area.py
 
-# make sndr: the model bench (tools/model_bench.py) at C, or at the slow corners of its rows without C.
+# make sndr: the model bench (tools/model_bench.py model) at C, or at ss_cold and ss_hot without C.
 sndr: netlists $(EXT)
-	signoff sim signoff/reudsm.toml model $(if $(filter command line,$(origin C)),--corner $(C),) -j 2
+	signoff sim signoff/reudsm.toml model --corner $(if $(filter command line,$(origin C)),$(C),ss_cold,ss_hot) -j 2
 
 # make words: what the power manager reads from the tone mode's words (tools/dc_words.py), one table for each model
-# parameter file P (default: those the model bench left under build/signoff), the ideal loop's figures beside; the
+# parameter file P (default: those that mod left under build/signoff), the ideal loop's figures beside; the
 # bitstream from the model, every word from rtl/reudsm_decim.sv in Icarus. One file: 48 s on 2 cores, 1.5 CPU-minutes.
-P ?= $(wildcard build/signoff/reudsm/spec/model/*/model_params.txt)
+P ?= $(wildcard build/signoff/reudsm/spec/mod/*/model_params.txt)
 .PHONY: words
 words: $(DECIM_RTL) $(MODEL_SV) model/model_tb.sv tools/dc_words.py
 	@rm -rf build/words && mkdir -p build/words

@@ -1,11 +1,6 @@
-// decim_reset_tb: reset test of reudsm_decim in Icarus (iverilog -g2012 -s decim_reset_tb).
-//
-// Registers start unknown (Icarus gives a 4-state register X until it is written). din is a known stream from time 0:
-// 1101 repeated, so that every word is non-zero once the filter has started. rst is high for the first 4 rising edges,
-// then low for 400 clocks (12 words, the last 10 valid). From the first rising edge under reset on, every bit of
-// dout_word and valid is checked for X or Z after each rising edge (at the falling edge). The last line is
-// "x_outputs = N", N the number of checked clocks with any unknown output bit. The bench stops with $fatal if it
-// checked fewer clocks than planned or saw no word, so that a run that checks nothing cannot pass.
+// decim_reset_tb: reset test of reudsm_decim
+// Usage: iverilog -g2012 -s decim_reset_tb; vvp ... Prints x_outputs = N, the clocks with an unknown output bit.
+
 `timescale 1ns / 1ps
 
 module decim_reset_tb;
@@ -27,6 +22,7 @@ module decim_reset_tb;
 
     reudsm_decim dut (.clk(clk), .rst(rst), .din(din), .dout_word(dout_word), .valid(valid));
 
+    // Reset for 4 clocks, then 1101 repeated for 400; check every output bit for X or Z after each rising edge.
     initial begin
         // Before the first edge the outputs are unknown: the check below starts after the first reset edge.
         #1;

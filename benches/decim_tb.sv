@@ -1,28 +1,6 @@
-// decim_tb: self-checking bench of reudsm_decim (Icarus: iverilog -g2012 -s decim_tb).
-//
-// Streams, one after another, each from a reset of the decimator (and of the model):
-//   tests/cases/decim_ones.txt    constant +1   whole-window words must read 32767 (+32768 saturated)
-//   tests/cases/decim_zeros.txt   constant -1   whole-window words must read -32768
-//   tests/cases/decim_1101.txt    1101 repeated whole-window words must read 16384
-//   tests/cases/decim_0100.txt    0100 repeated whole-window words must read -16384
-//   start-up: 200 clocks of constant -1, a reset mid-block, then 1101 repeated (mean +0.5) for 384 clocks: no valid
-//   word at clocks 32 and 64 (the start-up words, flagged as 3136 and 14016 before review G4; 3392 and 14272 in the
-//   review, whose stream began 1110), then the words listed in su_expect below, the first of them at clock 96
-//   reudsm_model at u = +0.25 (DC), 2048 clocks, and at u = 0.5 sin(2 pi n / 1024) (-6 dBFS), 4096 clocks
-// File format: one character a sample, '1' = +1 and '0' = -1; blanks and line ends are skipped, '#' starts a comment
-// that runs to the end of its line; any other character, a missing file or a file with no sample stops the bench
-// with $fatal. The folder is +cases=DIR (default tests/cases, from the project's root).
-//
-// Hand derivation of the periodic codes: a 32-sample boxcar over a period-4 pattern holds exactly 8 periods whatever
-// its phase, so it sums 8 * (1 + 1 - 1 + 1) = 16 for 1101 and 8 * (-1 + 1 - 1 - 1) = -16 for 0100. The next two
-// boxcars see that constant: 16 * 32 * 32 = 16384 and -16384, i.e. the mean (+0.5, -0.5) times the gain 32768.
-//
-// valid is checked at every clock against its rule (high for the one clock after edge 32k+32 for k >= 2 only, edge 0
-// reading the first sample after reset; low in reset and at every other clock): words 0 and 1, whose windows reach
-// back before reset, are never flagged (review G4). Every flagged word is checked against a reference computed here:
-// a direct convolution of the stream the decimator saw with h = box * box * box, built below from three 32-sample
-// boxcars, saturated to [-32768, +32767]. Words of the four files and of the start-up case are also held to the
-// numbers above. Each mismatch is counted; the first 10 are printed, and the last line is "failures = N".
+// decim_tb: self-checking bench of reudsm_decim
+// Usage: iverilog -g2012 -s decim_tb; vvp ... +cases=DIR (the streams' folder, default tests/cases). Prints failures = N.
+
 `timescale 1ns / 1ps
 
 module decim_tb;
@@ -41,7 +19,7 @@ module decim_tb;
     reudsm_decim dut (.clk(clk), .rst(rst), .din(din), .dout_word(dout_word), .valid(valid));
     reudsm_model mdl (.clk(clk), .rst(rst), .u(u), .dout(mdl_dout));
 
-    // ---- reference: h = box32 * box32 * box32, 94 taps ----
+    // Build the reference: h = box32 * box32 * box32, 94 taps
     integer h [0:93];
     integer h2 [0:62];
 
@@ -61,7 +39,7 @@ module decim_tb;
             $fatal(1, "decim_tb: the sinc3 weights are wrong (sum %0d)", s);
     end
 
-    // ---- what the decimator saw, and its words ----
+    // Record what the decimator saw, and its words
     logic   xs [0:NMAX-1];          // x[n], n = 0 at the first edge with rst low
     integer n = 0;                  // edges since the reset was released
     integer nw = 0;                 // words out since then
@@ -133,9 +111,10 @@ module decim_tb;
         end
     end
 
-    // ---- stimulus ----
+    // Stimulus
     logic   fbits [0:NMAX-1];
 
+    // A stream file: '1' = +1, '0' = -1, blanks skipped, '#' to the end of the line; anything else stops the bench.
     task automatic read_stream(input string path, output integer count);
         integer fd, c;
         count = 0;
@@ -237,6 +216,7 @@ module decim_tb;
         string dir;
         if (!$value$plusargs("cases=%s", dir)) dir = "tests/cases";
         @(negedge clk);
+        // A 32-sample boxcar holds 8 periods of 1101 (0100) at any phase: 8 x (+2) x 32 x 32 = 16384 (-16384).
         file_case(dir, "decim_ones", 32767);
         file_case(dir, "decim_zeros", -32768);
         file_case(dir, "decim_1101", 16384);

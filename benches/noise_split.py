@@ -1,27 +1,6 @@
-"""Split the integrated noise of int1_noise / int2_noise by top-level instance and print the amplifier's own share.
+"""noise_split: the amplifier's share of int1_noise and int2_noise.
 
 Usage (signoff post script, in the run's folder $SIGNOFF_DIR): python3 benches/noise_split.py int1|int2
-
-Reads the deck's summaries of the held charge's noise, STAGE_held.raw (1 kHz - 10 GHz) and STAGE_lf.raw
-(1 kHz - 390.6 kHz), ngspice ASCII raw files of the integrated noise by device, and the deck's gain line in run.log
-(a1_gain for int1, a2_gain for int2). The amplifier is the instance xota (the OTA under test with its CMFB, bias branch
-and poly resistors); xsc is the integrator's own switched-capacitor network (its switches in phase 2).
-
-Device totals: ngspice 45 stores a wrong device total for OSDI devices (PSP, r3_cmc: the input-referred figure of one of
-its generators), so each device's share is summed from its generators (onoise_total_DEVICE_GENERATOR), and the sum over
-all generators must equal the run's onoise_total to 0.5 %, or the script exits 1.
-
-Prints, for int1 (noise added to the input u each clock; in band below the -6 dBFS sine's 0.045 V^2):
-  amp1_vn_uv, amp1_vn_fs    sampled noise of ota1 referred to u, volts rms differential (uV) and over full scale 0.6 V
-  amp1_lf_v2                its density integrated over the band (the unaliased low-frequency part: ota1's flicker)
-  amp1_inband_v2, _db       amp1_vn^2 / OSR + amp1_lf_v2 (white sampled noise keeps 1/OSR of itself in band)
-  amp1_vn_eq_fs             the white sampled noise that gives the same in-band power: sqrt(OSR amp1_inband_v2) / 0.6
-  amp1_share_pct            ota1's share of the held noise's variance; sw1_vn_uv integ1's switches (xsc), referred to u
-for int2 (noise added to x1 each clock, in band at u after integ1's first-order shaping):
-  amp2_vn_uv, amp2_vn_fs    sampled noise of ota2 referred to x1
-  amp2_lf_v2                its low-frequency part in band at u (the deck's lf summary is of the shaped output lfo)
-  amp2_inband_v2, _db       amp2_vn^2 pi^2 / (3 OSR^3) / a1^2 + amp2_lf_v2, a1 = 0.25
-  amp2_share_pct            ota2's share of the held noise's variance
 """
 import math
 import os
@@ -55,6 +34,7 @@ def split(path):
         m = re.fullmatch(r"v\(onoise_total_(.+)\)", name)
         if m:
             tot[m.group(1)] = val
+    # ngspice 45 stores a wrong device total for OSDI devices (PSP, r3_cmc): sum each device from its generators
     groups = {}
     for key, val in tot.items():
         # a generator is DEVICE_GENERATOR where DEVICE is itself a key; devices may have '_' in their names

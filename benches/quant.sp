@@ -1,22 +1,20 @@
-quant: quantizer resolve time at 1 mV, tie behaviour at 0 V, and the clock generator's non-overlap
-* clkgen makes p1/p2 and clkq from a 25 MHz clock; the quantizer sees +/-1 mV alternating each clock from a 50 ohm
-* source at 0.6 V common mode (decisions at 180-380 ns, each one flips dout), then 0 V (decisions at 420, 460 ns).
-* q drives dacsel, itself loaded by its reference-switch gates; dout drives a decimator input (~10 fF).
+* quant: quantizer and clock timing
+
 .include ../netlists/quantizer.spice
 
-* supply ramped from 0 in 50 ns, so the clocked logic starts from a real power-up
+* Ramp the supply from 0 in 50 ns: a real power-up for the clocked logic
 vsup vdd 0 pwl(0 0 50n {vdd})
 vgnd vss 0 0
 
-* 25 MHz clock, 150 ps edges, 100 ohm source; rising edges at 100 + 40k ns
+* Clock at 25 MHz: 150 ps edges, 100 ohm, rising at 100 + 40k ns
 vclk clks 0 pulse(0 {vdd} 100n 150p 150p 19.85n 40n)
 rclk clks clk 100
-* reset high until 130 ns (phase 2 of the first clock); the first p1 after it (140 ns) is held off clkq
+* Hold reset until 130 ns (phase 2); the first p1 after it (140 ns) is held off clkq
 vrst rsts 0 pwl(0 0 50n {vdd} 130n {vdd} 130.15n 0)
 rrst rsts rst 100
 
-* differential input, 0.6 V common mode, 50 ohm per side; set at 170 + 40k ns, mid phase 2, 200 ps edges:
-* -1 mV, +1, -1, +1, -1, +1 mV (the preset q = 1 makes the first -1 mV a change), then 0 V from 410 ns
+* Drive -1, +1, -1, +1, -1, +1 mV from 50 ohm a side, set mid phase 2 (170 + 40k ns), then 0 V from 410 ns
+* (the preset q = 1 makes the first -1 mV a change)
 vinp inps 0 pwl(0 0.6 170n 0.6 170.2n 0.5995 210n 0.5995 210.2n 0.6005 250n 0.6005 250.2n 0.5995 290n 0.5995 290.2n 0.6005
 + 330n 0.6005 330.2n 0.5995 370n 0.5995 370.2n 0.6005 410n 0.6005 410.2n 0.6)
 vinn inns 0 pwl(0 0.6 170n 0.6 170.2n 0.6005 210n 0.6005 210.2n 0.5995 250n 0.5995 250.2n 0.6005 290n 0.6005 290.2n 0.5995
@@ -24,12 +22,13 @@ vinn inns 0 pwl(0 0.6 170n 0.6 170.2n 0.6005 210n 0.6005 210.2n 0.5995 250n 0.59
 rinp inps inp 50
 rinn inns inn 50
 
+* Clock generator, quantizer and dacsel
 xck vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db clkq rsto rstob clkgen
 xq vdd vss inp inn clkq rst q dout quantizer
 xds vdd vss q p2d rstob dp dpb dn dnb dacsel
 
-* loads: p1, p2 ~16 NMOS switch gates of 2-4 um plus wire; complements of the early phases alike;
-* late phases and complements: transmission gates plus the four bootstrapped switches' clock inputs
+* Load the clocks as the integrators do: p1, p2 and complements ~16 NMOS gates of 2-4 um plus wire;
+* late phases and complements the transmission gates and the four bootsw clock inputs
 xl1 p1 vss cparasitic C=100f
 xl2 p1b vss cparasitic C=100f
 xl3 p2 vss cparasitic C=100f
@@ -40,18 +39,19 @@ xl7 p2d vss cparasitic C=175f
 xl8 p2db vss cparasitic C=175f
 xl9 rsto vss cparasitic C=40f
 xl10 rstob vss cparasitic C=40f
-* dacsel loads, per control both integrators' reference switches plus wire: NMOS gates (dp, dn), PMOS gates (dpb, dnb)
+* Load dacsel with both integrators' reference-switch gates and wire: NMOS (dp, dn), PMOS (dpb, dnb)
 xl11 dp vss cparasitic C=40f
 xl12 dn vss cparasitic C=40f
 xl13 dpb vss cparasitic C=60f
 xl14 dnb vss cparasitic C=60f
-* decimator input and wire
+* Load dout with a decimator input and wire
 xl15 dout vss cparasitic C=10f
 
+* Run to 482 ns
 .tran 100p 482n
 .save v(p1) v(p1d) v(p2) v(p2d) v(clkq) v(q) v(xq.qb) v(dout)
 
-* delay from p1 rising (50 %) to dout crossing 50 %, for each 1 mV decision
+* Read the resolve time: p1 rising to dout crossing (50 %), each 1 mV decision
 .meas tran t1 trig v(p1) val={vdd/2} rise=1 td=178n targ v(dout) val={vdd/2} cross=1 td=178n
 .meas tran t2 trig v(p1) val={vdd/2} rise=1 td=218n targ v(dout) val={vdd/2} cross=1 td=218n
 .meas tran t3 trig v(p1) val={vdd/2} rise=1 td=258n targ v(dout) val={vdd/2} cross=1 td=258n
@@ -59,25 +59,25 @@ xl15 dout vss cparasitic C=10f
 .meas tran t5 trig v(p1) val={vdd/2} rise=1 td=338n targ v(dout) val={vdd/2} cross=1 td=338n
 .meas tran t6 trig v(p1) val={vdd/2} rise=1 td=378n targ v(dout) val={vdd/2} cross=1 td=378n
 .meas tran resolve_ns param='1e9*max(max(max(t1,t2),max(t3,t4)),max(t5,t6))'
-* 0 V input: q and qb complementary at the end of each phase 1 (clk falls at 440 and 480 ns)
+* Read the tie at 0 V: q and qb complementary at the end of each phase 1 (clk falls at 440 and 480 ns)
 .meas tran qa find v(q) at=439n
 .meas tran qba find v(xq.qb) at=439n
 .meas tran qc find v(q) at=479n
 .meas tran qbc find v(xq.qb) at=479n
 .meas tran tie_ok param='(abs(qa-qba) > 0.8*vdd) && (abs(qc-qbc) > 0.8*vdd) ? 1 : 0'
-* clock generator: non-overlap p2d fall -> p1 rise and p1d fall -> p2 rise; late phase p1 -> p1d
+* Read the non-overlap (p2d fall to p1 rise, p1d fall to p2 rise) and the late phase (p1 to p1d)
 .meas tran g1 trig v(p2d) val={vdd/2} fall=1 td=295n targ v(p1) val={vdd/2} rise=1 td=295n
 .meas tran g2 trig v(p1d) val={vdd/2} fall=1 td=315n targ v(p2) val={vdd/2} rise=1 td=315n
 .meas tran nonov_ns param='1e9*min(g1,g2)'
 .meas tran l1 trig v(p1) val={vdd/2} rise=1 td=295n targ v(p1d) val={vdd/2} rise=1 td=295n
 .meas tran l2 trig v(p1) val={vdd/2} fall=1 td=315n targ v(p1d) val={vdd/2} fall=1 td=315n
 .meas tran late_ns param='1e9*min(l1,l2)'
-* phase-2 width (p2 high, 50 % to 50 %): the integrators' settling window
+* Read the phase widths, 50 % to 50 % (phase 2 is the integrators' settling window)
 .meas tran w2 trig v(p2) val={vdd/2} rise=1 td=315n targ v(p2) val={vdd/2} fall=1 td=315n
 .meas tran p2w_ns param='1e9*w2'
 .meas tran w1 trig v(p1) val={vdd/2} rise=1 td=295n targ v(p1) val={vdd/2} fall=1 td=295n
 .meas tran p1w_ns param='1e9*w1'
-* reset (design-review R4): clkq stays low through the first p1 after release (140-160 ns), then follows p1 (180-200 ns)
+* Read clkq after reset (design review, R4): low through the first p1 after release (140-160 ns), then as p1
 .meas tran cqa find v(clkq) at=150n
 .meas tran cqb find v(clkq) at=190n
 .meas tran held_ok param='(cqa < 0.1*vdd) && (cqb > 0.9*vdd) ? 1 : 0'

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: cascoded NMOS mirror of the bench current iref (10 uA in) sinking 20 uA (ib1, ota1) and 10 uA (ib2, ota2); VCM = 0.6 V from an rppd divider VREFP-VREFN, decoupled by a MIM} 0 -360 0 0 0.35 0.35 {}
+T {bias: current mirror and VCM divider} 0 -360 0 0 0.35 0.35 {}
 C {iopin.sym} 0 -280 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 120 -280 0 0 {name=p1 lab=vss}
 C {iopin.sym} 240 -280 0 0 {name=p2 lab=iref}

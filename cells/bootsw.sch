@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {bootsw: bootstrapped NMOS sampling switch (clk = p1d, clkb = p1db), on while clk is high; gate = in + about 0.8 VDD, off at vss. Every Vgs, Vgd, Vds within VDD in each phase. At turn-on the C1 bottom is held at vss (M3, then M11 until the gate is up) so that the charge that C1's top shares with the gate is not drawn from a floating bottom plate below vss} 0 -200 0 0 0.3 0.3 {}
+T {bootsw: bootstrapped sampling switch
+On while clk is high. At turn-on M3, then M11, hold C1's bottom at vss: a floating bottom would be pulled below vss.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -100 0 0 {name=p0 lab=vdd}
 C {iopin.sym} 120 -100 0 0 {name=p1 lab=vss}
 C {ipin.sym} 240 -100 0 0 {name=p2 lab=in}

@@ -19,10 +19,8 @@ C {opin.sym} -400 -360 0 0 {name=p84 lab=p2db}
 C {opin.sym} -400 -320 0 0 {name=p85 lab=clkq}
 C {opin.sym} -400 -280 0 0 {name=p86 lab=rsto}
 C {opin.sym} -400 -240 0 0 {name=p87 lab=rstob}
-T {clkgen: vdd vss clk rst p1 p1b p1d p1db p2 p2b p2d p2db clkq rsto rstob} -400 -1000 0 0 0.3 0.3 {}
-T {Two-phase non-overlapping clock: n1 = clk.(not f2), n2 = (not clk).(not f1); f1, f2 are the late phases p1d, p2d fed back through two delay cells (sd3 + sd2),} -400 -1100 0 0 0.2 0.2 {}
-T {so an early phase rises >= 0.5 ns after the other late phase fell (ff 0 C: ~0.55 ns; ss 110 C: ~1.25 ns). Late phase = early phase + one delay cell (>= 0.28 ns at ff 0 C).} -400 -1070 0 0 0.2 0.2 {}
-T {Loads assumed: p1, p2 ~100 fF (16 NMOS switch gates 2-4 um + wire); p1b, p2b ~100 fF; p1d, p1db, p2d, p2db ~175 fF (TGs + 4 bootsw clocks); clkq ~15 fF; rsto, rstob ~40 fF} -400 -1040 0 0 0.2 0.2 {}
+T {clkgen: two-phase clock generator} -400 -1160 0 0 0.3 0.3 {}
+T {Drivers sized for: p1, p2, p1b, p2b ~100 fF; p1d, p1db, p2d, p2db ~175 fF; clkq ~15 fF; rsto, rstob ~40 fF} -400 -1100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 -800 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 -800 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 40 -800 0 0 {name=l2 sig_type=std_logic lab=ckb}

@@ -13,9 +13,9 @@ C {opin.sym} -400 -640 0 0 {name=p21 lab=dp}
 C {opin.sym} -400 -600 0 0 {name=p22 lab=dpb}
 C {opin.sym} -400 -560 0 0 {name=p23 lab=dn}
 C {opin.sym} -400 -520 0 0 {name=p24 lab=dnb}
-T {dacsel: vdd vss q p2d rstb dp dpb dn dnb} -400 -1000 0 0 0.3 0.3 {}
-T {DAC select: dp = p2d.q.rstb, dn = p2d.(not q).rstb; not q is made here from q alone, so dp and dn are never high together (design-review R4); both stay low while reset is on (rstb low), so the reset clocks move no DAC charge onto Ci} -400 -1040 0 0 0.2 0.2 {}
-T {Load assumed per control: two integrators x (two NMOS 2-4 um + two PMOS 4-8 um) = dp, dn ~40 fF; dpb, dnb ~60 fF, wire included} -400 -1010 0 0 0.2 0.2 {}
+T {dacsel: DAC switch controls} -400 -1100 0 0 0.3 0.3 {}
+T {dp and dn are never high together (not q is made here from q alone, design review R4); both low in reset, so reset moves no charge onto Ci} -400 -1040 0 0 0.2 0.2 {}
+T {Drivers sized for: dp, dn ~40 fF; dpb, dnb ~60 fF} -400 -1010 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -500 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 -500 0 0 {name=l1 sig_type=std_logic lab=q}
 C {lab_pin.sym} 40 -500 0 0 {name=l2 sig_type=std_logic lab=qn}

@@ -11,8 +11,8 @@ C {ipin.sym} -400 -680 0 0 {name=p14 lab=rn}
 C {ipin.sym} -400 -640 0 0 {name=p15 lab=rst}
 C {opin.sym} -400 -600 0 0 {name=p16 lab=q}
 C {opin.sym} -400 -560 0 0 {name=p17 lab=qb}
-T {srlatch: vdd vss sn rn rst q qb} -400 -1000 0 0 0.3 0.3 {}
-T {NAND SR latch: sn low sets q = 1, rn low sets q = 0; rst high presets q = 1 (the model's tie rule v = +1, design-review R4)} -400 -1040 0 0 0.2 0.2 {}
+T {srlatch: NAND SR latch with preset} -400 -1100 0 0 0.3 0.3 {}
+T {rst presets q = 1, the model's tie rule (design review R4)} -400 -1040 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -400 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 -400 0 0 {name=l1 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 40 -400 0 0 {name=l2 sig_type=std_logic lab=rstb}

@@ -11,8 +11,8 @@ C {ipin.sym} -400 -680 0 0 {name=p80 lab=inn}
 C {ipin.sym} -400 -640 0 0 {name=p81 lab=clk}
 C {opin.sym} -400 -600 0 0 {name=p82 lab=sn}
 C {opin.sym} -400 -560 0 0 {name=p83 lab=rn}
-T {strongarm: vdd vss inp inn clk sn rn} -400 -1000 0 0 0.3 0.3 {}
-T {StrongARM latch: reset (clk low) pulls a, b, xp, xn to vdd; clk high discharges xp/xn through the pair, the cross-coupled pair regenerates; a falls if inp > inn; sn, rn = a, b through two inverters each} -400 -1040 0 0 0.2 0.2 {}
+T {strongarm: StrongARM comparator} -400 -1100 0 0 0.3 0.3 {}
+T {sn falls if inp > inn, rn if inn > inp; both high while clk is low} -400 -1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=clk}

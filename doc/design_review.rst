@@ -66,18 +66,18 @@ Design review of the plan (R1-R7)
      - ``mod`` saves only dout, the summing nodes and the supply currents, runs at reltol 1e-3 with a 1 ns largest
        step and trtol=10; ota1's extracted fingers merged into m = N instances (333 MOS instances to 54); ngspice's own
        sparse solver, since KLU stopped about one run in ten (review of the first circuit, F3)
-     - the ``mod`` run time at each corner and CI's CPU and wall time, recorded in the closing note of each issue
+     - the ``mod`` run time at each corner and CI's CPU and wall time, recorded with each landing's CI run
      - open: ``mod`` took 8.3-8.5 minutes a corner in the CI run (14.2-14.9 before the fingers were merged), against 4;
        CI took 1762 s of wall time and 160.4 CPU-minutes on 8 cores, with ``agree`` running the transistor modulator
        again at every corner (11-12 minutes each); on 2 cores that is about 80 minutes, inside the 120-minute limit.
        Since the merged ``mod`` (one transistor run a corner, G5) and ota2 drawn: the CI run of 075ec41 took 3630 s of
        wall time and 336.2 CPU-minutes (``mod`` about 34 minutes a corner on the loaded machine, the fits through clkgen
        12 of them; ``cm`` 77 minutes over its 100 runs): over the 170 CPU-minutes budgeted, and on 2 cores it would not
-       finish inside 120 minutes. Open, the first item for the next issue
+       finish inside 120 minutes. Open: design review of the release landing, H2
    * - R7
      - slow-corner faults surfacing late
      - ``int1_ac``, ``int1_step``, ``track`` and ``quant`` were run at ss_cold as well as tt as each block was built
-     - the figures at ss_cold in the datasheet and in the closing note of the first issue
+     - the figures at ss_cold in the datasheet, from the first landing on
      - handled: at ss_cold int1_ac gain 67.3 dB, f_u 219 MHz, PM 91.7 deg (ota1 extracted); int1_step 10.7 ns; track 119.5 dB; quant 1.22 ns
 
 Second review of the plan (cases 1-3)
@@ -181,7 +181,7 @@ simulated from their extracted layouts in every bench that holds them.
        and CG from 0.49 to 1.2 pF (ota2 scaled; its RG kept at tau 18 ns for its start-up, Design failures). ota1 and
        ota2 redrawn: the capacitors in a column of their own, the resistor chains as meanders, the CMFB nets apart from
        the outputs; the layout now costs ota1 6.5 deg (68.9 -> 62.4 at ff_hot). ota1_cm_pm met: 62.4-85.5 deg extracted over the five corners (39.4 at ff_hot before); ota2_cm_pm
-       met: 51.8-77.3 deg (ff_hot worst; ota2 drawn in this issue); ocm1 24.4 mV, ocm2 34.9 mV (ss_cold) over 20 samples at every corner. The cause in the failure note and the
+       met: 51.8-77.3 deg (ff_hot worst; ota2 drawn in commit f8581da); ocm1 24.4 mV, ocm2 34.9 mV (ss_cold) over 20 samples at every corner. The cause in the failure note and the
        pending row's history is corrected (Design failures, "ota1 extracted: CM phase margin 39 deg at ff_hot")
      - ``int1_ac`` and ``int2_ac`` on the extracted OTAs at the five corners (CI) and at the five crossings
        (``signoff sim signoff/crossings/reudsm_x.toml int1_ac int2_ac``: ota1 60.0-88.6 deg at the five crossings (38.0 at ff_hot_1v08 before); ota2 49.92 deg at ff_hot_1v08, 0.08 deg short, a crossing CI does not judge (Design failures)); ``cm`` with 20 samples (CI)
@@ -189,7 +189,7 @@ simulated from their extracted layouts in every bench that holds them.
      - the resonator leaves the ideal loop a DC gain error (-0.55 %) and nonlinearity
      - stated: the tone mode's DC transfer is in the datasheet ("What the power manager reads"), from the model's long
        records at every corner (``make words`` on the parameter files of the CI run). The monitor mode with Cg open is
-       the next issue's work
+       not built yet (architecture, section 8)
      - ``make words``
    * - G3
      - the decimate-by-32 words do not carry the band at the bitstream's SNDR
@@ -225,7 +225,7 @@ simulated from their extracted layouts in every bench that holds them.
 Review of the monitor-mode plan (A1-A5)
 ---------------------------------------
 
-The monitor mode (architecture, section 8) is not built yet; each finding stays open until the issue that builds it.
+The monitor mode (architecture, section 8) is not built yet; each finding stays open until the landing that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +239,10 @@ The monitor mode (architecture, section 8) is not built yet; each finding stays 
      - open: the monitor mode is not built (no chopped-offset bench yet)
    * - A2
      - an output chopper in series with ota1's outputs costs 25 deg of margin
-     - open: the choppers are not drawn yet; ota1 was redrawn in this issue for the CM loop (G1), without them
+     - open: the choppers are not drawn yet; ota1 was redrawn for the CM loop (G1, commit f8581da), without them
    * - A3
      - the CPU budget of the monitor mode's transistor runs
-     - open: the merged ``mod`` is timed in this issue (CI: 336.2 CPU-minutes and 3630 s of wall time for `make test`, over the 170 CPU-minutes budgeted), the monitor mode's runs are not built
+     - open: the merged ``mod`` is timed in the CI run of 075ec41 (336.2 CPU-minutes and 3630 s of wall time for `make test`, over the 170 CPU-minutes budgeted), the monitor mode's runs are not built
    * - A4
      - DC targets must hold at every corner; a1d differs from a1 at the fast corners
      - open: the fits of ``mod`` at every corner are in place; the monitor mode's DC rows are not built

@@ -1,12 +1,9 @@
-"""Makes the datasheet's plots (doc/*.png) from benches that `make test` (or `signoff sim`) has just run (make plots).
+"""plots: the datasheet's plots (doc/*.png) from the benches that `make test` or `signoff sim` last ran (make plots).
 
-It takes a bench's run folder as signoff left it (run.sp, cells.spice and the .spiceinit that signoff wrote), adds a
-line that writes the waveforms to a file, runs ngspice once more in a folder of its own under build/plots, and plots:
-  doc/int1_ac_loop.png   differential loop gain of ota1 in integ1 (magnitude and phase), tt, from benches/int1_ac.sp
-  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks at tt, from benches/mod.sp (bench mod_deck, cut short)
-  doc/model_spectrum.png the model's output spectrum at ss_cold (-6 dBFS, 8192 clocks, its worst judged tone bin),
-                         from the bitstream that the model bench left (tools/model_bench.py), beside the ideal loop's
-Each PNG names the bench, the corner and the view (ota1 extracted, the rest schematic) in its title.
+Each plot reruns its bench's deck from the run folder with one line more that writes the waveforms:
+  doc/int1_ac_loop.png   ota1's loop gain in integ1, tt (int1_ac)
+  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks, tt (mod, cut short)
+  doc/model_spectrum.png the model's spectrum at ss_cold at its worst judged bin, beside the ideal loop's
 """
 
 import os

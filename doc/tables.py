@@ -1,12 +1,7 @@
-"""Prints the datasheet's table of figures by corner, in Markdown, from a sign-off run (make tables).
+"""tables: the datasheet's tables of figures by corner, in Markdown, from a sign-off run (make tables).
 
-It reads each configuration (signoff/reudsm.toml, signoff/ota1.toml, signoff/ota2.toml, and the limits files they include) for each
-row's figure, limit and unit, and build/signoff/NAME/spec/values.csv, which `signoff run` (make test) writes, for the
-values. The netlist column says what was simulated: signoff's own word (schematic or layout) and, where the bench's run
-folder holds a cell extracted from its layout (its cells.spice says so), that cell's name; the model's rows say that
-they come from the model and what its fits simulated, the decimator's that they come from its RTL or its routed block. A row with
-mismatch samples shows its worst sample at each corner. Rows that were not measured show a dash. The tables it prints
-are pasted into doc/datasheet.md and the README, which say so and name the run.
+Reads each configuration for the rows and build/signoff/NAME/spec/values.csv for the values; the netlist column says
+what was simulated. The output is pasted into doc/datasheet.md and the README, which name the run.
 """
 
 import csv

@@ -1,4 +1,4 @@
-# reudsm_decim through the stock OpenROAD-flow-scripts on ihp-sg13g2 (sg13g2_stdcell), 25 MHz.
+# reudsm_decim: flow configuration (ORFS, ihp-sg13g2, 25 MHz)
 # Run by flow/run.sh: make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<build folder>.
 DECIM_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 

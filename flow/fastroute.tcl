@@ -1,3 +1,4 @@
-# Global routing on Metal2-Metal5 with 30 % of each layer's capacity held back (the platform holds back 5 %).
+# Global routing layers and capacity
+# Hold back 30 % of each layer's capacity (the platform holds back 5 %).
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,12 +1,8 @@
 #!/usr/bin/env bash
-# reudsm_decim through the stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2), then its figures:
-#   route_violations     detailed routing's violations at its last iteration, plus nets that break the antenna rule
-#   setup_slack_slow_ns  hold_slack_slow_ns  setup_slack_fast_ns  hold_slack_fast_ns
-#                        worst slack of 6_final.odb under flow/constraint.sdc with the flow's extracted 6_final.spef (one
-#                        set of RC rules, nominal), one OpenROAD session a corner with that corner's Liberty alone,
-#                        clocks propagated, set_timing_derate -early 0.95 -late 1.05 on cells and nets
+# decim_flow: reudsm_decim through OpenROAD-flow-scripts, then its violations and slacks
 # Usage: bash flow/run.sh BUILD_DIR   (ORFS's WORK_HOME goes to BUILD_DIR/orfs; nothing is written in $FLOW_HOME)
-# Exits non-zero when a step fails or a figure cannot be read.
+# Prints route_violations and the worst setup and hold slack at the slow and fast corners; exits non-zero when a
+# step fails or a figure cannot be read.
 set -euo pipefail
 
 [ $# -eq 1 ] || { echo "usage: bash flow/run.sh BUILD_DIR" >&2; exit 2; }
@@ -49,7 +45,7 @@ PY
 listed=$(grep -c "violation type" "$rep/5_route_drc.rpt" || true)
 [ "$listed" -gt "$drc" ] && drc=$listed
 
-# Slack at each corner, in its own session.
+# Read the slack at each corner in its own session: that corner's Liberty alone, the flow's parasitics, 5 % derate
 cat > "$out/sta.tcl" <<'EOF'
 read_db $::env(DECIM_ODB)
 read_liberty $::env(DECIM_LIB)

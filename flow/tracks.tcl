@@ -1,5 +1,5 @@
-# Routing tracks on the standard cells' grid (0.48 um sites, 3.78 um rows): the platform's own tracks miss it, which
-# multiplies the pin-access patterns (signoff help closing). Metal1-Metal5 at 0.48 um in x and 0.42 um in y.
+# Routing tracks on the cells' grid
+# The platform's own tracks miss the 0.48 um sites, which multiplies the pin-access patterns (signoff help closing).
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

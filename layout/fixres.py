@@ -1,8 +1,7 @@
-"""Add the resistor marker layers that Magic's IHP GDS output leaves out (signoff help drawn, traps).
+"""fixres: adds the resistor marker layers that Magic's IHP GDS output leaves out (signoff help drawn).
 
-Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0). The kit's PCells draw both over
-the same area as the resistor's pSD (14/0), so each rppd_* and rhigh_* cell gets them over its pSD's bounding box.
 Usage: python layout/fixres.py IN.gds OUT.gds
+Each rppd_* and rhigh_* cell gets EXTBlock (111/0), and rhigh_* nSD (7/0), over its pSD's (14/0) bounding box.
 """
 import sys
 import klayout.db as db

@@ -1,27 +1,7 @@
-// reudsm_model: real-number model of the reudsm loop, one update per rising clk.
-//
-// Second-order 1-bit Boser-Wooley loop with delaying integrators and one resonator branch (-g x2 into integrator 1).
-// Signals are in units of full scale (0.6 V differential). With no plusargs every parameter is its ideal value:
-//     v[n]    = +1 if x2[n] >= 0 else -1
-//     x1[n+1] = x1[n] + a1*(u[n] - v[n]) - g*x2[n]
-//     x2[n+1] = x2[n] + a2*x1[n] - b2*v[n]
-// Non-ideal terms, each read from a plusarg at time 0 (+name=value):
-//     a1, a1d  input and DAC gain of integrator 1 (Cs1/Ci1 and the DAC charge; they may differ)
-//     g        resonator branch (Cg/Ci1), with its sign
-//     p1, p2   leak per clock from the OTA's finite gain (1 = no leak)
-//     r1, r2   gain drop over the swing (cubic term of the state)
-//     s1, s2   settling and slew compression of the clock's step (cubic term of the step)
-//     o1, o2   offset added per clock (OTA offset referred to the state)
-//     c1, c2   output swing of the OTA (clip of the state)
-//     h2, h3   2nd and 3rd-order terms of the input sampling switch
-//     ktc1, amp1, ktc2, amp2   rms noise of the sampled input and of the sampled x1 (kT/C and amplifier)
-//     cmp_off, hyst            comparator offset and hysteresis (referred to x2)
-//     seed     seed of the noise generator (the same seed gives the same stream)
-// Driven mode, +decisions=FILE (one +1 or -1 a line, line n for the n-th clock after reset): v[n] is read from the
-// file in place of the comparator, so the loop follows another run's decisions (a transistor run's) and its states
-// can be set beside that run's clock by clock; a decision that differs cannot throw the two runs apart.
-// rst is synchronous and active high: x1 = x2 = 0 and the latch preset to +1 (dout = 1).
-// dout is the decision of the clock: 1 = +1, 0 = -1.
+// reudsm_model: real-number model of the reudsm loop
+// Signals in units of full scale (0.6 V differential); one update a rising clk; ideal with no plusargs:
+//     v[n] = sign(x2[n]),  x1[n+1] = x1[n] + a1 (u[n] - v[n]) - g x2[n],  x2[n+1] = x2[n] + a2 x1[n] - b2 v[n]
+// Each parameter below is read from a plusarg (+name=value); +decisions=FILE imposes v[n] (the driven mode).
 
 `timescale 1ns / 1ps
 
@@ -32,12 +12,20 @@ module reudsm_model (
     output logic dout
 );
     // parameters, ideal by default
-    real a1 = 0.25, a1d = 0.25, g = 0.0064, a2 = 0.5, b2 = 0.25;
-    real p1 = 1.0, r1 = 0.0, s1 = 0.0, o1 = 0.0, c1 = 1e9;
-    real p2 = 1.0, r2 = 0.0, s2 = 0.0, o2 = 0.0, c2 = 1e9;
-    real h2 = 0.0, h3 = 0.0, ktc1 = 0.0, amp1 = 0.0, ktc2 = 0.0, amp2 = 0.0;
-    real cmp_off = 0.0, hyst = 0.0;
-    integer seed = 1;
+    real a1 = 0.25, a1d = 0.25;                 // input and DAC gain of integrator 1 (Cs1/Ci1, DAC charge)
+    real g = 0.0064;                            // resonator branch Cg/Ci1, with its sign
+    real a2 = 0.5, b2 = 0.25;                   // integrator 2's gains from x1 and from the DAC
+    real p1 = 1.0, p2 = 1.0;                    // leak per clock (finite OTA gain)
+    real r1 = 0.0, r2 = 0.0;                    // gain drop over the swing (cubic in the state)
+    real s1 = 0.0, s2 = 0.0;                    // settling and slew compression (cubic in the step)
+    real o1 = 0.0, o2 = 0.0;                    // offset per clock, referred to the state
+    real c1 = 1e9, c2 = 1e9;                    // output swing (clip of the state)
+    real h2 = 0.0, h3 = 0.0;                    // 2nd and 3rd-order terms of the input sampling switch
+    real ktc1 = 0.0, amp1 = 0.0;                // rms noise of the sampled input: kT/C, amplifier
+    real ktc2 = 0.0, amp2 = 0.0;                // rms noise of the sampled x1: kT/C, amplifier
+    real cmp_off = 0.0, hyst = 0.0;             // comparator offset and hysteresis, referred to x2
+    real x1_0 = 0.0, x2_0 = 0.0;                // states at the release of reset
+    integer seed = 1;                           // seed of the noise draws
 
     // loop state
     real x1 = 0.0, x2 = 0.0;        // integrator outputs
@@ -74,6 +62,8 @@ module reudsm_model (
         void'($value$plusargs("cmp_off=%f", cmp_off));
         void'($value$plusargs("hyst=%f", hyst));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("x1_0=%f", x1_0));
+        void'($value$plusargs("x2_0=%f", x2_0));
         if ($value$plusargs("decisions=%s", dfile)) begin
             fd = $fopen(dfile, "r");
             if (fd == 0) $fatal(1, "reudsm_model: cannot read %s", dfile);
@@ -110,10 +100,11 @@ module reudsm_model (
         return $sqrt(-2.0 * $ln(ua)) * $cos(6.283185307179586 * ub);
     endfunction
 
+    // rst is synchronous, active high: states to x1_0, x2_0, the latch preset to +1 (dout = 1)
     always @(posedge clk) begin
         if (rst) begin
-            x1 = 0.0;
-            x2 = 0.0;
+            x1 = x1_0;
+            x2 = x2_0;
             vprev = 1.0;
             nclk = 0;
             dout <= 1'b1;

@@ -1,39 +1,16 @@
-* integ1: the first integrator of reudsm (architecture, sections 1-3). Delaying SC integrator around ota1:
-*   x1[n+1] = x1[n] + a1*(u[n] - v[n]) - g*x2[n],  a1 = Cs1/Ci1 = 0.5p/2p,  g = Cg/Ci1 = 12.8f/2p.
-* Ports: vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rst rstb ib
-*   vinp vinn  input (0.6 V CM), sampled on Cs1 in phase 1 through bootsw (p1d)
-*   x2p x2n    second integrator's output, sampled on Cg in phase 1 (resonator branch, -g*x2)
-*   dp dn      DAC controls of phase 2 (dp = p2d.q, dn = p2d.not q), dpb dnb their complements
-*   rst rstb   reset: summing nodes to VREFN, outputs shorted together (no switch across Ci1)
-*   ib         ota1's bias pin (the bias cell sinks 20 uA from it)
-* Two subcircuits: integ1_sc is the switched-capacitor network without its amplifier, with the summing nodes as
-* ports (ports of integ1 less ib, plus sump sumn after outp outn), so that a bench can break the loop between
-* summing node and OTA gate; integ1 is integ1_sc (xsc) closed around ota1 (xota).
-* Inner nodes of integ1, for probing as v(xi1.NAME):
-*   sump sumn  OTA inputs inp and inn (summing nodes, 0.3 V): v(xi1.sump), v(xi1.sumn)
-* inside the network, as v(xi1.xsc.NAME):
-*   tp1p bp1p  Cs1 of the p side: top plate, bottom plate (bottom samples vinp; top goes to sumn in phase 2)
-*   tp1n bp1n  Cs1 of the n side (bottom samples vinn; top goes to sump)
-*   tgp bgp    Cg of the p side (bottom samples x2p; top goes to sump in phase 2)
-*   tgn bgn    Cg of the n side (bottom samples x2n; top goes to sumn)
-* Signs: Cs1p moves C*(vinp - Vdac_p) into sumn, whose Ci1 goes to outp, so outp rises by a1*(vinp - Vdac_p);
-* Cg p moves Cg*(x2p - VCM) into sump, whose Ci1 goes to outn: the differential output falls by g*x2.
-* Capacitors: cap_cmim, C = 1.5 fF/um^2 * w * l + 0.04 fF/um * 2 (w + l); PLUS (top, first pin) on the side
-* that needs the smaller parasitic (summing nodes), MINUS (bottom plate) on the driven side. Simulated at cap_typ:
-* Ci1 1999.5 fF, Cs1 499.7 fF, Cg 12.81 fF; at cap_wcs / cap_bcs a1 = 0.2499 / 0.2500 and g = 0.00639 / 0.00643.
-* p1b, p2b are not used (every top-plate switch is an NMOS at 0.3 V); they stay in the fixed port list.
-* Switch rules: to 0.3 V NMOS, to 0.9 V PMOS, input sampling bootsw; other mid-rail switches long-L transmission
-* gates. Top plates on p1/p2, bottom plates on p1d/p2d/dp/dn (bottom-plate sampling).
+* integ1: first integrator, around ota1
+* No switch across Ci1. MIM top plates (first pin) face the summing nodes, bottom plates the driven side.
+* p1b and p2b stay in the port list unused: every top-plate switch is an NMOS at 0.3 V.
 
+* The switched-capacitor network without its amplifier; its summing nodes are ports, where a bench breaks the loop
 .subckt integ1_sc vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn sump sumn p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb rst rstb
 
-* ---- integrating capacitors Ci1 = 2 pF: 36.46 um square (1994 fF area + 6 fF perimeter) ----
-* sumn -> outp and sump -> outn; no switch across either
+* Ci1 = 2 pF: 36.46 um square (1994 fF area + 6 fF perimeter); sumn -> outp, sump -> outn
 xci1p sumn outp cap_cmim w=36.46u l=36.46u m=1
 xci1n sump outn cap_cmim w=36.46u l=36.46u m=1
 
-* ---- Cs1 = 0.5 pF each side: 18.2 um square (497 fF area + 3 fF perimeter); ratio to Ci1 kept at 1/4 ----
+* Cs1 = 0.5 pF a side: 18.2 um square (497 fF area + 3 fF perimeter), a1 = 1/4
 xcs1p tp1p bp1p cap_cmim w=18.2u l=18.2u m=1
 xcs1n tp1n bp1n cap_cmim w=18.2u l=18.2u m=1
 * bottom plates sample the input: bootstrapped switches on p1d (every Vgs within VDD, Ron flat over the signal)
@@ -51,7 +28,7 @@ xmdnp bp1p dn vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xmdpn vrefp dnb bp1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xmdnn bp1n dp vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 
-* ---- Cg = 12.8 fF each side: 2.87 um square (12.36 fF area + 0.46 fF perimeter) ----
+* Cg = 12.8 fF a side: 2.87 um square (12.36 fF area + 0.46 fF perimeter)
 xcgp tgp bgp cap_cmim w=2.87u l=2.87u m=1
 xcgn tgn bgn cap_cmim w=2.87u l=2.87u m=1
 * top plates: VREFN on p1, summing node on p2 (p side to sump: -g*x2); 0.5/0.13, 5 kOhm, tau < 0.1 ns, least injection
@@ -69,8 +46,8 @@ xmgcpp vcm p2db bgp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 xmgcnn vcm p2d bgn vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xmgcpn vcm p2db bgn vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 
-* ---- reset (R1): summing nodes to VREFN, outputs shorted together, no switch across Ci1, so x1 = 0 with no load on
-* VCM (ties to VCM latched the CM loop at power-up: Design failures, "Reset ties of the OTA outputs to VCM") ----
+* Reset (design review, R1): summing nodes to VREFN, outputs shorted together, so x1 = 0 with no load on VCM
+* (ties to VCM latched the CM loop at power-up: Design failures, "Reset ties of the OTA outputs to VCM")
 * summing nodes: NMOS 2/0.13, 1.2 kOhm, holds the node against the OTA's input and Cs1's charge
 xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -78,7 +55,7 @@ xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmron outp rst outn vss sg13_lv_nmos w=12u l=1u ng=4 m=1
 xmrop outp rstb outn vdd sg13_lv_pmos w=12u l=1u ng=4 m=1
 
-* ---- estimated wire loads and MIM bottom-plate parasitics (about 2 % of a MIM on its bottom plate) ----
+* Estimated wire loads and MIM bottom-plate parasitics (about 2 % of a MIM on its bottom plate)
 * summing nodes: about 40 um of Metal2 to Ci1, Cs1, Cg and the OTA input pair
 xcwsp sump vss cparasitic C=5f
 xcwsn sumn vss cparasitic C=5f
@@ -96,11 +73,12 @@ xcwgp bgp vss cparasitic C=2f
 xcwgn bgn vss cparasitic C=2f
 .ends integ1_sc
 
+* The integrator: the network closed around ota1
 .subckt integ1 vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
 + rst rstb ib
-* ---- the switched-capacitor network, summing nodes sump (ota1's inp) and sumn (inn) ----
+* the network; summing nodes sump (ota1's inp) and sumn (inn)
 xsc vdd vss vinp vinn vrefp vrefn vcm x2p x2n outp outn sump sumn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
 + rst rstb integ1_sc
-* ---- the amplifier ----
+* the amplifier
 xota vdd vss sump sumn outp outn vcm ib ota1
 .ends integ1

@@ -1,9 +1,4 @@
-* reudsm modulator: the top level. Second-order, 1-bit switched-capacitor delta-sigma modulator (architecture, section 2).
-*   vdd vss   1.2 V supply (1.08-1.32 V)      clk   25 MHz, 50 % duty; high = phase 1
-*   rst       high resets; release it in phase 2 (clk low)
-*   vinp vinn differential input, 0.6 V common mode, full scale +/-0.6 V differential
-*   vrefp vrefn  0.9 V and 0.3 V references     iref  10 uA pushed in by the bench
-*   dout      the decision v[n] (1 = +1), valid from just after p1 rises until the next p1
+* modulator: reudsm top level
 * The leaf cells (bias, clkgen, ota1, ota2, bootsw, strongarm, srlatch, dacsel) are netlisted from cells/*.sch.
 .include integ1.spice
 .include integ2.spice

@@ -1,7 +1,5 @@
-* quantizer: StrongARM latch, NAND SR latch and the dout buffer of reudsm.
-* inp, inn come from ota2's outputs (0.6 V +/- 0.16 V per side). clkq evaluates on its rising edge (p1, held low
-* through the first p1 after reset); q holds the decision through phase 2 and goes to dacsel; dout = q, buffered.
-* rst presets q = 1 (the model's tie rule, design-review R4). Leaf cells strongarm and srlatch come from cells/.
+* quantizer: StrongARM, SR latch and dout buffer
+* rst presets q = 1 (the model's tie rule, design review R4); q holds the decision through phase 2.
 .subckt quantizer vdd vss inp inn clkq rst q dout
 * comparator: sn falls if inp > inn, rn falls if inn > inp; both high while clkq is low
 xsa vdd vss inp inn clkq sn rn strongarm

@@ -1,12 +1,6 @@
-// reudsm_decim: sinc3 decimate-by-32 filter for the reudsm bitstream, 16-bit two's complement words.
-//
-// Input x[n] = +1 for din = 1, -1 for din = 0, read at every rising clk (25 MHz). Three integrators run at the input
-// rate, three combs (differential delay 1) at the output rate, once every 32 clocks. Word k is
-//     y[k] = sum_{j=0..93} h[j] x[32k+31-j],   h = box32 * box32 * box32 (94 taps, sum 32^3 = 32768),
-// with x[n] = 0 before the first sample after reset, saturated to [-32768, +32767].
-// Timing (clock edges counted from 0, the first rising edge with rst low, which reads x[0]): word k is registered
-// at edge 32k+32 and valid is high for the one clock after that edge, both for k >= 2 only: words 0 and 1 reach back
-// before reset, so dout_word stays 0 and valid low until word 2, at edge 96, the first whole window (review G4).
+// reudsm_decim: sinc3 decimate-by-32 filter, 16-bit words
+// Word k is registered at edge 32k+32 (edge 0 reads the first sample after reset); valid from word 2 on, the first
+// whole window (review of the second landing, G4).
 
 `timescale 1ns / 1ps
 
@@ -17,8 +11,7 @@ module reudsm_decim (
     output logic signed [15:0] dout_word,  // two's complement, saturating at +32767 and -32768
     output logic               valid       // high for one clock when a new word is out
 );
-    // Width: a word is a sum of +/-1 samples with weights adding up to 32^3, so every word, start-up included, lies in
-    // [-32768, +32768] and needs 17 bits signed (Hogenauer: Bin + N log2(R M) = 2 + 3 * 5 = 17). The integrators
+    // Width: every word lies in [-32768, +32768] and needs 17 bits signed (2 + 3 log2 32). The integrators
     // overflow and wrap modulo 2^17; the combs subtract in the same modulo-2^17 arithmetic, and a result known to lie in
     // the 17-bit range comes out exact. Nothing wider is needed.
     localparam int W = 17;

@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""Area of the whole modulator (make area): ota1 and ota2 as drawn, every other block estimated from its devices.
+"""area: the modulator's area, ota1 and ota2 as drawn, every other block an estimate (make area).
 
-Each drawn OTA's area is its layout's bounding box (build/layout/ota1.gds, ota2.gds). Every other block is an
-ESTIMATE, walked through the netlist hierarchy from `modulator` (netlists/*.spice over the leaf cells'
-build/cells/*.spice): its transistors', resistors' and logic cells' footprints times the overhead that the drawn OTAs
-needed for their own (their drawn area less their capacitors' footprints, over their other devices' footprints:
-wiring, wells, ties and spacing), plus its capacitors' footprints as they are (a MIM capacitor is its own block) and
-its logic cells at a row's utilisation. Footprints, from the kit's
-rules in round numbers:
-  MOS         m (w/ng + 0.6) (ng (l + 0.48) + 0.48) um^2: contacted source/drain 0.48 um beside each finger,
-              0.3 um of poly end cap on each side
-  cap_cmim    m (w + 1.2) (l + 1.2) um^2: 0.6 um of bottom plate around the top plate
-  rppd, rhigh m (w + 1.0) (l + 1.5) um^2: contact heads and the marker's margin
-  kit cells   their LEF size (sg13g2_stdcell) over a 70 % row utilisation
-Prints a table by block and `area_um2` for the whole.
+Usage: python3 tools/area.py   (prints a table by block and area_um2)
 """
 import os
 import re
@@ -66,14 +54,18 @@ def lef_sizes():
     return sizes
 
 
+# Footprints from the kit's rules in round numbers; the estimate multiplies devices by the drawn OTAs' overhead.
 def footprint(model, p, lef):
     m = float(p.get("m", "1"))
     if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
         w, l, ng = num(p["w"]) * 1e6, num(p["l"]) * 1e6, float(p.get("ng", "1"))
+        # contacted source/drain 0.48 um beside each finger, 0.3 um of poly end cap on each side
         return m * (w / ng + 0.6) * (ng * (l + 0.48) + 0.48), "devices"
     if model == "cap_cmim":
+        # 0.6 um of bottom plate around the top plate
         return m * (num(p["w"]) * 1e6 + 1.2) * (num(p["l"]) * 1e6 + 1.2), "capacitors"
     if model in ("rppd", "rhigh"):
+        # contact heads and the marker's margin
         return m * (num(p["w"]) * 1e6 + 1.0) * (num(p["l"]) * 1e6 + 1.5), "devices"
     if model in lef:
         return m * lef[model], "logic cells"

@@ -6,9 +6,7 @@
   tools/corners.py mc [-j 2] [--samples 20]      cm, ota_offset, quant_offset under mismatch at the five corners
   tools/corners.py corners|mc --tables           the table again from the last runs' logs, nothing run
 
-Each corner is one `signoff sim` (one core); up to -j of them run at once. Figures come from what signoff prints for
-each run (corners) or from each sample's run.log (mc); row verdicts are signoff's own lines, one corner at a time.
-Every run that gave no value is listed too. Tables go to build/corners/table.md and build/mc/table.md and are printed.
+Tables go to build/corners/table.md and build/mc/table.md and are printed; runs that gave no value are listed too.
 """
 import argparse
 import math

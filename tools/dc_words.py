@@ -1,29 +1,10 @@
 #!/usr/bin/env python3
-"""What the power manager reads: the tone mode's decimate-by-32 words, for each corner's fitted model.
+"""dc_words: what the power manager reads from the tone mode's words, for each corner's fitted model.
 
 Usage: python3 tools/dc_words.py --out DIR [-j N] PARAMS [PARAMS ...]
-  PARAMS  model parameter files as tools/model_bench.py writes them (`name = value` lines; its first comment names the
-          corner), one table each; DIR the work folder (records, words), N parallel runs (default 2)
-
-Model: the bitstream is model/reudsm_model.sv run by model/model_tb.sv (Icarus), with the file's parameters and noise
-on, or with no parameters (the ideal loop, noiseless, g = 0.0064). RTL: every word is rtl/reudsm_decim.sv in Icarus,
-fed that bitstream by a driver written into DIR; words are read only where valid is high (the third word on) and held
-to the decimator's timing (word k at clock 32k + 32). Python reads the words and the bitstream, nothing more.
-
-Figures, `name = value`, units in the name; u in units of full scale (+/-0.6 V differential); uV input-referred:
-  dc_*      41 DC levels over +/-0.9, 256 words each after 2 settling words: the best line over +/-0.9 (gain error,
-            offset = intercept / slope), the largest deviation of the level means from the best line over +/-0.9 and
-            over +/-0.5 (each its own line), the rms of one word about its level's mean (pooled over the levels, and
-            the worst level)
-  idle_*    1024 words at u = 0 and four small inputs: the largest spur of the words' spectrum (Blackman window, power
-            within +/-3 bins of a peak, bins 6 to 506 of 1024, 4.6-386 kHz), dBFS (0 dBFS: a full-scale sine), its
-            frequency, and its height above the median of the same 7-bin sums within +/-32 bins (the local floor)
-  band_*    a -6 dBFS tone at 8 coherent bins of 8192 clocks from 51.9 to 381.5 kHz: SNDR of the 256 words (all of
-            their 0-390.6 kHz Nyquist band), the words' tone level (sinc3 droop), and the bitstream's SNDR in the same
-            390.6 kHz band (tools/sndr.py; bins 3..128 of either record)
-  levels_*  2048 words at +/-0.75 and +/-0.9: the mean word, its error from the input and the rms of one word
-Each record starts from reset with its own fixed seed (the file's seed, default 1, plus the record's index). Any missing
-file, failed simulation or unreadable output exits 1 with a message.
+  PARAMS  model parameter files as tools/model_bench.py writes them (its first comment names the corner), one table each
+  DIR     the work folder (records, words); N parallel runs (default 2)
+Prints dc_*, idle_*, band_* and levels_* figures as `name = value`, units in the name, beside the ideal loop's.
 """
 import argparse
 import os
@@ -208,7 +189,7 @@ def figures(loop, jobs):
     counted = lambda tag: recs[tag][1][SETTLE:]          # noqa: E731  valid words after the settling ones
 
     out = []
-    # DC transfer
+    # DC transfer: the best line over +/-0.9 and +/-0.5, the largest deviation from it, the word noise (pooled, worst)
     means = np.array([counted(f"dc{i:02d}").mean() / CODE for i in range(len(DC_LEVELS))])
     sds = np.array([counted(f"dc{i:02d}").std(ddof=1) / CODE for i in range(len(DC_LEVELS))])
     m9, b9, dev9 = line(DC_LEVELS, means)
@@ -222,13 +203,13 @@ def figures(loop, jobs):
             ("dc_word_noise_rms_uv", FS_UV * rms(sds) / m9, "%.1f"),
             ("dc_word_noise_worst_uv", FS_UV * sds.max() / m9, "%.1f"),
             ("dc_word_noise_worst_at_u", DC_LEVELS[int(np.argmax(sds))], "%+.3f")]
-    # idle tones
+    # idle tones: the largest 7-bin spur (bins 6-506 of 1024), dBFS, and its height above the median within +/-32 bins
     for i, u in enumerate(IDLE_U):
         lvl, f, above = spur(counted(f"idle{i}"))
         name = f"idle_u{'m' if u < 0 else 'p'}{abs(u):g}".replace(".", "p")
         out += [(f"{name}_spur_dbfs", lvl, "%.1f"), (f"{name}_spur_khz", f / 1e3, "%.2f"),
                 (f"{name}_spur_above_floor_db", above, "%.1f")]
-    # usable band of the words, beside the bitstream's SNDR in the same band
+    # usable band of the words (their whole 0-390.6 kHz band), beside the bitstream's SNDR in the same band
     for k in BAND_BINS:
         bits, words, _ = recs[f"band{k}"]
         w = words[-(BAND_N // R):] / CODE                 # the last 256 words: clocks n - 8192 .. n - 1

@@ -1,9 +1,4 @@
-"""The ideal loop of reudsm (architecture, section 1), for the densities that the transistor runs are set beside.
-
-    v[n]    = +1 if x2[n] >= 0 else -1
-    x1[n+1] = x1[n] + a1*(u[n] - v[n]) - g*x2[n]
-    x2[n+1] = x2[n] + a2*x1[n] - b2*v[n]
-    a1 = 1/4, a2 = 1/2, b2 = 1/4, g = 0.0064; u, v, x in units of 0.6 V differential; x1 = x2 = 0 at release.
+"""ideal_loop: the ideal loop's density, set beside the transistor runs (make levels).
 
 Usage: python3 tools/ideal_loop.py U [UOV NOV]
   prints the density of the 256 decisions counted from release at a DC input U, or, with UOV and NOV, of the 256

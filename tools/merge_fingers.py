@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
-"""Merge parallel MOS fingers of an extracted netlist into one instance with m = N.
+"""merge_fingers: parallel MOS fingers of an extracted netlist merged into one instance with m = N.
 
-Magic writes every finger of a drawn multi-finger device as its own instance (ota1: 333 MOS instances for the
-schematic's 31 devices), and a transient spends nearly all its time evaluating them. Fingers with the same model,
-gate, bulk, drain/source pair (either way round), w, l and junction geometry (ad, as, pd, ps) are the same device
-N times in parallel: the kit's model multiplies one evaluation by m, and scales each instance's mismatch by
-1/sqrt(m*w*l), so a sample keeps the spread of N independent fingers. Other lines (capacitors, resistors, MIM
-capacitors) are copied unchanged. Usage: merge_fingers.py IN.spice OUT.spice
+Usage: merge_fingers.py IN.spice OUT.spice
+Fingers with the same model, gate, bulk, drain/source pair (either way round), w, l and junction geometry are merged;
+the kit's model scales mismatch by 1/sqrt(m w l), so a sample keeps the spread of N fingers. Other lines are copied.
 """
 import sys
 from collections import OrderedDict

@@ -1,37 +1,16 @@
 #!/usr/bin/env python3
-"""The model's command benches: fit the loop's parameters from clocked transistor runs at this corner, then run the
-SystemVerilog model (model/reudsm_model.sv, Icarus).
+"""The model's command benches: fits from clocked transistor runs at this corner, then the SystemVerilog model.
 
-    model_bench.py model   fits, then SNDR at -6 dBFS over 8192 clocks at four fixed tone bins (tools/model_sndr.py)
-    model_bench.py mod     fits, then the transistor modulator once (benches/mod.sp: density, power, summing-node
-                           common mode, both states at each clock), then the model over the same 256 clocks from reset:
-                           in its own loop at the same input (agree_pct_fs, from the densities) and driven by the
-                           transistors' input and decisions (x1_rms_pct_fs, x2_rms_pct_fs, from the states)
-    model_bench.py over    fits, then the overload run (benches/mod_over.sp: 32 clocks at +1.2 of full scale, then 256
-                           at +0.25) and the model driven by its input and decisions: the states side by side
+    model_bench.py mod     fits; the transistor modulator once (benches/mod.sp); the model over the same 256 clocks
+                           in its own loop (agree_pct_fs) and driven by the transistors' input and decisions
+                           (x1_rms_pct_fs, x2_rms_pct_fs); SNDR at -6 dBFS at four bins (sndr_db)
+    model_bench.py model   fits, then SNDR (make sndr)
+    model_bench.py loop    fit_loop alone: the loop's coefficients and the fit's residuals
+    model_bench.py over    fits, then benches/mod_over.sp and the model driven by its input and decisions
 
-Run by the sign-off tool once a corner, from the project's root, with $SIGNOFF_HEADER (models, corner, options),
-$SIGNOFF_NETLIST (every leaf cell, ota1 from its layout), $SIGNOFF_DIR (the work folder) and $SIGNOFF_TEMP set
-($SIGNOFF_U, from --at u=..., sets the input of mod and over). Every number is printed as `name = value`; any failed
-simulation, missing output or unreadable figure exits non-zero.
-
-Every deck is clocked through clkgen from a clock source, so the fits see the modulator's own phase widths, and every
-state is read 19.3 ns after the clock's rising edge (the end of its phase 1, where both integrators hold). The fits
-(all signals in units of full scale, 0.6 V differential):
-  benches/fit_loop.sp   64 clocks of both integrators in their own loop, a pseudo-random input within +/-0.6:
-                          x1[k+1] - x1[k] = (p1-1) x1 + a1 (u + h2 u^2 + h3 u^3) - a1d v - g x2 + o1 - s1 d1^3 - r1 x1^3
-                          x2[k+1] - x2[k] = (p2-1) x2 + a2 x1 - b2 v + o2 - s2 d2^3 - r2 x2^3
-                        by least squares over clocks 3..64 (d1, d2: the ideal steps 0.25(u - v) - 0.0064 x2 and
-                        0.5 x1 - 0.25 v, so s1, s2 are the compression of a large step: slewing and settling);
-                        a reversed or missing Cg shows as g of the other sign or near 0 (second review, case 2)
-  benches/fit_swing.sp  both integrators, loaded as in the modulator, driven into their OTAs' output limits: c1, c2
-  benches/fit_quant.sp  the quantizer on a +/-1.5 mV ramp up and down: offset and hysteresis
-  benches/int1_noise.sp, int2_noise.sp
-                        .noise of each OTA in its integrator (frozen in phase 2): the amplifier noise per clock, an
-                        ESTIMATE (ngspice has no periodic noise analysis and its devices are silent in transient)
-  kT/C                  4kT/Cs1 (both phases, both sides) with Cg's share, referred to u, and 4kT/Cs2 with Cd2's
-                        share, referred to x1: Cs1 as int1_noise reads it from the capacitor at this corner, Cg, Cs2
-                        and Cd2 in their drawn ratios to it (12.8/500, 1/2, 1/4), at this corner's temperature
+Run by signoff once a corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_TEMP set ($SIGNOFF_U
+sets the input of mod and over). Prints `name = value`; any failed run or unreadable figure exits non-zero. The fits
+and their equations: the datasheet, "Benches".
 """
 import math
 import os
@@ -131,7 +110,8 @@ def at(t, y, when):
 
 
 # ---- the input of fit_loop: a fixed pseudo-random sequence (a 31-bit LCG, seed 12345) within +/-0.6 ----
-N_FIT = 64
+N_FIT = 40                    # clocks of fit_loop's record (the deck stops after clock N_FIT + 1)
+FIT_FROM = 9                  # the first clock fitted: clocks 1-8 still carry the bench's start-up
 
 
 def fit_inputs(work):
@@ -153,24 +133,30 @@ def fit_inputs(work):
 def fit_loop(work, vdd):
     fit_inputs(work)
     simulate(work, "fit_loop", "fit_loop_done")
-    d = table(os.path.join(work, "fit_loop.txt"))
+    return loop_fit(table(os.path.join(work, "fit_loop.txt")), vdd)
+
+
+def loop_fit(d, vdd):
+    """Least squares of both integrators' clock-by-clock update on fit_loop's record."""
     t = d["time"]
     k = np.arange(1, N_FIT + 2)
     te = (40 + 40 * k) * 1e-9 + READ            # end of phase 1 of clock k
     x1 = at(t, d["x1"], te) / FS
     x2 = at(t, d["x2"], te) / FS
     u = at(t, d["ud"], te) / FS
+    if t[-1] < te[-1]:
+        die(f"fit_loop.txt ends at {t[-1]:.4g} s, before clock {N_FIT + 1}'s read at {te[-1]:.4g} s")
     v = np.where(at(t, d["v(q)"], (40 + 40 * k) * 1e-9 + DECIDE) > vdd / 2, 1.0, -1.0)
-    r = slice(2, N_FIT)                       # clocks 3..64 (k index 2..63), each with its successor
+    r = slice(FIT_FROM - 1, N_FIT)            # clocks FIT_FROM..N_FIT, each with its successor
     X1, X2, U, V = x1[r], x2[r], u[r], v[r]
     d1 = 0.25 * (U - V) - 0.0064 * X2
     A = np.column_stack([X1, U, -V, -X2, np.ones_like(X1), -d1**3, -X1**3, U**2, U**3])
-    c1, res1, *_ = np.linalg.lstsq(A, x1[3:N_FIT + 1] - X1, rcond=None)
+    c1, res1, *_ = np.linalg.lstsq(A, x1[FIT_FROM:N_FIT + 1] - X1, rcond=None)
     d2 = 0.5 * X1 - 0.25 * V
     B = np.column_stack([X2, X1, -V, np.ones_like(X2), -d2**3, -X2**3])
-    c2, res2, *_ = np.linalg.lstsq(B, x2[3:N_FIT + 1] - X2, rcond=None)
-    e1 = x1[3:N_FIT + 1] - X1 - A @ c1
-    e2 = x2[3:N_FIT + 1] - X2 - B @ c2
+    c2, res2, *_ = np.linalg.lstsq(B, x2[FIT_FROM:N_FIT + 1] - X2, rcond=None)
+    e1 = x1[FIT_FROM:N_FIT + 1] - X1 - A @ c1
+    e2 = x2[FIT_FROM:N_FIT + 1] - X2 - B @ c2
     p = dict(p1=1 + c1[0], a1=c1[1], a1d=c1[2], g=c1[3], o1=c1[4], s1=c1[5], r1=c1[6],
              h2=c1[7] / c1[1], h3=c1[8] / c1[1],
              p2=1 + c2[0], a2=c2[1], b2=c2[2], o2=c2[3], s2=c2[4], r2=c2[5])
@@ -190,23 +176,59 @@ def fit_swing(work):
     return dict(c1=float(min(x1[up].mean(), -x1[dn].mean())), c2=float(min(x2[up].mean(), -x2[dn].mean())))
 
 
-def fit_quant(work, vdd):
+QUANT_EDGE = 0.5e-9              # the StrongARM clock rises this long after clk
+
+
+def quant_levels(work, levels):
+    """fit_quant's input (fit_q.inc): levels[k-1] mV differential for clock k, set in the middle of the phase 2
+    before it (200 ps edges); the run stops after the last clock's decision."""
+    pts_p, pts_n = [f"0 {0.6 + 5e-4 * levels[0]:.7f}"], [f"0 {0.6 - 5e-4 * levels[0]:.7f}"]
+    for k in range(2, len(levels) + 1):
+        t = 30 + 40 * k
+        for pts, s in ((pts_p, 1), (pts_n, -1)):
+            pts += [f"{t}n {0.6 + s * 5e-4 * levels[k - 2]:.7f}", f"{t + 0.2:.1f}n {0.6 + s * 5e-4 * levels[k - 1]:.7f}"]
+    with open(os.path.join(work, "fit_q.inc"), "w") as f:
+        f.write("* fit_quant's input, written by tools/model_bench.py\n")
+        f.write(f".param tstop={80 + 40 * len(levels)}n\n.csparam tstop={{tstop}}\n")
+        f.write("vinp inps 0 pwl(" + " ".join(pts_p) + ")\n")
+        f.write("vinn inns 0 pwl(" + " ".join(pts_n) + ")\n")
+
+
+def quant_switching(work, vdd, levels, step):
+    """One fit_quant run: the input (mV) at each rising and each falling switching point, read between two
+    successive decided clocks at most `step` mV apart."""
+    quant_levels(work, levels)
     simulate(work, "fit_quant", "fit_quant_done")
     d = table(os.path.join(work, "fit_quant.txt"))
     t = d["time"]
-    k = np.arange(2, 63)                       # decisions at the StrongARM clock's edge, 40 + 40k + 0.5 ns
-    te = (40 + 40 * k + 0.5) * 1e-9
-    vin = at(t, d["vd"], te)
+    k = np.arange(2, len(levels) + 1)          # the StrongARM decides from clock 2
+    te = (40 + 40 * k) * 1e-9 + QUANT_EDGE
+    vin = at(t, d["vd"], te) * 1e3
     q = at(t, d["v(q)"], te + 29.5e-9) > vdd / 2
-    up = te <= 1320e-9
-    rise = [(vin[i - 1] + vin[i]) / 2 for i in range(1, len(k)) if up[i] and up[i - 1] and q[i] and not q[i - 1]]
-    fall = [(vin[i - 1] + vin[i]) / 2 for i in range(1, len(k))
-            if not up[i] and not up[i - 1] and not q[i] and q[i - 1]]
-    if len(rise) != 1 or len(fall) != 1:
-        die(f"fit_quant: {len(rise)} rising and {len(fall)} falling switching points on the ramp (one each expected)")
+    lv = np.array(levels)[k - 1]
+    rise, fall = [], []
+    for i in range(1, len(k)):
+        if lv[i] > lv[i - 1] and q[i] and not q[i - 1]:
+            rise.append((vin[i - 1] + vin[i]) / 2 if lv[i] - lv[i - 1] <= step + 1e-9 else None)
+        if lv[i] < lv[i - 1] and q[i - 1] and not q[i]:
+            fall.append((vin[i - 1] + vin[i]) / 2 if lv[i - 1] - lv[i] <= step + 1e-9 else None)
+    if len(rise) != 1 or len(fall) != 1 or None in rise + fall:
+        die(f"fit_quant: {len(rise)} rising and {len(fall)} falling switching points within {step} mV steps "
+            f"(one each expected; log {os.path.join(work, 'fit_quant.log')})")
+    return rise[0], fall[0]
+
+
+def fit_quant(work, vdd):
+    """Offset and hysteresis from the switching points: a coarse ramp over +/-1.5 mV (0.5 mV a clock), then a fine
+    one (0.1 mV a clock) over +/-0.4 mV around each coarse point."""
+    coarse = [-1.5, -1.5] + [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5] + [1.0, 0.5, 0.0, -0.5, -1.0, -1.5]
+    r0, f0 = quant_switching(work, vdd, coarse, 0.5)
+    win = [0.1 * i for i in range(-4, 5)]
+    fine = [r0 - 1.0, r0 - 1.0] + [r0 + w for w in win] + [max(r0, f0) + 1.0] + [f0 - w for w in win]
+    rise, fall = quant_switching(work, vdd, fine, 0.1 + 1e-6)
     # switching where x2 + cmp_off + 0.5 hyst v_prev = 0: rising (v_prev = -1) at x2 = hyst/2 - off,
     # falling (v_prev = +1) at x2 = -hyst/2 - off
-    return dict(cmp_off=float(-(rise[0] + fall[0]) / 2 / FS), hyst=float((rise[0] - fall[0]) / FS))
+    return dict(cmp_off=float(-(rise + fall) / 2e3 / FS), hyst=float((rise - fall) / 1e3 / FS))
 
 
 def noise(work):
@@ -293,9 +315,10 @@ def write_column(path, values):
     return path
 
 
-def drive(work, quiet, name, u, v):
-    """The model driven by a transistor run's input u[k] and decisions v[k]; its states x1[k], x2[k]."""
-    vm, st = run_model(work, quiet, len(v), name,
+def drive(work, quiet, name, u, v, x1_0, x2_0):
+    """The model driven by a transistor run's input u[k] and decisions v[k], from its states at clock 0; the model's
+    states x1[k], x2[k]."""
+    vm, st = run_model(work, dict(quiet, x1_0=x1_0, x2_0=x2_0), len(v), name,
                        inputs=write_column(os.path.join(work, name + "_u.txt"), u),
                        decisions=write_column(os.path.join(work, name + "_v.txt"), v))
     if np.any(vm != v):
@@ -303,21 +326,32 @@ def drive(work, quiet, name, u, v):
     return st[:, 2], st[:, 3]
 
 
+def model_sndr(work, p):
+    """SNDR at the four fixed bins, noise on (seed 1), beside the ideal loop (tools/model_sndr.py)."""
+    params = write_params(work, p, seed=1)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_sndr.py"),
+                        os.path.join(work, "sndr"), params], capture_output=True, text=True)
+    print(r.stdout, end="")
+    if r.returncode != 0:
+        die(f"model_sndr: exit {r.returncode}: {r.stderr.strip()}")
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "mod", "over"):
-        die("usage: model_bench.py model|mod|over")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "mod", "over", "loop"):
+        die("usage: model_bench.py model|mod|over|loop")
     what, work = sys.argv[1], env("SIGNOFF_DIR")
-    p, fig = fits(work)
+    if what == "loop":
+        spiceinit(work)
+        p, fig = fit_loop(work, float(env("SIGNOFF_VDD")))
+    else:
+        p, fig = fits(work)
     fitted = [f"fit_{k} = {v:.6g}" for k, v in p.items()] + [f"{k} = {v:.6g}" for k, v in fig.items()]
+    if what == "loop":
+        print("\n".join(fitted))
+        return
     if what == "model":
         print("\n".join(fitted))
-        # SNDR at the four fixed bins, noise on (seed 1), beside the ideal loop (tools/model_sndr.py)
-        params = write_params(work, p, seed=1)
-        r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "model_sndr.py"),
-                            os.path.join(work, "sndr"), params], capture_output=True, text=True)
-        print(r.stdout, end="")
-        if r.returncode != 0:
-            die(f"model_sndr: exit {r.returncode}: {r.stderr.strip()}")
+        model_sndr(work, p)
         return
     vdd = float(env("SIGNOFF_VDD"))
     u = float(os.environ.get("SIGNOFF_U", "0.25"))
@@ -340,7 +374,7 @@ def main():
         print(f"density_model = {dm:.6g}")
         print(f"agree_pct_fs = {100 * abs((2 * dm - 1) - (2 * t['density'] - 1)):.4g}")
         # the model driven by the transistors' input and decisions: the states clock by clock
-        x1m, x2m = drive(work, quiet, "driven", ut, vt)
+        x1m, x2m = drive(work, quiet, "driven", ut, vt, x1t[0], x2t[0])
         e1, e2 = x1m - x1t, x2m - x2t
         print(f"x1_peak_fs = {np.max(np.abs(x1t)):.4g}")
         print(f"x2_peak_fs = {np.max(np.abs(x2t)):.4g}")
@@ -349,12 +383,14 @@ def main():
         print(f"x1_rms_pct_fs = {100 * np.sqrt(np.mean(e1 ** 2)):.4g}")
         print(f"x2_rms_pct_fs = {100 * np.sqrt(np.mean(e2 ** 2)):.4g}")
         print("\n".join(fitted))
+        # the SNDR from the same fits, noise on
+        model_sndr(work, p)
         return
     # over: 32 clocks at +1.2 from the release, then 256 at u; the states side by side
     t = simulate(work, "mod_over", "density", sub=True, params=at_u)
     n_ov, n = 32, 32 + 256
     ut, x1t, x2t, vt = transistor_states(os.path.join(work, "mod_over"), "mod_over", 300e-9, n, vdd)
-    x1m, x2m = drive(work, quiet, "driven", ut, vt)
+    x1m, x2m = drive(work, quiet, "driven", ut, vt, x1t[0], x2t[0])
     vm, st = run_model(work, quiet, n, "loop", inputs=write_column(os.path.join(work, "loop_u.txt"),
                                                                    [1.2] * n_ov + [u] * (n - n_ov)))
     print(f"density = {t['density']:.6g}")

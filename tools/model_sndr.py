@@ -1,25 +1,10 @@
-"""SNDR of the reudsm real-number model at its four fixed tone bins, beside the ideal loop's.
+"""model_sndr: SNDR of the reudsm model at its four fixed tone bins, beside the ideal loop's.
 
 Usage: python3 tools/model_sndr.py DIR [PARAMS] [name=value ...]
   DIR     working folder (created if missing); the compiled model and the bitstreams go there, nothing in the tree
   PARAMS  file of `name = value` lines ('#' starts a comment) holding model parameters (see model/reudsm_model.sv);
           name=value arguments come after it and override it. A name the model does not read is an error.
-Compiles model/reudsm_model.sv and model/model_tb.sv once with Icarus Verilog (iverilog -g2012), runs 8192 clocks at
--6 dBFS (amplitude 0.5 of full scale) at each bin with the given parameters and with none (the ideal loop), both with
-seed 1 unless the parameters set one, and prints
-  sndr_bin<K>_db = X    for each bin K,  sndr_db = the worst of the four,
-  ideal_bin<K>_db = X   for each bin K,  ideal_sndr_db = the worst of the four.
-SNDR is read by tools/sndr.py (Blackman window, band bins 3..128). Exits 1 on any failure, with a message.
-
-The bins: 14, 68, 85 and 113, i.e. 42.7, 207.5, 259.4 and 344.8 kHz (bin K is K*fs/8192 = K*3.05 kHz; the band edge,
-390.6 kHz, is bin 128). A sweep of the ideal loop over bins 5..125 (121 bins, this runner's settings) gave a median of
-59.01 dB and a worst of 56.52 dB at bin 85; each of the four is the worst bin of one quarter of that sweep (5-36, 37-68,
-69-100, 101-125), so the row is judged at the ideal loop's weakest tone in each part of the band, the overall worst
-among them. Their ideal figures: 56.93, 57.09, 56.52 and 57.38 dB.
-One 8192-clock record judges a bin to about +/-1 dB: the sweep spreads 0.96 dB rms with no trend across the band, and on
-white noise at this length the estimator alone spreads 0.62 dB rms (200 seeds). A small change of any parameter redraws
-each bin's figure: with p1 = 0.999 and ktc1 = 3.4e-4 the sweep's median moved by -0.06 dB, while the four bins read
-60.15, 58.07, 57.56 and 60.39 dB.
+Prints sndr_bin<K>_db for each bin K and sndr_db, the worst of the four; ideal_bin<K>_db and ideal_sndr_db beside them.
 """
 import os
 import re
@@ -31,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import sndr  # noqa: E402
 
+# The ideal loop's worst bin in each quarter of bins 5-125 (datasheet, "The model"); 8192 clocks judge one to +/-1 dB.
 BINS = (14, 68, 85, 113)
 N, AMP, SEED = 8192, 0.5, 1
 NAMES = ("a1 a1d g p1 r1 s1 o1 c1 h2 h3 ktc1 amp1 a2 b2 p2 r2 s2 o2 c2 ktc2 amp2 cmp_off hyst seed").split()

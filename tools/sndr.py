@@ -1,28 +1,17 @@
-"""SNDR of a reudsm bitstream in its signal band.
+"""sndr: SNDR of a reudsm bitstream in its signal band.
 
 Usage: python3 tools/sndr.py FILE BIN N [OSR]
   FILE  bitstream, one 0 or 1 a line (1 = +1, 0 = -1), exactly N lines
   BIN   tone bin k of the N-point FFT (tone frequency k*fs/N; may be fractional)
   OSR   oversampling ratio, default 32: the band is bins 0 to N/(2*OSR) (128 at N = 8192, 390.6 kHz at fs = 25 MHz)
 Prints `sndr_db = X`. Exits 1 with a message on a missing, short, long or garbled file, 2 on bad arguments.
-
-Bins, with the periodic Blackman window w[n] = 0.42 - 0.5 cos(2 pi n/N) + 0.08 cos(4 pi n/N):
-  - The window's transform has three terms each side, so a tone on bin k lands in bins k-2..k+2 only, and its main lobe
-    is 3 bins wide each side for a tone off the grid. DC (the bitstream's mean) lands in bins 0..2.
-  - Signal: the bins within 4 of k (the main lobe of a tone up to half a bin from k). Outside them a tone on the grid
-    leaves nothing (below -150 dBc); a tone half a bin off leaves -56 dBc in band, so off the grid the figure reads
-    0.1 dB low at 40 dB SNDR and 1 dB low at 50 dB. The model's tones are on the grid.
-  - DC: bins 0..2 are excluded from signal and noise.
-  - Noise and distortion: every other bin from 3 to N/(2*OSR), both included. Harmonics in band count as distortion.
-    The noise under the signal bins is not filled in: for a white floor that misses 9 of 126 bins (0.3 dB).
-As a module: sndr_db(x, k, osr) on a real sequence, read_bits(path, n) for a checked bitstream as +/-1.
 """
 import sys
 
 import numpy as np
 
 DC_BINS = 3        # bins 0..2: the window's lobe around DC
-HALF_WIDTH = 4     # signal bins: |j - k| <= 4
+HALF_WIDTH = 4     # signal bins: |j - k| <= 4, the Blackman main lobe of a tone up to half a bin off k
 
 
 def read_bits(path, n):
@@ -38,7 +27,10 @@ def read_bits(path, n):
 
 
 def sndr_db(x, k, osr=32):
-    """SNDR in dB of the tone at bin k in the sequence x, over bins 0..len(x)/(2*osr) (see the module's text)."""
+    """SNDR in dB of the tone at bin k in the sequence x, over bins 3..len(x)/(2*osr).
+
+    Harmonics in band count as distortion. A tone half a bin off the grid reads 1 dB low at 50 dB.
+    """
     n = len(x)
     edge = n // (2 * osr)
     if not DC_BINS + 2 <= k <= edge - 2:

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Writes the decimator bench's bitstreams (benches/decim_tb.sv) into tests/cases/.
+"""gen_decim_streams: writes the decimator bench's bitstreams into tests/cases/.
 
-Each file holds one bit a sample, 1 = +1 and 0 = -1, one block of 32 samples a line; '#' starts a comment.
-Every stream is 12 blocks (384 samples, 12 words out of the decimator).
+Each file is 12 blocks of 32 samples, one block a line, 1 = +1 and 0 = -1; '#' starts a comment.
 """
 import os
 

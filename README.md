@@ -147,9 +147,9 @@ Not on the pending list, and as important: `make test` took 336.2 CPU-minutes an
 075ec41, against the 170 CPU-minutes budgeted; on a 2-core machine it would not finish inside CI's 120 minutes. The
 merged `mod` bench is one transistor run a corner, but its fits through clkgen (at reltol 1e-4 for the quantizer) and
 the transistor run with both OTAs extracted cost about twice the last landing's, and `cm` (100 runs) about 77
-CPU-minutes. This is the first item for the next issue. Known outside CI: ota2's CM margin misses by 0.08 deg at the
-crossing ff_hot_1v08 (`make corners`); the transistor run of the modulator stays at about 8.4 minutes a corner on an
-unloaded core against the 6 aimed at (nothing tried kept its decisions while cutting more than 4 %).
+CPU-minutes. This is finding H2 of the design review of the release landing. Known outside CI: ota2's CM margin misses
+by 0.08 deg at the crossing ff_hot_1v08 (`make corners`); the transistor run of the modulator stays at about 8.4 minutes
+a corner on an unloaded core against the 6 aimed at (nothing tried kept its decisions while cutting more than 4 %).
 
 ## Documents
 

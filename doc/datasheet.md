@@ -8,8 +8,9 @@ netlists (capacitance only; Magic's netlist with its parallel fingers merged int
 the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and
 estimated wire loads. Figures marked model come from the SystemVerilog model with its parameters fitted in that run at
 the same corner. Each table says which. The crossings, mismatch and input-level tables marked "commit 83c91f1" are
-from `make corners`, `make mc` and `make levels` on that earlier commit, before this issue rebuilt both OTAs' common-
-mode loops on rppd, resized bootsw and redrew ota1 and drew ota2: they describe that circuit, not this one, except
+from `make corners`, `make mc` and `make levels` on that earlier commit, before the release landing rebuilt both OTAs'
+common-mode loops on rppd and resized bootsw (commit 824f903) and redrew ota1 and drew ota2 (commit f8581da): they
+describe that circuit, not this one, except
 where a table says it was rerun; the rows of this circuit at the five corners are in "Figures by corner".
 
 ## Operating conditions and pins
@@ -124,7 +125,7 @@ headroom.
 
 ## Offsets (untrimmed)
 
-`make mc` on commit 83c91f1 (before this issue's changes): 20 fixed-seed mismatch samples at each corner; signed, input-referred, mV. Nominal offsets
+`make mc` on commit 83c91f1 (before the release landing's changes, commits 824f903 to f8581da): 20 fixed-seed mismatch samples at each corner; signed, input-referred, mV. Nominal offsets
 are zero (below 1e-9 mV). ota1 extracted, ota2 and the comparator schematic.
 
 | block (bench) | tt mean / sd / worst | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -143,7 +144,7 @@ the offset as a fixed error of the reading.
 
 ## Crossings of the ranges
 
-`make corners` on commit 83c91f1 (before this issue's changes): every bench but the whole-modulator ones, nominal (no mismatch), at the five corners
+`make corners` on commit 83c91f1 (before the release landing's changes, commits 824f903 to f8581da): every bench but the whole-modulator ones, nominal (no mismatch), at the five corners
 and five crossings (signoff/crossings/reudsm_x.toml): ss_cold_1v32 (slow, 0 C, 1.32 V), ff_hot_1v08 (fast, 110 C,
 1.08 V), ff_cold_1v08 (fast, 0 C, 1.08 V), ss_cold_pbcs (slow transistors, 0 C, 1.08 V, best-case resistors and
 capacitors), ff_hot_pwcs (fast transistors, 110 C, 1.32 V, worst-case resistors and capacitors). Rows as signoff judges
@@ -167,7 +168,7 @@ them at each:
 | quant_tie | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | track_harm (dB) | 129.9 | 119.5 | 128.9 | 130.4 | 137 | 133.1 | 130.5 | 126.3 | 118.6 | 134.4 |
 
-Rerun in this issue on the final circuit (ota1 and ota2 extracted; `signoff sim signoff/crossings/reudsm_x.toml int1_ac
+Rerun on the release landing's circuit (commit f8581da; ota1 and ota2 extracted; `signoff sim signoff/crossings/reudsm_x.toml int1_ac
 int2_ac track` at the five crossings, the corners from the CI run), the rows that the CM-loop and bootsw changes move:
 
 | row | ss_cold_1v32 | ff_hot_1v08 | ff_cold_1v08 | ss_cold_pbcs | ff_hot_pwcs |
@@ -193,7 +194,7 @@ its gain_sw_db reading, has settled to its full swing at every crossing in this 
 
 ## Input levels and overload
 
-`make levels` on commit 83c91f1 (before this issue's changes), tt, the whole modulator as transistors (ota1 extracted), 256 counted clocks from
+`make levels` on commit 83c91f1 (before the release landing's changes, commits 824f903 to f8581da), tt, the whole modulator as transistors (ota1 extracted), 256 counted clocks from
 reset; beside it the ideal loop (tools/ideal_loop.py, the equations above, unbounded states):
 
 | input | transistors: density (count of 256) | ideal loop | difference in input terms, 100 x 2 x (count difference)/256 |
@@ -306,7 +307,7 @@ has the analysis). It is printed and gates nothing.
 ![model spectrum](model_spectrum.png)
 
 The model's bitstream at ss_cold at its worst judged bin, beside the ideal loop's (from the CI run of 61b5595's model
-bench, the previous landing; `make plots`; not remade in this issue).
+bench, the previous landing; `make plots`; not remade in the release landing).
 
 ## Agreement with the transistors
 
@@ -337,7 +338,7 @@ every corner.
 
 Signal 0.045 V^2 (a sine of 0.3 V amplitude, differential). Each line is a power in the 390.6 kHz band referred to the
 input, in V^2 and in dB below the signal. The amplifier lines are an **estimate from .noise** (int1_noise,
-int2_noise: each OTA in its integrator frozen in phase 2, the noise of the charge kept on Ci; their comments give the
+int2_noise: each OTA in its integrator frozen in phase 2, the noise of the charge kept on Ci; "Benches" gives the
 derivation); kT/C is 4kT/(Cs1 OSR) at the corner's Cs1 and temperature; quantization is the ideal loop at the judged
 bins. Against it, the SNDR that the model prints at the same corner.
 
@@ -390,8 +391,8 @@ decimation does not remove it. The fitted loops read 0.1-0.2 % less (-0.59 to -0
 their fitted g (0.0063 against 0.0064) and a1d. The deviation from the best line, 3-4 mV over +/-0.9, is that growth
 of the gain error, not noise; within +/-0.5 it is 77-136 uV. The word noise of a decimate-by-32 word (300-400 uV rms,
 about 20 LSB) is the second-order loop's shaped quantization noise left in a 390 kHz band: the tone mode reads a DC
-level to about 20 uV only by averaging some 300 words (a 2.6 kHz reading rate). The next issue's monitor mode (Cg
-open, decimation by 256) is the mode for DC readings.
+level to about 20 uV only by averaging some 300 words (a 2.6 kHz reading rate). The monitor mode (Cg
+open, decimation by 256; architecture, section 8), not built yet, is the mode for DC readings.
 
 The offsets in the table (-31 to +20 uV) are the fits' nominal ones, without mismatch; the untrimmed offset under
 mismatch, set by ota1 (1.3 mV sd at the last landing's `make mc`, "Offsets"), is two orders larger and is the reading's
@@ -455,7 +456,7 @@ modulator itself leaves reset at the end of the first p1 after release, with the
 
 DC supply rejection: ota_offset (each OTA in a resistive DC loop) at 1.08 and 1.32 V, tt, 10 fixed-seed mismatch
 samples, ota1 and ota2 extracted (`signoff sim signoff/reudsm.toml ota_offset --corner tt --at vdd=1.08,1.32
---samples 10`, this issue's tree): the untrimmed offsets move by at most 6.7 uV (ota1) and 10.4 uV (ota2) over the
+--samples 10`, the release landing's tree): the untrimmed offsets move by at most 6.7 uV (ota1) and 10.4 uV (ota2) over the
 0.24 V of supply, 91 and 87 dB. ota1's reaches the bitstream as -(1 + g/a1) Vos1 ("Offsets"), ota2's only through the
 first integrator's leak: the supply moves the reading by well under one 16-bit LSB. The references come from the
 user's bench and set full scale directly: the reading follows VREFP - VREFN one for one.
@@ -534,7 +535,7 @@ resistor footprints (source/drain contacts, poly end caps) times the overhead th
 devices (their drawn area less their capacitors, over their devices' footprints: 6.54 since the redraw, 3.55 before),
 capacitors at their own footprint (MIM with its bottom-plate margin), kit logic cells at a 70 % row utilisation.
 
-From `make area` on this issue's final circuit:
+From `make area` on the release landing's circuit (commit f8581da):
 
 | block | devices um^2 | capacitors um^2 | logic cells um^2 | estimate um^2 |
 |---|---|---|---|---|
@@ -560,7 +561,7 @@ table per OTA; `make layout`): rows of devices around routing channels, one Meta
 pair is a two-dimensional common centroid of 2 x 10 two-finger units (ABBAABBAAB over BAABBAABBA) with dummies; the
 first-stage loads M3A/M3B are interleaved finger by finger with dummies; the second stages sit side by side in one
 orientation; the CMFB pairs are each ABBAABBAABBA; MX, MY and MYM share one n-well (XYYXXYYX with dummies); the Miller
-capacitors are the same size and orientation. Redrawn in this issue for the CM loop (review G1): the capacitors stand
+capacitors are the same size and orientation. Redrawn in the release landing (commit f8581da) for the CM loop (review G1): the capacitors stand
 in a column of their own beside the rows, over no wiring (the Miller capacitor CCB's bottom plate lay over the CMFB rows
 and coupled 13 fF from outn into sb1); the series rppd units of RC and RG are meanders whose inner nodes never reach a
 channel, the RG chain ends next to MX/MY (gy 33 fF of wire, 46 before); CMFB tracks and risers keep 1.2 um from other
@@ -603,7 +604,7 @@ wiring is as long as ota1's at half the device capacitance (Design failures, "ot
 
 Differential loop gain of ota1 in its integrator, frozen in phase 2 with its feedback network and next stage attached
 (int1_ac, tt, ota1 extracted; `make plots` after `make test`). This plot and the two below are from the previous
-landing's CI run (commit 61b5595: ota1's first layout and rhigh CM loop), not remade in this issue.
+landing's CI run (commit 61b5595: ota1's first layout and rhigh CM loop), not remade in the release landing.
 
 ![states](mod_states.png)
 
@@ -622,6 +623,178 @@ commit 075ec41 (ota1 and ota2 extracted, the rest schematic):
 | vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
 | iref | 0.007 mW | 10 uA at the bias diode |
 | total (row power) | 1.333 mW | limit 3.2 mW; 1.159 mW at ss_cold, 1.520 mW at ff_hot (the same run, not judged there) |
+
+## Benches
+
+What each of these decks drives and loads, its analysis, and what it prints. Every deck runs at the corner's supply and
+temperature with the configuration's `method=gear reltol=1e-4` unless it says otherwise; sources have a real impedance,
+and the parts that only a bench holds (named below) stand outside the IP's blocks. `decim`, `decim_reset` and
+`decim_flow` are under "Decimator".
+
+**int1_ac.** ota1 in integ1's own switched-capacitor network (integ1_sc), frozen in phase 2: p2, p2d, dp, p1b, p1db, dnb
+and rstb tied to the supply through 100 ohm, p1, p1d, dn, p2b, p2db, dpb and rst at 0. References through 20 ohm, input
+and x2 at 0.6 V through 100 ohm, the bias cell on 10 uA. Load: integ2 frozen in the same phase (its x1 bootsw off) and
+the modulator's 15 fF x1 wire. Four copies, each with its own supply, references and bias cell so that they cannot
+couple: A1 and A2 break the differential loop at the OTA's input pins (between summing node and gate) with a series test
+voltage (1 V) and a shunt test current (1 A), and give the loop gain by Tian's double injection, exact for a bilateral
+break point, T = -1 / (1 - 1 / (2 (A D - B C) + B + C)) (A, C the series sources' currents, B, D the gate voltages of A1
+and A2); copy B holds the outputs at +/-0.25 V a side (0.85 / 0.35 V); copy C drives the OTA's vcm pin, which the
+two-pair CMFB compares exactly where it compares the output common mode, so the output CM response is H = T/(1 + T) and
+the CM loop gain T = H/(1 - H), with every load of the loop in place (the bias replica MCR sees VCM only through its 10
+MHz RF-CF low-pass, so near the 30-50 MHz CM crossover mostly the pairs do; the nearer that pole, the less exact T).
+Bench only: 1 TH inductors hold the floating summing nodes (of the OTA under test and of the loading integrator) at
+their DC point and are open above 1 Hz; through them a weak servo (10 Meg / 90 Meg: gates = 0.9 Vsv + 0.1 x the opposite
+output) sets summing nodes at 0.3 V and outputs at 0.6 V (+/-0.25 V in copy B) whatever the OTA's offset; the test
+sources. A frozen integ2 whose summing nodes were left to off-switch leakage failed the operating point. One operating
+point (nodesets at the balanced point), then one AC analysis, 1 Hz - 10 GHz at 20 points a decade. Prints gain_bal_db
+(A1 at 1 Hz), gain_sw_db (copy B), gain_db (the lower), ugf_mhz (A1's OTA gain crossing 1), loop_ugf_mhz, pm_deg (180 -
+|phase T| at |T| = 1), cm_ugf_mhz, cm_pm_deg, and from the operating point ota_mw (copy A1's OTA alone), vod_sw_mv,
+ocm_mv, ocm_sw_mv, vcm_mv.
+
+**int2_ac.** The same for ota2 in integ2_sc. Load: the quantizer (clkq low, the StrongARM in reset with its input pair
+as the load; rst low), integ1 frozen in phase 2 with its Cg branch's x2 gates off and its summing nodes held as above,
+and the 15 fF x2 wire. Prints pm_deg and cm_pm_deg, and for reading the gains, ugf_mhz, loop_ugf_mhz, cm_ugf_mhz and the
+operating point.
+
+**int1_noise.** An estimate: ngspice has no periodic noise analysis and its devices are silent in transient. integ1
+frozen in phase 2 as in int1_ac, with ota1 closing its loop (not broken), loaded by integ2 frozen in the same phase and
+the 15 fF x1 wire, at the balanced point; the summing nodes held as in int1_ac with noiseless servo resistors, every E
+source noiseless. What the integrator keeps: when phase 2 ends, the top-plate switches of Cs1 and Cg open, and the
+charge Q of the island they leave (summing node, Ci1 plate, OTA gate, wires) is carried on, x1 = -Q/Ci1 + constant. The
+island conducts only through those switches, so its charge noise is minus that of the top plates on their far side; node
+`held` forms e1p - e1n, e1p = [Cs1 (v(tp1p) - v(bp1p)) + Ctp v(tp1p) + Cg (v(tgn) - v(bgn))] / Ci1, with Ci1 1999.5 fF,
+Cs1 499.7 fF, the 3 fF top-plate wire Ctp and Cg 12.81 fF at cap_typ (the ratios move by under 0.1 % at cap_wcs and
+cap_bcs). With the OTA's input noise vn alone e1 = -vn (Cs1 + Ctp + Cg)/Ci1: the part of the output noise that the
+summing node carries itself does not stay, so the output noise over a1 would overstate it. Phase 2 (18 ns) is several
+closed-loop time constants, so the held variance is the `.noise` spectrum of `held` integrated over 1 kHz - 10 GHz.
+Referral: in phase 2 the input is present only as the charge it left on Cs1, a source in series with Cs1's bottom plate,
+where the DAC reference sits; VSIG drives integ1's DAC references differentially (VREFP + vsig/2, VREFN - vsig/2), so
+the gain from VSIG to `held` is a1 = Cs1/Ci1 (a1_gain, at 1 kHz) and e1/a1 is the noise added to u each clock
+(amp1_all_vn_uv, V rms differential; amp1_all_vn_fs, over 0.6 V). In band: white sampled noise keeps 1/OSR of itself in
+the 390.6 kHz band; the low-frequency part (ota1's flicker, its corner near 0.5 MHz at tt) is not aliased and is added
+as the input-referred density integrated over 1 kHz - 390.6 kHz (amp1_all_lf_v2): amp1_all_inband_v2 = (e1/a1)^2 / OSR +
+amp1_all_lf_v2 (the white floor inside the band counted twice: a few %), amp1_all_inband_db below the -6 dBFS sine's
+0.045 V^2, amp1_all_vn_eq_fs = sqrt(OSR amp1_all_inband_v2) / 0.6, the white noise a clock that puts the same power in
+band. For comparison, ktc_inband_v2 = 4kT/(Cs1 OSR) (and _db) at the run's temperature and Cs1 (cs1_pf, read from the
+capacitor). Not counted: ota1's phase-1 noise, which integ2 samples and which is first-order shaped. One operating point
+and three `.noise` runs (the differential output for comparison, out1_all_uv; `held` over 1 kHz - 10 GHz, held1_all_uv;
+`held` over the band). The *_all figures hold every device of the frozen circuit (the kit's rppd and rhigh make 4kTR
+noise in `.noise`); benches/noise_split.py splits the deck's summaries by device (int1_held.raw, int1_lf.raw) by
+top-level instance and prints ota1's own share (instance xota): amp1_vn_uv, amp1_vn_fs, amp1_lf_v2, amp1_inband_v2,
+amp1_inband_db, amp1_vn_eq_fs, amp1_share_pct, and sw1_vn_uv (integ1's switches in phase 2, referred to u: near the
+phase-2 half of the kT/C). ngspice 45 stores a wrong device total for OSDI devices (PSP, r3_cmc), so each device is
+summed from its generators, and the sum must equal the run's total to 0.5 % or the script exits 1. Also printed: ota_mw,
+ocm_mv, vod_mv, temp_c.
+
+**int2_noise.** The same construction for ota2 in integ2 frozen in phase 2, loaded by the quantizer (clkq low), integ1
+frozen in phase 2 (its x2 gates off, summing nodes held) and the 15 fF x2 wire. `held` forms e2p - e2n, e2p = [Cs2
+(v(tp2p) - v(bp2p)) + Ctp v(tp2p) + Cd2 (v(tdp) - v(bdp)) + Ctd v(tdp)] / Ci2, with Ci2 499.7 fF, Cs2 250.1 fF, Cd2
+125.1 fF and the 2 fF top-plate wires Ctp, Ctd at cap_typ. Referral to x1: Cs2's bottom plate is tied to VCM in phase 2
+through the network's single vcm port, shared by both sides, so no differential source can stand there; Cd2's bottom
+plate, on the DAC references in phase 2, is the same construction one capacitor over: VSIG drives integ2's DAC
+references differentially, the gain to `held` is b2 = Cd2/Ci2 (b2_gain), and a2 = b2 Cs2/Cd2 (a2_gain; 250.1/125.1, the
+same at every capacitor corner to 0.1 %). e2/a2 is the noise added to x1 each clock (amp2_all_vn_uv, amp2_all_vn_fs),
+the figure the model adds to x1. In band at u it is first-order shaped by integ1: a white sequence keeps pi^2/(3 OSR^3)
+of itself after |1 - z^-1|^2, so amp2_all_inband_v2 = (e2/a2)^2 pi^2/(3 OSR^3)/a1^2 + amp2_all_lf_v2 with a1 = 0.25. The
+low-frequency part is shaped the same way, by |1 - z^-1|^2, within 0.1 % of (2 pi f/fs)^2 in band: node `lfo` is (1/fs)
+d(held)/dt (1 nF into a 0 V source, read through a noiseless 40 ohm transresistance: j w 40 ns v(held)), and its noise
+over 1 kHz - 390.6 kHz over (a2 a1)^2 is amp2_all_lf_v2. Prints b2_gain, a2_gain, out2_all_uv, held2_all_uv,
+amp2_all_vn_uv, amp2_all_vn_fs, amp2_all_lf_v2, amp2_all_inband_v2, amp2_all_inband_db and the operating point;
+noise_split.py int2 prints amp2_vn_uv, amp2_vn_fs, amp2_lf_v2, amp2_inband_v2, amp2_inband_db, amp2_share_pct.
+
+**quant.** clkgen, the quantizer and dacsel from a 25 MHz clock (150 ps edges, 100 ohm), the supply ramped from 0 in 50
+ns, reset released at 130 ns (phase 2; the first p1 after it is held off clkq). The quantizer sees -1, +1, -1, +1, -1,
++1 mV from 50 ohm a side at 0.6 V common mode, set mid phase 2 with 200 ps edges (decisions at 180-380 ns, each flipping
+dout; the preset q = 1 makes the first -1 mV a change), then 0 V (decisions at 420 and 460 ns). Loads: p1, p2 and their
+complements 100 fF (about 16 NMOS switch gates of 2-4 um and wire), the late phases and their complements 175 fF
+(transmission gates and the four bootsw clock inputs), rsto and rstob 40 fF, dacsel's dp, dn 40 fF and dpb, dnb 60 fF
+(both integrators' reference switches), dout 10 fF (a decimator input). One transient, 482 ns at 100 ps. Prints
+resolve_ns (the longest of the six 1 mV delays, p1 rising to dout crossing, 50 % to 50 %), tie_ok (q and qb more than
+0.8 VDD apart at the end of each phase 1 at 0 V), nonov_ns (p2d fall to p1 rise and p1d fall to p2 rise, the smaller),
+late_ns (p1 to p1d), p2w_ns and p1w_ns (phase widths, 50 % to 50 %; phase 2 is the integrators' settling window) and
+held_ok (clkq low through the first p1 after release and high in the next; design review R4).
+
+**quant_offset.** The comparator's untrimmed input-referred offset, by a binary search over 12 single decisions that
+starts over +/-40 mV and ends 0.02 mV wide. Each decision is one 35 ns transient from the same start (mismatch is kept
+across alterparam and reset; KLU): a DC differential input vid about 0.6 V from 50 ohm a side, with 30 fF a side for
+ota2's output node (Ci2's bottom plate and wire); rst presets q = 1 and is released at 5 ns, clkq (150 ps edges, 50 ohm)
+rises at 10 ns, and q is read at 35 ns: q = 1 means the comparator took vid as above its threshold. q is loaded by
+dacsel (idle: p2d low, rstb high), dout by 10 fF. Prints comp_vos_mv, signed, the input difference inp - inn at which
+the decision turns; a decision run that gives no value prints nothing, which voids the run.
+
+**ota_offset.** The untrimmed input-referred DC offset of ota1 and ota2. Each OTA's outputs feed its inputs crosswise
+(outp to inn, outn to inp, the integrators' sign) through 1 MOhm, and each input has 1 MOhm to ground: the inputs sit at
+half the output level, 0.3 V, the summing nodes' operating point. The loop holds the differential output at 2 Vos, and
+the OTA then has Vos + 2 Vos/A across its input pins (A >= 60 dB: error <= 0.2 %). Both OTAs run from one bias cell on
+10 uA, which sinks their 20 and 10 uA and makes VCM, with the references through 5 ohm and 100 pF; each output carries
+the next stage's sampling capacitor and wire (0.3 pF for ota1, 0.1 pF for ota2; at DC the integrators' capacitors and
+open switches load nothing). Bench only: the four 1 MOhm resistors per OTA, ideal (no mismatch of their own). One
+operating point. Prints ota1_vos_mv and ota2_vos_mv (signed, inp - inn at which the differential output is zero) and
+each OTA's output common mode; under mismatch (`signoff sim --samples N`) each sample is one draw.
+
+**mod_over.** Recovery from overload (`make levels`), the whole modulator on transistors as `mod` drives it (supply and
+references ramped together, bias current, clock, reset for 4 clocks, dout load; benches/mod_drive.inc). The input is u =
++1.2 of full scale (0.96 / 0.24 V, beyond the references) from the release for 32 clocks, then +0.25 from 1570 ns (mid
+phase 2), 100 ohm a side, 200 ps step. One transient, sampled every 40 ns from the release at 290 ns (mid phase 2), at
+reltol 1e-3, abstol 1e-10, vntol 1e-5 and trtol 10, as `mod`. Prints density and ones_count over samples 33-288, the 256
+clocks after the step (the ideal loop, unbounded, gives 160/256 after the same sequence), and writes the input, both
+states and dout (mod_over_states.txt) for the model bench (tools/model_bench.py over), which sets the model's states
+beside these clock by clock.
+
+**mod.** The whole modulator on transistors (netlists/modulator.spice, ota1 and ota2 extracted), driven as
+benches/mod_drive.inc drives every whole-modulator deck: supply and both references ramped together from 0 in 100 ns
+(a failed operating point would leave the latches metastable), each reference through 5 ohm with 100 pF, 10 uA into
+`iref` from a 10 MOhm source, a 25 MHz clock with 100 ps edges through 50 ohm (phase 1 from 100 ns + 40k ns), reset high
+through four clocks and released at 290 ns in phase 2, `dout` loaded by 10 fF. The input, u of full scale (+0.25 for
+the rows), is ramped with the supply and fed through 100 ohm a side. One transient to 10 540 ns with 1 ns largest step,
+reltol 1e-3, abstol 1e-10, vntol 1e-5, trtol 10, gear, ngspice's own sparse solver. Figures: `density` (share of +1
+among the 256 decisions sampled in the middle of each counted clock's phase 2), `power_mw` (average over the 256
+counted clocks of the power from the supply, each reference, counted by its magnitude, and the bias current),
+`sum_cm_err_mv` (largest distance from 300 mV of either integrator's summing-node common mode one clock after release
+and at the last clock). The deck writes the input, both states and `dout` at every time point for the model bench,
+which reads clock k's input and states 19.3 ns after its clk edge (300 + 40k ns, the end of its phase 1, where both
+integrators hold) and its decision 30 ns after. Why these tolerances: the density is a count, robust to reltol 1e-3
+(0.6 mV at the integrator outputs against 150 mV steps); a 2 ns largest step stopped ff_cold at a clock edge; trtol 15,
+trapezoidal integration and chgtol 1e-13 each changed decisions, trtol 20-40 stopped ss_cold, and KLU stopped about one
+run in ten at a clock edge (Design failures, "mod: speed-ups that changed the decisions", "mod: KLU stopped about one run
+in ten"). Run by the command bench `mod` (tools/model_bench.py mod), which fits the model first (below), runs this deck
+once, then the model over the same 256 clocks from reset in its own loop at the same input (`density_model`,
+`agree_pct_fs` = 100 |(2 density_model - 1) - (2 density - 1)|) and driven by the transistors' input and decisions from
+the transistors' states at the first counted clock (`x1_rms_pct_fs`, `x2_rms_pct_fs`: rms over the 256 clocks of the
+model's state minus the transistors', % of full scale; `x1_max_err_pct_fs`, `x2_max_err_pct_fs`), and last the model with
+the same fits and its noise on at -6 dBFS, 8192 clocks, at four tone bins (`sndr_db`, the worst; tools/model_sndr.py,
+under "The model"). `mod_deck` is the same deck alone (make typ, make levels).
+
+**The model's fits (mod, model, loopfit, mod_over).** Every fit deck is clocked through clkgen from a 25 MHz source
+(clock k from 40 + 40k ns, reset released at 70 ns), with the modulator's loads on the cells it holds, the bias cell on
+10 uA, and supply and references ramped together from 0 in 10 ns (a supply ramped under references already up stopped at
+5.3 ns at ss_cold); states are read 19.3 ns after clk rises, decisions 30 ns after. Signals in units of full scale.
+- benches/fit_loop.sp: integ1 feeding integ2, Cg back into integ1, closed through the quantizer and dacsel with the
+  modulator's wire loads; the input a new level each clock, a fixed pseudo-random sequence within +/-0.6 (31-bit LCG,
+  seed 12345) set in the middle of the phase 2 before its clock (200 ps edges, 100 ohm a side); 41 clocks, tolerances as
+  `mod`. Least squares over clocks 9 to 40, each with its successor (clocks 1-8 still hold the bench's own start-up: at
+  ss_cold its first x2 step is 7.5 % short, and fitting from clock 3 pulled p2 to 1.004, a pole outside the unit
+  circle; design review, H1):
+  x1[k+1] - x1[k] = (p1 - 1) x1 + a1 (u + h2 u^2 + h3 u^3) - a1d v - g x2 + o1 - s1 d1^3 - r1 x1^3,
+  x2[k+1] - x2[k] = (p2 - 1) x2 + a2 x1 - b2 v + o2 - s2 d2^3 - r2 x2^3,
+  with d1, d2 the ideal steps 0.25 (u - v) - 0.0064 x2 and 0.5 x1 - 0.25 v (s1, s2: compression of a large step). Each
+  fit prints its rms residual (`fit1_rms`, `fit2_rms`, project rows at most 1e-4 of full scale). 40 clocks are enough:
+  on the 64-clock record of the CI run of 075ec41 at ss_cold, clocks 9-40 and 9-64 give the same coefficients to
+  0.02 % (g 0.006378 and 0.006379) and the same residual (3.9e-6 and 4.0e-6).
+- benches/fit_swing.sp: both integrators as in fit_loop with the decision forced from a source through dacsel, the input
+  at +1.2 of full scale for clocks 1-9 and -1.2 after: v = -1 for clocks 1-3 drives both states up fast, v = +1 for
+  clocks 4-9 holds them where the modulator's overload holds them; then the same downwards (v = +1 for clocks 10-19,
+  -1 for 20-25). c1, c2: the mean of the last three phase-1 ends of each hold, the lower side.
+- benches/fit_quant.sp: the quantizer loaded by dacsel and the switches' gates, clocked through clkgen, at the
+  configuration's reltol 1e-4 (at 1e-3 a 0.1 mV step was decided wrongly); one input level a clock from a 50 ohm source
+  a side. A coarse run steps -1.5 to +1.5 mV and back by 0.5 mV a clock; a fine run steps by 0.1 mV a clock over
+  +/-0.4 mV around each coarse switching point (up for the rising point, after a level 1 mV below it; down for the
+  falling one, after a level 1 mV above). Each switching point is the mean of the two inputs, read at the StrongARM
+  clock's edge, between which the decision changed; cmp_off = -(rising + falling)/2, hyst = rising - falling.
+- int1_noise, int2_noise: the amplifier noise a clock, an estimate from `.noise` (above); kT/C: 4kT/Cs1 with Cg's share
+  referred to u, 4kT/Cs2 with Cd2's share referred to x1, Cs1 read from the capacitor at the corner.
+`loopfit` (tools/model_bench.py loop) runs fit_loop and its least squares alone and prints the coefficients (`fit_g` for
+the project's row resonator_g at typical, which the planted Cg fault must break).
 
 ## What is not yet shown or is estimated
 

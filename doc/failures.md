@@ -612,8 +612,8 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   50; 51.8 deg at ff_hot, the lowest of the five corners.
 - Cause: ota2's RG was cut from 40 to 30 k (tau 18 ns) so that its CM loop recovers from power-up and reset at ss_cold
   (ocm2 43.5 mV at tau 24 ns, drawn); the lower PI corner's phase at the crossover is what the crossing loses.
-- Not mended in this issue: a larger CG with the same tau (0.73 pF with 25 k: 52.1 deg at ff_hot) kept ocm2 at 18-20 mV
-  on the two worst samples, but was not carried through the layout and the 20-sample runs in the session's time.
+- Not mended in the release landing: a larger CG with the same tau (0.73 pF with 25 k: 52.1 deg at ff_hot) kept ocm2 at
+  18-20 mV on the two worst samples, but was not carried through the layout and the 20-sample runs before it landed.
   The crossing is judged by `make corners`, not by CI; the row holds at the five corners.
 - Run: `signoff sim signoff/crossings/reudsm_x.toml int1_ac int2_ac --corner ss_cold_1v32,ff_hot_1v08,ff_cold_1v08,ss_cold_pbcs,ff_hot_pwcs`.
 
@@ -623,11 +623,17 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   largest clock 1.93 %; 0.36-0.44 % at tt, ff_cold and ff_hot. With ota2 from its schematic the same bench read
   0.43 % at ss_cold (x1 0.05 %), after the bias cell was put into the fits ("mod: x2 of the driven model 1.15 % of
   full scale off the transistors": 1.149 % before).
-- Cause: not yet found. The fit itself shows it: the x2 fit's residual at ss_cold and ss_hot is 8.8e-4 and 6.4e-4 of
-  full scale a clock, against 3e-5 to 6e-5 at the other corners, so fit_loop's model of integrator 2 misses a term there.
-  The error is x2's alone (x1 within 0.12 %) and at the slow corners alone, where ota2 drawn
-  settles slowest; candidates are a settling or slew term that fit_loop's 64 clocks do not excite the way the
-  modulator's 256 clocks at u = +0.25 do, and ota2's extracted output load in the fits' clocking.
-- Where it stands: on the pending list with its figures; the locked agreement row (agree_pct_fs) is met at every
-  corner (worst one count, 0.78 %, at ss_cold).
-- Run: the CI run of 075ec41 (`mod` at the five corners).
+- Cause: in the comparison, not the circuit (design review, H1), in two parts. (1) fit_loop's least squares started
+  at clock 3, where at the slow corners the bench's own start-up is still in the record: its first x2 step is 7.5 %
+  short at ss_cold (the modulator's is whole); that one clock left a residual of -0.0066 of full scale and pulled p2 to
+  1.0040, a growing pole, a2 to 0.4972 and r2 to +0.021. That was the x2 fit's large residual (8.8e-4 against 4e-6 from
+  clock 9 on). (2) The driven model started from zero states, while the transistors' x1 after reset is 0.0004-0.0015 of
+  full scale; with the decisions imposed the resonator is undamped and turns an initial x1 difference d into an x2
+  oscillation of about d sqrt(a2/g) = 8.8 d, the 111-clock swing of the symptom.
+- Fix: every fit starts after its bench's start-up (fit_loop from clock 9, its record cut to 41 clocks), each loop fit
+  prints its rms residual (project rows fit1_residual and fit2_residual, at most 1e-4 of full scale), and the driven
+  model starts from the transistors' states at the first counted clock (+x1_0, +x2_0 of the model). On the CI run's own
+  ss_cold records: x2 1.061 -> 0.380 % with the fit from clock 9 alone, 0.061 % with both; x1 0.112 -> 0.006 %.
+- Runs: the CI run of 075ec41 (`mod` at the five corners); `signoff sim signoff/reudsm.toml mod --corner ss_cold` of
+  that tree, its records refitted and the model driven again offline; then `mod` of the mended bench (figures in the
+  datasheet, "Agreement with the transistors").
