@@ -84,12 +84,14 @@ def simulate(work, bench, done, sub=False, params=None):
     with open(sp, "w") as f:
         f.write("\n".join(deck) + "\n")
     log = os.path.join(work, "run.log" if sub else bench + ".log")
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", sp], cwd=work, stdout=f, stderr=subprocess.STDOUT).returncode
+    # stdout and stderr to files of their own: a note on stderr can land inside a printed line of stdout
+    with open(log, "w") as f, open(log + ".err", "w") as e:
+        rc = subprocess.run(["ngspice", "-b", sp], cwd=work, stdout=f, stderr=e).returncode
     text = open(log).read()
     figs = dict((m.group(1), float(m.group(2)))
                 for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M))
-    bad = re.search(r"^.*(error|aborted|timestep too small).*$", text, re.I | re.M)
+    bad = re.search(r"^.*(error|aborted|timestep too small).*$", text + "\n" + open(log + ".err").read(),
+                    re.I | re.M)
     if rc != 0 or bad or done not in figs:
         die(f"{bench} failed at {os.environ.get('SIGNOFF_CORNER')}: rc {rc}, "
             f"{bad.group(0).strip() if bad else 'no ' + done} (log {log})")

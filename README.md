@@ -98,9 +98,11 @@ extracted netlists).
   reset, 256 counted clocks at +0.25 of full scale; prints the bitstream density (0.625 expected; 0.615-0.635 meets
   the row), power and the summing-node common mode.
 - `make test`: the SNDR estimator's tests, then `signoff run` whole on each configuration in signoff/ (reudsm.toml:
-  every row, the benches at their corners, the model, the merged `mod` bench, the decimator and the planted faults;
-  ota1.toml and ota2.toml: each drawn OTA's DRC, LVS, extraction, its extracted row and its planted fault). This is the
-  test command that CI (`.ci/run`) calls; it prints each row's figure and a verdict for each configuration.
+  every row, the benches at their corners, the `mod` bench at every corner (the model's fits, the transistor
+  modulator once, the model's agreement, states and SNDR from that one run), `loopfit` at typical, the decimator and
+  the planted faults; ota1.toml and ota2.toml: each drawn OTA's DRC, LVS, extraction, its extracted row and its planted
+  fault). This is the test command that CI (`.ci/run`) calls; it prints each row's figure and a verdict for each
+  configuration; CI then prints the time of each bench (tools/bench_times.py).
 - `make corners`: every bench but the whole-modulator ones at the five corners and at five crossings of the ranges
   (signoff/crossings/reudsm_x.toml); prints a table of every figure by corner (build/corners/table.md).
 - `make mc`: cm, ota_offset and quant_offset with 20 fixed-seed mismatch samples at each corner; prints mean, sd and
@@ -108,15 +110,17 @@ extracted netlists).
 - `make layout`: draws ota1 and ota2 (layout/ota1.tcl), signs each off (DRC, LVS, extraction, its planted fault; prints
   the verdicts of signoff/ota1.toml and signoff/ota2.toml), and reruns int1_ac, int1_step and int2_ac on the extracted
   netlists at every corner.
-- `make sndr` (`make sndr C=ss_cold` for one corner): the model bench at the slow corners: fits the model's
-  parameters from clocked transistor runs of both integrators and the quantizer (through clkgen, with the modulator's
-  loads) and from the .noise estimate at that corner, runs the SystemVerilog model for 8192 clocks with a -6 dBFS tone
-  at four fixed bins, and prints each fitted parameter, `sndr_db` (the worst bin) and the ideal loop's figures beside it.
+- `make sndr` (`make sndr C=ss_cold` for one corner): the model's fits and SNDR alone, at ss_cold and ss_hot: fits
+  the model's parameters from clocked transistor runs of both integrators and the quantizer (through clkgen, with the
+  modulator's loads) and from the .noise estimate at that corner, runs the SystemVerilog model for 8192 clocks with a
+  -6 dBFS tone at four fixed bins, and prints each fitted parameter, `sndr_db` (the worst bin) and the ideal loop's
+  figures beside it. The rows read the same figures from `mod`, which makes the same fits in the same run as the
+  transistors.
 - `make decim`: the sinc3 decimator: a synthesis check (yosys), its self-checking bench around the model
   (`failures`), the Icarus reset test (`x_outputs`) and the stock OpenROAD flow on sg13g2_stdcell (prints
   `route_violations` and setup and hold slack at the slow and fast corners with a 5 % derate).
 - `make words` (`make words P='FILE ...'`): what the power manager reads, from model parameter files (default: those
-  the last `make test` fitted): the tone mode's DC transfer over +/-0.9 of full scale (gain error, offset, deviation
+  that `mod` fitted in the last `make test`): the tone mode's DC transfer over +/-0.9 of full scale (gain error, offset, deviation
   from the best line, word noise), idle tones at DC, the decimate-by-32 words' SNDR against tone frequency beside the
   bitstream's, and long DC records at +/-0.75 and +/-0.9; the bitstream from the model, every word from
   rtl/reudsm_decim.sv in Icarus, the ideal loop's figures beside.
