@@ -637,3 +637,14 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Runs: the CI run of 075ec41 (`mod` at the five corners); `signoff sim signoff/reudsm.toml mod --corner ss_cold` of
   that tree, its records refitted and the model driven again offline; then `mod` of the mended bench (figures in the
   datasheet, "Agreement with the transistors").
+
+## mod: a printed figure split by a note from ngspice's stderr
+- Symptom: `mod` at ss_hot stopped with "int2_noise failed at ss_hot: rc 0, no temp_c"; the run itself had ended
+  well, and its log held `temp_c = 1.1000000000e+02Note: Starting dynamic gmin stepping` on one line.
+- Cause: the model bench sent ngspice's stdout and stderr into one file; the operating point's gmin-stepping notes go to
+  stderr, unbuffered, while the printed figures sit in stdout's buffer, so a note can land inside a printed line. Where
+  it lands depends on where the buffer fills, so any run with a note on stderr could meet it; this was the first.
+- Fix: tools/model_bench.py writes stderr to a file of its own (LOG.err) and reads both for errors, figures from stdout
+  alone.
+- Run: `signoff sim signoff/reudsm.toml mod --corner ss_hot,ff_cold`; the same int2_noise deck again with the two
+  streams apart (the notes all in stderr).
