@@ -172,33 +172,33 @@ C {lab_pin.sym} 1300 840 0 1 {name=l116 lab=vcm}
 C {lab_pin.sym} 1340 870 0 1 {name=l117 lab=sb2}
 C {lab_pin.sym} 1340 840 0 1 {name=l118 lab=vss}
 T {MCB2 24u/1u: CMFB pair B, reference side (vcm)} 1360 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 1760 1700 0 0 {name=RCA1 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 1760 1700 0 0 {name=RCA1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1760 1670 0 1 {name=lRCA1a lab=sa1}
 C {lab_pin.sym} 1760 1730 0 1 {name=lRCA1b lab=sam1}
-C {sg13g2_pr/rppd.sym} 1920 1700 0 0 {name=RCA2 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 1920 1700 0 0 {name=RCA2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1920 1670 0 1 {name=lRCA2a lab=sam1}
 C {lab_pin.sym} 1920 1730 0 1 {name=lRCA2b lab=sam2}
-C {sg13g2_pr/rppd.sym} 2080 1700 0 0 {name=RCA3 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2080 1700 0 0 {name=RCA3 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2080 1670 0 1 {name=lRCA3a lab=sam2}
 C {lab_pin.sym} 2080 1730 0 1 {name=lRCA3b lab=sam3}
-C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RCA4 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2240 1700 0 0 {name=RCA4 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2240 1670 0 1 {name=lRCA4a lab=sam3}
 C {lab_pin.sym} 2240 1730 0 1 {name=lRCA4b lab=sa2}
-T {RCA1-4 4x rppd 0.5u/26.2u, 54 k: twice ota1 at half its current (the same drop); with CRA a lead pair under the CM crossover; rppd so the zero holds over corners (review G1)} 1780 1755 0 0 0.12 0.12 {}
+T {RCA1-4 4x rppd 0.5u/30u, 62 k: with CRA a lead pair under the CM crossover; above ota1's drop (54 k) for more lead and less CMFB gain below it: CM margin 52.0 deg at ff 1.08 V 110 C (49.9 at 54 k), reset recovery better damped; linear range 5 uA x 62 k = 0.31 V for 0.25 V of swing; rppd so the zero holds over corners (design review, G1, H3)} 1780 1755 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 840 0 0 {name=CRA model=cap_cmim w=8u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 810 0 1 {name=l121 lab=sa1}
 C {lab_pin.sym} 1920 870 0 1 {name=l122 lab=sa2}
-T {CRA 8u x 16u, 0.19 pF: bypasses RCA above about 15 MHz: phase lead at the CM crossover} 1940 875 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 2400 1700 0 0 {name=RCB1 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+T {CRA 8u x 16u, 0.19 pF: bypasses RCA above about 13 MHz: phase lead at the CM crossover} 1940 875 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 2400 1700 0 0 {name=RCB1 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2400 1670 0 1 {name=lRCB1a lab=sb1}
 C {lab_pin.sym} 2400 1730 0 1 {name=lRCB1b lab=sbm1}
-C {sg13g2_pr/rppd.sym} 2560 1700 0 0 {name=RCB2 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2560 1700 0 0 {name=RCB2 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2560 1670 0 1 {name=lRCB2a lab=sbm1}
 C {lab_pin.sym} 2560 1730 0 1 {name=lRCB2b lab=sbm2}
-C {sg13g2_pr/rppd.sym} 2720 1700 0 0 {name=RCB3 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2720 1700 0 0 {name=RCB3 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2720 1670 0 1 {name=lRCB3a lab=sbm2}
 C {lab_pin.sym} 2720 1730 0 1 {name=lRCB3b lab=sbm3}
-C {sg13g2_pr/rppd.sym} 2880 1700 0 0 {name=RCB4 w=0.5u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1} 
+C {sg13g2_pr/rppd.sym} 2880 1700 0 0 {name=RCB4 w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2880 1670 0 1 {name=lRCB4a lab=sbm3}
 C {lab_pin.sym} 2880 1730 0 1 {name=lRCB4b lab=sb2}
 T {RCB1-4: match RCA1-4} 2420 1755 0 0 0.12 0.12 {}
@@ -215,7 +215,7 @@ T {MTA1 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.1
 C {sg13g2_pr/rppd.sym} 160 1120 0 0 {name=RTA1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 160 1090 0 1 {name=l131 lab=rsa1}
 C {lab_pin.sym} 160 1150 0 1 {name=l132 lab=vss}
-T {RTA1 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 180 1155 0 0 0.12 0.12 {}
+T {RTA1 0.5u/19u: tail degeneration 10 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 180 1155 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1120 0 0 {name=MTA2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1090 0 1 {name=l133 lab=sa2}
 C {lab_pin.sym} 860 1120 0 1 {name=l134 lab=vbn}
@@ -225,7 +225,7 @@ T {MTA2 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.1
 C {sg13g2_pr/rppd.sym} 1040 1120 0 0 {name=RTA2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1040 1090 0 1 {name=l137 lab=rsa2}
 C {lab_pin.sym} 1040 1150 0 1 {name=l138 lab=vss}
-T {RTA2 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 1060 1155 0 0 0.12 0.12 {}
+T {RTA2 0.5u/19u: tail degeneration 10 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 1060 1155 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1120 0 0 {name=MTB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1090 0 1 {name=l139 lab=sb1}
 C {lab_pin.sym} 1740 1120 0 1 {name=l140 lab=vbn}
@@ -235,7 +235,7 @@ T {MTB1 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.1
 C {sg13g2_pr/rppd.sym} 1920 1120 0 0 {name=RTB1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 1920 1090 0 1 {name=l143 lab=rsb1}
 C {lab_pin.sym} 1920 1150 0 1 {name=l144 lab=vss}
-T {RTB1 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 1940 1155 0 0 0.12 0.12 {}
+T {RTB1 0.5u/19u: tail degeneration 10 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 1940 1155 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 1120 0 0 {name=MTB2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 1090 0 1 {name=l145 lab=sb2}
 C {lab_pin.sym} 2620 1120 0 1 {name=l146 lab=vbn}
@@ -245,7 +245,7 @@ T {MTB2 2u/2u: CMFB tail, 5 uA (half of MB3), L = 2u, 2.5 uA/um (Vdsat about 0.1
 C {sg13g2_pr/rppd.sym} 2800 1120 0 0 {name=RTB2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1} 
 C {lab_pin.sym} 2800 1090 0 1 {name=l149 lab=rsb2}
 C {lab_pin.sym} 2800 1150 0 1 {name=l150 lab=vss}
-T {RTB2 0.5u/19u: tail degeneration 5 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 2820 1155 0 0 0.12 0.12 {}
+T {RTB2 0.5u/19u: tail degeneration 10 k, 50 mV: output resistance x1.7, so the tail follows its Vds (0.2-0.4 V over corners) less} 2820 1155 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MX l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l151 lab=x}
 C {lab_pin.sym} -20 1400 0 1 {name=l152 lab=x}

@@ -1,25 +1,6 @@
-# ota1 and ota2 layout: the integrators' OTAs drawn with the kit's Magic device generators (sg13g2::*).
+# ota1, ota2: the integrators' OTAs drawn with the kit's Magic device generators
 # Run: OTA=ota1|ota2 OTA_GDS=out.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota1.tcl
-# Writes $env(OTA_GDS) (default build/layout/$OTA_magic.gds); layout/fixres.py then adds the resistor marker layers.
-# ota2 is the same drawing at its own sizes (cells/ota2.sch): every width halved, lengths kept, its own R and C.
-#
-# Floorplan: rows of devices in pairs around a routing channel, right-aligned to the risers. A row "up" has its gates on
-# top and the channel above; a row "dn" is flipped. Each device's drains and sources are strapped on Metal3 across its
-# fingers; its gate strip (Metal2) and its straps (Metal4) drop straight into the channel, where every net has one
-# Metal3 track. A net in several channels, or on a capacitor, has one Metal4 riser in the right margin. The
-# capacitors (MIM, Metal5 / TopMetal1) stand in their own column right of the risers, over bare substrate, and reach
-# the risers by tabs.
-# Channels, bottom to top: K2 CMFB pairs; K3 their tails, MYM, the CMFB's resistors (RT, RC and RG chains) and the
-# mirror MX/MY; K1 second stages and first-stage loads; K4 input pair; K5 output sources. The CMFB's nets (x, y, gy,
-# sa*, sb*, vcmfb, vbn) stay in K2/K3 and on risers of their own, apart from the outputs: the vss riser stands between
-# the signal risers and theirs, their tracks and risers keep 1.2 um from other nets but the other plate of their own
-# capacitor (0.7 um between other groups), and the CMFB capacitors sit beside K2/K3, over no wiring. The RG chain
-# ends next to MX/MY, so gy stays short.
-#
-# Matching: input pair as 2 x 10 units in a 2-D common centroid (ABBAABBAAB over BAABBAABBA) with dummies at the ends;
-# first-stage loads M3A/M3B interdigitated finger by finger (ABBAABBAABBAAB) with dummies; second stages side by side
-# in the same orientation; CMFB pairs each ABBAABBAABBA; output sources M7A/M7B in 10-finger units crossed over two
-# rows (ABBA over BAAB); Miller capacitors alike, stacked with the same tabs; CMFB mirror MX/MY as XYYXXYYX.
+# Floorplan and matching: the datasheet, "Layout of ota1 and ota2". layout/fixres.py adds the resistor marker layers.
 
 set OTA [expr {[info exists env(OTA)] ? $env(OTA) : "ota1"}]
 set OUT [expr {[info exists env(OTA_GDS)] ? $env(OTA_GDS) : "build/layout/${OTA}_magic.gds"}]
@@ -42,7 +23,7 @@ set SIZES [dict create ota1 {
     MC  {24 1 12}     MT  {2 2 1}       MN  {8.75 0.7 7}
     MX  {16 0.5 8}    MYM {16 0.5 8}    MB3 {4 2 2}       MU  {1.25 0.3 1} ML {0.5 1 1}
     MB1 {10 0.5 4}    MB4 {5 0.5 2}     M5R {10 0.5 4}
-    RZ  {0.5 5.25}    RT  {0.5 19}      RB3 {0.5 9.5}     RC  {0.5 26.2}   RG {0.5 14.25}
+    RZ  {0.5 5.25}    RT  {0.5 19}      RB3 {0.5 9.5}     RC  {0.5 30}     RG {0.5 14.25}
     CC  {11.5 23}     CR  {8 16}        CG  {9 45}
 }]
 set SZ [dict get $SIZES $OTA]

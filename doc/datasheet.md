@@ -567,7 +567,7 @@ and coupled 13 fF from outn into sb1); the series rppd units of RC and RG are me
 channel, the RG chain ends next to MX/MY (gy 33 fF of wire, 46 before); CMFB tracks and risers keep 1.2 um from other
 nets, and a vss riser stands between the signal risers and the CMFB's. The largest couplings left on the CMFB nets are
 x-y 14.1 fF and sa1-x 8.2 fF (18.7 before); d2-outn, vcmfb-outn and gy-z2 are below 1 fF (19.4, 13.6, 10.4 before).
-Substrate and well ties run along every row. ota2 has ota1's finger counts and lengths at half the widths, with its own
+Channels, bottom to top: K2 the CMFB pairs; K3 their tails, MYM, the CMFB's resistor chains and MX/MY; K1 the second stages and first-stage loads; K4 the input pair; K5 the output sources; each device's drains and sources are strapped on Metal3 across its fingers, its gate strip (Metal2) and straps (Metal4) drop straight into its channel, and a net in several channels or on a capacitor has one Metal4 riser in the right margin. Substrate and well ties run along every row. ota2 has ota1's finger counts and lengths at half the widths, with its own
 resistor and capacitor sizes.
 
 Area (bounding box, signoff's area_um2): ota1 107.1 x 135.0 = 14 468 um^2 (8647 before the redraw: the capacitor

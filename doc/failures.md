@@ -612,10 +612,29 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   50; 51.8 deg at ff_hot, the lowest of the five corners.
 - Cause: ota2's RG was cut from 40 to 30 k (tau 18 ns) so that its CM loop recovers from power-up and reset at ss_cold
   (ocm2 43.5 mV at tau 24 ns, drawn); the lower PI corner's phase at the crossover is what the crossing loses.
-- Not mended in the release landing: a larger CG with the same tau (0.73 pF with 25 k: 52.1 deg at ff_hot) kept ocm2 at
-  18-20 mV on the two worst samples, but was not carried through the layout and the 20-sample runs before it landed.
-  The crossing is judged by `make corners`, not by CI; the row holds at the five corners.
+- Not mended in the release landing; mended after it by RCA and RCB (the next note).
 - Run: `signoff sim signoff/crossings/reudsm_x.toml int1_ac int2_ac --corner ss_cold_1v32,ff_hot_1v08,ff_cold_1v08,ss_cold_pbcs,ff_hot_pwcs`.
+
+## ota2 extracted: CM margin at the crossing ff_hot_1v08, mended by RCA and RCB
+- Symptom: int2_ac cm_pm_deg 49.92 deg on the extracted ota2 at the crossing ff_hot_1v08 (ff, 1.08 V, 110 C, bcs),
+  against at least 50 (row ota2_cm_pm; design review, H3); 51.76 at ff_hot.
+- Cause: the CM loop's phase peaks near its crossover (about 30 MHz), between the PI zero of RG with CG below it and the
+  poles at y, vcmfb and the outputs above. RG's cut to 30 k for ocm2's recovery from reset at ss_cold moved that zero up
+  and left the peak at 50 deg at ff, 1.08 V, 110 C. A larger CG at the same tau gains little (0.73 pF with 25 k: 50.29
+  deg; 0.91 pF with 20 k: 49.89); a longer tau gains but slows the recovery (CG 9.9 x 45 um: 52.06 deg with ocm2 32.2 mV
+  worst of 20 at ss_cold; 10.8 x 45 um: 54.00 deg with a nominal first read of 29.7 mV, 5.1 before); CRA 8 x 14 or
+  8 x 18 um: 49.29 or 49.88 deg.
+- Fix: RCA and RCB raised from 54 to 62 k (4 x rppd 0.5/30 um): the RCA-CRA lead pair widens with 1 + gm RCA/2 and the
+  CMFB's gain below the crossover falls, which damps the ring after reset. cm_pm_deg 51.97 deg at ff_hot_1v08 and 53.64
+  at ff_hot; every corner and crossing rises 1.0-2.1 deg; pm_deg holds at 81.2-98.7. ocm2 worst of 20 samples: 14.7
+  (tt), 27.8 (ss_cold; 34.9 before), 22.4 (ss_hot), 13.2 (ff_cold), 16.2 (ff_hot) mV on the cm deck of the release
+  landing. The drawn area is unchanged (12 781 um^2). Tried and not kept: RC 32 um (66 k), 52.86 deg but ocm2 34.8 mV at
+  ss_cold; RC 34 um, 53.63 deg with a nominal 16.7 mV; CG 9.45-9.9 x 45 um with RC 30 um, 53.1-54.2 deg with nominal
+  17.0-23.9 mV.
+- Runs: `signoff sim signoff/reudsm.toml int2_ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim
+  signoff/crossings/reudsm_x.toml int2_ac --corner ss_cold_1v32,ff_hot_1v08,ff_cold_1v08,ss_cold_pbcs,ff_hot_pwcs`,
+  extracted, before and after; `signoff sim signoff/reudsm.toml cm --corner C --samples 20` at the five corners;
+  `signoff run signoff/ota2.toml` (SIGNOFF PASS, the Miller-capacitor fault caught at 10.4-18.0 deg).
 
 ## mod: x2 of the model against the transistors at the slow corners
 - Symptom: the project's row states_x2 (rms of the driven model's x2 against the transistors' over the 256 clocks of
