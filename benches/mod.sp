@@ -11,8 +11,8 @@ rin vins vinn 100
 .save v(xmod.xi1.sump) v(xmod.xi1.sumn) v(xmod.xi2.sump) v(xmod.xi2.sumn)
 .save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vinp) v(vinn)
 
-* Tolerances and solver: see the datasheet, Benches (trtol 20-40, trap and KLU each stopped or flipped runs)
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+* Tolerances and solver: see the datasheet, Benches (looser ones stopped or flipped runs)
+.option reltol=1e-3 abstol=1e-10 vntol=1e-6
 .options trtol=10
 
 * Sample every 40 ns from the release (290 ns): sample k is the middle of phase 2 of counted clock k-1

@@ -12,7 +12,7 @@ rin vins vinn 100
 .save v(dout) v(vdd) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(vinp) v(vinn)
 
 * Tolerances and solver as in mod
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3 abstol=1e-10 vntol=1e-6
 .options trtol=10
 
 * Sample every 40 ns from the release (290 ns), mid phase 2; samples 33..288 are the 256 clocks after the step

@@ -747,14 +747,16 @@ benches/mod_drive.inc drives every whole-modulator deck: supply and both referen
 `iref` from a 10 MOhm source, a 25 MHz clock with 100 ps edges through 50 ohm (phase 1 from 100 ns + 40k ns), reset high
 through four clocks and released at 290 ns in phase 2, `dout` loaded by 10 fF. The input, u of full scale (+0.25 for
 the rows), is ramped with the supply and fed through 100 ohm a side. One transient to 10 540 ns with 1 ns largest step,
-reltol 1e-3, abstol 1e-10, vntol 1e-5, trtol 10, gear, ngspice's own sparse solver. Figures: `density` (share of +1
+reltol 1e-3, abstol 1e-10, vntol 1e-6 (ngspice's default), trtol 10, gear, ngspice's own sparse solver. Figures: `density` (share of +1
 among the 256 decisions sampled in the middle of each counted clock's phase 2), `power_mw` (average over the 256
 counted clocks of the power from the supply, each reference, counted by its magnitude, and the bias current),
 `sum_cm_err_mv` (largest distance from 300 mV of either integrator's summing-node common mode one clock after release
 and at the last clock). The deck writes the input, both states and `dout` at every time point for the model bench,
 which reads clock k's input and states 19.3 ns after its clk edge (300 + 40k ns, the end of its phase 1, where both
 integrators hold) and its decision 30 ns after. Why these tolerances: the density is a count, robust to reltol 1e-3
-(0.6 mV at the integrator outputs against 150 mV steps); a 2 ns largest step stopped ff_cold at a clock edge; trtol 15,
+(0.6 mV at the integrator outputs against 150 mV steps); a 2 ns largest step stopped ff_cold at a clock edge, and
+vntol 1e-5 stopped ff_hot at 941 ns once ota2's RCA and RCB had grown (Design failures, "mod: timestep too small at
+ff_hot with vntol 1e-5"); trtol 15,
 trapezoidal integration and chgtol 1e-13 each changed decisions, trtol 20-40 stopped ss_cold, and KLU stopped about one
 run in ten at a clock edge (Design failures, "mod: speed-ups that changed the decisions", "mod: KLU stopped about one run
 in ten"). Run by the command bench `mod` (tools/model_bench.py mod), which fits the model first (below), runs this deck

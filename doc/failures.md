@@ -667,3 +667,17 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   alone.
 - Run: `signoff sim signoff/reudsm.toml mod --corner ss_hot,ff_cold`; the same int2_noise deck again with the two
   streams apart (the notes all in stderr).
+
+## mod: timestep too small at ff_hot with vntol 1e-5
+- Symptom: in the first CI rehearsal after ota2's RCA and RCB went to 62 k, `mod` stopped at ff_hot: "Timestep too
+  small; time = 9.41341e-07, timestep = 1.25e-21: trouble with node vrefp", 16 clocks after release; the other four
+  corners ran.
+- Cause: a numerical trap of the transient at that point of the trajectory, not the circuit: the same deck cut at
+  1100 ns runs through with any of four tighter settings (largest step 0.5 ns, trtol 7, abstol 1e-11, vntol 1e-6) and
+  with a looser one (abstol 1e-9); itl4 = 50 and gmin = 1e-11 stop at the same instant. Which device's step the
+  solver could not pass was not traced further.
+- Fix: mod and mod_over at ngspice's default vntol, 1e-6 (reltol 1e-3, abstol 1e-10, trtol 10 kept). Not kept:
+  abstol 1e-9 (ran all five corners but moved the states by up to 1.1e-3 of full scale at tt against the tighter run,
+  and changed 72 of 256 decisions at ss_cold with the same count).
+- Runs: the CI rehearsal of commit c766d78 (`mod` at ff_hot); its ff_hot deck cut at 1100 ns with each setting; whole
+  runs of mod at the five corners with vntol 1e-6, then `mod` in CI.
