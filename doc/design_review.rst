@@ -3,8 +3,8 @@ reudsm: the project's review table
 
 Each finding of the design reviews of reudsm, with the run in this project that shows it handled, or marked open with
 its reason: the review of the plan (findings R1-R7), the second review of the plan (cases 1-3), the review of the
-first circuit (findings F1-F4), the review of the second landing (G1-G7) and the review of the monitor-mode plan
-(A1-A5). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
+first circuit (findings F1-F4), the review of the second landing (G1-G7), the review of the monitor-mode plan
+(A1-A5), the review of the release landing (H1-H6) and the review of reudsm3 (B1-B5). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
 ``signoff run`` of ``make test``; each figure names the run that made it and whether it comes from the schematic or the
 extracted layout of ota1.
 

@@ -681,3 +681,17 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   and changed 72 of 256 decisions at ss_cold with the same count).
 - Runs: the CI rehearsal of commit c766d78 (`mod` at ff_hot); its ff_hot deck cut at 1100 ns with each setting; whole
   runs of mod at the five corners with vntol 1e-6, then `mod` in CI.
+
+## cm: common mode read while the OTAs were still starting up
+- Symptom: with the references, bias currents and input ramped with the supply (a defined start; design review, H6),
+  ocm1 53-68 mV and ocm2 79-383 mV at ss_cold, ocm1 50-61 and ocm2 46-72 mV at ss_hot (limit 40), all 40 samples, all
+  at the first read, 29 ns after reset.
+- Cause: after a 10 ns supply ramp both OTAs' output common mode rings (ota2's from 66 to 861 mV at ss_cold) and comes
+  within 5 mV of its final value only about 170 ns after the ramp. The bench released reset 60 ns after the ramp; its
+  earlier start (references up over a dead supply, the operating point from ngspice's transient fallback) hid this.
+- Fix: reset held to 190 ns, the clocks, input and reads moved with it (the modulator's own reset also ends about 190
+  ns after its ramp); int1_step likewise released at 190 ns. cm at reltol 1e-3 (no figure of 100 samples moves by more
+  than 0.41 mV against 1e-4): 10.5 CPU-s a sample (median) against 21.9. ocm2's worst is now 32.64 mV at ss_cold
+  (27.75 from the old start), ocm1's 26.46 mV.
+- Run: `signoff sim signoff/reudsm.toml cm --corner ss_cold,ss_hot --samples 20` on commit c766d78, the deck with the
+  ramp and the 70 ns release; then all five corners with the 190 ns release.
