@@ -206,7 +206,7 @@ simulated from their extracted layouts in every bench that holds them.
      - the agreement row cannot tell a fitted model from the ideal loop
      - handled: ``mod`` drives the model with the transistors' own input and decisions over the same 256 clocks and
        compares x1 and x2 clock by clock; the project's rows ``states_x1`` and ``states_x2`` (rms at most 1 % of full
-       scale, every corner): x1 0.03-0.12 % met at every corner; x2 0.36-0.44 % at tt and the fast corners, 1.061 % at ss_cold and 1.084 % at ss_hot: unmet, on the pending list (Design failures, "mod: x2 of the model against the transistors at the slow corners"). The first cut read x2 1.15 % at ss_cold: the fits had an ideal bias and VCM,
+       scale, every corner): x1 0.03-0.12 % met at every corner; x2 0.36-0.44 % at tt and the fast corners, 1.061 % at ss_cold and 1.084 % at ss_hot in that run: unmet then; the cause was the comparison, mended after the release landing (H1). The first cut read x2 1.15 % at ss_cold: the fits had an ideal bias and VCM,
        the modulator draws 60 uA through the references (Design failures)
      - ``mod`` at every corner (CI)
    * - G6
@@ -221,6 +221,72 @@ simulated from their extracted layouts in every bench that holds them.
      - fixed: the fit decks (fit_loop, fit_swing, fit_quant) are clocked through the clkgen cell from a 25 MHz source,
        with the modulator's loads and bias cell, so the phase widths are clkgen's own at each corner
      - ``mod`` and ``model`` (CI): the fitted parameters by corner in the datasheet
+
+Review of the release landing (H1-H6)
+-------------------------------------
+
+Figures in this section are from the CI run of commit 32effe5 (``make test`` 1748 s of wall time, 153.1 CPU-minutes, 8 cores, nothing else running) unless a row names another run; ota1 and ota2 are
+simulated from their extracted layouts in every bench that holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 30
+
+   * - #
+     - finding, in short
+     - state
+     - shown by
+   * - H1
+     - states_x2's cause was the comparison: a fit that began in the bench's start-up, and a driven model started from
+       zero states
+     - fixed: fit_loop is fitted from clock 9 (its record cut to 41 clocks), each loop fit prints its rms residual
+       (project rows ``fit1_residual``, ``fit2_residual``, at most 1e-4 of full scale), and the driven model starts
+       from the transistors' states at the first counted clock (the model's ``x1_0``, ``x2_0``). CI: states_x1 0.002-0.040 %, states_x2 0.026-0.46 % (ff_cold the worst; 1.061 and 1.084 % at ss_cold and
+       ss_hot before), fit residuals 4e-6 to 2.5e-5 of full scale, every fitted pole inside the unit circle (p2
+       0.9997-0.9998); agree 0-0.78 %; sndr 58.17 / 56.62 dB at ss_cold / ss_hot (Design
+       failures, "mod: x2 of the model against the transistors at the slow corners")
+     - ``mod`` at every corner (CI)
+   * - H2
+     - CI's cost: 166 CPU-minutes, about 85 minutes on 2 cores
+     - open: 153.1 CPU-minutes against the 90 budgeted. The lock's SNDR rows read ``mod`` (the ``model`` bench left
+       CI; ``make sndr`` keeps it); the Cg fault moved to the short ``loopfit`` bench at typical (row ``resonator_g``,
+       2.3 minutes a run); fit_loop from clock 9 and cut to 41 clocks, fit_quant coarse then fine (fits 5.6-6.1
+       minutes a corner in CI, about 7.5 before); ``cm`` at reltol 1e-3 with a defined start, 20.0 minutes for 100
+       runs (35 before; no figure moved by more than 0.41 mV at the tolerance alone). ``mod``'s transistor run costs
+       13.7-14.4 minutes a corner in CI: ngspice's default vntol (1e-6) was needed after ff_hot stopped at 941 ns with
+       1e-5 (Design failures, "mod: timestep too small at ff_hot with vntol 1e-5"), about 25 % more than before; the
+       settings tried to cut it each changed decisions. ``mod`` is 99 of the 153 minutes
+     - CI's own ``times`` and the time by bench that CI prints (tools/bench_times.py)
+   * - H3
+     - ota2's CM margin at the crossing ff_hot_1v08, 49.92 deg
+     - fixed: RCA and RCB 62 k (rppd 0.5/30 um units, 54 k before); cm_pm_deg 51.97 deg at ff_hot_1v08, every corner
+       and crossing 1.0-2.1 deg higher, pm_deg 81.2-98.7 deg; ocm2 held (Design failures, "ota2 extracted: CM margin at
+       the crossing ff_hot_1v08, mended by RCA and RCB"). CI: ota2_cm_pm 53.64-78.6 deg at the five corners, ocm2 32.64 mV worst of 20 samples
+       (ss_cold)
+     - ``signoff sim signoff/crossings/reudsm_x.toml int2_ac`` at the five crossings; ``int2_ac`` and ``cm`` (CI)
+   * - H4
+     - bootsw_vmax is out of reach for any switch
+     - stated: the pending row says that the row is out of reach, with the kit inverter's figures (1.3380 V across its
+       NMOS, 1.3327 V across its PMOS at ff, 0 C, 1.32 V) and the four attempts; bootsw's best figure, 1.3276-1.3285 V
+       at the fast corners, is below the inverter's
+     - signoff/pending; ``track`` (CI)
+   * - H5
+     - the files did not read as the team's
+     - fixed: every source file opens with a title of a few words and short labels over its steps; the benches'
+       methods are in the datasheet's section "Benches"; no document mentions an issue (int1_noise.sp 53 -> 3 comment
+       lines before its first statement, int2_noise.sp 45 -> 3, integ1 26 -> 4, integ2 27 -> 5, int1_ac 23 -> 4,
+       int2_ac 24 -> 4, the model 23 -> 4, the layout script 21 -> 3)
+     - reading the tree
+   * - H6
+     - ``cm``, ``int1_step`` and ``track`` started from ngspice's transient operating point
+     - fixed: ``cm`` and ``int1_step`` ramp the supply, references, bias currents and input together from 0, and hold
+       reset until the OTAs' common mode has settled (190 ns: with the old 70 ns release and a defined start, ocm1
+       and ocm2 read 50-383 mV at the slow corners, Design failures, "cm: common mode read while the OTAs were still
+       starting up"); ``track`` opens in phase 2 with every plate on a source. No run of the three starts from the
+       transient fallback now. Figures moved within their limits: ocm2's worst 27.75 -> 32.64 mV (ss_cold), ocm1's
+       24.45 -> 26.46 mV, settle_ns 10.82 -> 10.64 ns (ss_hot), harm_db 118.4 -> 116.0 dB (ss_cold), bootsw_vmax
+       unchanged
+     - ``cm``, ``int1_step`` and ``track`` at every corner (CI)
 
 Review of the monitor-mode plan (A1-A5)
 ---------------------------------------
@@ -249,3 +315,32 @@ The monitor mode (architecture, section 8) is not built yet; each finding stays 
    * - A5
      - ``valid`` must restart on a change of ratio
      - open: the decimator has one ratio (32) today; the start-up rule of G4 is in place
+
+Review of reudsm3 (B1-B5)
+-------------------------
+
+reudsm3 (architecture, section 9) is not built yet; each finding stays open until the landing that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - finding, in short
+     - state
+   * - B1
+     - at +/-0.75 of full scale the states leave the OTAs' linear range with a1 = 1/7
+     - open: the plan's a1 = 0.1 and rescaled x2 are not built
+   * - B2
+     - ota2 has no CM margin for integ2's load in reudsm3
+     - open: integ2 of reudsm3 is not built; ota2's CM margin in reudsm was raised by RCA and RCB (H3), not for this load
+   * - B3
+     - three CI corners leave out where reudsm3's speed rows and clock widths bind
+     - open: reudsm3's configuration and its ``make corners`` runs are not built
+   * - B4
+     - the sinc4's 33-bit registers wrap at ratio 256
+     - open: the sinc4 decimator is not built
+   * - B5
+     - the CPU budget of reudsm3
+     - open: reudsm3 is not built; reudsm's own cost is in H2
+

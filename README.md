@@ -47,47 +47,67 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the CI run of commit 075ec41 (`bash .ci/run` on a fresh clone with an empty HOME, 2026-12-26,
-8 cores: `make test` 3630 s of wall time, 336.2 CPU-minutes, over the 170 budgeted: see "Open items"). That run ended
-SIGNOFF PASS for ota1 and ota2 and SIGNOFF FAIL for reudsm on one row, states_x2, which the next commit (c13582a,
-pending list and notes only) lists as unmet with its figures; no fresh-clone run of that commit was completed in the
-session. ota1 and ota2 are simulated from their extracted layouts in every bench that holds them ("extracted" below);
-the other blocks from their schematics. The worst corner is shown (the worst mismatch sample where the row has
+Each figure is from the CI run of commit 32effe5 (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
+copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1748 s of wall time, 153.1
+CPU-minutes). That run ended SIGNOFF PASS for ota1 and ota2 and SIGNOFF OPEN for reudsm (34 of 35 rows met; the open
+one, bootsw_vmax, on the pending list as out of reach; every planted fault caught). The commits after it change
+documents only. ota1 and ota2 are simulated from their extracted layouts in every bench that holds them ("extracted"
+below); the other blocks from their schematics. The worst corner is shown (the worst mismatch sample where the row has
 samples). The full table by corner is in the datasheet, section "Figures by corner".
 
 | row | limit | worst | where | view | state |
 |---|---|---|---|---|---|
 | bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.625 (160/256) | tt | ota1, ota2 extracted | met |
 | bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256); 0.625 at the other four | ss_cold | ota1, ota2 extracted | met |
-| modulator power | <= 3.2 mW | 1.333 mW | tt | ota1, ota2 extracted | met |
+| modulator power | <= 3.2 mW | 1.334 mW | tt | ota1, ota2 extracted | met |
 | ota1 DC gain in its integrator | >= 60 dB | 65.0 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
 | ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 141.7 MHz | ss_hot | extracted | met, stretch met |
-| integ1 settles to 0.4 % | <= 18 ns | 10.8 ns | ss_hot | extracted | met |
+| integ1 settles to 0.4 % | <= 18 ns | 10.64 ns | ss_hot | extracted | met |
 | ota1 loop phase margin | >= 60 deg | 77.9 deg | ff_hot | extracted | met |
-| ota1 CMFB phase margin | >= 50 deg | 62.4 deg | ff_hot | extracted | met (39.4 at the last landing; 60.0 at the worst crossing) |
-| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 81.2 / 51.8 deg | ff_hot | extracted | met (ota2_pm_extracted in signoff/ota2.toml too) |
+| ota1 CMFB phase margin | >= 50 deg | 62.4 deg | ff_hot | extracted | met (60.0 at the worst crossing) |
+| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 81.2 / 53.6 deg | ff_hot | extracted | met (52.0 at the crossing ff_hot_1v08, 49.9 before RCA/RCB 62 k; ota2_pm_extracted in signoff/ota2.toml too) |
 | quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 24.4 mV | ss_cold | extracted | met |
-| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 34.9 mV | ss_cold | extracted | met |
-| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 57.41 dB (57.44 at ss_hot; ideal loop 56.52) | ss_cold | model | met, stretch missed (above the ideal loop) |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 26.5 mV | ss_cold | extracted | met |
+| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 32.6 mV | ss_cold | extracted | met |
+| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 56.62 dB (58.17 at ss_cold; ideal loop 56.52) | ss_hot | model, fitted in the same run as the transistors | met, stretch missed (above the ideal loop) |
 | model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count); 0 at the other four | ss_cold | model, transistors | met |
-| model's x1 / x2 against the transistors', driven, rms (project rows, G5) | <= 1 % / <= 1 % | 0.118 % / 1.084 % | ss_hot | model, transistors | x1 met; **x2 unmet** at ss_cold (1.061) and ss_hot, pending |
-| decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met (valid from the first whole window, G4) |
+| model's x1 / x2 against the transistors', driven, rms (project rows, G5, H1) | <= 1 % / <= 1 % | 0.040 % / 0.46 % | ff_cold | model, transistors | met (1.06-1.08 % at the slow corners before H1) |
+| loop fits' rms residual, x1 / x2 (project rows, H1) | <= 1e-4 of full scale | 1.3e-5 / 2.5e-5 | ff_hot | transistors | met |
+| resonator coefficient g fitted (project row, tt) | 0.00576-0.00704 | 0.006404 | tt | transistors | met (the planted Cg fault reads it reversed) |
+| decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met |
 | decimator routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 24.39 / 0.458 ns slow, 27.55 / 0.067 ns fast | slow, fast | routed block | met |
 | ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.0 dB / 81.2 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 118.4 dB | ss_cold | schematic | met |
-| largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3285 V | ff_hot | schematic | **unmet**, pending (1.3276 at ff_cold; 1.16-1.21 V at tt and ss) |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 116.0 dB | ss_cold | schematic | met |
+| largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3285 V | ff_hot | schematic | **unmet, out of reach by analysis** (a kit inverter with the same edge puts 1.338 V across its own devices), pending |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
 | summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 16.6 mV | ff_hot | extracted | met |
-| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 14.8 mV | ff_hot | extracted | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 17.6 mV | ff_hot | extracted | met |
 
 Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um, in its
 schematic and its layout's size table (row ota2_pm_extracted fails, signoff/ota2.toml); Cg's cross-coupling reversed in
-integ1 (the model's fitted g changes sign and sndr fails); the decimator's positive saturation bound written as +32768
-(decim_bench fails); and in ota1's layout the cascode M4B's source strapped to c1 in place of c2 (LVS fails). Area:
-ota1 14 468 um^2 and ota2 12 781 um^2 drawn, the whole modulator about 43 500 um^2 (the rest estimated from device
-footprints, `make area`).
+integ1 (the loop fit's g reads -0.0064 and the row resonator_g fails, on the short `loopfit` bench at typical); the
+decimator's positive saturation bound written as +32768 (decim_bench fails); and in ota1's layout the cascode M4B's
+source strapped to c1 in place of c2 (LVS fails). Area: ota1 14 468 um^2 and ota2 12 781 um^2 drawn, the whole modulator
+about 43 400 um^2 (the rest estimated from device footprints, `make area`).
+
+CPU of that run, by bench (the span of each run folder's writes, one ngspice thread a run, as CI prints it with
+tools/bench_times.py; the sum, 151.5 minutes, agrees with CI's `times`, 153.1 CPU-minutes):
+
+| configuration | bench | runs | minutes |
+|---|---|---|---|
+| reudsm | mod (fits 5.6-6.1 min and the transistor run 13.7-14.4 min a corner) | 5 | 99.3 |
+| reudsm | cm (20 mismatch samples at each corner) | 100 | 20.0 |
+| reudsm | track | 5 | 5.9 |
+| reudsm | int1_step | 5 | 5.6 |
+| reudsm | quant | 5 | 3.2 |
+| reudsm | int2_ac | 5 | 2.3 |
+| reudsm | decim_flow | 1 | 2.3 |
+| reudsm | loopfit, and again under the Cg fault | 2 | 4.6 |
+| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 4.2 |
+| ota1 | int1_ac | 5 | 2.2 |
+| reudsm | int1_ac | 5 | 1.9 |
+| all | | 151 | 151.5 |
 
 ## Commands
 
@@ -139,21 +159,18 @@ with NumPy, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line i
 
 ## Open items
 
-signoff/pending lists every row that fails today, with its figure and reason; CI prints it. Two rows are open:
-- the largest voltage across a bootsw device (best 1.3276 V at ff_cold, 1.3285 V at ff_hot against 1.32 V), after four
-  recorded attempts; the remaining 5-8 mV are edge feedthrough that a plain kit inverter shows too (failure notes);
-- the driven model's x2 against the transistors' (states_x2): 1.061 % at ss_cold and 1.084 % at ss_hot against 1 %,
-  met at the other three corners; the x2 fit's residual is 20 times larger at the slow corners; cause not yet found.
+signoff/pending lists every row that fails today, with its figure and reason, and the parts not built yet; CI prints
+it. One row is open: the largest voltage across a bootsw device (1.3276 V at ff_cold, 1.3285 V at ff_hot against
+1.32 V), out of reach by analysis after four recorded attempts: a kit inverter driven by the same 150 ps edge at ff, 0 C,
+1.32 V puts 1.338 V across its own devices, so a limit equal to the largest supply leaves no room for the edge
+feedthrough of any switch. The monitor mode (architecture, section 8) and reudsm3 (section 9) are listed as not built.
 
-ota1's common-mode phase margin, open at the last landing (39.4 deg), is met on the redrawn layout (62.4 deg).
-
-Not on the pending list, and as important: `make test` took 336.2 CPU-minutes and 3630 s of wall time in the CI run of
-075ec41, against the 170 CPU-minutes budgeted; on a 2-core machine it would not finish inside CI's 120 minutes. The
-merged `mod` bench is one transistor run a corner, but its fits through clkgen (at reltol 1e-4 for the quantizer) and
-the transistor run with both OTAs extracted cost about twice the last landing's, and `cm` (100 runs) about 77
-CPU-minutes. This is finding H2 of the design review of the release landing. Known outside CI: ota2's CM margin misses
-by 0.08 deg at the crossing ff_hot_1v08 (`make corners`); the transistor run of the modulator stays at about 8.4 minutes
-a corner on an unloaded core against the 6 aimed at (nothing tried kept its decisions while cutting more than 4 %).
+Not on the pending list, and as important: `make test` took 153.1 CPU-minutes in the CI run of 32effe5 against the 90
+budgeted for reudsm (design review, H2); on a 2-core machine that is about 77 minutes, inside CI's 120 but with no room
+for the monitor mode or reudsm3. `mod` is two thirds of it: its transistor run, about 14 minutes a corner in CI, is one
+run a corner of the whole modulator as transistors, 83 % device evaluation; none of the solver settings tried kept its
+decisions while cutting it (datasheet, "What is not yet shown"). The fits were cut from about 7.5 to 6 minutes a corner
+and `cm` from about 35 to 20 CPU-minutes.
 
 ## Documents
 

@@ -1,8 +1,10 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run of commit 075ec41 (`bash .ci/run` on a fresh clone with an empty HOME,
-2026-12-26, 8 cores: `make test` 3630 s of wall time, 336.2 CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF FAIL on states_x2, which the next commit, c13582a, puts on the pending list with its figures): `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
+The figures by corner are from the CI run of commit 32effe5 (`bash .ci/run` on a fresh clone with an empty HOME and
+a read-only copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1748 s of wall time, 153.1
+CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF OPEN with bootsw_vmax the one open row, every
+fault caught); the commits after it change documents only: `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
 and ota2 are drawn (layout/ota1.tcl at each one's sizes), so every bench that holds them simulates their extracted
 netlists (capacitance only; Magic's netlist with its parallel fingers merged into m = N instances, the same devices);
 the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and
@@ -40,8 +42,8 @@ Printed by doc/tables.py (`make tables`) from the values of that run; a row with
 sample; a dash is a corner where the row is not judged. "ota1 extracted, the rest schematic": the bench held ota1 from
 its extracted layout (capacitance only) and every other block from its schematic; "model, fitted on ...": the model's
 figure with the parameters fitted from those netlists at that corner; the decimator's rows come from its RTL (Icarus)
-and its routed block (OpenROAD). The two failing rows are on the pending list (bootsw_vmax at ff_cold and ff_hot,
-states_x2 at ss_cold and ss_hot); ota1_cm_pm, open at the last landing, is met.
+and its routed block (OpenROAD). The one failing row, bootsw_vmax at ff_cold and ff_hot, is on the pending list as
+out of reach; states_x2, open at the release landing, is met.
 
 Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 
@@ -50,19 +52,19 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
 | ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
 | ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
-| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.598 | 10.32 | 10.82 | 6.788 | 6.318 |
+| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.528 | 10.26 | 10.64 | 6.758 | 6.258 |
 | ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 87.31 | 94.37 | 89.23 | 82.35 | 77.9 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 77.98 | 85.49 | 74.84 | 73.74 | 62.36 |
-| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 89.82 | 98.71 | 92.24 | 85.36 | 81.24 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 68.3 | 77.26 | 66.49 | 62.87 | 51.76 |
+| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 89.77 | 98.66 | 92.19 | 85.32 | 81.21 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 69.81 | 78.6 | 68.32 | 64.32 | 53.64 |
 | quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 12.38 (20 samples, worst) | 24.36 (20 samples, worst) | 17.84 (20 samples, worst) | 10.57 (20 samples, worst) | 12.44 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 13.19 (20 samples, worst) | 34.89 (20 samples, worst) | 22.87 (20 samples, worst) | 9.445 (20 samples, worst) | 16.48 (20 samples, worst) |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 15.75 (20 samples, worst) | 26.46 (20 samples, worst) | 19.14 (20 samples, worst) | 10.61 (20 samples, worst) | 8.854 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 17.23 (20 samples, worst) | 32.64 (20 samples, worst) | 26.01 (20 samples, worst) | 12.58 (20 samples, worst) | 15.31 (20 samples, worst) |
 | density_typ | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | - | - | - | - |
 | density | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
-| power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.333 | - | - | - | - |
-| sndr | model.sndr_db | >= 56 dB | model, fitted on ota1, ota2 extracted, the rest schematic | - | 57.41 | 57.44 | - | - |
-| sndr_stretch (stretch) | model.sndr_db | >= 62 dB | model, fitted on ota1, ota2 extracted, the rest schematic | - | 57.41 | 57.44 | - | - |
+| power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.334 | - | - | - | - |
+| sndr | mod.sndr_db | >= 56 dB | ota1, ota2 extracted, the rest schematic | - | 58.17 | 56.62 | - | - |
+| sndr_stretch (stretch) | mod.sndr_db | >= 62 dB | ota1, ota2 extracted, the rest schematic | - | 58.17 | 56.62 | - | - |
 | agree | mod.agree_pct_fs | <= 2 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0 | 0.7812 | 0 | 0 | 0 |
 | decim_bench | decim.failures | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_reset | decim_reset.x_outputs | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
@@ -71,16 +73,19 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.458 | - | - | - | - |
 | decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 27.55 | - | - | - | - |
 | decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.067 | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | schematic | - | 118.4 | - | - | 127.8 |
-| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.155 | 1.159 | 1.328 | 1.328 |
+| track_harm | track.harm_db | >= 70 dB | schematic | - | 116 | - | - | 128.8 |
+| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.154 | 1.158 | 1.328 | 1.328 |
 | clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
 | clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
-| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 12.1 | 10.38 | 10.94 | 16.12 | 16.61 |
-| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.04537 | 0.112 | 0.1181 | 0.03009 | 0.03962 |
-| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.4167 | 1.061 | 1.084 | 0.4357 | 0.3637 |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 8.908 (20 samples, worst) | 7.656 (20 samples, worst) | 10.21 (20 samples, worst) | 11.65 (20 samples, worst) | 14.8 (20 samples, worst) |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 12.09 | 10.4 | 10.98 | 16.14 | 16.6 |
+| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.01795 | 0.006015 | 0.004096 | 0.04048 | 0.002389 |
+| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.1715 | 0.05912 | 0.04809 | 0.4595 | 0.02573 |
+| fit1_residual | mod.fit1_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 8.818e-06 | 4.002e-06 | 8.096e-06 | 1.162e-05 | 1.33e-05 |
+| fit2_residual | mod.fit2_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 1.734e-05 | 4.928e-06 | 5.241e-06 | 1.906e-05 | 2.494e-05 |
+| resonator_g | loopfit.fit_g | >= 0.00576 <= 0.00704  | ota1, ota2 extracted, the rest schematic | 0.006404 | - | - | - | - |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 14.51 (20 samples, worst) | 14.04 (20 samples, worst) | 15.04 (20 samples, worst) | 16.91 (20 samples, worst) | 17.57 (20 samples, worst) |
 
 Configuration ota1 (build/signoff/ota1/spec/values.csv):
 
@@ -92,8 +97,7 @@ Configuration ota2 (build/signoff/ota2/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota2_pm_extracted | int2_ac.pm_deg | >= 60 deg | ota2 extracted, the rest schematic | 89.82 | 98.71 | 92.24 | 85.36 | 81.24 |
-
+| ota2_pm_extracted | int2_ac.pm_deg | >= 60 deg | ota2 extracted, the rest schematic | 89.77 | 98.66 | 92.19 | 85.32 | 81.21 |
 
 Reading figures that no row judges, from the same run: ota1 draws 0.79 mW and ota2 0.40 mW at tt (int1_ac, int2_ac
 operating points).
@@ -227,65 +231,68 @@ Every parameter comes from block simulations at the same corner, made by the mod
 
 | parameters | bench | how |
 |---|---|---|
-| a1, a1d, g, p1, o1, s1, r1, h2, h3; a2, b2, p2, o2, s2, r2 | benches/fit_loop.sp: integ1, integ2, the quantizer and dacsel clocked in their own loop for 64 clocks of a fixed pseudo-random input within +/-0.6 | least squares of each state's step on its regressors, clock by clock (states read at the end of phase 1); g keeps its sign, so a reversed or missing Cg shows in the fitted g (second review, case 2) |
+| a1, a1d, g, p1, o1, s1, r1, h2, h3; a2, b2, p2, o2, s2, r2 | benches/fit_loop.sp: integ1, integ2, the quantizer and dacsel clocked in their own loop for 41 clocks of a fixed pseudo-random input within +/-0.6 | least squares of each state's step on its regressors over clocks 9-40, after the bench's start-up (states read at the end of phase 1); each fit's rms residual printed and held (fit1_residual, fit2_residual); g keeps its sign, so a reversed or missing Cg shows in the fitted g (second review, case 2; row resonator_g) |
 | c1, c2 | benches/fit_swing.sp: both integrators driven into their OTAs' output limits (decision forced through dacsel) | the states held at each limit |
-| cmp_off, hyst | benches/fit_quant.sp: the quantizer on a +/-1.5 mV ramp up and down (0.1 mV a clock) | the rising and falling switching points |
+| cmp_off, hyst | benches/fit_quant.sp: the quantizer stepped over +/-1.5 mV up and down at 0.5 mV a clock, then over +/-0.4 mV around each switching point at 0.1 mV a clock | the rising and falling switching points |
 | amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
 | ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
 
-Fitted in the CI run of commit 075ec41 (the `mod` bench at every corner; the model bench at ss_cold and ss_hot runs
-the same fits), ota1 and ota2 extracted, the rest schematic; the fit decks are clocked through clkgen with the
+Fitted in the CI run of commit 32effe5 (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
+ota2 extracted, the rest schematic; the fit decks are clocked through clkgen with the
 modulator's loads and bias cell (review G7):
 
 | parameter (full-scale units) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a1 (Cs1/Ci1; ideal 0.25) | 0.2497 | 0.2496 | 0.2496 | 0.2498 | 0.2498 |
-| a1d (DAC into integrator 1) | 0.2493 | 0.2494 | 0.2493 | 0.2492 | 0.2492 |
-| g (Cg/Ci1; ideal 0.0064) | 0.006385 | 0.006354 | 0.006372 | 0.006423 | 0.006431 |
-| p1 (leak) | 0.9999 | 0.9999 | 0.9998 | 1 | 0.9999 |
-| o1 (offset a clock) | 1.367e-06 | -1.653e-06 | 3.5e-06 | 2.848e-06 | 4.095e-06 |
-| s1 (step compression) | 0.0002148 | -5.393e-05 | -0.0009849 | 0.000577 | 0.0003085 |
-| r1 (gain drop over swing) | 0.0001509 | -6.153e-05 | -3.157e-05 | 0.0001649 | 0.0001864 |
-| h2 (sampling, 2nd order) | -5.138e-05 | -8.093e-05 | -0.0003595 | -7.756e-06 | -1.018e-05 |
-| h3 (sampling, 3rd order) | -0.0002592 | 1.732e-05 | 0.0002087 | -0.0003114 | -0.0003216 |
-| a2 (Cs2/Ci2; ideal 0.5) | 0.4996 | 0.4972 | 0.4973 | 0.5 | 0.4999 |
-| b2 (Cd2/Ci2; ideal 0.25) | 0.2495 | 0.2494 | 0.2492 | 0.2494 | 0.2493 |
-| p2 | 1 | 1.004 | 1.003 | 0.9998 | 0.9997 |
-| o2 | -1.513e-05 | -0.0001327 | -9.519e-05 | -2.256e-06 | -3.237e-06 |
-| s2 | -0.001013 | -0.009646 | -0.007093 | 0.0003829 | 0.0004307 |
-| r2 | 0.0008212 | 0.02082 | 0.01605 | -0.0003872 | -0.0003812 |
-| c1 (x1 swing) | 1.514 | 1.467 | 1.695 | 1.509 | 1.593 |
-| c2 (x2 swing) | 1.488 | 1.493 | 1.707 | 1.481 | 1.563 |
-| cmp_off | 8.08e-14 | 4.907e-12 | 5.235e-12 | -3.107e-10 | -1.469e-11 |
-| hyst | -0.0001625 | -0.0001625 | -0.0001625 | -0.0001625 | -0.0001625 |
+| a1 (Cs1/Ci1; ideal 0.25) | 0.2498 | 0.2497 | 0.2497 | 0.2498 | 0.2498 |
+| a1d (DAC into integrator 1) | 0.2494 | 0.2494 | 0.2494 | 0.2492 | 0.2492 |
+| g (Cg/Ci1; ideal 0.0064) | 0.006404 | 0.006376 | 0.006379 | 0.006422 | 0.006421 |
+| p1 (leak) | 1 | 0.9999 | 0.9999 | 1 | 0.9999 |
+| o1 (offset a clock) | 8.112e-07 | -2.027e-06 | -4.442e-06 | 1.897e-06 | 3.263e-06 |
+| s1 (step compression) | 0.0006683 | 0.0005529 | 0.0005499 | 0.0007712 | 0.0007443 |
+| r1 (gain drop over swing) | 0.0002022 | -8.64e-05 | -0.0001449 | 0.0002356 | 0.0002859 |
+| h2 (sampling, 2nd order) | -1.409e-05 | 1.374e-07 | 4.307e-05 | -4.687e-05 | -6.488e-05 |
+| h3 (sampling, 3rd order) | -0.0001838 | -0.0003642 | -0.0004315 | -4.036e-05 | 8.281e-05 |
+| a2 (Cs2/Ci2; ideal 0.5) | 0.4997 | 0.4991 | 0.4987 | 0.4999 | 0.4998 |
+| b2 (Cd2/Ci2; ideal 0.25) | 0.2495 | 0.2495 | 0.2493 | 0.2494 | 0.2493 |
+| p2 | 0.9998 | 0.9997 | 0.9997 | 0.9998 | 0.9998 |
+| o2 | -4.305e-06 | -2.602e-06 | -3.641e-06 | -9.487e-06 | -1.063e-05 |
+| s2 | -0.001092 | -0.0003439 | 0.0001424 | -0.0009701 | -0.001267 |
+| r2 | 3.479e-05 | -0.0004345 | -0.0002784 | 6.289e-05 | 0.0001093 |
+| c1 (x1 swing) | 1.514 | 1.467 | 1.695 | 1.51 | 1.593 |
+| c2 (x2 swing) | 1.527 | 1.541 | 1.737 | 1.519 | 1.601 |
+| cmp_off | 9.719e-14 | 4.874e-12 | 5.11e-12 | 2.384e-09 | -1.465e-11 |
+| hyst | 3.598e-12 | 2.148e-12 | 1.284e-11 | -1.698e-08 | 3.033e-11 |
 | ktc1 (rms a clock) | 0.0003074 | 0.0002797 | 0.0003312 | 0.000309 | 0.0003659 |
 | amp1 (rms a clock, estimate from .noise) | 0.0003375 | 0.0002965 | 0.0003528 | 0.0003378 | 0.0003875 |
 | ktc2 | 0.0005257 | 0.0004783 | 0.0005664 | 0.0005285 | 0.0006258 |
-| amp2 (estimate from .noise) | 0.0004406 | 0.0003625 | 0.0004326 | 0.0004545 | 0.0005132 |
-| residual of the x1 fit (rms) | 1.612e-05 | 1.974e-05 | 6.93e-05 | 1.457e-05 | 1.731e-05 |
-| residual of the x2 fit (rms) | 6.191e-05 | 0.0008756 | 0.0006351 | 3.086e-05 | 3.518e-05 |
+| amp2 (estimate from .noise) | 0.0004402 | 0.0003622 | 0.0004323 | 0.0004541 | 0.0005127 |
+| residual of the x1 fit (rms; row fit1_residual) | 8.818e-06 | 4.002e-06 | 8.096e-06 | 1.162e-05 | 1.33e-05 |
+| residual of the x2 fit (rms; row fit2_residual) | 1.734e-05 | 4.928e-06 | 5.241e-06 | 1.906e-05 | 2.494e-05 |
 
-The fits leave residuals of 2e-5 to 6e-5 of full scale a clock, except the x2 fit at ss_cold and ss_hot (6e-4 to
-9e-4), where the driven model's x2 also misses its row (Design failures, "mod: x2 of the model against the transistors
-at the slow corners"). Every coefficient is within 0.4 % of the plan's capacitor ratios (g within 2 %), the leaks are
-1e-4 to 3e-4 a clock (finite gain), and the swing limits, now fitted in the modulator's own loading and overload drive
-(fit_swing), are 1.4-1.5 of full scale, within 1 % of where the transistor modulator's states flatten in overload
-(`mod_over` at ss_cold: peaks 1.477 / 1.521 against the model's 1.469 / 1.509; the old fit read 1.68 / 1.75). The
-comparator's offset and hysteresis read within one step of the ramp (0.1 mV) of zero at these corners without mismatch.
+The fits, from clock 9 on, leave residuals of 4e-6 to 2.5e-5 of full scale a clock at every corner (rows
+fit1_residual and fit2_residual, at most 1e-4; from clock 3, as before, the x2 fit at ss_cold read 8.8e-4 and p2 1.004,
+Design failures, "mod: x2 of the model against the transistors at the slow corners"). Every coefficient is within
+0.3 % of the plan's capacitor ratios (g within 0.5 %), the leaks are 1e-4 to 3e-4 a clock (finite gain), and the swing
+limits, fitted in the modulator's own loading and overload drive (fit_swing), are 1.47-1.74 of full scale. The
+comparator's offset and hysteresis read zero to the fine step's resolution (0.1 mV) at these corners without
+mismatch.
 
 SNDR at -6 dBFS over 8192 clocks (Blackman window, band 390.6 kHz = bins 3-128, seed 1 for the noise), at the four
 fixed tone bins of design review R3, beside the ideal loop (the same model with no parameters) at the same bins:
 
-| bin (tone) | model, ss_cold | model, ss_hot | ideal loop |
-|---|---|---|---|
-| 14 (42.7 kHz) | 58.77 | 59.24 | 56.93 |
-| 68 (207.5 kHz) | 59.27 | **57.44** | 57.09 |
-| 85 (259.4 kHz) | **57.41** | 58.64 | **56.52** |
-| 113 (344.8 kHz) | 59.18 | 58.09 | 57.38 |
-| sndr_db (worst of four) | 57.41 | 57.44 | 56.52 |
+| bin (tone) | model, tt | model, ss_cold | model, ss_hot | model, ff_cold | model, ff_hot | ideal loop |
+|---|---|---|---|---|---|---|
+| 14 (42.7 kHz) | 58.55 | 58.85 | 59.11 | 59.98 | 58.95 | 56.93 |
+| 68 (207.5 kHz) | 59.42 | 59.55 | 56.62 | 56.94 | 58.83 | 57.09 |
+| 85 (259.4 kHz) | 57.87 | 59.58 | 59.84 | 59.87 | 56.12 | 56.52 |
+| 113 (344.8 kHz) | 59.15 | 58.17 | 60.63 | 59.09 | 60.40 | 57.38 |
+| sndr_db (worst of four) | 57.87 | 58.17 | 56.62 | 56.94 | 56.12 | 56.52 |
 
-dB, from the CI run of commit 075ec41 (model). Row sndr: at least 56 dB at ss_cold and ss_hot: met. Row sndr_stretch
-(62 dB): missed, printed, gates nothing.
+dB, from the CI run of commit 32effe5 (model, fitted at each corner in the same `mod` run as the transistors). Row
+sndr: at least 56 dB at ss_cold and ss_hot: met, 58.17 and 56.62 dB (the row reads the slow corners; the other three are
+printed). Row sndr_stretch (62 dB): missed, printed, gates nothing. One 8192-clock record judges a bin to about +/-1 dB,
+so the worst bin moves between runs with any small change of the fits (57.41 / 57.44 dB at ss_cold / ss_hot in the
+CI run of 075ec41); the ideal loop's own worst bin is 56.52 dB.
 
 The sweep below is from the previous landing (commit 61b5595, its fitted parameters), not rerun on this circuit:
 Over a sweep of bins 5-125 (121 tones, run by hand with the parameter files that the CI run's model bench fitted,
@@ -316,23 +323,24 @@ One command bench a corner, `mod` (tools/model_bench.py mod): the fits, then the
 the input, x1, x2 and dout saved), then the model, noiseless as the transistor run is, over the same 256 clocks from
 reset, twice: in its own loop at the same DC input, `agree_pct_fs = 100 |u_model - u_transistors|` with u = 2 density
 - 1 (so 2 % of full scale is 2.56 counts); and driven by the transistors' own input and decisions (read at the end of
-each phase 1 and at mid phase 2), so that one differing decision cannot throw the comparison apart:
+each phase 1 and at mid phase 2) from the transistors' states at the first counted clock, so that one differing
+decision cannot throw the comparison apart:
 `x1_rms_pct_fs`, `x2_rms_pct_fs`, the rms of the state differences clock by clock in % of full scale (review of the
 second landing, G5). The whole modulator is simulated once a corner.
 
 | corner | transistors: density (count) | model: density (count) | agree_pct_fs | x1_rms_pct_fs | x2_rms_pct_fs | x1 / x2 largest difference (% of full scale) | power_mw | sum_cm_err_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.04537 | 0.4167 | 0.07262 / 0.7149 | 1.333 | 12.1 |
-| ss_cold | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.112 | 1.061 | 0.1958 / 1.928 | 1.159 | 10.38 |
-| ss_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.1181 | 1.084 | 0.2064 / 1.923 | 1.169 | 10.94 |
-| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.03009 | 0.4357 | 0.09265 / 1.09 | 1.516 | 16.12 |
-| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.03962 | 0.3637 | 0.06712 / 0.656 | 1.52 | 16.61 |
+| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.01795 | 0.1715 | 0.04515 / 0.3392 | 1.334 | 12.09 |
+| ss_cold | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.006015 | 0.05912 | 0.01205 / 0.116 | 1.159 | 10.4 |
+| ss_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.004096 | 0.04809 | 0.008104 / 0.08869 | 1.169 | 10.98 |
+| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.04048 | 0.4595 | 0.1076 / 1.177 | 1.516 | 16.14 |
+| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.002389 | 0.02573 | 0.00722 / 0.06869 | 1.52 | 16.6 |
 
-From the CI run of commit 075ec41 (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
+From the CI run of commit 32effe5 (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
 (locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_cold. Rows states_x1 and
-states_x2 (the project's, at most 1 %): x1 met at every corner (worst 0.12 %); x2 met at tt and the fast corners
-(0.36-0.44 %) and missed at ss_cold and ss_hot (1.06 and 1.08 %): on the pending list. The ideal loop gives 160 at
-every corner.
+states_x2 (the project's, at most 1 %): met at every corner, x1 0.002-0.040 %, x2 0.026-0.46 % (ff_cold the worst; the
+fit's residual and the driven model's start were mended after the release landing, which read 1.06-1.08 % at the slow
+corners; design review, H1). The ideal loop gives 160 at every corner.
 
 ## In-band error budget at -6 dBFS
 
@@ -594,7 +602,10 @@ Extracted beside schematic (int1_ac, int1_step, int2_ac, each OTA in its integra
 | | extracted | 68.3 | 77.26 | 66.49 | 62.87 | 51.76 |
 
 Extracted: the CI run of commit 075ec41 (ota1_ugf is judged at the slow corners only there). Schematic: `signoff sim
-signoff/reudsm.toml int1_ac int1_step int2_ac --schematic` at the five corners on the same circuit. The layout now costs
+signoff/reudsm.toml int1_ac int1_step int2_ac --schematic` at the five corners on the same circuit. Both describe ota2
+with RCA and RCB at 54 k; with 62 k (commit c766d78) the CI run of 32effe5 reads ota2 extracted pm_deg 89.77, 98.66,
+92.19, 85.32, 81.21 and cm_pm_deg 69.81, 78.6, 68.32, 64.32, 53.64 deg at the five corners, and int1_step (its start
+moved, design review H6) 8.528, 10.26, 10.64, 6.758, 6.258 ns. The layout now costs
 ota1 6.5 deg of CM margin at ff_hot (68.9 -> 62.4; 16 deg before the redraw) and ota2 about 11 deg (62.6 -> 51.8): ota2's
 wiring is as long as ota1's at half the device capacitance (Design failures, "ota2 extracted: CM phase margin").
 
@@ -614,7 +625,7 @@ the same deck cut to 1.94 us). The model's output spectrum at ss_cold is in "The
 ## Power
 
 Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run of
-commit 075ec41 (ota1 and ota2 extracted, the rest schematic):
+commit 32effe5 (ota1 and ota2 extracted, the rest schematic):
 
 | source | tt | note |
 |---|---|---|
@@ -622,7 +633,7 @@ commit 075ec41 (ota1 and ota2 extracted, the rest schematic):
 | vrefp | 0.058 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
 | vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
 | iref | 0.007 mW | 10 uA at the bias diode |
-| total (row power) | 1.333 mW | limit 3.2 mW; 1.159 mW at ss_cold, 1.520 mW at ff_hot (the same run, not judged there) |
+| total (row power) | 1.334 mW | limit 3.2 mW; 1.159 mW at ss_cold, 1.520 mW at ff_hot (the same run, not judged there) |
 
 ## Benches
 
@@ -741,6 +752,45 @@ clocks after the step (the ideal loop, unbounded, gives 160/256 after the same s
 states and dout (mod_over_states.txt) for the model bench (tools/model_bench.py over), which sets the model's states
 beside these clock by clock.
 
+**cm.** integ1 feeds integ2, with Cg from integ2's output back into integ1, and the loop is closed through the
+quantizer (StrongARM, SR latch) and dacsel as in the modulator, so that offsets and mismatch cannot walk the states out
+of range; dout carries 10 fF. The supply has 0.5 ohm, each reference 5 ohm with 100 pF, VCM 0.6 V through 10 kOhm with
+20 pF (a decoupled divider); 20 and 10 uA are sunk from the OTAs' ib pins through 10 MOhm; the input is fed through
+100 ohm a side and the clocks have 150 ps edges through 50 ohm. Start: supply, references, bias currents and input ramp
+together from 0 in 10 ns, so the first operating point converges directly (with the references up over a dead supply,
+gmin and source stepping failed at ss_cold; design review, H6). VCM's source is at 0.6 V from the start, because its
+200 ns time constant would not settle within the reset. Reset follows the supply and is released at 190 ns, in phase 2
+of clock 0 (clock k from 160 + 40k ns): the OTAs' output common mode rings after the ramp and settles to 5 mV about
+170 ns later at the slow corners. q is preset to 1, and the StrongARM clock is held low through the first p1 after
+release. The input by clock 0-6 is u = 0.5, -0.9, 0.5, 0.9, 0.5, -0.5, -0.5 of full scale, set mid phase 2; the ideal
+loop takes x1 over -0.6..+0.76 and x2 over +/-0.61. One transient to 440 ns at 1 ns largest step and reltol 1e-3
+(within 0.41 mV of 1e-4 over 100 samples, at half the CPU). It prints ocm1_err_mv and ocm2_err_mv, the largest
+|output CM - 600 mV| of each OTA over the 12 phase ends of clocks 1-6 (19.3 ns into each phase), and sum1_cm_mv and
+sum2_cm_mv, |summing-node CM - 300 mV| at the last phase end. 20 mismatch samples at each of the five corners.
+
+**int1_step.** integ1 (ota1) loaded by integ2 (ota2) as in operation, Cs2 sampling x1 through bootsw in phase 1 and
+20 fF on each of integ2's outputs; x2 held at VCM through 1 kOhm; sources as in cm. Start: supply, references, bias
+currents and input ramp together from 0 in 20 ns, VCM's source at 0.6 V; reset runs through clocks 0 and 1 (clock k
+from 120 + 40k ns) and is released in phase 2 of clock 1, at 190 ns, after the OTAs' common mode has settled. Clock 2
+takes the largest step: u = +1 and v = -1, so x1 moves by a1 (u - v) = 0.5 of full scale, +0.3 V differential; that
+phase 2 is stretched to 200 ns to find the final value. One transient to 421 ns at 0.02 ns largest step, at the
+configuration's tolerances. It prints settle_ns (from the 50 % point of p2's rise to the last exit of the differential
+output from +/-0.4 % of the step around its final value, the mean over 410-419 ns), step_mv and slew_ns (10 % to 90 %).
+
+**track.** integ1's switched-capacitor network (integ1_sc) without its OTA: bootsw on p1d, the top plate to VREFN on
+p1 and to the summing node on p2, DAC switches on the bottom plate driven by a decision that alternates each clock. The
+OTA is replaced by what it shows the network in phase 2: summing nodes held at 0.3 V and outputs at 0.6 V, each through
+100 ohm (its closed-loop output impedance); VCM and x2 at 0.6 V through 1 kOhm. The supply is at the corner's vdd from
+the start, the references have 5 ohm with 100 pF, the input 100 ohm a side. Start: the run opens in phase 2 with dn on
+(clock k from 10 + 40k ns, the sine from 10 ns), where every plate has a path to a source, so the operating point
+converges (opened between the phases, it failed at four corners; design review, H6). The input is -6 dBFS at
+390.625 kHz (fs/64, coherent), 0.15 V a side around 0.6 V. The voltage across Cs1 is read 19.7 ns into each of clocks
+4-67 (one input period), after the top plate has opened; a 64-point DFT gives hd2_db, hd3_db and harm_db, the smaller
+of the two. A second run at full scale (0.3 V a side, the whole input range; review of the second landing, G6) is added
+for bootsw_vmax_v, the largest voltage across any terminal pair of any device of both bootsw over both runs (M1-M15 and
+C1; NMOS bulk at vss, PMOS bulk at top); bootsw_vgsub_v, the gate's peak against the substrate, is printed apart. Two
+transients of 2730 ns at 0.1 ns largest step, with KLU and the configuration's tolerances.
+
 **mod.** The whole modulator on transistors (netlists/modulator.spice, ota1 and ota2 extracted), driven as
 benches/mod_drive.inc drives every whole-modulator deck: supply and both references ramped together from 0 in 100 ns
 (a failed operating point would leave the latches metastable), each reference through 5 ohm with 100 pF, 10 uA into
@@ -805,7 +855,9 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
   recorded attempts; a plain kit inverter driven by the same edges shows 1.338 V). The boosted gate against the
   substrate (gate-bulk of M1, M2, M7 and M9's drain junction) reaches 1.74-1.93 V; those devices are inverted whenever
   it is high, so their oxide sees Vgs and Vgd, which the row covers; `track` prints it apart as bootsw_vgsub_v.
-- ota2's CM margin at the crossing ff_hot_1v08: 49.92 deg against 50 (not a CI corner; "Crossings of the ranges").
+- The crossings: ota2's CM margin at ff_hot_1v08 reads 51.97 deg with RCA and RCB at 62 k (49.92 before; `signoff sim
+  signoff/crossings/reudsm_x.toml int2_ac` at the five crossings, 52.0-79.9 deg); the other crossings' tables are from
+  the runs each names.
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient; the amplifier noise in the
   model and the error budget is an estimate from .noise on each OTA in its integrator frozen in phase 2. Not counted:
   ota1's noise in phase 1, the references' noise, mismatch.
@@ -818,12 +870,11 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
 - The reference current and decoupling, and the input's tolerated source impedance, are estimates from the loop
   equations and settling ("What the power manager reads"); every bench uses 5 ohm and 100 pF per reference and 100 ohm
   at the input.
-- The benches int1_step, cm and track start from a supply ramp; signoff notes that their first operating point came
-  from ngspice's transient fallback, which for a circuit starting at 0 V is the expected state.
-- `cm` takes about 20 s a run (closed through the real quantizer), over the 15 s that the design review budgeted.
-- The whole-modulator run: `mod` is one command bench a corner (the fits through clkgen, the transistor modulator
-  once, the model twice); its transistor run takes about 8.4 minutes at a corner on one core against the 6 aimed at
-  (architecture, section 5) and the design review's 4 (R6): not met. A profile at ss_cold: 90 % of the run is device
-  evaluation, 6 % factoring; 65 100 time points, 25 % rejected. trtol 15 and trapezoidal integration cut 13 % and 29 %
-  of the iterations but flipped a decision; chgtol 1e-13 broke the count; itl4 and maxord changed nothing (Design
-  failures). KLU is not used, since it stopped about one run in ten.
+- CPU: `make test` took 153.1 CPU-minutes in the CI run of 32effe5 against the 90 budgeted for reudsm (design review,
+  H2): not met. `mod` is 99 of them: its transistor run takes 824-863 s a corner in CI (ngspice's default vntol 1e-6,
+  which ff_hot needed to run through; about 650-690 s with vntol 1e-5) and its fits 339-368 s (fit_loop cut to 41
+  clocks, fit_quant coarse then fine). A profile of the transistor run at ss_cold (55 clocks, vntol 1e-5): 83 % device evaluation,
+  12 % factoring, 5.6 Newton iterations a time point, 24 % of time points rejected. trtol 15 and trapezoidal
+  integration cut 13 % and 29 % of the iterations but flipped a decision; chgtol 1e-13 broke the count; itl4 and maxord
+  changed nothing; abstol 1e-9 moved the states by 1e-3 of full scale (Design failures). KLU is not used in `mod`, since
+  it stopped about one run in ten.
