@@ -180,13 +180,16 @@ int2_ac track` at the five crossings, the corners from the CI run), the rows tha
 | ota1_cm_pm (deg) | 88.58 | 60.0 | 71.18 | 68.42 | 80.03 |
 | ota1_pm (deg) | 92.31 | 77.93 | 82.74 | 83.77 | 88.56 |
 | ota1_gain (dB) | 70.84 | 63.77 | 67.75 | 67.45 | 67.75 |
-| ota2_cm_pm (deg) | 78.94 | **49.92 missed** | 61.12 | 58.88 | 70.73 |
-| ota2_pm (deg) | 95.61 | 82.12 | 86.5 | 88.33 | 90.02 |
+| ota2_cm_pm (deg), RCA/RCB 54 k | 78.94 | **49.92 missed** | 61.12 | 58.88 | 70.73 |
+| ota2_cm_pm (deg), RCA/RCB 62 k | 79.93 | 51.97 | 62.81 | 60.59 | 72.32 |
+| ota2_pm (deg), RCA/RCB 62 k | 95.56 | 82.09 | 86.46 | 88.29 | 89.98 |
 | bootsw_vmax (V) | **1.3291 missed** | 1.0873 | 1.0989 | - | - |
 
-ota1's CM margin is met at every crossing (60.0 deg at ff_hot_1v08, 38.0 before). ota2's misses by 0.08 deg at
-ff_hot_1v08 (fast transistors at 110 C and 1.08 V), a crossing that CI does not judge; its row is met at the five
-corners (worst 51.8 deg at ff_hot). Recorded in Design failures ("ota2 drawn: CM margin at the crossing ff_hot_1v08").
+ota1's CM margin is met at every crossing (60.0 deg at ff_hot_1v08, 38.0 before). ota2's missed by 0.08 deg at
+ff_hot_1v08 (fast transistors at 110 C and 1.08 V) with RCA and RCB at 54 k; at 62 k (commit c766d78; `signoff sim
+signoff/crossings/reudsm_x.toml int2_ac` at the five crossings, ota2 extracted) it reads 51.97 deg, and its row is met
+at the five corners (53.64 deg worst, ff_hot, CI run of 32effe5). Design failures, "ota2 extracted: CM margin at the
+crossing ff_hot_1v08, mended by RCA and RCB".
 bootsw_vmax: see the pending list. track at ss_cold_pbcs and ff_hot_pwcs was not rerun.
 
 The table above this one, from commit 83c91f1: every row but two is met at all ten. ota1_cm_pm misses on the extracted layout at ff_hot and at the crossing ff_hot_1v08
