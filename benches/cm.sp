@@ -2,8 +2,8 @@
 .include ../netlists/integ1.spice
 .include ../netlists/integ2.spice
 .include ../netlists/quantizer.spice
-* Solve at reltol 1e-3: no figure moves by more than 0.41 mV against 1e-4.
-.options reltol=1e-3
+* Solve at reltol 1e-3 and trtol 20 (datasheet, Benches).
+.options reltol=1e-3 trtol=20
 
 * Ramp the supply, references, bias currents and input together from 0 in 10 ns.
 * References held up over a dead supply forward-bias the PMOS switches' junctions, and the operating point fails.

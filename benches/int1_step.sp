@@ -81,7 +81,7 @@ cy2n y2n 0 20f
 .save v(x1p) v(x1n) v(p2) v(vdd)
 
 .control
-tran 0.01n 421n 0 0.02n
+tran 0.01n 421n 0 0.1n
 linearize v(x1p) v(x1n) v(p2) v(vdd)
 * Read the step from the p2 edge (50 %) to its final value (410-419 ns).
 let vd = v(x1p) - v(x1n)

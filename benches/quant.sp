@@ -48,7 +48,7 @@ xl14 dnb vss cparasitic C=60f
 xl15 dout vss cparasitic C=10f
 
 * Run to 482 ns
-.tran 100p 482n
+.tran 100p 482n 0 0.5n
 .save v(p1) v(p1d) v(p2) v(p2d) v(clkq) v(q) v(xq.qb) v(dout)
 
 * Read the resolve time: p1 rising to dout crossing (50 %), each 1 mV decision

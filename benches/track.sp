@@ -72,7 +72,7 @@ let bootsw_vmax_v = 0
 let bootsw_vgsub_v = 0
 let run = 0
 while run < 2
-tran 0.05n 2730n 0 0.1n
+tran 0.05n 2730n 0 0.5n
 if run = 0
 * Sample the voltage across Cs1 as p1 opens in clocks 4-67 (one input period), and take its harmonics.
 let vd = v(xt.tp1p) - v(xt.bp1p) - v(xt.tp1n) + v(xt.bp1n)

@@ -196,9 +196,9 @@ def quant_levels(work, levels):
         f.write("vinn inns 0 pwl(" + " ".join(pts_n) + ")\n")
 
 
-def quant_switching(work, vdd, levels, step):
+def quant_switching(work, vdd, levels, step, missing=None):
     """One fit_quant run: the input (mV) at each rising and each falling switching point, read between two
-    successive decided clocks at most `step` mV apart."""
+    successive decided clocks at most `step` mV apart. Without one of each, raise `missing` if given, else stop."""
     quant_levels(work, levels)
     simulate(work, "fit_quant", "fit_quant_done")
     d = table(os.path.join(work, "fit_quant.txt"))
@@ -215,19 +215,37 @@ def quant_switching(work, vdd, levels, step):
         if lv[i] < lv[i - 1] and q[i - 1] and not q[i]:
             fall.append((vin[i - 1] + vin[i]) / 2 if lv[i - 1] - lv[i] <= step + 1e-9 else None)
     if len(rise) != 1 or len(fall) != 1 or None in rise + fall:
-        die(f"fit_quant: {len(rise)} rising and {len(fall)} falling switching points within {step} mV steps "
-            f"(one each expected; log {os.path.join(work, 'fit_quant.log')})")
+        msg = (f"{len(rise)} rising and {len(fall)} falling switching points within {step:.2g} mV steps "
+               f"(one each expected; log {os.path.join(work, 'fit_quant.log')})")
+        if missing:
+            raise missing(msg)
+        die("fit_quant: " + msg)
     return rise[0], fall[0]
 
 
+class NotInWindow(Exception):
+    pass
+
+
+def fine_switching(work, vdd, up, down):
+    """The fine ramp (0.1 mV a clock): the levels `up` from below, then `down` from above."""
+    fine = [up[0] - 0.6, up[0] - 0.6] + up + [max(up[-1], down[0]) + 0.6] + down
+    return quant_switching(work, vdd, fine, 0.1 + 1e-6, NotInWindow)
+
+
 def fit_quant(work, vdd):
-    """Offset and hysteresis from the switching points: a coarse ramp over +/-1.5 mV (0.5 mV a clock), then a fine
-    one (0.1 mV a clock) over +/-0.4 mV around each coarse point."""
-    coarse = [-1.5, -1.5] + [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5] + [1.0, 0.5, 0.0, -0.5, -1.0, -1.5]
-    r0, f0 = quant_switching(work, vdd, coarse, 0.5)
-    win = [0.1 * i for i in range(-4, 5)]
-    fine = [r0 - 1.0, r0 - 1.0] + [r0 + w for w in win] + [max(r0, f0) + 1.0] + [f0 - w for w in win]
-    rise, fall = quant_switching(work, vdd, fine, 0.1 + 1e-6)
+    """Offset and hysteresis from the switching points: the fine ramp over +/-0.35 mV (0.1 mV a clock, no level at
+    0 mV); where a point lies outside it, a coarse ramp over +/-1.5 mV (0.5 mV a clock) first, then the fine one over
+    +/-0.4 mV around each coarse point."""
+    win = [0.1 * i + 0.05 for i in range(-4, 4)]
+    try:
+        rise, fall = fine_switching(work, vdd, win, win[::-1])
+    except NotInWindow as e:
+        print(f"fit_quant: {e}; coarse ramp first", file=sys.stderr)
+        coarse = [-1.5, -1.5] + [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5] + [1.0, 0.5, 0.0, -0.5, -1.0, -1.5]
+        r0, f0 = quant_switching(work, vdd, coarse, 0.5)
+        win = [0.1 * i for i in range(-4, 5)]
+        rise, fall = fine_switching(work, vdd, [r0 + w for w in win], [f0 - w for w in win])
     # switching where x2 + cmp_off + 0.5 hyst v_prev = 0: rising (v_prev = -1) at x2 = hyst/2 - off,
     # falling (v_prev = +1) at x2 = -hyst/2 - off
     return dict(cmp_off=float(-(rise + fall) / 2e3 / FS), hyst=float((rise - fall) / 1e3 / FS))
@@ -254,11 +272,13 @@ def noise(work):
     return dict(ktc1=ktc1, amp1=f["amp1_vn_eq_fs"], ktc2=ktc2, amp2=f["amp2_vn_fs"]), f
 
 
-def fits(work):
+def fits(work, swing=False):
+    """The model's parameters at this corner; the output swing (fit_swing) only where a run overloads (over)."""
     vdd = float(env("SIGNOFF_VDD"))
     spiceinit(work)
     p, fig = fit_loop(work, vdd)
-    p.update(fit_swing(work))
+    if swing:
+        p.update(fit_swing(work))
     p.update(fit_quant(work, vdd))
     n, nfig = noise(work)
     p.update(n)
@@ -346,7 +366,7 @@ def main():
         spiceinit(work)
         p, fig = fit_loop(work, float(env("SIGNOFF_VDD")))
     else:
-        p, fig = fits(work)
+        p, fig = fits(work, swing=(what == "over"))
     fitted = [f"fit_{k} = {v:.6g}" for k, v in p.items()] + [f"{k} = {v:.6g}" for k, v in fig.items()]
     if what == "loop":
         print("\n".join(fitted))

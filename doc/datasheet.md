@@ -722,7 +722,8 @@ ns, reset released at 130 ns (phase 2; the first p1 after it is held off clkq). 
 dout; the preset q = 1 makes the first -1 mV a change), then 0 V (decisions at 420 and 460 ns). Loads: p1, p2 and their
 complements 100 fF (about 16 NMOS switch gates of 2-4 um and wire), the late phases and their complements 175 fF
 (transmission gates and the four bootsw clock inputs), rsto and rstob 40 fF, dacsel's dp, dn 40 fF and dpb, dnb 60 fF
-(both integrators' reference switches), dout 10 fF (a decimator input). One transient, 482 ns at 100 ps. Prints
+(both integrators' reference switches), dout 10 fF (a decimator input). One transient, 482 ns at 0.5 ns largest step
+(at 0.1 ns, 16 % more CPU, the delays were the same to 0.6 ps at ss_cold). Prints
 resolve_ns (the longest of the six 1 mV delays, p1 rising to dout crossing, 50 % to 50 %), tie_ok (q and qb more than
 0.8 VDD apart at the end of each phase 1 at 0 V), nonov_ns (p2d fall to p1 rise and p1d fall to p2 rise, the smaller),
 late_ns (p1 to p1d), p2w_ns and p1w_ns (phase widths, 50 % to 50 %; phase 2 is the integrators' settling window) and
@@ -750,7 +751,7 @@ each OTA's output common mode; under mismatch (`signoff sim --samples N`) each s
 references ramped together, bias current, clock, reset for 4 clocks, dout load; benches/mod_drive.inc). The input is u =
 +1.2 of full scale (0.96 / 0.24 V, beyond the references) from the release for 32 clocks, then +0.25 from 1570 ns (mid
 phase 2), 100 ohm a side, 200 ps step. One transient, sampled every 40 ns from the release at 290 ns (mid phase 2), at
-reltol 1e-3, abstol 1e-10, vntol 1e-5 and trtol 10, as `mod`. Prints density and ones_count over samples 33-288, the 256
+reltol 1e-3, abstol 1e-10, vntol 1e-6 and trtol 10, as `mod`. Prints density and ones_count over samples 33-288, the 256
 clocks after the step (the ideal loop, unbounded, gives 160/256 after the same sequence), and writes the input, both
 states and dout (mod_over_states.txt) for the model bench (tools/model_bench.py over), which sets the model's states
 beside these clock by clock.
@@ -766,8 +767,10 @@ gmin and source stepping failed at ss_cold; design review, H6). VCM's source is 
 of clock 0 (clock k from 160 + 40k ns): the OTAs' output common mode rings after the ramp and settles to 5 mV about
 170 ns later at the slow corners. q is preset to 1, and the StrongARM clock is held low through the first p1 after
 release. The input by clock 0-6 is u = 0.5, -0.9, 0.5, 0.9, 0.5, -0.5, -0.5 of full scale, set mid phase 2; the ideal
-loop takes x1 over -0.6..+0.76 and x2 over +/-0.61. One transient to 440 ns at 1 ns largest step and reltol 1e-3
-(within 0.41 mV of 1e-4 over 100 samples, at half the CPU). It prints ocm1_err_mv and ocm2_err_mv, the largest
+loop takes x1 over -0.6..+0.76 and x2 over +/-0.61. One transient to 440 ns at 1 ns largest step, reltol 1e-3 and
+trtol 20: against ngspice's trtol 7 no figure of the 100 samples moved by more than 0.42 mV, for 12 % less CPU (23.9
+against 27.1 CPU-minutes, both runs alone on 8 cores); against reltol 1e-4 the worst ocm1 sample (ss_cold, 10) reads
+26.03 mV against 26.86, and reltol 1e-3 alone had saved half the CPU with every figure within 0.41 mV. It prints ocm1_err_mv and ocm2_err_mv, the largest
 |output CM - 600 mV| of each OTA over the 12 phase ends of clocks 1-6 (19.3 ns into each phase), and sum1_cm_mv and
 sum2_cm_mv, |summing-node CM - 300 mV| at the last phase end. 20 mismatch samples at each of the five corners.
 
@@ -776,8 +779,9 @@ sum2_cm_mv, |summing-node CM - 300 mV| at the last phase end. 20 mismatch sample
 currents and input ramp together from 0 in 20 ns, VCM's source at 0.6 V; reset runs through clocks 0 and 1 (clock k
 from 120 + 40k ns) and is released in phase 2 of clock 1, at 190 ns, after the OTAs' common mode has settled. Clock 2
 takes the largest step: u = +1 and v = -1, so x1 moves by a1 (u - v) = 0.5 of full scale, +0.3 V differential; that
-phase 2 is stretched to 200 ns to find the final value. One transient to 421 ns at 0.02 ns largest step, at the
-configuration's tolerances. It prints settle_ns (from the 50 % point of p2's rise to the last exit of the differential
+phase 2 is stretched to 200 ns to find the final value. One transient to 421 ns at 0.1 ns largest step, at the
+configuration's tolerances, linearized to 0.01 ns (at 0.02 ns, 3.5 times the CPU, settle_ns was the same to 0.01 ps at
+ss_cold and step_mv to 3 uV). It prints settle_ns (from the 50 % point of p2's rise to the last exit of the differential
 output from +/-0.4 % of the step around its final value, the mean over 410-419 ns), step_mv and slew_ns (10 % to 90 %).
 
 **track.** integ1's switched-capacitor network (integ1_sc) without its OTA: bootsw on p1d, the top plate to VREFN on
@@ -792,7 +796,9 @@ converges (opened between the phases, it failed at four corners; design review, 
 of the two. A second run at full scale (0.3 V a side, the whole input range; review of the second landing, G6) is added
 for bootsw_vmax_v, the largest voltage across any terminal pair of any device of both bootsw over both runs (M1-M15 and
 C1; NMOS bulk at vss, PMOS bulk at top); bootsw_vgsub_v, the gate's peak against the substrate, is printed apart. Two
-transients of 2730 ns at 0.1 ns largest step, with KLU and the configuration's tolerances.
+transients of 2730 ns at 0.5 ns largest step (the clock edges take far shorter steps of themselves), with KLU and the
+configuration's tolerances; at 0.1 ns, 1.5 times the CPU, bootsw_vmax_v was the same to 0.03 mV at ss_cold and
+harm_db 116.0 dB against 116.5 (HD2 near 125-134 dB, the run's numerical floor).
 
 **mod.** The whole modulator on transistors (netlists/modulator.spice, ota1 and ota2 extracted), driven as
 benches/mod_drive.inc drives every whole-modulator deck: supply and both references ramped together from 0 in 100 ns
@@ -812,7 +818,8 @@ vntol 1e-5 stopped ff_hot at 941 ns once ota2's RCA and RCB had grown (Design fa
 ff_hot with vntol 1e-5"); trtol 15,
 trapezoidal integration and chgtol 1e-13 each changed decisions, trtol 20-40 stopped ss_cold, and KLU stopped about one
 run in ten at a clock edge (Design failures, "mod: speed-ups that changed the decisions", "mod: KLU stopped about one run
-in ten"). Run by the command bench `mod` (tools/model_bench.py mod), which fits the model first (below), runs this deck
+in ten"); reltol 2e-3 or trtol 15-20 moved the states' update by 0.36-0.74 % of full scale rms at ff_hot, and trtol 20
+stopped ff_hot (Design failures, "mod: looser tolerances shift the states at ff_hot"). Run by the command bench `mod` (tools/model_bench.py mod), which fits the model first (below), runs this deck
 once, then the model over the same 256 clocks from reset in its own loop at the same input (`density_model`,
 `agree_pct_fs` = 100 |(2 density_model - 1) - (2 density - 1)|) and driven by the transistors' input and decisions from
 the transistors' states at the first counted clock (`x1_rms_pct_fs`, `x2_rms_pct_fs`: rms over the 256 clocks of the
@@ -836,15 +843,18 @@ under "The model"). `mod_deck` is the same deck alone (make typ, make levels).
   fit prints its rms residual (`fit1_rms`, `fit2_rms`, project rows at most 1e-4 of full scale). 40 clocks are enough:
   on the 64-clock record of the CI run of 075ec41 at ss_cold, clocks 9-40 and 9-64 give the same coefficients to
   0.02 % (g 0.006378 and 0.006379) and the same residual (3.9e-6 and 4.0e-6).
-- benches/fit_swing.sp: both integrators as in fit_loop with the decision forced from a source through dacsel, the input
+- benches/fit_swing.sp (mod_over only: no row's run reaches the swing; without it the model does not clip, and at
+  -6 dBFS the ideal loop's states peak at 0.68 and 0.51 of full scale, at u = +0.25 the transistors' at 0.49 and 0.32,
+  against a fitted swing of 1.47-1.75): both integrators as in fit_loop with the decision forced from a source through dacsel, the input
   at +1.2 of full scale for clocks 1-9 and -1.2 after: v = -1 for clocks 1-3 drives both states up fast, v = +1 for
   clocks 4-9 holds them where the modulator's overload holds them; then the same downwards (v = +1 for clocks 10-19,
   -1 for 20-25). c1, c2: the mean of the last three phase-1 ends of each hold, the lower side.
 - benches/fit_quant.sp: the quantizer loaded by dacsel and the switches' gates, clocked through clkgen, at the
   configuration's reltol 1e-4 (at 1e-3 a 0.1 mV step was decided wrongly); one input level a clock from a 50 ohm source
-  a side. A coarse run steps -1.5 to +1.5 mV and back by 0.5 mV a clock; a fine run steps by 0.1 mV a clock over
-  +/-0.4 mV around each coarse switching point (up for the rising point, after a level 1 mV below it; down for the
-  falling one, after a level 1 mV above). Each switching point is the mean of the two inputs, read at the StrongARM
+  a side. A fine run steps by 0.1 mV a clock over +/-0.35 mV (no level at 0 mV, where the balanced StrongARM decides by
+  its last decision), up after two levels 0.6 mV below the window and down after one 0.6 mV above it. Only if a
+  switching point lies outside the window: a coarse run from -1.5 to +1.5 mV and back by 0.5 mV a clock, then the fine
+  run over +/-0.4 mV around each coarse point. Each switching point is the mean of the two inputs, read at the StrongARM
   clock's edge, between which the decision changed; cmp_off = -(rising + falling)/2, hyst = rising - falling.
 - int1_noise, int2_noise: the amplifier noise a clock, an estimate from `.noise` (above); kT/C: 4kT/Cs1 with Cg's share
   referred to u, 4kT/Cs2 with Cd2's share referred to x1, Cs1 read from the capacitor at the corner.

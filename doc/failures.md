@@ -695,3 +695,23 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   (27.75 from the old start), ocm1's 26.46 mV.
 - Run: `signoff sim signoff/reudsm.toml cm --corner ss_cold,ss_hot --samples 20` on commit c766d78, the deck with the
   ramp and the 70 ns release; then all five corners with the 190 ns release.
+
+## mod: looser tolerances shift the states at ff_hot
+- Symptom: to cut the transistor run's CPU (design review, H2), whole 256-clock runs of mod's deck with looser settings:
+  reltol 3e-3 with trtol 20 stopped at ss_cold (5.42 us) and ff_hot (2.80 us), trtol 20 alone stopped at ff_hot and trtol
+  30 at ss_cold, each "timestep too small ... trouble with node vrefp". reltol 2e-3 with trtol 20 ran at all five corners
+  with 42-52 % fewer Newton iterations and the same densities, but the modulator's clock-by-clock update moved: a linear
+  update fitted to the run at mod's tolerances (reltol 1e-3, trtol 10) and driven by each run's own decisions from its
+  own first states tracks that run to 0.026 % of full scale rms in x2 at ff_hot, the run at reltol 2e-3 with trtol 20
+  to 0.64 %, reltol 2e-3 alone to 0.36 %, reltol 1.5e-3 with trtol 15 to 0.74 % (0.045, 0.110, 0.065 and 0.147 % at
+  ss_cold); the residual of each run's own linear fit rose from 2.9e-6 to 1.6e-4 of full scale at ff_hot.
+- Cause: the states carry the integrators' charge clock after clock; a looser Newton or truncation bound leaves an error
+  of 1e-4 of full scale in each update at the fast hot corner, where the edges are sharpest, and the resonator carries
+  it on. That is a third to two thirds of states_x2's 1 % limit, which holds the model, not the solver.
+- Fix: none kept; mod, mod_over and the fits keep reltol 1e-3 and trtol 10 (fit_loop at reltol 2e-3 with trtol 20 also
+  moved g by 0.09 %). The CPU was cut elsewhere: fit_swing out of mod (mod_over alone needs the swing), fit_quant's
+  coarse run only when the fine one misses, cm at trtol 20, and the largest step of int1_step (0.02 -> 0.1 ns), track
+  (0.1 -> 0.5 ns) and quant (0.1 -> 0.5 ns), each with its figures unchanged (datasheet, Benches).
+- Runs: mod's deck as `signoff sim signoff/reudsm.toml mod_deck --corner tt` wrote it, set to each corner and setting
+  (scratch folders in /tmp, ngspice `rusage all`); `signoff sim signoff/reudsm.toml mod --corner ss_cold` for the
+  reference at ss_cold; the first 20 clocks against reltol 1e-4 at tt.
