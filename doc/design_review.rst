@@ -225,7 +225,7 @@ simulated from their extracted layouts in every bench that holds them.
 Review of the release landing (H1-H6)
 -------------------------------------
 
-Figures in this section are from the CI run of commit 32effe5 (``make test`` 1748 s of wall time, 153.1 CPU-minutes, 8 cores, nothing else running) unless a row names another run; ota1 and ota2 are
+Figures in this section are from the CI run of commit 32effe5 (``make test`` 1748 s of wall time, 153.1 CPU-minutes, 8 cores, nothing else running) unless a row names another run (H2: that of ff9950d, 1486 s, 127.5 CPU-minutes); ota1 and ota2 are
 simulated from their extracted layouts in every bench that holds them.
 
 .. list-table::
@@ -248,14 +248,19 @@ simulated from their extracted layouts in every bench that holds them.
      - ``mod`` at every corner (CI)
    * - H2
      - CI's cost: 166 CPU-minutes, about 85 minutes on 2 cores
-     - open: 153.1 CPU-minutes against the 90 budgeted. The lock's SNDR rows read ``mod`` (the ``model`` bench left
-       CI; ``make sndr`` keeps it); the Cg fault moved to the short ``loopfit`` bench at typical (row ``resonator_g``,
-       2.3 minutes a run); fit_loop from clock 9 and cut to 41 clocks, fit_quant coarse then fine (fits 5.6-6.1
-       minutes a corner in CI, about 7.5 before); ``cm`` at reltol 1e-3 with a defined start, 20.0 minutes for 100
-       runs (35 before; no figure moved by more than 0.41 mV at the tolerance alone). ``mod``'s transistor run costs
-       13.7-14.4 minutes a corner in CI: ngspice's default vntol (1e-6) was needed after ff_hot stopped at 941 ns with
-       1e-5 (Design failures, "mod: timestep too small at ff_hot with vntol 1e-5"), about 25 % more than before; the
-       settings tried to cut it each changed decisions. ``mod`` is 99 of the 153 minutes
+     - open, on the pending list (``ci_cpu_budget``), out of reach by analysis after four recorded attempts: 127.5
+       CPU-minutes for ``make test`` in the CI run of ff9950d, 120.1 of them reudsm's configuration, against the 90
+       budgeted (153.1 in that of 32effe5). The lock's SNDR rows read ``mod`` (the ``model`` bench left CI; ``make
+       sndr`` keeps it); the Cg fault moved to the short ``loopfit`` bench at typical (row ``resonator_g``); fit_loop
+       from clock 9 and cut to 41 clocks, fit_quant's fine run alone unless a switching point lies outside it,
+       fit_swing in ``mod_over`` only (no row's run reaches the swing): fits 3.5-4.0 minutes a corner in CI (about 7.5
+       at the review); ``cm`` with a defined start at reltol 1e-3 and trtol 20, 19.4 minutes for 100 runs (35 at the
+       review; no figure moved by more than 0.42 mV at trtol 20 against 7); the largest steps of int1_step, track and
+       quant raised with their figures unchanged. ``mod``'s transistor run, 11.8-12.8 minutes a corner in CI, is the
+       floor: 83 % of it is the kit's transistor model on 425 transistors, and every looser solver setting tried
+       stopped a corner or moved the states' update by 0.36-0.74 % of full scale at ff_hot (Design failures, "mod:
+       looser tolerances shift the states at ff_hot", "mod: timestep too small at ff_hot with vntol 1e-5"). Five such
+       runs, the fits and ``cm``'s 100 locked mismatch runs come to about 100 CPU-minutes
      - CI's own ``times`` and the time by bench that CI prints (tools/bench_times.py)
    * - H3
      - ota2's CM margin at the crossing ff_hot_1v08, 49.92 deg

@@ -47,8 +47,8 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the CI run of commit 32effe5 (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
-copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1748 s of wall time, 153.1
+Each figure is from the CI run of commit ff9950d (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
+copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1486 s of wall time, 127.5
 CPU-minutes). That run ended SIGNOFF PASS for ota1 and ota2 and SIGNOFF OPEN for reudsm (34 of 35 rows met; the open
 one, bootsw_vmax, on the pending list as out of reach; every planted fault caught). The commits after it change
 documents only. ota1 and ota2 are simulated from their extracted layouts in every bench that holds them ("extracted"
@@ -62,12 +62,12 @@ samples). The full table by corner is in the datasheet, section "Figures by corn
 | modulator power | <= 3.2 mW | 1.334 mW | tt | ota1, ota2 extracted | met |
 | ota1 DC gain in its integrator | >= 60 dB | 65.0 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
 | ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 141.7 MHz | ss_hot | extracted | met, stretch met |
-| integ1 settles to 0.4 % | <= 18 ns | 10.64 ns | ss_hot | extracted | met |
+| integ1 settles to 0.4 % | <= 18 ns | 10.63 ns | ss_hot | extracted | met |
 | ota1 loop phase margin | >= 60 deg | 77.9 deg | ff_hot | extracted | met |
 | ota1 CMFB phase margin | >= 50 deg | 62.4 deg | ff_hot | extracted | met (60.0 at the worst crossing) |
 | ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 81.2 / 53.6 deg | ff_hot | extracted | met (52.0 at the crossing ff_hot_1v08, 49.9 before RCA/RCB 62 k; ota2_pm_extracted in signoff/ota2.toml too) |
 | quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 26.5 mV | ss_cold | extracted | met |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 26.0 mV | ss_cold | extracted | met |
 | ota2 output common mode under mismatch (20 samples) | <= 40 mV | 32.6 mV | ss_cold | extracted | met |
 | SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 56.62 dB (58.17 at ss_cold; ideal loop 56.52) | ss_hot | model, fitted in the same run as the transistors | met, stretch missed (above the ideal loop) |
 | model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count); 0 at the other four | ss_cold | model, transistors | met |
@@ -77,7 +77,7 @@ samples). The full table by corner is in the datasheet, section "Figures by corn
 | decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met |
 | decimator routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 24.39 / 0.458 ns slow, 27.55 / 0.067 ns fast | slow, fast | routed block | met |
 | ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.0 dB / 81.2 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 116.0 dB | ss_cold | schematic | met |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 116.5 dB | ss_cold | schematic | met |
 | largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3285 V | ff_hot | schematic | **unmet, out of reach by analysis** (a kit inverter with the same edge puts 1.338 V across its own devices), pending |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
@@ -92,22 +92,24 @@ source strapped to c1 in place of c2 (LVS fails). Area: ota1 14 468 um^2 and ota
 about 43 400 um^2 (the rest estimated from device footprints, `make area`).
 
 CPU of that run, by bench (the span of each run folder's writes, one ngspice thread a run, as CI prints it with
-tools/bench_times.py; the sum, 151.5 minutes, agrees with CI's `times`, 153.1 CPU-minutes):
+tools/bench_times.py; the sum, 127.7 minutes, agrees with CI's `times`, 127.5 CPU-minutes); reudsm's configuration
+took 120.1 of them against the 90 budgeted (pending list, `ci_cpu_budget`):
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| reudsm | mod (fits 5.6-6.1 min and the transistor run 13.7-14.4 min a corner) | 5 | 99.3 |
-| reudsm | cm (20 mismatch samples at each corner) | 100 | 20.0 |
-| reudsm | track | 5 | 5.9 |
-| reudsm | int1_step | 5 | 5.6 |
-| reudsm | quant | 5 | 3.2 |
-| reudsm | int2_ac | 5 | 2.3 |
-| reudsm | decim_flow | 1 | 2.3 |
-| reudsm | loopfit, and again under the Cg fault | 2 | 4.6 |
-| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 4.2 |
-| ota1 | int1_ac | 5 | 2.2 |
-| reudsm | int1_ac | 5 | 1.9 |
-| all | | 151 | 151.5 |
+| reudsm | mod (fits 3.5-4.0 min and the transistor run 11.8-12.8 min a corner) | 5 | 79.9 |
+| reudsm | cm (20 mismatch samples at each corner) | 100 | 19.4 |
+| reudsm | track | 5 | 4.6 |
+| reudsm | int2_ac | 5 | 2.9 |
+| reudsm | quant | 5 | 2.6 |
+| reudsm | int1_ac | 5 | 2.5 |
+| reudsm | decim_flow | 1 | 2.5 |
+| reudsm | loopfit, and again under the Cg fault | 2 | 3.8 |
+| reudsm | int1_step | 5 | 1.9 |
+| reudsm | decim, decim_reset, decim under its fault | 3 | 0.0 |
+| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 5.1 |
+| ota1 | int1_ac | 5 | 2.4 |
+| all | | 151 | 127.7 |
 
 ## Commands
 
@@ -165,12 +167,14 @@ it. One row is open: the largest voltage across a bootsw device (1.3276 V at ff_
 1.32 V puts 1.338 V across its own devices, so a limit equal to the largest supply leaves no room for the edge
 feedthrough of any switch. The monitor mode (architecture, section 8) and reudsm3 (section 9) are listed as not built.
 
-Not on the pending list, and as important: `make test` took 153.1 CPU-minutes in the CI run of 32effe5 against the 90
-budgeted for reudsm (design review, H2); on a 2-core machine that is about 77 minutes, inside CI's 120 but with no room
-for the monitor mode or reudsm3. `mod` is two thirds of it: its transistor run, about 14 minutes a corner in CI, is one
-run a corner of the whole modulator as transistors, 83 % device evaluation; none of the solver settings tried kept its
-decisions while cutting it (datasheet, "What is not yet shown"). The fits were cut from about 7.5 to 6 minutes a corner
-and `cm` from about 35 to 20 CPU-minutes.
+The CPU budget is on the pending list too (`ci_cpu_budget`): `make test` took 127.5 CPU-minutes in the CI run of
+ff9950d (153.1 in that of 32effe5), reudsm's configuration 120.1, against the 90 budgeted for reudsm (design review,
+H2); on a 2-core machine about 64 minutes, inside CI's 120. `mod` is two thirds of it: its transistor run, 11.8-12.8
+minutes a corner in CI, is the one run a corner of the whole modulator as transistors that the locked rows need, 83 %
+of it the kit's transistor model evaluated; every looser solver setting tried either stopped a corner or moved the
+states by a third or more of the states rows' limit (Design failures, "mod: looser tolerances shift the states at
+ff_hot"). This landing cut the fits from about 6 to 3.5 minutes a corner (fit_swing only where a run overloads,
+fit_quant's coarse run only when needed), `cm` by 12 % (trtol 20) and the largest steps of int1_step, track and quant.
 
 ## Documents
 

@@ -1,8 +1,8 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run of commit 32effe5 (`bash .ci/run` on a fresh clone with an empty HOME and
-a read-only copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1748 s of wall time, 153.1
+The figures by corner are from the CI run of commit ff9950d (`bash .ci/run` on a fresh clone with an empty HOME and
+a read-only copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1486 s of wall time, 127.5
 CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF OPEN with bootsw_vmax the one open row, every
 fault caught); the commits after it change documents only: `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
 and ota2 are drawn (layout/ota1.tcl at each one's sizes), so every bench that holds them simulates their extracted
@@ -52,14 +52,14 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
 | ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
 | ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
-| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.528 | 10.26 | 10.64 | 6.758 | 6.258 |
+| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.528 | 10.26 | 10.63 | 6.748 | 6.278 |
 | ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 87.31 | 94.37 | 89.23 | 82.35 | 77.9 |
 | ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 77.98 | 85.49 | 74.84 | 73.74 | 62.36 |
 | ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 89.77 | 98.66 | 92.19 | 85.32 | 81.21 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 69.81 | 78.6 | 68.32 | 64.32 | 53.64 |
-| quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6493 | 1.223 | 1.068 | 0.4336 | 0.464 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 15.75 (20 samples, worst) | 26.46 (20 samples, worst) | 19.14 (20 samples, worst) | 10.61 (20 samples, worst) | 8.854 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 17.23 (20 samples, worst) | 32.64 (20 samples, worst) | 26.01 (20 samples, worst) | 12.58 (20 samples, worst) | 15.31 (20 samples, worst) |
+| quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6495 | 1.223 | 1.068 | 0.4336 | 0.4642 |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 15.61 (20 samples, worst) | 26.03 (20 samples, worst) | 18.82 (20 samples, worst) | 10.66 (20 samples, worst) | 8.756 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 17.23 (20 samples, worst) | 32.65 (20 samples, worst) | 26 (20 samples, worst) | 12.6 (20 samples, worst) | 15.29 (20 samples, worst) |
 | density_typ | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | - | - | - | - |
 | density | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
 | power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.334 | - | - | - | - |
@@ -73,9 +73,9 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.458 | - | - | - | - |
 | decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 27.55 | - | - | - | - |
 | decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.067 | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | schematic | - | 116 | - | - | 128.8 |
+| track_harm | track.harm_db | >= 70 dB | schematic | - | 116.5 | - | - | 133 |
 | bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.154 | 1.158 | 1.328 | 1.328 |
-| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.777 | 1.156 | 1.231 | 0.5389 | 0.6222 |
+| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.7769 | 1.155 | 1.23 | 0.5392 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
 | clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
@@ -85,7 +85,7 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | fit1_residual | mod.fit1_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 8.818e-06 | 4.002e-06 | 8.096e-06 | 1.162e-05 | 1.33e-05 |
 | fit2_residual | mod.fit2_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 1.734e-05 | 4.928e-06 | 5.241e-06 | 1.906e-05 | 2.494e-05 |
 | resonator_g | loopfit.fit_g | >= 0.00576 <= 0.00704  | ota1, ota2 extracted, the rest schematic | 0.006404 | - | - | - | - |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 14.51 (20 samples, worst) | 14.04 (20 samples, worst) | 15.04 (20 samples, worst) | 16.91 (20 samples, worst) | 17.57 (20 samples, worst) |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 14.38 (20 samples, worst) | 14.04 (20 samples, worst) | 14.97 (20 samples, worst) | 16.91 (20 samples, worst) | 17.57 (20 samples, worst) |
 
 Configuration ota1 (build/signoff/ota1/spec/values.csv):
 
@@ -188,7 +188,7 @@ int2_ac track` at the five crossings, the corners from the CI run), the rows tha
 ota1's CM margin is met at every crossing (60.0 deg at ff_hot_1v08, 38.0 before). ota2's missed by 0.08 deg at
 ff_hot_1v08 (fast transistors at 110 C and 1.08 V) with RCA and RCB at 54 k; at 62 k (commit c766d78; `signoff sim
 signoff/crossings/reudsm_x.toml int2_ac` at the five crossings, ota2 extracted) it reads 51.97 deg, and its row is met
-at the five corners (53.64 deg worst, ff_hot, CI run of 32effe5). Design failures, "ota2 extracted: CM margin at the
+at the five corners (53.64 deg worst, ff_hot, CI runs of 32effe5 and ff9950d). Design failures, "ota2 extracted: CM margin at the
 crossing ff_hot_1v08, mended by RCA and RCB".
 bootsw_vmax: see the pending list. track at ss_cold_pbcs and ff_hot_pwcs was not rerun.
 
@@ -235,12 +235,12 @@ Every parameter comes from block simulations at the same corner, made by the mod
 | parameters | bench | how |
 |---|---|---|
 | a1, a1d, g, p1, o1, s1, r1, h2, h3; a2, b2, p2, o2, s2, r2 | benches/fit_loop.sp: integ1, integ2, the quantizer and dacsel clocked in their own loop for 41 clocks of a fixed pseudo-random input within +/-0.6 | least squares of each state's step on its regressors over clocks 9-40, after the bench's start-up (states read at the end of phase 1); each fit's rms residual printed and held (fit1_residual, fit2_residual); g keeps its sign, so a reversed or missing Cg shows in the fitted g (second review, case 2; row resonator_g) |
-| c1, c2 | benches/fit_swing.sp: both integrators driven into their OTAs' output limits (decision forced through dacsel) | the states held at each limit |
-| cmp_off, hyst | benches/fit_quant.sp: the quantizer stepped over +/-1.5 mV up and down at 0.5 mV a clock, then over +/-0.4 mV around each switching point at 0.1 mV a clock | the rising and falling switching points |
+| c1, c2 | benches/fit_swing.sp, in mod_over only (make levels): both integrators driven into their OTAs' output limits (decision forced through dacsel) | the states held at each limit |
+| cmp_off, hyst | benches/fit_quant.sp: the quantizer stepped over +/-0.35 mV up and down at 0.1 mV a clock (first over +/-1.5 mV at 0.5 mV a clock only if a switching point lies outside) | the rising and falling switching points |
 | amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
 | ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
 
-Fitted in the CI run of commit 32effe5 (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
+Fitted in the CI run of commit ff9950d (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
 ota2 extracted, the rest schematic; the fit decks are clocked through clkgen with the
 modulator's loads and bias cell (review G7):
 
@@ -261,10 +261,8 @@ modulator's loads and bias cell (review G7):
 | o2 | -4.305e-06 | -2.602e-06 | -3.641e-06 | -9.487e-06 | -1.063e-05 |
 | s2 | -0.001092 | -0.0003439 | 0.0001424 | -0.0009701 | -0.001267 |
 | r2 | 3.479e-05 | -0.0004345 | -0.0002784 | 6.289e-05 | 0.0001093 |
-| c1 (x1 swing) | 1.514 | 1.467 | 1.695 | 1.51 | 1.593 |
-| c2 (x2 swing) | 1.527 | 1.541 | 1.737 | 1.519 | 1.601 |
-| cmp_off | 9.719e-14 | 4.874e-12 | 5.11e-12 | 2.384e-09 | -1.465e-11 |
-| hyst | 3.598e-12 | 2.148e-12 | 1.284e-11 | -1.698e-08 | 3.033e-11 |
+| cmp_off | 1.38e-13 | 4.879e-12 | 5.196e-12 | 2.792e-09 | -1.464e-11 |
+| hyst | 3.518e-12 | 2.141e-12 | 1.267e-11 | -1.779e-08 | 3.031e-11 |
 | ktc1 (rms a clock) | 0.0003074 | 0.0002797 | 0.0003312 | 0.000309 | 0.0003659 |
 | amp1 (rms a clock, estimate from .noise) | 0.0003375 | 0.0002965 | 0.0003528 | 0.0003378 | 0.0003875 |
 | ktc2 | 0.0005257 | 0.0004783 | 0.0005664 | 0.0005285 | 0.0006258 |
@@ -276,7 +274,9 @@ The fits, from clock 9 on, leave residuals of 4e-6 to 2.5e-5 of full scale a clo
 fit1_residual and fit2_residual, at most 1e-4; from clock 3, as before, the x2 fit at ss_cold read 8.8e-4 and p2 1.004,
 Design failures, "mod: x2 of the model against the transistors at the slow corners"). Every coefficient is within
 0.3 % of the plan's capacitor ratios (g within 0.5 %), the leaks are 1e-4 to 3e-4 a clock (finite gain), and the swing
-limits, fitted in the modulator's own loading and overload drive (fit_swing), are 1.47-1.74 of full scale. The
+limits, fitted in the modulator's own loading and overload drive (fit_swing, run by mod_over alone since ff9950d), read
+1.47-1.74 of full scale in the CI run of 32effe5, far above the states of any row's run (0.49 and 0.35 at most in
+`mod`, 0.68 and 0.51 for the ideal loop at -6 dBFS); without them the model does not clip. The
 comparator's offset and hysteresis read zero to the fine step's resolution (0.1 mV) at these corners without
 mismatch.
 
@@ -291,7 +291,7 @@ fixed tone bins of design review R3, beside the ideal loop (the same model with 
 | 113 (344.8 kHz) | 59.15 | 58.17 | 60.63 | 59.09 | 60.40 | 57.38 |
 | sndr_db (worst of four) | 57.87 | 58.17 | 56.62 | 56.94 | 56.12 | 56.52 |
 
-dB, from the CI run of commit 32effe5 (model, fitted at each corner in the same `mod` run as the transistors). Row
+dB, from the CI run of commit ff9950d (model, fitted at each corner in the same `mod` run as the transistors). Row
 sndr: at least 56 dB at ss_cold and ss_hot: met, 58.17 and 56.62 dB (the row reads the slow corners; the other three are
 printed). Row sndr_stretch (62 dB): missed, printed, gates nothing. One 8192-clock record judges a bin to about +/-1 dB,
 so the worst bin moves between runs with any small change of the fits (57.41 / 57.44 dB at ss_cold / ss_hot in the
@@ -339,7 +339,8 @@ second landing, G5). The whole modulator is simulated once a corner.
 | ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.04048 | 0.4595 | 0.1076 / 1.177 | 1.516 | 16.14 |
 | ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.002389 | 0.02573 | 0.00722 / 0.06869 | 1.52 | 16.6 |
 
-From the CI run of commit 32effe5 (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
+From the CI run of commit ff9950d (model against transistors, ota1 and ota2 extracted, the rest schematic; the same
+figures as in that of 32effe5). Row agree
 (locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_cold. Rows states_x1 and
 states_x2 (the project's, at most 1 %): met at every corner, x1 0.002-0.040 %, x2 0.026-0.46 % (ff_cold the worst; the
 fit's residual and the driven model's start were mended after the release landing, which read 1.06-1.08 % at the slow
@@ -628,7 +629,7 @@ the same deck cut to 1.94 us). The model's output spectrum at ss_cold is in "The
 ## Power
 
 Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run of
-commit 32effe5 (ota1 and ota2 extracted, the rest schematic):
+commit ff9950d (ota1 and ota2 extracted, the rest schematic):
 
 | source | tt | note |
 |---|---|---|
@@ -883,11 +884,14 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
 - The reference current and decoupling, and the input's tolerated source impedance, are estimates from the loop
   equations and settling ("What the power manager reads"); every bench uses 5 ohm and 100 pF per reference and 100 ohm
   at the input.
-- CPU: `make test` took 153.1 CPU-minutes in the CI run of 32effe5 against the 90 budgeted for reudsm (design review,
-  H2): not met. `mod` is 99 of them: its transistor run takes 824-863 s a corner in CI (ngspice's default vntol 1e-6,
-  which ff_hot needed to run through; about 650-690 s with vntol 1e-5) and its fits 339-368 s (fit_loop cut to 41
-  clocks, fit_quant coarse then fine). A profile of the transistor run at ss_cold (55 clocks, vntol 1e-5): 83 % device evaluation,
-  12 % factoring, 5.6 Newton iterations a time point, 24 % of time points rejected. trtol 15 and trapezoidal
-  integration cut 13 % and 29 % of the iterations but flipped a decision; chgtol 1e-13 broke the count; itl4 and maxord
-  changed nothing; abstol 1e-9 moved the states by 1e-3 of full scale (Design failures). KLU is not used in `mod`, since
-  it stopped about one run in ten.
+- CPU: `make test` took 127.5 CPU-minutes in the CI run of ff9950d (153.1 in that of 32effe5), reudsm's
+  configuration 120.1 of them, against the 90 budgeted for reudsm (design review, H2): not met, on the pending list
+  (`ci_cpu_budget`). `mod` is 79.9 of them: its transistor run takes 705-769 s a corner in CI and its fits 211-238 s
+  (fit_loop 41 clocks, fit_quant's fine run, the two .noise estimates; fit_swing only in mod_over). A profile of the
+  transistor run (ngspice `rusage all`, 20 clocks at tt): 83 % device evaluation (the kit's PSP model on 425
+  transistors, 2.3 ms a Newton iteration), 12 % factoring, 5.4 Newton iterations a time point, 24 % of time points
+  rejected, about 180 accepted points a clock, three quarters of them in the 3 ns after each clock edge. No solver
+  setting tried kept the record: trtol 15 and trapezoidal integration changed decisions, chgtol 1e-13 broke the
+  count, trtol 20-40 and reltol 3e-3 stopped corners, reltol 2e-3 with or without trtol 20 ran but moved the states'
+  update by 0.36-0.74 % of full scale at ff_hot, itl4, maxord, the largest step and vntol 1e-5 changed under 3 % of the
+  iterations (Design failures). KLU is not used in `mod`, since it stopped about one run in ten.
