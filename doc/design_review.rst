@@ -296,7 +296,7 @@ simulated from their extracted layouts in every bench that holds them.
 Review of the monitor-mode plan (A1-A5)
 ---------------------------------------
 
-The monitor mode (architecture, section 8) is not built yet; each finding stays open until the landing that builds it.
+The monitor mode (architecture, section 8) is built in part: the decimator's ratio 256 and the model's DC rows; the mode pin, ota1's choppers, Cg held open, ``mod_mon`` and the offset bench are not. Each finding stays open until the landing that builds its part.
 
 .. list-table::
    :header-rows: 1
@@ -313,13 +313,13 @@ The monitor mode (architecture, section 8) is not built yet; each finding stays 
      - open: the choppers are not drawn yet; ota1 was redrawn for the CM loop (G1, commit f8581da), without them
    * - A3
      - the CPU budget of the monitor mode's transistor runs
-     - open: the merged ``mod`` is timed in the CI run of 075ec41 (336.2 CPU-minutes and 3630 s of wall time for `make test`, over the 170 CPU-minutes budgeted), the monitor mode's runs are not built
+     - open: the monitor mode's transistor runs are not built; ``make test`` took 127.5 CPU-minutes in the CI run of ff9950d (reudsm 120.1, over the 90 budgeted before the monitor mode; H2); the monitor mode's DC rows add about 10 CPU-seconds a corner of Icarus to ``mod``
    * - A4
      - DC targets must hold at every corner; a1d differs from a1 at the fast corners
-     - open: the fits of ``mod`` at every corner are in place; the monitor mode's DC rows are not built
+     - in part: project rows mon_gain_error, mon_dc_linearity, mon_word_noise at every corner, from the model fitted in ``mod`` (g = 0, ratio 256, tools/mon_dc.py). Cause found in two parts: the phase-2 top-plate switch's charge, split unequally by the DAC's PMOS and NMOS switches behind Cs1 (+0.06 % at tt, +0.15 % at ff_hot; mended: 8/0.13 -> 3/0.13, +0.025 % left), and the references' droop, the VCM divider's 60 uA through the bench's 5 ohm (0.1 %; not mended: a divider four times longer stalled the loop's start at tt). Gain error 0.068-0.091 % at tt and the slow corners, 0.113 / 0.126 % at ff_hot / ff_cold (pending); deviation from the line 8.6-24.9 uV, word noise 11.6-15.3 uV (datasheet, "The monitor mode's DC transfer"; Design failures, "integ1: a1d below a1")
    * - A5
      - ``valid`` must restart on a change of ratio
-     - open: the decimator has one ratio (32) today; the start-up rule of G4 is in place
+     - fixed: ``mode`` sets the ratio (32 or 256); a change seen at an edge restarts the filter, the word in progress is dropped and the two words after the restart are held low (three words), as after reset; ``decim`` covers both ratios, changes both ways off a block boundary, a one-clock pulse of ``mode`` and reset; ``decim_reset`` resets in each mode and switches (datasheet, "Decimator")
 
 Review of reudsm3 (B1-B5)
 -------------------------

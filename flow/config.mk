@@ -10,7 +10,7 @@ export VERILOG_FILES      = $(abspath $(DECIM_FLOW)/../rtl/reudsm_decim.sv)
 export SDC_FILE           = $(DECIM_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# 125 flip-flops and about 1,100 cells after mapping: a small core at low utilisation (about 44 % after repair).
+# 185 flip-flops and about 2,300 cells after repair: a small core at low utilisation (about 42 % after repair).
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 

@@ -19,9 +19,10 @@ xs1n vdd vss vinn bp1n p1d p1db bootsw
 * top plates to VREFN in phase 1: NMOS 3/0.13, about 800 ohm at ss 0 C (tau 0.6 ns with bootsw), small for low injection
 xm1tp tp1p p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xm1tn tp1n p1 vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-* top plates to the summing nodes in phase 2 (p side to sumn): 8/0.13, 300 ohm, Ron*Cs1 0.15 ns beyond the loop's crossover
-xm2tp tp1p p2 sumn vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
-xm2tn tp1n p2 sump vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+* top plates to the summing nodes in phase 2 (p side to sumn): 3/0.13, 800 ohm at ss 0 C; its charge, shared unequally
+* by the DAC switches behind Cs1, set a1d below a1 at 8/0.13 (datasheet, "The monitor mode's DC transfer")
+xm2tp tp1p p2 sumn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+xm2tn tp1n p2 sump vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 * DAC, phase 2 (p side VREFP on dp, VREFN on dn; n side the other way): PMOS 8/0.13 500 ohm, NMOS 6/0.13 400 ohm, tau <= 0.25 ns
 xmdpp vrefp dpb bp1p vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xmdnp bp1p dn vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1

@@ -49,7 +49,7 @@ module words_drv;
     logic signed [15:0] w;
     integer fi, fo, r, b, n = 0, e = 0, nw = 0;
     string fin, fout;
-    reudsm_decim dut (.clk(clk), .rst(rst), .din(din), .dout_word(w), .valid(valid));
+    reudsm_decim dut (.clk(clk), .rst(rst), .mode(1'b0), .din(din), .dout_word(w), .valid(valid));
     always #20 clk = ~clk;
     always @(posedge clk) if (!rst) e = e + 1;
     always @(negedge clk) begin

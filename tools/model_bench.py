@@ -3,7 +3,8 @@
 
     model_bench.py mod     fits; the transistor modulator once (benches/mod.sp); the model over the same 256 clocks
                            in its own loop (agree_pct_fs) and driven by the transistors' input and decisions
-                           (x1_rms_pct_fs, x2_rms_pct_fs); SNDR at -6 dBFS at four bins (sndr_db)
+                           (x1_rms_pct_fs, x2_rms_pct_fs); SNDR at -6 dBFS at four bins (sndr_db); the monitor
+                           mode's DC transfer from the same fits (mon_*, tools/mon_dc.py)
     model_bench.py model   fits, then SNDR (make sndr)
     model_bench.py loop    fit_loop alone: the loop's coefficients and the fit's residuals
     model_bench.py over    fits, then benches/mod_over.sp and the model driven by its input and decisions
@@ -358,6 +359,15 @@ def model_sndr(work, p):
         die(f"model_sndr: exit {r.returncode}: {r.stderr.strip()}")
 
 
+def monitor_dc(work):
+    """The monitor mode's DC figures from the same fits, noise on (tools/mon_dc.py on model_params.txt)."""
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "mon_dc.py"), os.path.join(work, "mon"),
+                        os.path.join(work, "model_params.txt")], capture_output=True, text=True)
+    print(r.stdout, end="")
+    if r.returncode != 0:
+        die(f"mon_dc: exit {r.returncode}: {r.stderr.strip()}")
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "mod", "over", "loop"):
         die("usage: model_bench.py model|mod|over|loop")
@@ -405,8 +415,9 @@ def main():
         print(f"x1_rms_pct_fs = {100 * np.sqrt(np.mean(e1 ** 2)):.4g}")
         print(f"x2_rms_pct_fs = {100 * np.sqrt(np.mean(e2 ** 2)):.4g}")
         print("\n".join(fitted))
-        # the SNDR from the same fits, noise on
+        # the SNDR from the same fits, noise on; then the monitor mode's DC transfer (Cg open, ratio 256)
         model_sndr(work, p)
+        monitor_dc(work)
         return
     # over: 32 clocks at +1.2 from the release, then 256 at u; the states side by side
     t = simulate(work, "mod_over", "density", sub=True, params=at_u)

@@ -12,8 +12,10 @@ one script and judged on their extracted netlists; the other blocks are schemati
 wire loads. A
 SystemVerilog real-number model of the loop takes its parameters from clocked transistor runs at the same corner and
 gives the SNDR; it is held to the transistors' bitstream density and, driven by their decisions, to their states clock
-by clock, at every corner, from one transistor run of the modulator a corner. A sinc3 decimate-by-32 filter
-(SystemVerilog, 16-bit output) goes through the stock OpenROAD flow on sg13g2_stdcell.
+by clock, at every corner, from one transistor run of the modulator a corner. A sinc3 filter decimating by 32 (tone
+mode) or 256 (monitor mode, set by its `mode` input; SystemVerilog, 16-bit output) goes through the stock OpenROAD flow
+on sg13g2_stdcell. The monitor mode's analog part (the `mode` pin, ota1's choppers) is not built yet; its DC figures
+are shown on the model.
 
 ## Block diagram
 
@@ -27,7 +29,7 @@ by clock, at every corner, from one transistor run of the modulator a corner. A 
         └─────────────── dacsel: dp = p2d.q, dn = p2d.not q (low in reset) ◄────────────────────────────┘
    clk ── clkgen: p1, p1d, p2, p2d (+ complements), clkq, reset      iref ── bias: 20 uA, 10 uA, VCM = 0.6 V
 
-   dout ── reudsm_decim (sinc3, decimate by 32, logic on sg13g2_stdcell) ── 16-bit words, valid, at 781.25 kHz
+   dout, mode ── reudsm_decim (sinc3, decimate by 32 or 256, logic on sg13g2_stdcell) ── 16-bit words, valid, at 781.25 or 97.66 kHz
 ```
 
 Loop (architecture, section 1): x1[n+1] = x1[n] + a1 (u[n] - v[n]) - g x2[n], x2[n+1] = x2[n] + a2 x1[n] - b2 v[n],
@@ -43,7 +45,7 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 | bias | cells/bias.sch | cascoded mirror of the bench current, VCM divider |
 | integ1, integ2, quantizer, modulator | netlists/*.spice | the levels above, hand-written SPICE |
 | reudsm_model | model/reudsm_model.sv | real-number model of the loop (Icarus), parameters fitted from transistor runs by tools/model_bench.py |
-| reudsm_decim | rtl/reudsm_decim.sv, flow/ | sinc3 decimate-by-32 filter, 16-bit two's complement, saturating; the stock OpenROAD flow by flow/run.sh |
+| reudsm_decim | rtl/reudsm_decim.sv, flow/ | sinc3 filter decimating by 32 or 256 (`mode`; a change restarts it), 16-bit two's complement, saturating; the stock OpenROAD flow by flow/run.sh |
 
 ## Results
 
@@ -82,6 +84,8 @@ samples). The full table by corner is in the datasheet, section "Figures by corn
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
 | summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 16.6 mV | ff_hot | extracted | met |
+| monitor mode: gain error over +/-0.75 of full scale, ratio 256, Cg open (project row, A4) | <= 0.1 % | 0.126 % (0.068-0.091 at tt and the slow corners) | ff_cold | model, fitted in the same run | **unmet** at ff_cold and ff_hot: the references' droop (the VCM divider's 60 uA through 5 ohm), pending |
+| monitor mode: deviation from the best line / word noise (project rows, A4) | <= 30 uV / <= 25 uV | 24.9 uV / 15.3 uV | ss_hot / ff_hot | model, fitted in the same run | met |
 | integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 17.6 mV | ff_hot | extracted | met |
 
 Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um, in its
@@ -121,7 +125,8 @@ extracted netlists).
   the row), power and the summing-node common mode.
 - `make test`: the SNDR estimator's tests, then `signoff run` whole on each configuration in signoff/ (reudsm.toml:
   every row, the benches at their corners, the `mod` bench at every corner (the model's fits, the transistor
-  modulator once, the model's agreement, states and SNDR from that one run), `loopfit` at typical, the decimator and
+  modulator once, the model's agreement, states and SNDR from that one run, and the monitor mode's DC figures from
+  the same fits), `loopfit` at typical, the decimator and
   the planted faults; ota1.toml and ota2.toml: each drawn OTA's DRC, LVS, extraction, its extracted row and its planted
   fault). This is the test command that CI (`.ci/run`) calls; it prints each row's figure and a verdict for each
   configuration; CI then prints the time of each bench (tools/bench_times.py).
@@ -138,7 +143,7 @@ extracted netlists).
   -6 dBFS tone at four fixed bins, and prints each fitted parameter, `sndr_db` (the worst bin) and the ideal loop's
   figures beside it. The rows read the same figures from `mod`, which makes the same fits in the same run as the
   transistors.
-- `make decim`: the sinc3 decimator: a synthesis check (yosys), its self-checking bench around the model
+- `make decim`: the sinc3 decimator (ratio 32 or 256): a synthesis check (yosys), its self-checking bench around the model
   (`failures`), the Icarus reset test (`x_outputs`) and the stock OpenROAD flow on sg13g2_stdcell (prints
   `route_violations` and setup and hold slack at the slow and fast corners with a 5 % derate).
 - `make words` (`make words P='FILE ...'`): what the power manager reads, from model parameter files (default: those
@@ -162,10 +167,13 @@ with NumPy, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line i
 ## Open items
 
 signoff/pending lists every row that fails today, with its figure and reason, and the parts not built yet; CI prints
-it. One row is open: the largest voltage across a bootsw device (1.3276 V at ff_cold, 1.3285 V at ff_hot against
+it. Two rows are open. The largest voltage across a bootsw device (1.3276 V at ff_cold, 1.3285 V at ff_hot against
 1.32 V), out of reach by analysis after four recorded attempts: a kit inverter driven by the same 150 ps edge at ff, 0 C,
 1.32 V puts 1.338 V across its own devices, so a limit equal to the largest supply leaves no room for the edge
-feedthrough of any switch. The monitor mode (architecture, section 8) and reudsm3 (section 9) are listed as not built.
+feedthrough of any switch. The monitor mode's gain error at the fast corners (0.113-0.126 % against 0.1 %): the
+references' droop under the VCM divider's current; the other part, the phase-2 top-plate switch's charge, is mended
+(datasheet, "The monitor mode's DC transfer"). The rest of the monitor mode (architecture, section 8: the `mode` pin,
+ota1's choppers, the chopped offset, `mod_mon`) and reudsm3 (section 9) are listed as not built.
 
 The CPU budget is on the pending list too (`ci_cpu_budget`): `make test` took 127.5 CPU-minutes in the CI run of
 ff9950d (153.1 in that of 32effe5), reudsm's configuration 120.1, against the 90 budgeted for reudsm (design review,

@@ -490,55 +490,126 @@ under 2 ns, about 4 kOhm; a higher-impedance source (a divider) wants a decoupli
 several hundred times Cs1 (the kick 0.5 pF x 0.6 V is then under 1 mV before the source restores it). Not simulated
 in this tree.
 
+## The monitor mode's DC transfer
+
+The monitor mode (architecture, section 8) is not built as a circuit yet: the `mode` pin, ota1's choppers and Cg's
+switches held open are on the pending list (`monitor_mode`). What is built: the decimator's ratio 256 ("Decimator") and
+the DC figures that the plan takes from the model (review of the monitor-mode plan, A4). `mod` runs tools/mon_dc.py at
+every corner on the model it has just fitted: Cg open (g = 0), the noise on (kT/C and the amplifier estimate from
+`.noise`), from reset at 13 DC levels over +/-0.75 of full scale, each 51 words of ratio 256 long, every word from
+rtl/reudsm_decim.sv in Icarus with `mode` high; the first three words after reset are dropped (two never valid, one
+while the loop leaves its reset state), 48 counted. Figures: the best line through the 13 mean words (its slope against
+1 is the gain error, `mon_gain_err_pct`, its magnitude; its intercept `mon_offset_uv`), the largest distance of a mean
+word from that line (`mon_inl_uv`), and the rms of the words about their level's mean, pooled (`mon_noise_uv`); the
+same for the ideal loop with the same noise (`mon_ideal_*`: 0.0003-0.0005 % and 3.3-4.2 uV, the method's own floor: the
+mean of 48 words carries about 2 uV of word noise). With g = 0 the loop's DC gain is a1/a1d exactly, so the gain error
+is the fitted a1 against a1d, with the input's cubic term h3 bending the line.
+
+The cause of a1d below a1 (A4), found with fit_loop at tt and ff_hot on the extracted OTAs:
+
+| fit_loop at | a1/a1d - 1, tt | a1/a1d - 1, ff_hot |
+|---|---|---|
+| as landed (references 5 ohm, Cs1's phase-2 top-plate switch 8/0.13) | +0.163 % | +0.257 % |
+| references through 1 mOhm | +0.064 % | +0.149 % |
+| references through 1 mOhm, top-plate switch 2/0.13 | +0.007 % | +0.012 % |
+| references through 1 mOhm, top-plate switch 3/0.13 | - | +0.025 % |
+| references 5 ohm, top-plate switch 2/0.13 | +0.105 % | +0.120 % |
+| references 5 ohm, top-plate switch 2/0.13, the VCM divider 4 times longer (15 uA) | loop stalled after reset | +0.040 % |
+| references 5 ohm, top-plate switch 3/0.13, the VCM divider twice as long (30 uA) | +0.069 % (ss_cold: integ1 did not start) | +0.076 % (ff_cold +0.100 %) |
+
+Two causes. (1) The phase-2 top-plate switch's channel charge: when it opens, its charge splits between the summing
+node and Cs1's top plate, and the split follows the impedance behind Cs1, which is the DAC's PMOS switch to VREFP on one
+side and its NMOS switch to VREFN on the other, swapped with the decision; so the summing node gets a charge in step
+with v, a DAC gain error. It grows with the switch's width and the edges' speed (the fast corners). Mended: the switch
+is 3/0.13 (8/0.13 before; 800 ohm at ss_cold, its time constant with Cs1 0.4 ns): +0.025 % left at ff_hot; ota1's
+margins held (pm 78.8-96.8 deg, CM 62.4-85.5), integ1's settling 11.11 ns at ss_cold and 11.31 at ss_hot (10.26 and
+10.63 before; slew 2.6-2.8 ns against 1.5). (2) The references' droop: the VCM divider in the bias cell draws 60 uA
+from VREFP into VREFN; through the bench's 5 ohm per reference that is 0.3 mV on each, 0.6 mV of the 0.6 V
+differential reference, 0.1 %, seen by the DAC (a1d) and not by the input (a1). Not mended: a divider four times longer
+cut it to 0.03 % at ff_hot but the loop stalled for the first clocks after reset at tt in fit_loop (VCM behind 10 kOhm
+with 6 pF, not looked into further), and one twice as long (30 uA, 0.05 %) left integ1 unstarted through fit_loop's 41
+clocks at ss_cold (x1 read 0 at every clock): a slower VCM is a start-up hazard, so the divider stays. A power manager whose reference has a lower output impedance sees less: the error
+is 2 R_ref x 60 uA / 0.6 V.
+
+Figures at each corner (model, fitted in the same run as the transistors; `signoff sim signoff/reudsm.toml model` at
+the five corners on this circuit, then tools/mon_dc.py on each fitted parameter file; `mod` in CI prints the same):
+
+| figure | limit (project rows) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain error (mon_gain_error) | <= 0.1 % | 0.091 | 0.072 | 0.068 | **0.126** | **0.113** |
+| deviation from the best line (mon_dc_linearity) | <= 30 uV | 8.6 | 14.9 | 24.9 | 12.2 | 17.1 |
+| word noise, rms (mon_word_noise) | <= 25 uV | 13.1 | 11.6 | 13.6 | 13.8 | 15.3 |
+| offset | - | -1.2 | -3.3 | -5.2 | -1.5 | -3.8 |
+
+uV unless marked. The gain error is missed at the fast corners by the references' droop (pending list); the deviation
+from the line is the input's cubic term (h3 -1.2e-4 to -4.0e-4), and the word noise is kT/C and the amplifiers'
+estimate, the ideal loop's with the same noise within 0.5 uV. ota1's offset is not in these figures: the model's o1 is
+the fit's, with no mismatch; the chopped offset is a transistor bench not built yet.
+
 ## Decimator (make decim)
 
-rtl/reudsm_decim.sv, synthesisable SystemVerilog: sinc3, decimation 32 (differential delay 1),
-H(z) = ((1 - z^-32) / (1 - z^-1))^3, 94 taps, gain 32^3 = 32768; three integrators at the input rate, three combs
-once every 32 clocks; 17-bit registers with wrap-around (2 + 3 log2 32 bits: every word lies in [-32768, +32768], so
-the combs undo the integrators' wrap exactly). Output rate 781.25 kHz at a 25 MHz clock.
+rtl/reudsm_decim.sv, synthesisable SystemVerilog: sinc3 (differential delay 1) with one 26-bit adder chain, three
+integrators at the input rate and three combs evaluated at the word strobe. Its input `mode` sets the ratio R: low, the
+tone mode, R = 32 (H(z) = ((1 - z^-32) / (1 - z^-1))^3, 94 taps, gain 2^15, words at 781.25 kHz); high, the monitor
+mode (architecture, section 8), R = 256 (766 taps, gain 2^24, words at 97.66 kHz). At R = 32 the sum is the word; at
+R = 256 the word is the sum over 2^9, rounded to nearest with halves up (2^8 added before an arithmetic shift). Full
+scale maps to +/-32768 at both ratios, so the 16-bit word's code is 1.2 V / 65536 = 18.31 uV of the +/-0.6 V full scale;
+the word saturates at +32767 and -32768. Registers wrap modulo 2^26 (2 + 3 log2 256 bits for a +/-1 input; 25 bits wrap
++2^24, a constant +1 stream, to -2^24), so every comb result comes out exact.
 
 | port | direction | width | function |
 |---|---|---|---|
 | `clk` | in | 1 | 25 MHz, the modulator's clock; every register on its rising edge |
-| `rst` | in | 1 | synchronous, active high; resets every register (integrators, comb delays, counter, outputs) |
-| `din` | in | 1 | the bitstream, the modulator's `dout`: 1 = +1, 0 = -1; read at each rising edge with `rst` low |
-| `dout_word` | out | 16 | two's complement word, held between strobes; 0 after reset and through the two start-up words; saturates at +32767 and -32768 (second review, case 3) |
-| `valid` | out | 1 | high for the one clock after a new word is registered, from the third word after reset on (the first whose whole window follows reset; review of the second landing, G4); low in reset and for the two start-up words |
+| `rst` | in | 1 | synchronous, active high; a restart (below) |
+| `mode` | in | 1 | low: ratio 32 (tone mode); high: ratio 256 (monitor mode); a change seen at an edge is a restart |
+| `din` | in | 1 | the bitstream, the modulator's `dout`: 1 = +1, 0 = -1; read at each rising edge outside a restart |
+| `dout_word` | out | 16 | two's complement word, held between strobes; 0 after a restart and through the two start-up words; saturates at +32767 and -32768 (second review, case 3) |
+| `valid` | out | 1 | high for the one clock after a new word is registered, from the third word after a restart on (the first whose whole window follows it; review of the second landing, G4; review of the monitor-mode plan, A5) |
+
+A restart is a reset, or a change of `mode` seen at a clock edge: the phase counter, the integrators, the comb delays,
+the start-up count, the word and `valid` are cleared as by reset, and the sample at that edge is dropped. The word in
+progress when `mode` changes is never given, and the two words after the restart, whose windows reach back before it,
+are held low: three words in all (A5), after which every word is a whole window of one loop at one ratio.
 
 | timing | value |
 |---|---|
-| word k | y[k] = sum_{j=0..93} h[j] x[32k + 31 - j], x[n] = +/-1 and 0 before the first sample; registered at rising edge 32k + 32 (edge 0, the first with `rst` low, reads x[0]); `valid` high from that edge to the next |
-| first word (k = 0) | 32 input clocks after the first sample (1.28 us); covers x[0..31] only |
-| start-up words | k = 0 and 1: their windows reach back before the reset (partial sums); not flagged, `dout_word` stays 0 |
-| first valid word | k = 2, the first whole-window word, at edge 96 (3.84 us after the first sample): the start-up latency is three words |
-| word period | 32 input clocks (1.28 us) |
-| delay from a window's centre to its word | 47.5 input clocks |
-| codes | constant 1 -> +32768, read as +32767; constant 0 -> -32768; a stream of mean m -> 32768 m (1101 repeated: +16384) |
+| word k | y[k] = sum_j h[j] x[Rk + R - 1 - j], h = three R-sample boxcars convolved, x[n] = +/-1 and 0 before the first sample after a restart; registered at rising edge Rk + R (edge 0, the first after the restart, reads x[0]); `valid` high from that edge to the next |
+| start-up words | k = 0 and 1: their windows reach back before the restart (partial sums); not flagged, `dout_word` stays 0 |
+| first valid word | k = 2, at edge 3R after the restart: edge 96 (3.84 us) at R = 32, edge 768 (30.72 us) at R = 256 |
+| word period | R input clocks: 1.28 us at R = 32, 10.24 us at R = 256 |
+| delay from a window's centre to its word | 47.5 input clocks at R = 32, 383.5 at R = 256 |
+| codes | constant 1 -> +32768, read as +32767; constant 0 -> -32768; a stream of mean m -> 32768 m (1101 repeated: +16384) at both ratios |
 | `din` | sampled at the rising edge; the modulator's `dout` changes just after that edge, so each edge reads the decision of the previous clock |
 
 Checks, each a command bench of signoff/reudsm.toml run once (no corner bears on them):
-- `decim` (benches/decim_tb.sv, Icarus): every word, start-up words included, against a direct convolution computed in
-  the bench with h built there from three 32-sample boxcars, saturated, and each word's clock against the table above;
-  `valid` at every clock against the rule above (high only at edge 32k + 32 with k >= 2); the streams of tests/cases/
-  (constant 1 -> +32767, constant 0 -> -32768, 1101 -> +16384, 0100 -> -16384, written as numbers), the start-up case
-  (a reset in mid-block, then 1101: no valid word before edge 96, then 16384 from the first valid word on; the RTL
-  before G4 gives 17 failures on it), then the model's bitstream (model/reudsm_model.sv, ideal parameters) at u = +0.25
-  and with a -6 dBFS tone. Prints `failures`.
-- `decim_reset` (benches/decim_reset_tb.sv, Icarus): from the first reset edge on, 404 clocks (4 in reset, 400 after),
-  every output bit checked for X or Z. Prints `x_outputs`.
+- `decim` (benches/decim_tb.sv, Icarus): the decimator beside the behavioural model. The bench builds h for R = 32 and
+  256 (and checks that its sum is R^3), restarts its own count on a reset or a change of `mode`, and checks `valid` at
+  every clock (high exactly at the strobes from the third word after each restart, low elsewhere); every valid word
+  against a direct convolution of the recorded bitstream with h, rounded and saturated as above. Cases: the streams of
+  tests/cases/ at each ratio (constant +1 and -1, 1101 and 0100: +/-32767, -32768, +/-16384, written as numbers), a
+  reset in mid-block at each ratio (the words after it written as numbers; the RTL before G4 gave 17 failures on the
+  ratio-32 case), changes 32 -> 256 and 256 -> 32 off a block boundary (written as numbers), an alternating stream
+  whose ratio-256 words land exactly half way (128, 129, -128, -127; truncation gives 127, 128, -129, -128), the model
+  at DC +0.25 and with a -6 dBFS tone at each ratio, and a model run with three changes of `mode`, one of them a
+  one-clock pulse. Prints `failures`. Scratch copies of the RTL with a restart only on a rise of `mode`, none on a
+  change, truncation, 25-bit registers, `valid` one word early or the phase counter not cleared each gave failures.
+- `decim_reset` (benches/decim_reset_tb.sv, Icarus): two decimators from an unknown state, one reset in the tone mode
+  and then switched to the monitor mode, the other the other way; every output bit checked for X or Z at each of 1504
+  clocks. Prints `x_outputs`.
 - `decim_flow` (flow/run.sh): the stock OpenROAD-flow-scripts on ihp-sg13g2, sg13g2_stdcell (flow/config.mk,
-  flow/constraint.sdc: 40 ns clock, 0.2 ns uncertainty, inputs and outputs 0-10 ns about the clock), repaired at the
-  slow and fast corners (CORNERS = slow fast); then the worst slack in one OpenROAD session per corner (slow 1.08 V
-  125 C, fast 1.32 V -40 C Liberty) with `set_timing_derate -early 0.95 -late 1.05` on the flow's extracted parasitics
-  (the platform has one set of RC rules). Prints `route_violations` and the four slacks.
-- The planted logic fault tests/faults/decim_sat_bound.patch (the positive bound written as +32768) must make `decim`
-  fail; signoff runs it in CI.
+  flow/constraint.sdc: 40 ns clock, 0.2 ns uncertainty, inputs `rst`, `mode` and `din` and the outputs 0-10 ns about the
+  clock), repaired at the slow and fast corners (CORNERS = slow fast); then the worst slack in one OpenROAD session per
+  corner (slow 1.08 V 125 C, fast 1.32 V -40 C Liberty) with `set_timing_derate -early 0.95 -late 1.05` on the flow's
+  extracted parasitics (the platform has one set of RC rules). Prints `route_violations` and the four slacks.
+- The planted logic fault tests/faults/decim_sat_bound.patch (the positive bound written one above the largest 16-bit
+  code) must make `decim` fail; signoff runs it in CI.
 
-From the CI run of commit 61b5595: failures = 0, x_outputs = 0 (404 clocks), route_violations = 0; setup / hold slack
-24.881 / 0.442 ns at the slow corner and 27.752 / 0.058 ns at the fast corner (5 % derate); the flow took 146 s. Die
-245.76 x 245.76 um, 1487 cells placed (fill excluded), 19 318 um^2 of cells (44 % of the core). The
-planted fault gave failures > 0 (signoff's faults check: 3 of 3 caught in that run). The fast corner's hold slack is
-small: the paths from `rst` and `din` (0 ns of input delay) to the first registers, which the flow pads with hold buffers.
+Before CI, on this RTL (helper runs of make decim-bench, decim-reset and decim-flow): failures = 0 (ratio 32: 268 words
+checked, 24 held low; ratio 256: 119 checked, 22 held low), x_outputs = 0 (1504 clocks), 1131 generic cells after
+synthesis (675 at ratio 32 alone), 185 flip-flops; route_violations = 0, setup / hold slack 22.736 / 0.465 ns at the
+slow corner and 26.845 / 0.078 ns at the fast corner (5 % derate), the paths from `mode` 26.4 / 0.537 ns at the slow
+corner; die 300.77 x 300.77 um, 2309 cells placed (fill excluded), 42 % of the core; the planted fault gave 40
+failures. The CI figures are in "Figures by corner".
 
 ## Area
 
@@ -826,7 +897,8 @@ once, then the model over the same 256 clocks from reset in its own loop at the 
 the transistors' states at the first counted clock (`x1_rms_pct_fs`, `x2_rms_pct_fs`: rms over the 256 clocks of the
 model's state minus the transistors', % of full scale; `x1_max_err_pct_fs`, `x2_max_err_pct_fs`), and last the model with
 the same fits and its noise on at -6 dBFS, 8192 clocks, at four tone bins (`sndr_db`, the worst; tools/model_sndr.py,
-under "The model"). `mod_deck` is the same deck alone (make typ, make levels).
+under "The model"), then the monitor mode's DC figures from the same fits with Cg open (`mon_*`, tools/mon_dc.py,
+under "The monitor mode's DC transfer"). `mod_deck` is the same deck alone (make typ, make levels).
 
 **The model's fits (mod, model, loopfit, mod_over).** Every fit deck is clocked through clkgen from a 25 MHz source
 (clock k from 40 + 40k ns, reset released at 70 ns), with the modulator's loads on the cells it holds, the bias cell on

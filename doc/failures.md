@@ -715,3 +715,27 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Runs: mod's deck as `signoff sim signoff/reudsm.toml mod_deck --corner tt` wrote it, set to each corner and setting
   (scratch folders in /tmp, ngspice `rusage all`); `signoff sim signoff/reudsm.toml mod --corner ss_cold` for the
   reference at ss_cold; the first 20 clocks against reltol 1e-4 at tt.
+
+## integ1: a1d below a1 (gain error of the monitor mode)
+- Symptom: the fits read a1/a1d = 1.0016 at tt and 1.0026 at ff_hot (review of the monitor-mode plan, A4); with Cg
+  open the monitor mode's DC gain is a1/a1d, so its gain error would be 0.16-0.26 % against 0.1 %.
+- Cause: two parts, found with fit_loop at tt and ff_hot (extracted OTAs). (1) Cs1's phase-2 top-plate switch (8/0.13)
+  opens with about 5 fC in its channel, and the share that reaches the summing node follows the impedance behind Cs1:
+  the DAC's PMOS switch to VREFP on one side, its NMOS switch to VREFN on the other, swapped with the decision, so the
+  summing node takes a charge in step with v: +0.064 % at tt and +0.149 % at ff_hot with ideal references. (2) The VCM
+  divider in the bias cell draws 60 uA from VREFP into VREFN; through the bench's 5 ohm a reference that lowers the
+  DAC's 0.6 V by 0.6 mV, 0.1 %, which the input does not see.
+- Fix: (1) the switch is 3/0.13: +0.025 % left at ff_hot with ideal references (2/0.13: +0.007 / +0.012 %, but
+  integ1's settling at ss_cold 12.37 ns against 11.11 at 3/0.13 and 10.26 at 8/0.13). (2) Not mended: the divider four
+  times longer (15 uA) cut the whole error to 0.040 % at ff_hot, but at tt the loop stayed near zero for the first
+  clocks after reset and the fit failed (residual 6.7e-2); with the divider ten times longer the same at tt; twice as
+  long (30 uA) gave +0.069 % at tt and +0.100 % at ff_cold (with the 3/0.13 switch), but at ss_cold x1 read 0 at every
+  clock of fit_loop's 41 while x2 moved: integ1 did not start with VCM rising behind 5 kOhm and 6 pF (not traced
+  further; a start-up hazard of the slower VCM, so the divider stays at 10 k). The
+  monitor mode's gain error is 0.068-0.091 % at tt and the slow corners and 0.113 / 0.126 % at ff_hot / ff_cold
+  (pending list).
+- Run: fit_loop's deck as the model bench wrote it (`signoff sim signoff/reudsm.toml model` at tt and ff_hot), copied
+  with the references through 1 mOhm, the switch at 2/0.13 and 3/0.13, and the divider's rppd units with b = 1, 3 and
+  9; `signoff sim signoff/reudsm.toml model` at the five corners with b = 1 in the bias cell;
+  `signoff sim signoff/reudsm.toml int1_ac int1_step --corner ss_cold,ss_hot,ff_hot` at each width; tools/mon_dc.py
+  on the fits of `signoff sim signoff/reudsm.toml model` at the five corners.
