@@ -250,7 +250,8 @@ simulated from their extracted layouts in every bench that holds them.
      - CI's cost: 166 CPU-minutes, about 85 minutes on 2 cores
      - open, on the pending list (``ci_cpu_budget``), out of reach by analysis after four recorded attempts: 127.5
        CPU-minutes for ``make test`` in the CI run of ff9950d, 120.1 of them reudsm's configuration, against the 90
-       budgeted (153.1 in that of 32effe5). The lock's SNDR rows read ``mod`` (the ``model`` bench left CI; ``make
+       budgeted (153.1 in that of 32effe5; 133.4 and 126.4 in that of 0d5a335, with the monitor mode's DC figures in
+       ``mod``). The lock's SNDR rows read ``mod`` (the ``model`` bench left CI; ``make
        sndr`` keeps it); the Cg fault moved to the short ``loopfit`` bench at typical (row ``resonator_g``); fit_loop
        from clock 9 and cut to 41 clocks, fit_quant's fine run alone unless a switching point lies outside it,
        fit_swing in ``mod_over`` only (no row's run reaches the swing): fits 3.5-4.0 minutes a corner in CI (about 7.5
@@ -313,10 +314,10 @@ The monitor mode (architecture, section 8) is built in part: the decimator's rat
      - open: the choppers are not drawn yet; ota1 was redrawn for the CM loop (G1, commit f8581da), without them
    * - A3
      - the CPU budget of the monitor mode's transistor runs
-     - open: the monitor mode's transistor runs are not built; ``make test`` took 127.5 CPU-minutes in the CI run of ff9950d (reudsm 120.1, over the 90 budgeted before the monitor mode; H2); the monitor mode's DC rows add about 10 CPU-seconds a corner of Icarus to ``mod``
+     - open: the monitor mode's transistor runs are not built; ``make test`` took 133.4 CPU-minutes in the CI run of 0d5a335 (reudsm 126.4, over the 90 budgeted before the monitor mode; H2); the monitor mode's DC rows add about 15 CPU-seconds a corner of Icarus to ``mod``
    * - A4
      - DC targets must hold at every corner; a1d differs from a1 at the fast corners
-     - in part: project rows mon_gain_error, mon_dc_linearity, mon_word_noise at every corner, from the model fitted in ``mod`` (g = 0, ratio 256, tools/mon_dc.py). Cause found in two parts: the phase-2 top-plate switch's charge, split unequally by the DAC's PMOS and NMOS switches behind Cs1 (+0.06 % at tt, +0.15 % at ff_hot; mended: 8/0.13 -> 3/0.13, +0.025 % left), and the references' droop, the VCM divider's 60 uA through the bench's 5 ohm (0.1 %; not mended: a divider four times longer stalled the loop's start at tt). Gain error 0.068-0.091 % at tt and the slow corners, 0.113 / 0.126 % at ff_hot / ff_cold (pending); deviation from the line 8.6-24.9 uV, word noise 11.6-15.3 uV (datasheet, "The monitor mode's DC transfer"; Design failures, "integ1: a1d below a1")
+     - in part: project rows mon_gain_error, mon_dc_linearity, mon_word_noise at every corner, from the model fitted in ``mod`` (g = 0, ratio 256, tools/mon_dc.py). Cause found in two parts: the phase-2 top-plate switch's charge, split unequally by the DAC's PMOS and NMOS switches behind Cs1 (+0.06 % at tt, +0.15 % at ff_hot; mended: 8/0.13 -> 3/0.13, +0.025 % left), and the references' droop, the VCM divider's 60 uA through the bench's 5 ohm (0.1 %; not mended: a divider four times longer stalled the loop's start at tt). CI run of 0d5a335: gain error 0.068-0.091 % at tt and the slow corners, 0.113 / 0.126 % at ff_hot / ff_cold (pending; the divider twice and four times as long each stopped a start, three attempts); deviation from the line 8.6-24.9 uV, word noise 11.6-15.3 uV (datasheet, "The monitor mode's DC transfer"; Design failures, "integ1: a1d below a1")
    * - A5
      - ``valid`` must restart on a change of ratio
      - fixed: ``mode`` sets the ratio (32 or 256); a change seen at an edge restarts the filter, the word in progress is dropped and the two words after the restart are held low (three words), as after reset; ``decim`` covers both ratios, changes both ways off a block boundary, a one-clock pulse of ``mode`` and reset; ``decim_reset`` resets in each mode and switches (datasheet, "Decimator")

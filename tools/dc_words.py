@@ -40,16 +40,17 @@ LEVELS_WORDS = 2048
 MODEL_SV = [os.path.join(ROOT, "model", f) for f in ("reudsm_model.sv", "model_tb.sv")]
 DECIM_SV = os.path.join(ROOT, "rtl", "reudsm_decim.sv")
 
-# The decimator driver: a bitstream file (one 0/1 a line) through reudsm_decim, each valid word written as
-# "clock word"; reset for 3 clocks first, one clock after the last sample strobes the last word.
-DRIVER = r"""// words_drv: a bitstream file through reudsm_decim (written by tools/dc_words.py)
+# The decimator driver: a bitstream file (one 0/1 a line) through reudsm_decim at the ratio +mode= sets (0: 32, the
+# default; 1: 256), each valid word written as "clock word"; reset for 3 clocks first, one clock after the last sample
+# strobes the last word. tools/mon_dc.py runs it too.
+DRIVER = r"""// words_drv: a bitstream file through reudsm_decim (written by tools/dc_words.py or tools/mon_dc.py)
 `timescale 1ns / 1ps
 module words_drv;
-    logic clk = 1'b0, rst = 1'b1, din = 1'b1, valid;
+    logic clk = 1'b0, rst = 1'b1, din = 1'b1, mode = 1'b0, valid;
     logic signed [15:0] w;
-    integer fi, fo, r, b, n = 0, e = 0, nw = 0;
+    integer fi, fo, r, b, n = 0, e = 0, nw = 0, md = 0;
     string fin, fout;
-    reudsm_decim dut (.clk(clk), .rst(rst), .mode(1'b0), .din(din), .dout_word(w), .valid(valid));
+    reudsm_decim dut (.clk(clk), .rst(rst), .mode(mode), .din(din), .dout_word(w), .valid(valid));
     always #20 clk = ~clk;
     always @(posedge clk) if (!rst) e = e + 1;
     always @(negedge clk) begin
@@ -61,6 +62,8 @@ module words_drv;
     end
     initial begin
         if (!$value$plusargs("in=%s", fin) || !$value$plusargs("out=%s", fout)) $fatal(1, "words_drv: +in= +out=");
+        void'($value$plusargs("mode=%d", md));
+        mode = (md != 0);
         fi = $fopen(fin, "r");
         if (fi == 0) $fatal(1, "words_drv: cannot read %s", fin);
         fo = $fopen(fout, "w");

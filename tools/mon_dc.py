@@ -15,7 +15,10 @@ import sys
 
 import numpy as np
 
+sys.dont_write_bytecode = True                     # importing the tools leaves no __pycache__ in the tree
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from dc_words import DRIVER  # noqa: E402  (the decimator driver, run here with +mode=1)
 MODEL_SV = [os.path.join(ROOT, "model", f) for f in ("reudsm_model.sv", "model_tb.sv")]
 DECIM_SV = os.path.join(ROOT, "rtl", "reudsm_decim.sv")
 
@@ -27,45 +30,6 @@ SETTLE = 1                         # valid words dropped while the loop leaves i
 WORDS = 48                         # words counted at each level
 LEVELS = np.linspace(-0.75, 0.75, 13)
 NOISE = ("ktc1", "amp1", "ktc2", "amp2")
-
-# The decimator driver: a bitstream file through reudsm_decim in the monitor mode, each valid word as "clock word".
-DRIVER = r"""// mon_drv: a bitstream file through reudsm_decim with mode high (written by tools/mon_dc.py)
-`timescale 1ns / 1ps
-module mon_drv;
-    logic clk = 1'b0, rst = 1'b1, din = 1'b1, valid;
-    logic signed [15:0] w;
-    integer fi, fo, r, b, n = 0, e = 0;
-    string fin, fout;
-    reudsm_decim dut (.clk(clk), .rst(rst), .mode(1'b1), .din(din), .dout_word(w), .valid(valid));
-    always #20 clk = ~clk;
-    always @(posedge clk) if (!rst) e = e + 1;
-    always @(negedge clk) begin
-        if (^{w, valid} === 1'bx) $fatal(1, "mon_drv: unknown output after clock %0d", e - 1);
-        if (valid) $fdisplay(fo, "%0d %0d", e - 1, w);
-    end
-    initial begin
-        if (!$value$plusargs("in=%s", fin) || !$value$plusargs("out=%s", fout)) $fatal(1, "mon_drv: +in= +out=");
-        fi = $fopen(fin, "r");
-        if (fi == 0) $fatal(1, "mon_drv: cannot read %s", fin);
-        fo = $fopen(fout, "w");
-        if (fo == 0) $fatal(1, "mon_drv: cannot write %s", fout);
-        repeat (3) @(negedge clk);
-        r = $fscanf(fi, "%d\n", b);
-        while (r == 1) begin
-            rst = 1'b0;
-            din = b;
-            n = n + 1;
-            @(negedge clk);
-            r = $fscanf(fi, "%d\n", b);
-        end
-        din = 1'b0;
-        @(negedge clk);
-        $fdisplay(fo, "# samples %0d", n);
-        $fclose(fo);
-        $finish;
-    end
-endmodule
-"""
 
 
 def die(msg):
@@ -97,10 +61,10 @@ def words(work, model_vvp, drv_vvp, params, tag, u, seed):
     bits, out = os.path.join(work, tag + ".bits"), os.path.join(work, tag + ".words")
     plus = [f"+{k}={v}" for k, v in params.items() if k != "seed"] + [f"+seed={seed}"]
     run(["vvp", "-n", model_vvp, f"+out={bits}", f"+n={n}", f"+dc={float(u)!r}", "+amp=0"] + plus, work)
-    run(["vvp", "-n", drv_vvp, f"+in={bits}", f"+out={out}"], work)
+    run(["vvp", "-n", drv_vvp, f"+in={bits}", f"+out={out}", "+mode=1"], work)
     lines = open(out).read().splitlines()
-    if not lines or lines[-1] != f"# samples {n}":
-        die(f"{out}: ends {lines[-1:]!r}, expected '# samples {n}'")
+    if not lines or lines[-1] != f"# samples {n} words {n // R - SKIP}":
+        die(f"{out}: ends {lines[-1:]!r}, expected '# samples {n} words {n // R - SKIP}'")
     pairs = np.array([[int(t) for t in s.split()] for s in lines[:-1]])
     k = np.arange(SKIP, n // R)
     if pairs.shape != (len(k), 2) or np.any(pairs[:, 0] != R * k + R):
@@ -128,11 +92,11 @@ def main(argv):
         die(__doc__)
     work, params = os.path.abspath(argv[1]), read_params(argv[2])
     os.makedirs(work, exist_ok=True)
-    model_vvp, drv_vvp = os.path.join(work, "model.vvp"), os.path.join(work, "mon_drv.vvp")
-    with open(os.path.join(work, "mon_drv.sv"), "w") as f:
+    model_vvp, drv_vvp = os.path.join(work, "model.vvp"), os.path.join(work, "words_drv.vvp")
+    with open(os.path.join(work, "words_drv.sv"), "w") as f:
         f.write(DRIVER)
     run(["iverilog", "-g2012", "-o", model_vvp] + MODEL_SV, work)
-    run(["iverilog", "-g2012", "-o", drv_vvp, "-s", "mon_drv", os.path.join(work, "mon_drv.sv"), DECIM_SV], work)
+    run(["iverilog", "-g2012", "-o", drv_vvp, "-s", "words_drv", os.path.join(work, "words_drv.sv"), DECIM_SV], work)
     params = dict(params, g="0")                                      # the monitor mode holds Cg's switches open
     if any(float(params.get(k, "0")) == 0.0 for k in NOISE):
         die(f"{argv[2]}: the word noise needs {', '.join(NOISE)} fitted (noise on)")

@@ -49,10 +49,10 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the CI run of commit ff9950d (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
-copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1486 s of wall time, 127.5
-CPU-minutes). That run ended SIGNOFF PASS for ota1 and ota2 and SIGNOFF OPEN for reudsm (34 of 35 rows met; the open
-one, bootsw_vmax, on the pending list as out of reach; every planted fault caught). The commits after it change
+Each figure is from the CI run of commit 0d5a335 (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
+copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1518 s of wall time, 133.4
+CPU-minutes). That run ended SIGNOFF PASS for ota1 and ota2 and SIGNOFF OPEN for reudsm (36 of 38 rows met; the open
+ones, bootsw_vmax and mon_gain_error, on the pending list; every planted fault caught). The commits after it change
 documents only. ota1 and ota2 are simulated from their extracted layouts in every bench that holds them ("extracted"
 below); the other blocks from their schematics. The worst corner is shown (the worst mismatch sample where the row has
 samples). The full table by corner is in the datasheet, section "Figures by corner".
@@ -60,33 +60,33 @@ samples). The full table by corner is in the datasheet, section "Figures by corn
 | row | limit | worst | where | view | state |
 |---|---|---|---|---|---|
 | bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.625 (160/256) | tt | ota1, ota2 extracted | met |
-| bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256); 0.625 at the other four | ss_cold | ota1, ota2 extracted | met |
-| modulator power | <= 3.2 mW | 1.334 mW | tt | ota1, ota2 extracted | met |
+| bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256) at ss_cold and ss_hot; 0.625 at the other three | ss_cold | ota1, ota2 extracted | met |
+| modulator power | <= 3.2 mW | 1.333 mW | tt | ota1, ota2 extracted | met |
 | ota1 DC gain in its integrator | >= 60 dB | 65.0 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
-| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 141.7 MHz | ss_hot | extracted | met, stretch met |
-| integ1 settles to 0.4 % | <= 18 ns | 10.63 ns | ss_hot | extracted | met |
-| ota1 loop phase margin | >= 60 deg | 77.9 deg | ff_hot | extracted | met |
+| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 138.4 MHz | ss_hot | extracted | met, stretch met |
+| integ1 settles to 0.4 % | <= 18 ns | 11.31 ns | ss_hot | extracted | met |
+| ota1 loop phase margin | >= 60 deg | 78.8 deg | ff_hot | extracted | met |
 | ota1 CMFB phase margin | >= 50 deg | 62.4 deg | ff_hot | extracted | met (60.0 at the worst crossing) |
 | ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 81.2 / 53.6 deg | ff_hot | extracted | met (52.0 at the crossing ff_hot_1v08, 49.9 before RCA/RCB 62 k; ota2_pm_extracted in signoff/ota2.toml too) |
 | quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 26.0 mV | ss_cold | extracted | met |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 25.9 mV | ss_cold | extracted | met |
 | ota2 output common mode under mismatch (20 samples) | <= 40 mV | 32.6 mV | ss_cold | extracted | met |
-| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 56.62 dB (58.17 at ss_cold; ideal loop 56.52) | ss_hot | model, fitted in the same run as the transistors | met, stretch missed (above the ideal loop) |
-| model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count); 0 at the other four | ss_cold | model, transistors | met |
-| model's x1 / x2 against the transistors', driven, rms (project rows, G5, H1) | <= 1 % / <= 1 % | 0.040 % / 0.46 % | ff_cold | model, transistors | met (1.06-1.08 % at the slow corners before H1) |
-| loop fits' rms residual, x1 / x2 (project rows, H1) | <= 1e-4 of full scale | 1.3e-5 / 2.5e-5 | ff_hot | transistors | met |
-| resonator coefficient g fitted (project row, tt) | 0.00576-0.00704 | 0.006404 | tt | transistors | met (the planted Cg fault reads it reversed) |
+| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 58.51 dB (58.84 at ss_hot; ideal loop 56.52) | ss_cold | model, fitted in the same run as the transistors | met, stretch missed (above the ideal loop) |
+| model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count) at ss_cold and ss_hot; 0 at the other three | ss_cold | model, transistors | met |
+| model's x1 / x2 against the transistors', driven, rms (project rows, G5, H1) | <= 1 % / <= 1 % | 0.015 % / 0.17 % | ff_cold | model, transistors | met (1.06-1.08 % at the slow corners before H1) |
+| loop fits' rms residual, x1 / x2 (project rows, H1) | <= 1e-4 of full scale | 7.1e-6 / 4.0e-5 | ff_hot | transistors | met |
+| resonator coefficient g fitted (project row, tt) | 0.00576-0.00704 | 0.006403 | tt | transistors | met (the planted Cg fault reads it reversed) |
 | decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met |
-| decimator routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 24.39 / 0.458 ns slow, 27.55 / 0.067 ns fast | slow, fast | routed block | met |
-| ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.0 dB / 81.2 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 116.5 dB | ss_cold | schematic | met |
-| largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3285 V | ff_hot | schematic | **unmet, out of reach by analysis** (a kit inverter with the same edge puts 1.338 V across its own devices), pending |
+| decimator (ratio 32 and 256) routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 22.74 / 0.465 ns slow, 26.84 / 0.078 ns fast | slow, fast | routed block | met |
+| ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.04 dB / 81.2 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 125.6 dB | ss_cold | schematic | met |
+| largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3317 V (1.3285 with the 8/0.13 top-plate switch) | ff_hot | schematic | **unmet, out of reach by analysis** (a kit inverter with the same edge puts 1.338 V across its own devices), pending |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
 | summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 16.6 mV | ff_hot | extracted | met |
 | monitor mode: gain error over +/-0.75 of full scale, ratio 256, Cg open (project row, A4) | <= 0.1 % | 0.126 % (0.068-0.091 at tt and the slow corners) | ff_cold | model, fitted in the same run | **unmet** at ff_cold and ff_hot: the references' droop (the VCM divider's 60 uA through 5 ohm), pending |
 | monitor mode: deviation from the best line / word noise (project rows, A4) | <= 30 uV / <= 25 uV | 24.9 uV / 15.3 uV | ss_hot / ff_hot | model, fitted in the same run | met |
-| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 17.6 mV | ff_hot | extracted | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 17.5 mV | ff_hot | extracted | met |
 
 Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um, in its
 schematic and its layout's size table (row ota2_pm_extracted fails, signoff/ota2.toml); Cg's cross-coupling reversed in
@@ -96,24 +96,24 @@ source strapped to c1 in place of c2 (LVS fails). Area: ota1 14 468 um^2 and ota
 about 43 400 um^2 (the rest estimated from device footprints, `make area`).
 
 CPU of that run, by bench (the span of each run folder's writes, one ngspice thread a run, as CI prints it with
-tools/bench_times.py; the sum, 127.7 minutes, agrees with CI's `times`, 127.5 CPU-minutes); reudsm's configuration
-took 120.1 of them against the 90 budgeted (pending list, `ci_cpu_budget`):
+tools/bench_times.py; the sum, 131.9 minutes, agrees with CI's `times`, 133.4 CPU-minutes); reudsm's configuration
+took 126.4 of them against the 90 budgeted (pending list, `ci_cpu_budget`):
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| reudsm | mod (fits 3.5-4.0 min and the transistor run 11.8-12.8 min a corner) | 5 | 79.9 |
-| reudsm | cm (20 mismatch samples at each corner) | 100 | 19.4 |
-| reudsm | track | 5 | 4.6 |
-| reudsm | int2_ac | 5 | 2.9 |
-| reudsm | quant | 5 | 2.6 |
-| reudsm | int1_ac | 5 | 2.5 |
-| reudsm | decim_flow | 1 | 2.5 |
-| reudsm | loopfit, and again under the Cg fault | 2 | 3.8 |
-| reudsm | int1_step | 5 | 1.9 |
+| reudsm | mod (fits 3.6-4.0 min, the transistor run 12.6-13.6 min and the model 0.2-0.3 min a corner) | 5 | 85.9 |
+| reudsm | cm (20 mismatch samples at each corner) | 100 | 19.1 |
+| reudsm | track | 5 | 4.1 |
+| reudsm | decim_flow | 1 | 3.2 |
+| reudsm | int2_ac | 5 | 3.0 |
+| reudsm | quant | 5 | 3.0 |
+| reudsm | loopfit, and again under the Cg fault | 2 | 4.5 |
+| reudsm | int1_ac | 5 | 2.0 |
+| reudsm | int1_step | 5 | 1.6 |
 | reudsm | decim, decim_reset, decim under its fault | 3 | 0.0 |
-| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 5.1 |
-| ota1 | int1_ac | 5 | 2.4 |
-| all | | 151 | 127.7 |
+| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 3.8 |
+| ota1 | int1_ac | 5 | 1.7 |
+| all | | 151 | 131.9 |
 
 ## Commands
 
@@ -167,7 +167,7 @@ with NumPy, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line i
 ## Open items
 
 signoff/pending lists every row that fails today, with its figure and reason, and the parts not built yet; CI prints
-it. Two rows are open. The largest voltage across a bootsw device (1.3276 V at ff_cold, 1.3285 V at ff_hot against
+it. Two rows are open. The largest voltage across a bootsw device (1.3306 V at ff_cold, 1.3317 V at ff_hot against
 1.32 V), out of reach by analysis after four recorded attempts: a kit inverter driven by the same 150 ps edge at ff, 0 C,
 1.32 V puts 1.338 V across its own devices, so a limit equal to the largest supply leaves no room for the edge
 feedthrough of any switch. The monitor mode's gain error at the fast corners (0.113-0.126 % against 0.1 %): the
@@ -175,9 +175,10 @@ references' droop under the VCM divider's current; the other part, the phase-2 t
 (datasheet, "The monitor mode's DC transfer"). The rest of the monitor mode (architecture, section 8: the `mode` pin,
 ota1's choppers, the chopped offset, `mod_mon`) and reudsm3 (section 9) are listed as not built.
 
-The CPU budget is on the pending list too (`ci_cpu_budget`): `make test` took 127.5 CPU-minutes in the CI run of
-ff9950d (153.1 in that of 32effe5), reudsm's configuration 120.1, against the 90 budgeted for reudsm (design review,
-H2); on a 2-core machine about 64 minutes, inside CI's 120. `mod` is two thirds of it: its transistor run, 11.8-12.8
+The CPU budget is on the pending list too (`ci_cpu_budget`): `make test` took 133.4 CPU-minutes in the CI run of
+0d5a335 (127.5 in that of ff9950d before the monitor mode's DC figures and the top-plate switch, 153.1 in that of
+32effe5), reudsm's configuration 126.4, against the 90 budgeted for reudsm (design review, H2); on a 2-core machine
+about 67 minutes, inside CI's 120. `mod` is two thirds of it: its transistor run, 12.6-13.6
 minutes a corner in CI, is the one run a corner of the whole modulator as transistors that the locked rows need, 83 %
 of it the kit's transistor model evaluated; every looser solver setting tried either stopped a corner or moved the
 states by a third or more of the states rows' limit (Design failures, "mod: looser tolerances shift the states at

@@ -1,10 +1,10 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run of commit ff9950d (`bash .ci/run` on a fresh clone with an empty HOME and
-a read-only copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1486 s of wall time, 127.5
-CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF OPEN with bootsw_vmax the one open row, every
-fault caught); the commits after it change documents only: `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
+The figures by corner are from the CI run of commit 0d5a335 (`bash .ci/run` on a fresh clone with an empty HOME and
+a read-only copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1518 s of wall time, 133.4
+CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF OPEN with 36 of 38 rows met, the open ones
+bootsw_vmax and mon_gain_error on the pending list, every fault caught); the commits after it change documents only: `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
 and ota2 are drawn (layout/ota1.tcl at each one's sizes), so every bench that holds them simulates their extracted
 netlists (capacitance only; Magic's netlist with its parallel fingers merged into m = N instances, the same devices);
 the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and
@@ -42,56 +42,59 @@ Printed by doc/tables.py (`make tables`) from the values of that run; a row with
 sample; a dash is a corner where the row is not judged. "ota1 extracted, the rest schematic": the bench held ota1 from
 its extracted layout (capacitance only) and every other block from its schematic; "model, fitted on ...": the model's
 figure with the parameters fitted from those netlists at that corner; the decimator's rows come from its RTL (Icarus)
-and its routed block (OpenROAD). The one failing row, bootsw_vmax at ff_cold and ff_hot, is on the pending list as
-out of reach; states_x2, open at the release landing, is met.
+and its routed block (OpenROAD). The failing rows are on the pending list: bootsw_vmax at ff_cold and ff_hot, out of
+reach, and mon_gain_error at ff_cold and ff_hot ("The monitor mode's DC transfer").
 
 Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
-| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
-| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 222.3 | 141.7 | - | - |
-| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.528 | 10.26 | 10.63 | 6.748 | 6.278 |
-| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 87.31 | 94.37 | 89.23 | 82.35 | 77.9 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 77.98 | 85.49 | 74.84 | 73.74 | 62.36 |
+| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.16 | 65.04 | 71.22 | 67.65 |
+| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 216.6 | 138.4 | - | - |
+| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 216.6 | 138.4 | - | - |
+| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.639 | 11.11 | 11.31 | 6.758 | 5.998 |
+| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 88.81 | 96.83 | 91.3 | 83.45 | 78.81 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 78.01 | 85.52 | 74.87 | 73.78 | 62.4 |
 | ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 89.77 | 98.66 | 92.19 | 85.32 | 81.21 |
 | ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 69.81 | 78.6 | 68.32 | 64.32 | 53.64 |
 | quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6495 | 1.223 | 1.068 | 0.4336 | 0.4642 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 15.61 (20 samples, worst) | 26.03 (20 samples, worst) | 18.82 (20 samples, worst) | 10.66 (20 samples, worst) | 8.756 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 17.23 (20 samples, worst) | 32.65 (20 samples, worst) | 26 (20 samples, worst) | 12.6 (20 samples, worst) | 15.29 (20 samples, worst) |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 14.8 (20 samples, worst) | 25.91 (20 samples, worst) | 18.75 (20 samples, worst) | 10.42 (20 samples, worst) | 8.58 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 17.24 (20 samples, worst) | 32.59 (20 samples, worst) | 26 (20 samples, worst) | 12.61 (20 samples, worst) | 15.29 (20 samples, worst) |
 | density_typ | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | - | - | - | - |
-| density | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | 0.6211 | 0.625 | 0.625 | 0.625 |
-| power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.334 | - | - | - | - |
-| sndr | mod.sndr_db | >= 56 dB | ota1, ota2 extracted, the rest schematic | - | 58.17 | 56.62 | - | - |
-| sndr_stretch (stretch) | mod.sndr_db | >= 62 dB | ota1, ota2 extracted, the rest schematic | - | 58.17 | 56.62 | - | - |
-| agree | mod.agree_pct_fs | <= 2 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0 | 0.7812 | 0 | 0 | 0 |
+| density | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | 0.6211 | 0.6211 | 0.625 | 0.625 |
+| power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.333 | - | - | - | - |
+| sndr | mod.sndr_db | >= 56 dB | ota1, ota2 extracted, the rest schematic | - | 58.51 | 58.84 | - | - |
+| sndr_stretch (stretch) | mod.sndr_db | >= 62 dB | ota1, ota2 extracted, the rest schematic | - | 58.51 | 58.84 | - | - |
+| agree | mod.agree_pct_fs | <= 2 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0 | 0.7812 | 0.7812 | 0 | 0 |
 | decim_bench | decim.failures | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_reset | decim_reset.x_outputs | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_route | decim_flow.route_violations | <= 0  | routed block (OpenROAD) | 0 | - | - | - | - |
-| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 24.39 | - | - | - | - |
-| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.458 | - | - | - | - |
-| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 27.55 | - | - | - | - |
-| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.067 | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | schematic | - | 116.5 | - | - | 133 |
-| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.154 | 1.158 | 1.328 | 1.328 |
+| decim_setup_slow | decim_flow.setup_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 22.74 | - | - | - | - |
+| decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.465 | - | - | - | - |
+| decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 26.84 | - | - | - | - |
+| decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.078 | - | - | - | - |
+| track_harm | track.harm_db | >= 70 dB | schematic | - | 125.6 | - | - | 130.7 |
+| bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.154 | 1.158 | 1.331 | 1.332 |
 | clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.7769 | 1.155 | 1.23 | 0.5392 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
 | clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
-| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 12.09 | 10.4 | 10.98 | 16.14 | 16.6 |
-| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.01795 | 0.006015 | 0.004096 | 0.04048 | 0.002389 |
-| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.1715 | 0.05912 | 0.04809 | 0.4595 | 0.02573 |
-| fit1_residual | mod.fit1_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 8.818e-06 | 4.002e-06 | 8.096e-06 | 1.162e-05 | 1.33e-05 |
-| fit2_residual | mod.fit2_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 1.734e-05 | 4.928e-06 | 5.241e-06 | 1.906e-05 | 2.494e-05 |
-| resonator_g | loopfit.fit_g | >= 0.00576 <= 0.00704  | ota1, ota2 extracted, the rest schematic | 0.006404 | - | - | - | - |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 14.38 (20 samples, worst) | 14.04 (20 samples, worst) | 14.97 (20 samples, worst) | 16.91 (20 samples, worst) | 17.57 (20 samples, worst) |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 12.08 | 10.33 | 11.37 | 16.08 | 16.6 |
+| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.003627 | 0.001897 | 0.002855 | 0.01533 | 0.005484 |
+| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.0396 | 0.02486 | 0.03219 | 0.1681 | 0.05041 |
+| fit1_residual | mod.fit1_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 3.472e-06 | 3.632e-06 | 6.853e-06 | 3.076e-06 | 7.145e-06 |
+| fit2_residual | mod.fit2_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 3.148e-05 | 5.123e-06 | 5.887e-06 | 4.65e-06 | 3.956e-05 |
+| resonator_g | loopfit.fit_g | >= 0.00576 <= 0.00704  | ota1, ota2 extracted, the rest schematic | 0.006403 | - | - | - | - |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 14.34 (20 samples, worst) | 14.04 (20 samples, worst) | 14.99 (20 samples, worst) | 16.77 (20 samples, worst) | 17.45 (20 samples, worst) |
+| mon_gain_error | mod.mon_gain_err_pct | <= 0.1 % | ota1, ota2 extracted, the rest schematic | 0.09137 | 0.07201 | 0.06761 | 0.1256 | 0.1132 |
+| mon_dc_linearity | mod.mon_inl_uv | <= 30 uV | ota1, ota2 extracted, the rest schematic | 8.644 | 14.91 | 24.85 | 12.19 | 17.08 |
+| mon_word_noise | mod.mon_noise_uv | <= 25 uV | ota1, ota2 extracted, the rest schematic | 13.13 | 11.64 | 13.58 | 13.76 | 15.29 |
 
 Configuration ota1 (build/signoff/ota1/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain_extracted | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.62 | 67.14 | 65.02 | 71.27 | 67.72 |
+| ota1_gain_extracted | int1_ac.gain_db | >= 60 dB | ota1 extracted, the rest schematic | 69.62 | 67.16 | 65.04 | 71.22 | 67.65 |
 
 Configuration ota2 (build/signoff/ota2/spec/values.csv):
 
@@ -240,37 +243,37 @@ Every parameter comes from block simulations at the same corner, made by the mod
 | amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
 | ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
 
-Fitted in the CI run of commit ff9950d (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
+Fitted in the CI run of commit 0d5a335 (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
 ota2 extracted, the rest schematic; the fit decks are clocked through clkgen with the
 modulator's loads and bias cell (review G7):
 
 | parameter (full-scale units) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a1 (Cs1/Ci1; ideal 0.25) | 0.2498 | 0.2497 | 0.2497 | 0.2498 | 0.2498 |
-| a1d (DAC into integrator 1) | 0.2494 | 0.2494 | 0.2494 | 0.2492 | 0.2492 |
-| g (Cg/Ci1; ideal 0.0064) | 0.006404 | 0.006376 | 0.006379 | 0.006422 | 0.006421 |
-| p1 (leak) | 1 | 0.9999 | 0.9999 | 1 | 0.9999 |
-| o1 (offset a clock) | 8.112e-07 | -2.027e-06 | -4.442e-06 | 1.897e-06 | 3.263e-06 |
-| s1 (step compression) | 0.0006683 | 0.0005529 | 0.0005499 | 0.0007712 | 0.0007443 |
-| r1 (gain drop over swing) | 0.0002022 | -8.64e-05 | -0.0001449 | 0.0002356 | 0.0002859 |
-| h2 (sampling, 2nd order) | -1.409e-05 | 1.374e-07 | 4.307e-05 | -4.687e-05 | -6.488e-05 |
-| h3 (sampling, 3rd order) | -0.0001838 | -0.0003642 | -0.0004315 | -4.036e-05 | 8.281e-05 |
-| a2 (Cs2/Ci2; ideal 0.5) | 0.4997 | 0.4991 | 0.4987 | 0.4999 | 0.4998 |
-| b2 (Cd2/Ci2; ideal 0.25) | 0.2495 | 0.2495 | 0.2493 | 0.2494 | 0.2493 |
-| p2 | 0.9998 | 0.9997 | 0.9997 | 0.9998 | 0.9998 |
-| o2 | -4.305e-06 | -2.602e-06 | -3.641e-06 | -9.487e-06 | -1.063e-05 |
-| s2 | -0.001092 | -0.0003439 | 0.0001424 | -0.0009701 | -0.001267 |
-| r2 | 3.479e-05 | -0.0004345 | -0.0002784 | 6.289e-05 | 0.0001093 |
+| a1 (Cs1/Ci1; ideal 0.25) | 0.2497 | 0.2497 | 0.2497 | 0.2498 | 0.2498 |
+| a1d (DAC into integrator 1) | 0.2495 | 0.2494 | 0.2494 | 0.2495 | 0.2495 |
+| g (Cg/Ci1; ideal 0.0064) | 0.006403 | 0.006376 | 0.00638 | 0.006424 | 0.006427 |
+| p1 (leak) | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
+| o1 (offset a clock) | -6.973e-07 | -2.288e-06 | -3.311e-06 | -1.527e-06 | -3.246e-06 |
+| s1 (step compression) | 0.0004854 | 0.0004331 | 0.0006096 | 0.0004976 | 0.0001176 |
+| r1 (gain drop over swing) | 5.068e-05 | -0.0001111 | -0.0001307 | -0.000123 | -0.0001964 |
+| h2 (sampling, 2nd order) | 5.177e-06 | 1.835e-05 | 2.185e-05 | 1.802e-05 | 3.094e-05 |
+| h3 (sampling, 3rd order) | -0.0001217 | -0.0002532 | -0.000398 | -0.0002081 | -0.0002512 |
+| a2 (Cs2/Ci2; ideal 0.5) | 0.4996 | 0.4992 | 0.4987 | 0.5 | 0.5001 |
+| b2 (Cd2/Ci2; ideal 0.25) | 0.2495 | 0.2495 | 0.2493 | 0.2494 | 0.2495 |
+| p2 | 0.9998 | 0.9997 | 0.9997 | 0.9998 | 0.9997 |
+| o2 | -1.325e-06 | -2.407e-06 | -4.248e-06 | -1.037e-05 | -1.703e-05 |
+| s2 | -0.001807 | -0.0003637 | 0.0002393 | -0.0001077 | 0.00237 |
+| r2 | 0.000276 | -0.0004252 | -0.0002926 | -3.957e-05 | -0.0005582 |
 | cmp_off | 1.38e-13 | 4.879e-12 | 5.196e-12 | 2.792e-09 | -1.464e-11 |
 | hyst | 3.518e-12 | 2.141e-12 | 1.267e-11 | -1.779e-08 | 3.031e-11 |
 | ktc1 (rms a clock) | 0.0003074 | 0.0002797 | 0.0003312 | 0.000309 | 0.0003659 |
-| amp1 (rms a clock, estimate from .noise) | 0.0003375 | 0.0002965 | 0.0003528 | 0.0003378 | 0.0003875 |
+| amp1 (rms a clock, estimate from .noise) | 0.0003174 | 0.0002663 | 0.0003248 | 0.0003233 | 0.0003733 |
 | ktc2 | 0.0005257 | 0.0004783 | 0.0005664 | 0.0005285 | 0.0006258 |
 | amp2 (estimate from .noise) | 0.0004402 | 0.0003622 | 0.0004323 | 0.0004541 | 0.0005127 |
-| residual of the x1 fit (rms; row fit1_residual) | 8.818e-06 | 4.002e-06 | 8.096e-06 | 1.162e-05 | 1.33e-05 |
-| residual of the x2 fit (rms; row fit2_residual) | 1.734e-05 | 4.928e-06 | 5.241e-06 | 1.906e-05 | 2.494e-05 |
+| residual of the x1 fit (rms; row fit1_residual) | 3.472e-06 | 3.632e-06 | 6.853e-06 | 3.076e-06 | 7.145e-06 |
+| residual of the x2 fit (rms; row fit2_residual) | 3.148e-05 | 5.123e-06 | 5.887e-06 | 4.65e-06 | 3.956e-05 |
 
-The fits, from clock 9 on, leave residuals of 4e-6 to 2.5e-5 of full scale a clock at every corner (rows
+The fits, from clock 9 on, leave residuals of 3e-6 to 4e-5 of full scale a clock at every corner (rows
 fit1_residual and fit2_residual, at most 1e-4; from clock 3, as before, the x2 fit at ss_cold read 8.8e-4 and p2 1.004,
 Design failures, "mod: x2 of the model against the transistors at the slow corners"). Every coefficient is within
 0.3 % of the plan's capacitor ratios (g within 0.5 %), the leaks are 1e-4 to 3e-4 a clock (finite gain), and the swing
@@ -285,17 +288,17 @@ fixed tone bins of design review R3, beside the ideal loop (the same model with 
 
 | bin (tone) | model, tt | model, ss_cold | model, ss_hot | model, ff_cold | model, ff_hot | ideal loop |
 |---|---|---|---|---|---|---|
-| 14 (42.7 kHz) | 58.55 | 58.85 | 59.11 | 59.98 | 58.95 | 56.93 |
-| 68 (207.5 kHz) | 59.42 | 59.55 | 56.62 | 56.94 | 58.83 | 57.09 |
-| 85 (259.4 kHz) | 57.87 | 59.58 | 59.84 | 59.87 | 56.12 | 56.52 |
-| 113 (344.8 kHz) | 59.15 | 58.17 | 60.63 | 59.09 | 60.40 | 57.38 |
-| sndr_db (worst of four) | 57.87 | 58.17 | 56.62 | 56.94 | 56.12 | 56.52 |
+| 14 (42.7 kHz) | 59.24 | 58.78 | 59.08 | 59.24 | 60.22 | 56.93 |
+| 68 (207.5 kHz) | 58.05 | 58.51 | 58.84 | 58.40 | 58.08 | 57.09 |
+| 85 (259.4 kHz) | 58.60 | 58.87 | 59.69 | 58.93 | 58.98 | 56.52 |
+| 113 (344.8 kHz) | 58.63 | 59.12 | 59.62 | 61.07 | 58.88 | 57.38 |
+| sndr_db (worst of four) | 58.05 | 58.51 | 58.84 | 58.40 | 58.08 | 56.52 |
 
-dB, from the CI run of commit ff9950d (model, fitted at each corner in the same `mod` run as the transistors). Row
-sndr: at least 56 dB at ss_cold and ss_hot: met, 58.17 and 56.62 dB (the row reads the slow corners; the other three are
+dB, from the CI run of commit 0d5a335 (model, fitted at each corner in the same `mod` run as the transistors). Row
+sndr: at least 56 dB at ss_cold and ss_hot: met, 58.51 and 58.84 dB (the row reads the slow corners; the other three are
 printed). Row sndr_stretch (62 dB): missed, printed, gates nothing. One 8192-clock record judges a bin to about +/-1 dB,
-so the worst bin moves between runs with any small change of the fits (57.41 / 57.44 dB at ss_cold / ss_hot in the
-CI run of 075ec41); the ideal loop's own worst bin is 56.52 dB.
+so the worst bin moves between runs with any small change of the fits (58.17 / 56.62 dB at ss_cold / ss_hot in the
+CI run of ff9950d, before Cs1's top-plate switch went to 3/0.13; 57.41 / 57.44 dB in that of 075ec41); the ideal loop's own worst bin is 56.52 dB.
 
 The sweep below is from the previous landing (commit 61b5595, its fitted parameters), not rerun on this circuit:
 Over a sweep of bins 5-125 (121 tones, run by hand with the parameter files that the CI run's model bench fitted,
@@ -333,16 +336,16 @@ second landing, G5). The whole modulator is simulated once a corner.
 
 | corner | transistors: density (count) | model: density (count) | agree_pct_fs | x1_rms_pct_fs | x2_rms_pct_fs | x1 / x2 largest difference (% of full scale) | power_mw | sum_cm_err_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.01795 | 0.1715 | 0.04515 / 0.3392 | 1.334 | 12.09 |
-| ss_cold | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.006015 | 0.05912 | 0.01205 / 0.116 | 1.159 | 10.4 |
-| ss_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.004096 | 0.04809 | 0.008104 / 0.08869 | 1.169 | 10.98 |
-| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.04048 | 0.4595 | 0.1076 / 1.177 | 1.516 | 16.14 |
-| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.002389 | 0.02573 | 0.00722 / 0.06869 | 1.52 | 16.6 |
+| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.003627 | 0.0396 | 0.007852 / 0.1048 | 1.333 | 12.08 |
+| ss_cold | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.001897 | 0.02486 | 0.0044 / 0.05068 | 1.159 | 10.33 |
+| ss_hot | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.002855 | 0.03219 | 0.006976 / 0.06455 | 1.169 | 11.37 |
+| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.01533 | 0.1681 | 0.03065 / 0.3453 | 1.516 | 16.08 |
+| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.005484 | 0.05041 | 0.01712 / 0.1107 | 1.519 | 16.6 |
 
-From the CI run of commit ff9950d (model against transistors, ota1 and ota2 extracted, the rest schematic; the same
-figures as in that of 32effe5). Row agree
-(locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_cold. Rows states_x1 and
-states_x2 (the project's, at most 1 %): met at every corner, x1 0.002-0.040 %, x2 0.026-0.46 % (ff_cold the worst; the
+From the CI run of commit 0d5a335 (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
+(locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_cold and ss_hot. Rows states_x1
+and states_x2 (the project's, at most 1 %): met at every corner, x1 0.002-0.015 %, x2 0.025-0.17 % (ff_cold the worst;
+0.026-0.46 % in the CI run of ff9950d, before Cs1's top-plate switch went to 3/0.13; the
 fit's residual and the driven model's start were mended after the release landing, which read 1.06-1.08 % at the slow
 corners; design review, H1). The ideal loop gives 160 at every corner.
 
@@ -531,8 +534,7 @@ with 6 pF, not looked into further), and one twice as long (30 uA, 0.05 %) left 
 clocks at ss_cold (x1 read 0 at every clock): a slower VCM is a start-up hazard, so the divider stays. A power manager whose reference has a lower output impedance sees less: the error
 is 2 R_ref x 60 uA / 0.6 V.
 
-Figures at each corner (model, fitted in the same run as the transistors; `signoff sim signoff/reudsm.toml model` at
-the five corners on this circuit, then tools/mon_dc.py on each fitted parameter file; `mod` in CI prints the same):
+Figures at each corner (model, fitted in the same run as the transistors; the CI run of commit 0d5a335, `mod`):
 
 | figure | limit (project rows) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -700,7 +702,8 @@ the same deck cut to 1.94 us). The model's output spectrum at ss_cold is in "The
 ## Power
 
 Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run of
-commit ff9950d (ota1 and ota2 extracted, the rest schematic):
+commit ff9950d (ota1 and ota2 extracted, the rest schematic; the CI run of 0d5a335 reads 1.333 mW at tt, the same to
+1 uW):
 
 | source | tt | note |
 |---|---|---|
@@ -936,7 +939,8 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
 
 ## What is not yet shown or is estimated
 
-- bootsw: the largest voltage across a device reaches 1.3276 V at ff_cold and 1.3285 V at ff_hot (1.3291 V at the
+- bootsw: the largest voltage across a device reaches 1.3306 V at ff_cold and 1.3317 V at ff_hot in the CI run of 0d5a335
+  (1.3276 and 1.3285 V with Cs1's top-plate switch at 8/0.13; 1.3291 V at the
   crossing ss_cold_1v32), above the 1.32 V largest supply by 5-8 mV dips at the clock edges (pending list, after four
   recorded attempts; a plain kit inverter driven by the same edges shows 1.338 V). The boosted gate against the
   substrate (gate-bulk of M1, M2, M7 and M9's drain junction) reaches 1.74-1.93 V; those devices are inverted whenever
@@ -953,13 +957,18 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
 - The offsets' effect on the bitstream is an estimate from the loop equations, not a transistor run; the offsets,
   output common-mode split, crossings and input levels of commit 83c91f1 were not all rerun on this circuit (each
   table says what was).
+- Start-up with slow references: with the VCM divider's resistance doubled (VCM rising behind 5 kOhm and 6 pF),
+  integ1 did not start at ss_cold in fit_loop (x1 0 at every clock over 41 clocks; Design failures, "integ1: a1d below
+  a1"). With the divider as built every bench starts at every corner, but a start with the references rising well
+  after the supply, or after reset is released, is not simulated.
 - The reference current and decoupling, and the input's tolerated source impedance, are estimates from the loop
   equations and settling ("What the power manager reads"); every bench uses 5 ohm and 100 pF per reference and 100 ohm
   at the input.
-- CPU: `make test` took 127.5 CPU-minutes in the CI run of ff9950d (153.1 in that of 32effe5), reudsm's
-  configuration 120.1 of them, against the 90 budgeted for reudsm (design review, H2): not met, on the pending list
-  (`ci_cpu_budget`). `mod` is 79.9 of them: its transistor run takes 705-769 s a corner in CI and its fits 211-238 s
-  (fit_loop 41 clocks, fit_quant's fine run, the two .noise estimates; fit_swing only in mod_over). A profile of the
+- CPU: `make test` took 133.4 CPU-minutes in the CI run of 0d5a335 (127.5 in that of ff9950d, 153.1 in that of
+  32effe5), reudsm's configuration 126.4 of them, against the 90 budgeted for reudsm (design review, H2): not met, on
+  the pending list (`ci_cpu_budget`). `mod` is 85.9 of them: its transistor run takes 757-815 s a corner in CI, its fits 218-237 s
+  (fit_loop 41 clocks, fit_quant's fine run, the two .noise estimates; fit_swing only in mod_over) and the model runs
+  13-18 s (SNDR, the monitor mode's DC figures). A profile of the
   transistor run (ngspice `rusage all`, 20 clocks at tt): 83 % device evaluation (the kit's PSP model on 425
   transistors, 2.3 ms a Newton iteration), 12 % factoring, 5.4 Newton iterations a time point, 24 % of time points
   rejected, about 180 accepted points a clock, three quarters of them in the 3 ns after each clock edge. No solver
