@@ -606,7 +606,7 @@ Checks, each a command bench of signoff/reudsm.toml run once (no corner bears on
 - The planted logic fault tests/faults/decim_sat_bound.patch (the positive bound written one above the largest 16-bit
   code) must make `decim` fail; signoff runs it in CI.
 
-Before CI, on this RTL (helper runs of make decim-bench, decim-reset and decim-flow): failures = 0 (ratio 32: 268 words
+Before CI, on this RTL (make decim-bench, decim-reset and decim-flow, scratch folders): failures = 0 (ratio 32: 268 words
 checked, 24 held low; ratio 256: 119 checked, 22 held low), x_outputs = 0 (1504 clocks), 1131 generic cells after
 synthesis (675 at ratio 32 alone), 185 flip-flops; route_violations = 0, setup / hold slack 22.736 / 0.465 ns at the
 slow corner and 26.845 / 0.078 ns at the fast corner (5 % derate), the paths from `mode` 26.4 / 0.537 ns at the slow

@@ -739,3 +739,13 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   9; `signoff sim signoff/reudsm.toml model` at the five corners with b = 1 in the bias cell;
   `signoff sim signoff/reudsm.toml int1_ac int1_step --corner ss_cold,ss_hot,ff_hot` at each width; tools/mon_dc.py
   on the fits of `signoff sim signoff/reudsm.toml model` at the five corners.
+
+## fit_quant: a fine level at exactly 0 mV read a negative hysteresis
+- Symptom: with the fine ramp run first around 0 mV in 0.1 mV steps (-0.4 .. +0.4), the fits read hyst = -1.67e-4 of
+  full scale (-0.1 mV) at tt and ff_hot, where the coarse-then-fine order (levels at odd multiples of 0.05 mV) had read
+  2e-12 to 3e-11; ff_hot's SNDR moved from 56.1 to 58.6 dB with it.
+- Cause: a grid artefact, not the comparator: at a level of exactly 0 mV the balanced StrongARM decides by its last
+  decision (the schematic comparator has no offset), so the rising point reads -0.05 mV and the falling +0.05 mV.
+- Fix: the fine window holds no level at 0 mV (+/-0.05 .. +/-0.35 mV); hyst and cmp_off read 1e-13 to 3e-11 again at
+  every corner; the coarse run stays as the fallback when a point lies outside the window.
+- Run: `signoff sim signoff/reudsm.toml model --corner ff_hot,tt`, then again at ff_hot, tt and ss_cold after the fix.
