@@ -22,7 +22,7 @@ where a table says it was rerun; the rows of this circuit at the five corners ar
 | supply | 1.2 V (1.08-1.32 V), 0-110 C; corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 110 C), ff_cold (1.32 V, 0 C), ff_hot (1.32 V, 110 C); slow corners with the kit's worst-case resistors and capacitors, fast ones with best-case |
 | clock `clk` | 25 MHz, 50 % duty; high = phase 1 |
 | input `vinp`, `vinn` | differential, 0.6 V common mode, full scale +/-0.6 V differential; sampled through bootstrapped switches onto 0.5 pF per side |
-| references `vrefp`, `vrefn` | 0.9 V and 0.3 V from the bench; each feeds the DAC and a 10 kOhm VCM divider (60 uA) |
+| references `vrefp`, `vrefn` | 0.9 V and 0.3 V from the bench; each feeds the DAC and a 10 kOhm VCM divider (60 uA) (the figures hold with 5 ohm and 100 pF on each) |
 | bias `iref` | 10 uA pushed in by the bench |
 | reset `rst` | high resets; release it in phase 2; the integrators leave reset at the end of the first p1 after release, the first decision is +1 |
 | output `dout` | v[n] (1 = +1), valid from just after p1 rises to the next p1; drives a decimator input |
@@ -481,8 +481,9 @@ on average 3.75 uA x (1 - u^2) at 25 MHz, plus 0.94 uA for Cd2 (0.125 pF through
 VCM divider's 60 uA (loop equations; an estimate). Each clock moves up to 0.3 pC a side in steps at the p2d edge.
 Every bench in this tree, and every figure in this datasheet, feeds each reference through 5 ohm with 100 pF of
 decoupling: the step is then 3 mV and settles with a 0.5 ns time constant, 36 time constants in the 18 ns window.
-Weaker references were not characterised; as an estimate from settling alone, a source resistance R with only the
-DAC's own 0.6 pF a side must keep R x 0.6 pF well under 2 ns (9 time constants in the window), about 3 kOhm.
+A source of about 3 kOhm without decoupling fails: the VCM divider's 60 uA flows through each reference's source
+resistance and lowers VREFP - VREFN at the pins, and full scale with it. Every figure here holds with 5 ohm and 100 pF
+on each reference.
 
 Input: each side samples 0.5 pF (Cs1) in phase 1 through a bootstrapped switch, from the bottom-plate level left by
 the previous phase 2 (the DAC reference). The switched load is 0.5 pF a clock, 80 kOhm a side at 25 MHz for a
