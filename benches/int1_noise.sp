@@ -67,8 +67,8 @@ EH1 h1 0 xsc.tp1p xsc.bp1p 0.24991
 EH2 h2 h1 xsc.tp1n xsc.bp1n -0.24991
 EH3 h3 h2 xsc.tp1p 0 0.0015
 EH4 h4 h3 xsc.tp1n 0 -0.0015
-EH5 h5 h4 xsc.tgn xsc.bgn 0.006407
-EH6 held h5 xsc.tgp xsc.bgp -0.006407
+EH5 h5 h4 xsc.tgn xsc.bgn 0.019228
+EH6 held h5 xsc.tgp xsc.bgp -0.019228
 * Read the temperature, for kT/C
 BT tc 0 v=temper
 

@@ -60,14 +60,14 @@ XCW1 outp 0 cparasitic C=15f
 XCW2 outn 0 cparasitic C=15f
 
 * Form held = e2p - e2n, the charge kept on Ci2: Cs2, Cd2, Ctp, Ctd over Ci2 at cap_typ (within 0.1 % elsewhere)
-EH1 h1 0 xsc.tp2p xsc.bp2p 0.50050
-EH2 h2 h1 xsc.tp2n xsc.bp2n -0.50050
-EH3 h3 h2 xsc.tdp xsc.bdp 0.25035
-EH4 h4 h3 xsc.tdn xsc.bdn -0.25035
-EH5 h5 h4 xsc.tp2p 0 0.0040
-EH6 h6 h5 xsc.tp2n 0 -0.0040
-EH7 h7 h6 xsc.tdp 0 0.0040
-EH8 held h7 xsc.tdn 0 -0.0040
+EH1 h1 0 xsc.tp2p xsc.bp2p 0.16678
+EH2 h2 h1 xsc.tp2n xsc.bp2n -0.16678
+EH3 h3 h2 xsc.tdp xsc.bdp 0.08326
+EH4 h4 h3 xsc.tdn xsc.bdn -0.08326
+EH5 h5 h4 xsc.tp2p 0 0.0027
+EH6 h6 h5 xsc.tp2n 0 -0.0027
+EH7 h7 h6 xsc.tdp 0 0.0027
+EH8 held h7 xsc.tdn 0 -0.0027
 * Form lfo = (1/fs) d(held)/dt, for the shaped low-frequency part (noiseless)
 CD held hdc 1n
 VDS hdc 0 0
@@ -101,7 +101,7 @@ set filetype=ascii
 write int2_held.raw
 setplot const
 let b2_gain = noise3.onoise_spectrum[0] / noise3.inoise_spectrum[0]
-let a2_gain = b2_gain * 250.1 / 125.1
+let a2_gain = b2_gain * 125.12 / 62.46
 let held2_all_uv = noise4.onoise_total * 1e6
 let amp2_all_vn_uv = held2_all_uv / a2_gain
 let amp2_all_vn_fs = amp2_all_vn_uv * 1e-6 / vfs

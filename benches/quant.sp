@@ -37,8 +37,9 @@ xl5 p1d vss cparasitic C=175f
 xl6 p1db vss cparasitic C=175f
 xl7 p2d vss cparasitic C=175f
 xl8 p2db vss cparasitic C=175f
-xl9 rsto vss cparasitic C=40f
-xl10 rstob vss cparasitic C=40f
+* and rsto, rstob the reset transmission gates of both integrators (72/1 a polarity, about 285 fF) plus wire
+xl9 rsto vss cparasitic C=300f
+xl10 rstob vss cparasitic C=300f
 * Load dacsel with both integrators' reference-switch gates and wire: NMOS (dp, dn), PMOS (dpb, dnb)
 xl11 dp vss cparasitic C=40f
 xl12 dn vss cparasitic C=40f

@@ -20,7 +20,7 @@ C {opin.sym} -400 -320 0 0 {name=p85 lab=clkq}
 C {opin.sym} -400 -280 0 0 {name=p86 lab=rsto}
 C {opin.sym} -400 -240 0 0 {name=p87 lab=rstob}
 T {clkgen: two-phase clock generator} -400 -1160 0 0 0.3 0.3 {}
-T {Drivers sized for: p1, p2, p1b, p2b ~100 fF; p1d, p1db, p2d, p2db ~175 fF; clkq ~15 fF; rsto, rstob ~40 fF} -400 -1100 0 0 0.2 0.2 {}
+T {Drivers sized for: p1, p2, p1b, p2b ~100 fF; p1d, p1db, p2d, p2db ~175 fF; clkq ~15 fF; rsto, rstob ~300 fF} -400 -1100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 -800 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 -800 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 40 -800 0 0 {name=l2 sig_type=std_logic lab=ckb}
@@ -115,14 +115,14 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 700 0 0 {name=x24 VDD=vdd VSS=vss prefix=
 C {lab_pin.sym} -40 700 0 0 {name=l47 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 40 700 0 0 {name=l48 sig_type=std_logic lab=r1}
 T {x24: not rst, size 2: drives the flag's D and RESET_B} -60 750 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 650 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 200 650 0 0 {name=x25 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 650 0 0 {name=l49 sig_type=std_logic lab=flag}
 C {lab_pin.sym} 240 650 0 0 {name=l50 sig_type=std_logic lab=rsto}
-T {x25: rsto = not flag, size 4 for ~90 fF of reset gates: reset ends with the first p1 after release, so the first charge moves in a whole phase 2} 140 700 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 200 750 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_ }
+T {x25: rsto = not flag, size 8 for ~300 fF of reset gates (below 10 % 0.43 ns before p2 at ff_cold): reset ends with the first p1 after release, so the first charge moves in a whole phase 2} 140 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_buf_8.sym} 200 750 0 0 {name=x26 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 160 750 0 0 {name=l51 sig_type=std_logic lab=flag}
 C {lab_pin.sym} 240 750 0 0 {name=l52 sig_type=std_logic lab=rstob}
-T {x26: rstob = flag, size 4 (~70 fF): complement of rsto for the PMOS reset gates and dacsel's enable} 140 800 0 0 0.2 0.2 {}
+T {x26: rstob = flag, size 8 (~300 fF): complement of rsto for the PMOS reset gates and dacsel's enable} 140 800 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 500 700 0 0 {name=x27 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 410 680 0 0 {name=l53 sig_type=std_logic lab=m1}
 C {lab_pin.sym} 410 700 0 0 {name=l54 sig_type=std_logic lab=r1}

@@ -13,8 +13,8 @@ module reudsm_model (
 );
     // parameters, ideal by default
     real a1 = 0.25, a1d = 0.25;                 // input and DAC gain of integrator 1 (Cs1/Ci1, DAC charge)
-    real g = 0.0064;                            // resonator branch Cg/Ci1, with its sign
-    real a2 = 0.5, b2 = 0.25;                   // integrator 2's gains from x1 and from the DAC
+    real g = 0.0192;                            // resonator branch Cg/Ci1, with its sign
+    real a2 = 1.0 / 6.0, b2 = 1.0 / 12.0;       // integrator 2's gains from x1 and from the DAC (Cs2/Ci2, Cd2/Ci2)
     real p1 = 1.0, p2 = 1.0;                    // leak per clock (finite OTA gain)
     real r1 = 0.0, r2 = 0.0;                    // gain drop over the swing (cubic in the state)
     real s1 = 0.0, s2 = 0.0;                    // settling and slew compression (cubic in the step)

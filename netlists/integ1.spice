@@ -29,15 +29,15 @@ xmdnp bp1p dn vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 xmdpn vrefp dnb bp1n vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xmdnn bp1n dp vrefn vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 
-* Cg = 12.8 fF a side: 2.87 um square (12.36 fF area + 0.46 fF perimeter)
-xcgp tgp bgp cap_cmim w=2.87u l=2.87u m=1
-xcgn tgn bgn cap_cmim w=2.87u l=2.87u m=1
-* top plates: VREFN on p1, summing node on p2 (p side to sump: -g*x2); 0.5/0.13, 5 kOhm, tau < 0.1 ns, least injection
+* Cg = 38.4 fF a side: 5.01 um square (37.65 fF area + 0.80 fF perimeter), g = 0.0192 on x2 scaled by 1/3 (integ2)
+xcgp tgp bgp cap_cmim w=5.01u l=5.01u m=1
+xcgn tgn bgn cap_cmim w=5.01u l=5.01u m=1
+* top plates: VREFN on p1, summing node on p2 (p side to sump: -g*x2); 0.5/0.13, 5 kOhm, tau 0.2 ns, least injection
 xmg1p tgp p1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmg1n tgn p1 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmg2p tgp p2 sump vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmg2n tgn p2 sumn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-* bottom plates: x2 on p1d, VCM on p2d (0.6 V CM in both phases); TGs 1/1 + 1/1, 20 kOhm, tau 0.3 ns with 13 fF, light load on x2
+* bottom plates: x2 on p1d, VCM on p2d (0.6 V CM in both phases); TGs 1/1 + 1/1, 20 kOhm, tau 0.8 ns with 40 fF, light load on x2
 xmgsnp x2p p1d bgp vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xmgspp x2p p1db bgp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 xmgsnn x2n p1d bgn vss sg13_lv_nmos w=1u l=1u ng=1 m=1
@@ -52,9 +52,10 @@ xmgcpn vcm p2db bgn vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 * summing nodes: NMOS 2/0.13, 1.2 kOhm, holds the node against the OTA's input and Cs1's charge
 xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-* outputs: TG 12/1 + 12/1, 1.7 kOhm at ss 0 C, so ota1's offset leaves little difference on Ci1; long L for low Vth
-xmron outp rst outn vss sg13_lv_nmos w=12u l=1u ng=4 m=1
-xmrop outp rstb outn vdd sg13_lv_pmos w=12u l=1u ng=4 m=1
+* outputs: TG 48/1 + 48/1, about 0.4 kOhm at ss 0 C, so ota1's offset leaves at most about 45 mV on x1 (at 12/1, up
+* to 88 mV, which sent a start at +0.9 of full scale past ota2's swing); long L for low Vth
+xmron outp rst outn vss sg13_lv_nmos w=48u l=1u ng=16 m=1
+xmrop outp rstb outn vdd sg13_lv_pmos w=48u l=1u ng=16 m=1
 
 * Estimated wire loads and MIM bottom-plate parasitics (about 2 % of a MIM on its bottom plate)
 * summing nodes: about 40 um of Metal2 to Ci1, Cs1, Cg and the OTA input pair

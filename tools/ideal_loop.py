@@ -6,7 +6,7 @@ Usage: python3 tools/ideal_loop.py U [UOV NOV]
 """
 import sys
 
-A1, A2, B2, G = 0.25, 0.5, 0.25, 0.0064
+A1, A2, B2, G = 0.25, 1 / 6, 1 / 12, 0.0192
 
 
 def run(inputs):

@@ -152,10 +152,10 @@ def loop_fit(d, vdd):
     v = np.where(at(t, d["v(q)"], (40 + 40 * k) * 1e-9 + DECIDE) > vdd / 2, 1.0, -1.0)
     r = slice(FIT_FROM - 1, N_FIT)            # clocks FIT_FROM..N_FIT, each with its successor
     X1, X2, U, V = x1[r], x2[r], u[r], v[r]
-    d1 = 0.25 * (U - V) - 0.0064 * X2
+    d1 = 0.25 * (U - V) - 0.0192 * X2
     A = np.column_stack([X1, U, -V, -X2, np.ones_like(X1), -d1**3, -X1**3, U**2, U**3])
     c1, res1, *_ = np.linalg.lstsq(A, x1[FIT_FROM:N_FIT + 1] - X1, rcond=None)
-    d2 = 0.5 * X1 - 0.25 * V
+    d2 = X1 / 6 - V / 12
     B = np.column_stack([X2, X1, -V, np.ones_like(X2), -d2**3, -X2**3])
     c2, res2, *_ = np.linalg.lstsq(B, x2[FIT_FROM:N_FIT + 1] - X2, rcond=None)
     e1 = x1[FIT_FROM:N_FIT + 1] - X1 - A @ c1
@@ -266,7 +266,7 @@ def noise(work):
         f.update(got)
     kt = KB * (float(env("SIGNOFF_TEMP")) + 273.15)
     cs1 = f["cs1_pf"] * 1e-12                  # this corner's Cs1, read by int1_noise from the capacitor
-    cg, cs2, cd2 = cs1 * 12.8 / 500, cs1 / 2, cs1 / 4   # Cg, Cs2, Cd2 scale with Cs1 (the same MIM, drawn sizes)
+    cg, cs2, cd2 = cs1 * 38.4 / 500, cs1 / 4, cs1 / 8   # Cg, Cs2, Cd2 scale with Cs1 (the same MIM, drawn sizes)
     # kT/C of both phases on both sides: Cs1 (and Cg's charge, referred through Cs1) to u; Cs2 and Cd2 to x1
     ktc1 = math.sqrt(4 * kt / cs1 * (1 + cg / cs1)) / FS
     ktc2 = math.sqrt(4 * kt / cs2 * (1 + cd2 / cs2)) / FS
