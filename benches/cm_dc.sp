@@ -2,8 +2,9 @@
 .include ../netlists/integ1.spice
 .include ../netlists/integ2.spice
 .include ../netlists/quantizer.spice
-* Solve at reltol 2e-3 and trtol 10 (datasheet, Benches; at cm's trtol 20 some runs stopped at a clock edge).
-.options reltol=2e-3 trtol=10
+* Solve at reltol 2e-3 and trtol 10 with 0.01 fF from every node to ground (datasheet, Benches): without that
+* shunt, 1-2 runs in 25 stopped at a p1 edge at every setting tried ("timestep too small").
+.options reltol=2e-3 trtol=10 cshunt=1e-17
 
 * Ramp the supply, references, bias currents and input together from 0 in 10 ns; the supply as the whole-modulator
 * decks drive it (through 0.5 ohm, with or without 100 pF, some runs stopped at a clock edge: timestep too small on vdd).

@@ -133,14 +133,54 @@ def fit_inputs(work):
         f.write("vin vins 0 pwl(" + " ".join(pts_n) + ")\n")
 
 
-def fit_loop(work, vdd):
+# ---- fit_input's levels: 13 DC levels over +/-0.9 of full scale, each after dp and after dn, in a fixed shuffled order ----
+IN_WARM = 3                   # clocks at u = 0 before the first counted level
+
+
+def input_levels():
+    lv = [round(-0.9 + 0.15 * i, 4) for i in range(13)] * 2
+    s, order = 777, []
+    for _ in lv:
+        s = (1103515245 * s + 12345) % 2**31
+        order.append(s)
+    return [x for _, x in sorted(zip(order, lv))]
+
+
+def fit_input(work):
+    """The input branch's charge against the DC level: h2, h3 of the sampled input (us = u + h2 u^2 + h3 u^3)."""
+    lv = [0.0] * IN_WARM + input_levels()
+    pts_p, pts_n = ["0 0.6"], ["0 0.6"]
+    for k in range(1, len(lv)):
+        t = 40 * k                 # middle of the phase 2 before clock k
+        for pts, s in ((pts_p, 1), (pts_n, -1)):
+            pts += [f"{t}n {0.6 + s * 0.3 * lv[k - 1]:.5f}", f"{t + 0.2:.1f}n {0.6 + s * 0.3 * lv[k]:.5f}"]
+    with open(os.path.join(work, "fit_in.inc"), "w") as f:
+        f.write("* fit_input's input, written by tools/model_bench.py: one level a clock, 0.6 V common mode\n")
+        f.write(f".param tstop={40 * len(lv) + 20}n\n.csparam tstop={{tstop}}\n")
+        f.write("vip vips 0 pwl(" + " ".join(pts_p) + ")\n")
+        f.write("vin vins 0 pwl(" + " ".join(pts_n) + ")\n")
+    simulate(work, "fit_input", "fit_input_done")
+    d = table(os.path.join(work, "fit_input.txt"))
+    k = np.arange(IN_WARM, len(lv))
+    te = (10 + 40 * k) * 1e-9 + 19.7e-9          # 19.7 ns into clock k: the top plate open, the bottom on the input
+    if d["time"][-1] < te[-1]:
+        die(f"fit_input.txt ends at {d['time'][-1]:.4g} s, before clock {k[-1]}'s read")
+    u = at(d["time"], d["ud"], te) / FS
+    q = -at(d["time"], d["vd"], te) / FS          # the charge on Cs1 in units of Cs1 x full scale, sign of u
+    c = np.polyfit(u, q, 3)                         # c[0] u^3 + c[1] u^2 + c[2] u + c[3]
+    res = q - np.polyval(c, u)
+    return dict(h2=float(c[1] / c[2]), h3=float(c[0] / c[2])), dict(fit_in_rms=float(np.sqrt(np.mean(res**2))))
+
+
+def fit_loop(work, vdd, h):
     fit_inputs(work)
     simulate(work, "fit_loop", "fit_loop_done")
-    return loop_fit(table(os.path.join(work, "fit_loop.txt")), vdd)
+    return loop_fit(table(os.path.join(work, "fit_loop.txt")), vdd, h)
 
 
-def loop_fit(d, vdd):
-    """Least squares of both integrators' clock-by-clock update on fit_loop's record."""
+def loop_fit(d, vdd, h):
+    """Least squares of both integrators' clock-by-clock update on fit_loop's record, with the sampled input's terms
+    h2, h3 from fit_input (the loop's record alone cannot resolve them: Design failures)."""
     t = d["time"]
     k = np.arange(1, N_FIT + 2)
     te = (40 + 40 * k) * 1e-9 + READ            # end of phase 1 of clock k
@@ -153,15 +193,15 @@ def loop_fit(d, vdd):
     r = slice(FIT_FROM - 1, N_FIT)            # clocks FIT_FROM..N_FIT, each with its successor
     X1, X2, U, V = x1[r], x2[r], u[r], v[r]
     d1 = 0.25 * (U - V) - 0.0192 * X2
-    A = np.column_stack([X1, U, -V, -X2, np.ones_like(X1), -d1**3, -X1**3, U**2, U**3])
+    US = U + h["h2"] * U**2 + h["h3"] * U**3
+    A = np.column_stack([X1, US, -V, -X2, np.ones_like(X1), -d1**3, -X1**3])
     c1, res1, *_ = np.linalg.lstsq(A, x1[FIT_FROM:N_FIT + 1] - X1, rcond=None)
     d2 = X1 / 6 - V / 12
     B = np.column_stack([X2, X1, -V, np.ones_like(X2), -d2**3, -X2**3])
     c2, res2, *_ = np.linalg.lstsq(B, x2[FIT_FROM:N_FIT + 1] - X2, rcond=None)
     e1 = x1[FIT_FROM:N_FIT + 1] - X1 - A @ c1
     e2 = x2[FIT_FROM:N_FIT + 1] - X2 - B @ c2
-    p = dict(p1=1 + c1[0], a1=c1[1], a1d=c1[2], g=c1[3], o1=c1[4], s1=c1[5], r1=c1[6],
-             h2=c1[7] / c1[1], h3=c1[8] / c1[1],
+    p = dict(p1=1 + c1[0], a1=c1[1], a1d=c1[2], g=c1[3], o1=c1[4], s1=c1[5], r1=c1[6], h2=h["h2"], h3=h["h3"],
              p2=1 + c2[0], a2=c2[1], b2=c2[2], o2=c2[3], s2=c2[4], r2=c2[5])
     fig = dict(fit1_rms=float(np.sqrt(np.mean(e1**2))), fit2_rms=float(np.sqrt(np.mean(e2**2))),
                x1_peak=float(np.max(np.abs(x1))), x2_peak=float(np.max(np.abs(x2))))
@@ -277,7 +317,9 @@ def fits(work, swing=False):
     """The model's parameters at this corner; the output swing (fit_swing) only where a run overloads (over)."""
     vdd = float(env("SIGNOFF_VDD"))
     spiceinit(work)
-    p, fig = fit_loop(work, vdd)
+    h, hfig = fit_input(work)
+    p, fig = fit_loop(work, vdd, h)
+    fig.update(hfig)
     if swing:
         p.update(fit_swing(work))
     p.update(fit_quant(work, vdd))
@@ -374,7 +416,9 @@ def main():
     what, work = sys.argv[1], env("SIGNOFF_DIR")
     if what == "loop":
         spiceinit(work)
-        p, fig = fit_loop(work, float(env("SIGNOFF_VDD")))
+        h, hfig = fit_input(work)
+        p, fig = fit_loop(work, float(env("SIGNOFF_VDD")), h)
+        fig.update(hfig)
     else:
         p, fig = fits(work, swing=(what == "over"))
     fitted = [f"fit_{k} = {v:.6g}" for k, v in p.items()] + [f"{k} = {v:.6g}" for k, v in fig.items()]

@@ -749,3 +749,87 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
 - Fix: the fine window holds no level at 0 mV (+/-0.05 .. +/-0.35 mV); hyst and cmp_off read 1e-13 to 3e-11 again at
   every corner; the coarse run stays as the fallback when a point lies outside the window.
 - Run: `signoff sim signoff/reudsm.toml model --corner ff_hot,tt`, then again at ff_hot, tt and ss_cold after the fix.
+
+## ota2: output common mode leaves 0.6 V with a DC input held near full scale
+- Symptom: with the input held at +0.9 of full scale from reset (cm_dc: 40 clocks, then -0.9 for 40, 5 mismatch
+  samples a corner, ota1 and ota2 extracted), ocm2 read 21.7-144.4 mV, 23 of 25 samples over 40 mV (93.5-123.5 mV at
+  tt, 144.4 mV at ss_cold), and ocm1 44.8 mV at ss_cold (sample 5); without mismatch at tt ocm2 read 109.6 mV. `cm`,
+  which swings each level for one clock, read 32.6 mV at most.
+- Cause: with a2 = 1/2 and b2 = 1/4 the loop asks x2 for up to 1.19 V differential after reset at +0.9 (0.75 V in
+  the steady state). ota2's outputs rise no higher than about 0.97-0.99 V, so past about 0.78 V differential the low
+  side carries the rest and the common mode falls (x2's sides 0.02-1.04 V at tt). With x2 clipped the loop leaves the
+  ideal loop's path and x1 swings further, which is ocm1's miss at ss_cold.
+- Fix: x2 scaled by 1/3 with cleaner resets (the next note): cm_dc reads ocm1 at most 32.4 mV and ocm2 at most 22.5 mV
+  over the five corners, 5 samples each.
+- Run: `signoff sim signoff/reudsm.toml cm_dc` at the five corners, 5 samples, on the circuit of commit 4b12601 and
+  on each trial below.
+
+## integ2 scaled by 1/2: met without mismatch, not with it
+- Symptom: Cs2 and Cd2 halved and Cg doubled (a2 = 1/4, b2 = 1/8, g = 0.0128) read ocm2 8.0 mV and ocm1 11.2 mV at tt
+  without mismatch, but up to 127.3 and 109.2 mV under mismatch (sample 4 at ss_cold; 111.7 and 84.6 mV at tt), and
+  ocm2 108.7 mV in sample 5 at ss_cold.
+- Cause: the reset leaves each OTA's offset on its state, amplified open loop against the transmission gate that
+  shorts the OTA's outputs: x2 -116 mV (-0.19 of full scale) in sample 4 at tt with integ2's 6/1 gate, x1 +88 mV
+  (+0.15) in sample 5 at ss_cold with integ1's 12/1. At +0.9 the ideal loop from zero states holds x2 just below zero
+  after its second clock (-0.013 of full scale at the plan's scale); from such a start the loop takes a third -1 decision in a row, x1 reaches 1.38 of full scale and x2
+  passes ota2's swing even at half scale. The ideal loop with starts within +/-0.05 of full scale and comparator offsets
+  within +/-30 mV keeps x1 within 0.96 and x2 within 0.75 of full scale at one third scale (1.11 at one half).
+- Fix: x2 scaled by 1/3 (Ci2 0.75 pF, Cs2 0.125 pF, Cd2 62.5 fF, Cg 38.4 fF) and the gates across the outputs 48/1
+  (integ1) and 24/1 (integ2): the residues read at most 43.7 mV on x1 and 68.0 mV on x2 (ss_cold), and every sample
+  holds. At half scale with the 24/1 gate alone, sample 4 held (ocm2 4.1 mV at tt) and sample 5 at ss_cold did not
+  (118.8 mV; its x1 residue 88 mV).
+- Run: `signoff sim signoff/reudsm.toml cm_dc` at the five corners, 5 samples, on scratch copies of the tree, the
+  residues printed by a scratch copy of the deck; the failing samples rerun with their states written; the loop
+  equations from perturbed starts (a scratch script).
+
+## cm_dc: released in phase 2, the bench started off the loop's path
+- Symptom: at +0.9 without mismatch x1 read -0.25 of full scale at the first clock and 1.16 at the fourth, where the
+  ideal loop reads -0.025 and 0.93.
+- Cause: cm's reset timing (release at 190 ns, in phase 2 of clock 0) lets the first transfer run without an input
+  sample; in the modulator clkgen releases the integrators at the end of the first p1 after release.
+- Fix: the deck releases reset at the end of p1 of clock 1; the states then follow the ideal loop to about 0.002 of
+  full scale over the first clocks.
+- Run: cm_dc's deck at tt, nominal, with the states written.
+
+## cm_dc: timestep too small at a p1 edge
+- Symptom: one or two runs in 25 stopped at a p1 edge ("timestep too small", node vdd or vrefp) at ff_cold or ff_hot:
+  with cm's tolerances (reltol 1e-3, trtol 20) whether the supply came through 0.5 ohm, through 0.5 ohm with 100 pF,
+  or straight from its source; at reltol 2e-3 and trtol 10 (two runs in the first CI run of the fix); with
+  trapezoidal integration (one in 25); with abstol 1e-10 (one of three stopped decks). The figures of every run that
+  went through agreed between settings to 0.3 mV. Early checks read only stdout and missed the message, which
+  ngspice writes to stderr: a run counts here only with both read.
+- Cause: not traced to a device; every stop lies within 1 ns after a p1 edge, where the StrongARM's clock and the
+  top-plate switches move together, and a node without capacitance is the usual cause of such a stop.
+- Fix: cshunt = 1e-17 (0.01 fF from every node to ground) at reltol 2e-3 and trtol 10: 75 runs (seeds 1, 2 and 3,
+  five corners, five samples each) with none stopped; the figures at ss_cold match reltol 1e-3 and trtol 20 to 0.01 mV.
+  With the shunt, KLU or trtol 20 each still stopped one run in 25.
+- Run: the stopped samples' decks rerun by ngspice at each setting with stdout and stderr in one log; `signoff sim
+  signoff/reudsm.toml cm_dc` (25 runs) at each candidate setting, and with `--seed 2` and `--seed 3`.
+
+## clkgen: reset drivers slow with the wider reset gates
+- Symptom: with the output reset gates at 48/1 and 24/1, rstob reached 90 % of the supply 0.07 ns after p2 rose at
+  ss_cold (0.84 ns before it with the old gates): the PMOS reset gates were still closing as the first charge moved.
+- Cause: inv_4 and buf_4 were sized for about 90 fF of reset gates; the gates are now about 285 fF a polarity (a 48/1
+  NMOS takes 190 fF from 0 to 1.2 V with its channel at 0.6 V).
+- Fix: inv_8 and buf_8: rsto below 10 % 0.43-1.14 ns and rstob above 90 % 0.48-0.62 ns before p2 rises at tt,
+  ss_cold, ss_hot and ff_cold; `quant` loads rsto and rstob with 300 fF each.
+- Run: a scratch deck of clkgen driving integ1, integ2, the quantizer and dacsel, ramped and reset as fit_loop, at
+  those corners, with each driver size.
+
+## mod: the loop fit could not resolve the input's cubic term
+- Symptom: in the first CI run of the rescaled loop, mon_dc_linearity read 38.5 uV at ss_hot against 30 (24.9 before),
+  with the fitted h3 at -4.4e-4. Refitted on fit_loop records made with other input sequences at ss_hot, h3 read
+  -4.4e-4, -1.5e-4 (levels within +/-0.75), -2.1e-4 (80 clocks) and +4.3e-4 (another seed): the sign of the term
+  followed the sequence. h3 alone sets the deviation from the best line (38.5 uV with it, 12.5 without); `track`
+  reads the sampled input's harmonics 121-130 dB down, h3 about 1e-5.
+- Cause: in fit_loop the input's u^3 moves x1 by a1 h3 u^3, at most 2e-5 of full scale, against a residual of 6e-6 a
+  clock over 32 clocks that is not white (it did not shrink with added regressors: the previous step, d1^2, u v, x1
+  d1): the least squares put noise into h3, and into the monitor mode's linearity figure with it.
+- Fix: h2 and h3 come from their own deck, benches/fit_input.sp: integ1's network without its OTA (as `track`), 26
+  DC levels over +/-0.9 of full scale in a fixed shuffled order, each after either DAC level, the charge on Cs1 read
+  with the top plate open; a cubic through them gives h2, h3 (1e-7 to 1e-5 at the five corners, residual 2-6e-6).
+  fit_loop then fits a1 on the sampled input u + h2 u^2 + h3 u^3. 13 CPU-seconds a corner.
+- Run: `signoff sim signoff/reudsm.toml loopfit --corner ss_hot` on tree copies with fit_loop's input sequence changed;
+  the fits redone on their records with added regressors (a scratch script); tools/mon_dc.py on the CI run's ss_hot
+  parameters with h3 and with the x2 cubic terms set to 0; `signoff sim signoff/reudsm.toml loopfit` at the five
+  corners with fit_input.

@@ -20,7 +20,8 @@ decisions, the model gives its own states again, bit for bit.
 
 With default parameters the model's bitstream equals, bit for bit, the loop equations of the architecture run in NumPy
 (8192 clocks at bin 37; over the 121-bin sweep below the two agree within the 0.01 dB rounding). Peak states at the four bins:
-|x1| <= 0.68, |x2| <= 0.51.
+|x1| <= 0.68, |x2| <= 0.17 (x2 is scaled by 1/3: a2 = 1/6, b2 = 1/12, g = 0.0192; the plan's a2 = 1/2, b2 = 1/4,
+g = 0.0064 give the same decisions with x2 three times as large).
 
 ## The ideal loop at -6 dBFS
 
@@ -28,9 +29,9 @@ Sweep over tone bins 5..125 (121 bins; bin K is K*3.05 kHz, the band edge 390.6 
 
 | loop | median | mean | worst |
 |---|---|---|---|
-| ideal (g = 0.0064) | 59.01 dB | 58.95 dB | 56.52 dB at bin 85 |
+| ideal (g = 0.0192) | 59.01 dB | 58.95 dB | 56.52 dB at bin 85 |
 | g = 0 (plain MOD2) | 55.49 dB | 55.42 dB | 52.38 dB at bin 18 |
-| g = -0.0064 (Cg's cross-coupling reversed) | 51.32 dB | 51.27 dB | 47.83 dB at bin 30 |
+| g = -0.0192 (Cg's cross-coupling reversed) | 51.32 dB | 51.27 dB | 47.83 dB at bin 30 |
 | p1 = 0.999 | 59.12 dB | 59.01 dB | 56.55 dB at bin 82 |
 | p1 = 0.999, ktc1 = 3.4e-4 | 58.95 dB | 58.93 dB | 56.15 dB at bin 98 |
 
@@ -41,7 +42,7 @@ on white noise an 8192-point record alone spreads 0.62 dB rms. The architecture'
 The four fixed bins, the worst of each quarter of the sweep: 14, 68, 85, 113, with ideal figures 56.93, 57.09, 56.52,
 57.38 dB (ideal_sndr_db = 56.52). Since each bin's figure is one draw of about +/-1 dB, the non-ideal model reads these
 bins afresh: with p1 = 0.999 and ktc1 = 3.4e-4 they read 60.15, 58.07, 57.56, 60.39 dB (57.86 worst with seed 2), while
-the sweep's median moves by -0.06 dB. With g = -0.0064 they read 51.84, 51.13, 50.83, 49.56 dB: sndr_db = 49.56,
+the sweep's median moves by -0.06 dB. With g = -0.0192 they read 51.84, 51.13, 50.83, 49.56 dB: sndr_db = 49.56,
 7 dB below the ideal and 6.4 dB below the row.
 
 ## Why 62 dB (the stretch row) is out of reach
