@@ -1,9 +1,9 @@
 """plots: the datasheet's plots (doc/*.png) from the benches that `make test` or `signoff sim` last ran (make plots).
 
-Each plot reruns its bench's deck from the run folder with one line more that writes the waveforms:
-  doc/int1_ac_loop.png   ota1's loop gain in integ1, tt (int1_ac)
-  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks, tt (mod, cut short)
-  doc/model_spectrum.png the model's spectrum at ss_cold at its worst judged bin, beside the ideal loop's
+  doc/int1_ac_loop.png   ota1's loop gain in integ1, tt (int1_ac's deck rerun with one line more that writes it)
+  doc/mod_states.png     x1, x2 and dout over the first 40 counted clocks, tt (the states that mod's deck wrote)
+  doc/model_spectrum.png the model's spectrum at ss_cold at its worst judged bin, beside the ideal loop's (mod's
+                         SNDR records)
 """
 
 import os
@@ -76,22 +76,28 @@ def loop_gain():
     fig.savefig(ROOT / "doc" / "int1_ac_loop.png", dpi=90)
 
 
-def states():
-    def edit(text):
-        text = re.sub(r"(?m)^\.tran .*$", ".tran 40n 1940n 0 1n", text)
-        text = re.sub(r"(?ms)^\.control.*?^\.endc", ".control\nrun\n"
-                      "wrdata states.txt v(xmod.x1p)-v(xmod.x1n) v(xmod.x2p)-v(xmod.x2n) v(dout)\n.endc", text)
-        return re.sub(r"(?m)^\.save .*$", ".save v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(dout)", text)
+def mod_folder(corner):
+    """The mod bench's folder at a corner from `make test` (signoff run), else from `signoff sim`."""
+    for folder in (ROOT / "build" / "signoff" / "reudsm", ROOT / "build" / "signoff" / "reudsm.sim.mod"):
+        work = folder / "spec" / "mod" / corner
+        if (work / "command.log").exists():
+            return work
+    sys.exit(f"plots: no run of the mod bench at {corner}; run `make test` or `make bench B=mod C={corner}` first")
 
-    work = rerun("mod_deck", edit)
-    t, (x1, x2, dout) = columns(work / "states.txt")
-    keep = t >= 280e-9
+
+def states():
+    path = mod_folder("tt") / "mod" / "mod_states.txt"
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f)
+    t, x1, x2, dout = (data[:, names.index(n)] for n in ("time", "x1", "x2", "v(dout)"))
+    keep = (t >= 280e-9) & (t <= 1940e-9)
     t = (t[keep] - 300e-9) / 40e-9
     fig, (a, b) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     a.plot(t, x1[keep], label="x1 (V, differential)")
     a.plot(t, x2[keep], label="x2 (V, differential)")
     a.legend(fontsize=8)
-    a.set_title("the modulator at u = +0.25: states and decision (mod_deck, tt, ota1 and ota2 extracted)", fontsize=9)
+    a.set_title("the modulator at u = +0.25: states and decision (mod, tt, ota1 and ota2 extracted)", fontsize=9)
     b.plot(t, dout[keep])
     b.set_ylabel("dout (V)")
     b.set_xlabel("clocks after the first counted p1")
@@ -105,12 +111,7 @@ def spectrum(corner="ss_cold"):
     """The model's bitstream spectrum at its worst judged bin, and the ideal loop's at the same bin (no rerun)."""
     sys.path.insert(0, str(ROOT / "tools"))
     import sndr  # noqa: E402
-    for folder in (ROOT / "build" / "signoff" / "reudsm", ROOT / "build" / "signoff" / "reudsm.sim.model"):
-        work = folder / "spec" / "model" / corner
-        if (work / "command.log").exists():
-            break
-    else:
-        sys.exit(f"plots: no run of the model bench at {corner}; run `make test` or `make sndr` first")
+    work = mod_folder(corner)
     figs = dict(re.findall(r"^(sndr_bin\d+_db) = ([-0-9.]+)$", (work / "command.log").read_text(), re.M))
     if not figs:
         sys.exit(f"plots: {work}/command.log holds no sndr_bin figures")
@@ -132,7 +133,7 @@ def spectrum(corner="ss_cold"):
     axis.set_ylabel("dB below the tone")
     axis.set_ylim(-130, 30)
     axis.set_title(f"model bitstream, {corner}, -6 dBFS at bin {k} ({k * 25e6 / n / 1e3:.1f} kHz), 8192 clocks, "
-                   f"Blackman\nparameters fitted at {corner} (ota1 extracted, the rest schematic)", fontsize=8)
+                   f"Blackman\nparameters fitted at {corner} (ota1 and ota2 extracted, the rest schematic)", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(True, which="both", lw=0.3)
     fig.tight_layout()

@@ -133,6 +133,21 @@ def fit_inputs(work):
         f.write("vin vins 0 pwl(" + " ".join(pts_n) + ")\n")
 
 
+def step_inc(path, note, names, volts, t_first, tstop):
+    """A deck include with the p and n sources (names) of a differential input around 0.6 V: volts[i] a side for clock
+    i, each change at t_first + 40 (i - 1) ns with a 200 ps edge; and the run's stop time, .param tstop (ns)."""
+    pts_p, pts_n = [f"0 {0.6 + volts[0]:.7f}"], [f"0 {0.6 - volts[0]:.7f}"]
+    for i in range(1, len(volts)):
+        t = t_first + 40 * (i - 1)
+        for pts, s in ((pts_p, 1), (pts_n, -1)):
+            pts += [f"{t}n {0.6 + s * volts[i - 1]:.7f}", f"{t + 0.2:.1f}n {0.6 + s * volts[i]:.7f}"]
+    with open(path, "w") as f:
+        f.write(f"* {note}, written by tools/model_bench.py\n")
+        f.write(f".param tstop={tstop}n\n.csparam tstop={{tstop}}\n")
+        f.write(f"{names[0]} pwl(" + " ".join(pts_p) + ")\n")
+        f.write(f"{names[1]} pwl(" + " ".join(pts_n) + ")\n")
+
+
 # ---- fit_input's levels: 13 DC levels over +/-0.9 of full scale, each after dp and after dn, in a fixed shuffled order ----
 IN_WARM = 3                   # clocks at u = 0 before the first counted level
 
@@ -149,16 +164,9 @@ def input_levels():
 def fit_input(work):
     """The input branch's charge against the DC level: h2, h3 of the sampled input (us = u + h2 u^2 + h3 u^3)."""
     lv = [0.0] * IN_WARM + input_levels()
-    pts_p, pts_n = ["0 0.6"], ["0 0.6"]
-    for k in range(1, len(lv)):
-        t = 40 * k                 # middle of the phase 2 before clock k
-        for pts, s in ((pts_p, 1), (pts_n, -1)):
-            pts += [f"{t}n {0.6 + s * 0.3 * lv[k - 1]:.5f}", f"{t + 0.2:.1f}n {0.6 + s * 0.3 * lv[k]:.5f}"]
-    with open(os.path.join(work, "fit_in.inc"), "w") as f:
-        f.write("* fit_input's input, written by tools/model_bench.py: one level a clock, 0.6 V common mode\n")
-        f.write(f".param tstop={40 * len(lv) + 20}n\n.csparam tstop={{tstop}}\n")
-        f.write("vip vips 0 pwl(" + " ".join(pts_p) + ")\n")
-        f.write("vin vins 0 pwl(" + " ".join(pts_n) + ")\n")
+    # each level set in the middle of the phase 2 before its clock (clock k from 10 + 40k ns)
+    step_inc(os.path.join(work, "fit_in.inc"), "fit_input's input: one level a clock", ("vip vips 0", "vin vins 0"),
+             [0.3 * x for x in lv], 40, 40 * len(lv) + 20)
     simulate(work, "fit_input", "fit_input_done")
     d = table(os.path.join(work, "fit_input.txt"))
     k = np.arange(IN_WARM, len(lv))
@@ -225,16 +233,8 @@ QUANT_EDGE = 0.5e-9              # the StrongARM clock rises this long after clk
 def quant_levels(work, levels):
     """fit_quant's input (fit_q.inc): levels[k-1] mV differential for clock k, set in the middle of the phase 2
     before it (200 ps edges); the run stops after the last clock's decision."""
-    pts_p, pts_n = [f"0 {0.6 + 5e-4 * levels[0]:.7f}"], [f"0 {0.6 - 5e-4 * levels[0]:.7f}"]
-    for k in range(2, len(levels) + 1):
-        t = 30 + 40 * k
-        for pts, s in ((pts_p, 1), (pts_n, -1)):
-            pts += [f"{t}n {0.6 + s * 5e-4 * levels[k - 2]:.7f}", f"{t + 0.2:.1f}n {0.6 + s * 5e-4 * levels[k - 1]:.7f}"]
-    with open(os.path.join(work, "fit_q.inc"), "w") as f:
-        f.write("* fit_quant's input, written by tools/model_bench.py\n")
-        f.write(f".param tstop={80 + 40 * len(levels)}n\n.csparam tstop={{tstop}}\n")
-        f.write("vinp inps 0 pwl(" + " ".join(pts_p) + ")\n")
-        f.write("vinn inns 0 pwl(" + " ".join(pts_n) + ")\n")
+    step_inc(os.path.join(work, "fit_q.inc"), "fit_quant's input", ("vinp inps 0", "vinn inns 0"),
+             [5e-4 * x for x in levels], 110, 80 + 40 * len(levels))
 
 
 def quant_switching(work, vdd, levels, step, missing=None):
