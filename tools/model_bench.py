@@ -204,13 +204,13 @@ def loop_fit(d, vdd, h):
     US = U + h["h2"] * U**2 + h["h3"] * U**3
     A = np.column_stack([X1, US, -V, -X2, np.ones_like(X1), -d1**3, -X1**3])
     c1, res1, *_ = np.linalg.lstsq(A, x1[FIT_FROM:N_FIT + 1] - X1, rcond=None)
-    d2 = X1 / 6 - V / 12
-    B = np.column_stack([X2, X1, -V, np.ones_like(X2), -d2**3, -X2**3])
+    # x2 spans about +/-0.11 of full scale here: its cubic terms (s2, r2) are not resolved and stay 0 (Design failures)
+    B = np.column_stack([X2, X1, -V, np.ones_like(X2)])
     c2, res2, *_ = np.linalg.lstsq(B, x2[FIT_FROM:N_FIT + 1] - X2, rcond=None)
     e1 = x1[FIT_FROM:N_FIT + 1] - X1 - A @ c1
     e2 = x2[FIT_FROM:N_FIT + 1] - X2 - B @ c2
     p = dict(p1=1 + c1[0], a1=c1[1], a1d=c1[2], g=c1[3], o1=c1[4], s1=c1[5], r1=c1[6], h2=h["h2"], h3=h["h3"],
-             p2=1 + c2[0], a2=c2[1], b2=c2[2], o2=c2[3], s2=c2[4], r2=c2[5])
+             p2=1 + c2[0], a2=c2[1], b2=c2[2], o2=c2[3], s2=0.0, r2=0.0)
     fig = dict(fit1_rms=float(np.sqrt(np.mean(e1**2))), fit2_rms=float(np.sqrt(np.mean(e2**2))),
                x1_peak=float(np.max(np.abs(x1))), x2_peak=float(np.max(np.abs(x2))))
     return p, fig

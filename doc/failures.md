@@ -833,3 +833,17 @@ Each failure met while building reudsm: what was seen, why, what changed, and th
   the fits redone on their records with added regressors (a scratch script); tools/mon_dc.py on the CI run's ss_hot
   parameters with h3 and with the x2 cubic terms set to 0; `signoff sim signoff/reudsm.toml loopfit` at the five
   corners with fit_input.
+
+## mod: integrator 2's cubic terms unresolved at one third scale
+- Symptom: after the rescaling, the fits read s2 -0.045 to +0.032 and r2 -0.0084 to +0.014 with the sign changing from
+  corner to corner, and p2 1.0001 at tt (a pole outside the unit circle). In `make words` on those fits the model at
+  ss_hot read a word noise of 1364 uV at +0.9 of full scale (ideal loop 510) and a deviation from the best line of
+  6.7 mV over +/-0.9 (ideal loop 2.6 mV): r2 = -0.0077 adds 0.0077 x2^3 a clock, positive feedback once x2 leaves the
+  fit's range.
+- Cause: x2 spans only +/-0.11 of full scale in fit_loop at one third of the plan's scale, so x2^3 and d2^3 reach
+  1e-3 and 5e-3 and their coefficients are noise: refitted without them the residual changed by under 6 % at every
+  corner (tt 2.09e-5 -> 2.22e-5, ss_cold unchanged) and p2 read 0.99982-0.99997.
+- Fix: s2 and r2 are no longer fitted (0): x2 moves within +/-0.07 V differential in fit_loop and `mod`, where no
+  cubic term of ota2 shows above the residual.
+- Run: the CI run of dd348dd's fit_loop records refitted without the two columns (a scratch script); `make words` on
+  that run's parameter files.
