@@ -4,7 +4,8 @@ reudsm: the project's review table
 Each finding of the design reviews of reudsm, with the run in this project that shows it handled, or marked open with
 its reason: the review of the plan (findings R1-R7), the second review of the plan (cases 1-3), the review of the
 first circuit (findings F1-F4), the review of the second landing (G1-G7), the review of the monitor-mode plan
-(A1-A5), the review of the release landing (H1-H6) and the review of reudsm3 (B1-B5). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
+(A1-A5), the review of the release landing (H1-H6), the review of reudsm3 (B1-B5) and the findings on the released
+modulator (J1-J2). Runs are ``signoff sim signoff/reudsm.toml BENCH --corner CORNER``, or the whole
 ``signoff run`` of ``make test``; each figure names the run that made it and whether it comes from the schematic or the
 extracted layout of ota1.
 
@@ -261,7 +262,9 @@ simulated from their extracted layouts in every bench that holds them.
        floor: 83 % of it is the kit's transistor model on 425 transistors, and every looser solver setting tried
        stopped a corner or moved the states' update by 0.36-0.74 % of full scale at ff_hot (Design failures, "mod:
        looser tolerances shift the states at ff_hot", "mod: timestep too small at ff_hot with vntol 1e-5"). Five such
-       runs, the fits and ``cm``'s 100 locked mismatch runs come to about 100 CPU-minutes
+       runs, the fits and ``cm``'s 100 locked mismatch runs come to about 100 CPU-minutes. With ``cm_dc`` (J1, 39-46
+       minutes): 203.4 for ``make test`` (its 180 missed), 194.5 for reudsm, in the CI run of dce9c4e; 171.1 and 163.3
+       for the same benches in that of dd348dd, the machine's speed moving by about a fifth
      - CI's own ``times`` and the time by bench that CI prints (tools/bench_times.py)
    * - H3
      - ota2's CM margin at the crossing ff_hot_1v08, 49.92 deg
@@ -350,3 +353,24 @@ reudsm3 (architecture, section 9) is not built yet; each finding stays open unti
      - the CPU budget of reudsm3
      - open: reudsm3 is not built; reudsm's own cost is in H2
 
+Findings on the released modulator (J1-J2)
+------------------------------------------
+
+Figures from the CI run of commit dce9c4e (``make test`` 1805 s of wall time, 203.4 CPU-minutes, 8 cores, nothing else
+running); ota1 and ota2 extracted, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 66
+
+   * - #
+     - finding, in short
+     - state
+   * - J1
+     - an input held at +0.9 of full scale drove x2 past ota2's swing; its common mode fell up to 144 mV
+     - fixed: x2 scaled by 1/3, wider reset gates; ``cm_dc``, 5 samples a corner: 32.4 / 22.5 mV worst (Design
+       failures)
+   * - J2
+     - the datasheet sized a reference source from settling alone, leaving out the VCM divider's 60 uA
+     - fixed in the datasheet: 3 kOhm without decoupling fails; the figures hold with 5 ohm and 100 pF per
+       reference

@@ -23,7 +23,7 @@ are shown on the model.
             vinp,vinn                         x1p,x1n                     x2p,x2n
    input ──[bootsw]── Cs1 ─┐            ┌──[bootsw]── Cs2 ─┐         ┌──────────────┐
                            ├─ ota1 ─────┤                  ├─ ota2 ──┤  StrongARM   │── SR latch ── q ──┬── dout buffer ── dout
-   VREFP/VREFN ── DAC ─────┘  (Ci1 2p)  │  VREFP/VREFN ─ Cd2┘ (Ci2)  │  (clkq = p1) │   (preset 1)      │
+   VREFP/VREFN ── DAC ─────┘  (Ci1 2p)  │  VREFP/VREFN ─ Cd2┘(Ci2 .75p)│  (clkq = p1) │   (preset 1)      │
         ^                     ^         │                            └──────────────┘                   │
         │                     └── Cg ───┼──────────── x2 (resonator branch, -g x2) ◄────                │
         └─────────────── dacsel: dp = p2d.q, dn = p2d.not q (low in reset) ◄────────────────────────────┘
@@ -33,7 +33,9 @@ are shown on the model.
 ```
 
 Loop (architecture, section 1): x1[n+1] = x1[n] + a1 (u[n] - v[n]) - g x2[n], x2[n+1] = x2[n] + a2 x1[n] - b2 v[n],
-v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064 (Cg = 12.8 fF).
+v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/6 (Cs2/Ci2 = 0.125p/0.75p), b2 = 1/12 (Cd2 = 62.5 fF), g = 0.0192
+(Cg = 38.4 fF): the architecture's loop (a2 = 1/2, b2 = 1/4, g = 0.0064) with x2 scaled by 1/3, the same decisions, so that
+x2 stays within ota2's swing with the input held at +/-0.9 of full scale.
 
 | block | file | what it is |
 |---|---|---|
@@ -49,9 +51,9 @@ v[n] = sign(x2[n]); a1 = 1/4 (Cs1/Ci1 = 0.5p/2p), a2 = 1/2, b2 = 1/4, g = 0.0064
 
 ## Results
 
-Each figure is from the CI run of commit 0d5a335 (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
-copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1518 s of wall time, 133.4
-CPU-minutes). That run ended SIGNOFF PASS for ota1 and ota2 and SIGNOFF OPEN for reudsm (36 of 38 rows met; the open
+Each figure is from the CI run of commit dce9c4e (`bash .ci/run` on a fresh clone with an empty HOME and a read-only
+copy of shared/ beside it, 2026-12-27, 8 cores, nothing else running: `make test` 1805 s of wall time, 203.4
+CPU-minutes). That run ended SIGNOFF PASS for ota1 and ota2 and SIGNOFF OPEN for reudsm (38 of 40 rows met; the open
 ones, bootsw_vmax and mon_gain_error, on the pending list; every planted fault caught). The commits after it change
 documents only. ota1 and ota2 are simulated from their extracted layouts in every bench that holds them ("extracted"
 below); the other blocks from their schematics. The worst corner is shown (the worst mismatch sample where the row has
@@ -62,58 +64,62 @@ samples). The full table by corner is in the datasheet, section "Figures by corn
 | bitstream density at u = +0.25, 256 clocks (make typ) | 0.615-0.635 | 0.625 (160/256) | tt | ota1, ota2 extracted | met |
 | bitstream density, every corner | 0.615-0.635 | 0.6211 (159/256) at ss_cold and ss_hot; 0.625 at the other three | ss_cold | ota1, ota2 extracted | met |
 | modulator power | <= 3.2 mW | 1.333 mW | tt | ota1, ota2 extracted | met |
-| ota1 DC gain in its integrator | >= 60 dB | 65.0 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
-| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 138.4 MHz | ss_hot | extracted | met, stretch met |
+| ota1 DC gain in its integrator | >= 60 dB | 65.05 dB | ss_hot | extracted | met (also in signoff/ota1.toml) |
+| ota1 unity-gain frequency in its integrator | >= 80 MHz (stretch 110) | 136.9 MHz | ss_hot | extracted | met, stretch met |
 | integ1 settles to 0.4 % | <= 18 ns | 11.31 ns | ss_hot | extracted | met |
-| ota1 loop phase margin | >= 60 deg | 78.8 deg | ff_hot | extracted | met |
-| ota1 CMFB phase margin | >= 50 deg | 62.4 deg | ff_hot | extracted | met (60.0 at the worst crossing) |
-| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 81.2 / 53.6 deg | ff_hot | extracted | met (52.0 at the crossing ff_hot_1v08, 49.9 before RCA/RCB 62 k; ota2_pm_extracted in signoff/ota2.toml too) |
+| ota1 loop phase margin | >= 60 deg | 78.2 deg | ff_hot | extracted | met |
+| ota1 CMFB phase margin | >= 50 deg | 62.1 deg | ff_hot | extracted | met (59.8 at the worst crossing) |
+| ota2 loop phase margin / CMFB phase margin | >= 60 / >= 50 deg | 73.6 / 52.8 deg | ff_hot | extracted | met (50.9 at the crossing ff_hot_1v08; ota2_pm_extracted in signoff/ota2.toml too) |
 | quantizer resolves 1 mV | <= 3 ns | 1.22 ns | ss_cold | schematic | met |
-| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 25.9 mV | ss_cold | extracted | met |
-| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 32.6 mV | ss_cold | extracted | met |
-| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 58.51 dB (58.84 at ss_hot; ideal loop 56.52) | ss_cold | model, fitted in the same run as the transistors | met, stretch missed (above the ideal loop) |
-| model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count) at ss_cold and ss_hot; 0 at the other three | ss_cold | model, transistors | met |
-| model's x1 / x2 against the transistors', driven, rms (project rows, G5, H1) | <= 1 % / <= 1 % | 0.015 % / 0.17 % | ff_cold | model, transistors | met (1.06-1.08 % at the slow corners before H1) |
-| loop fits' rms residual, x1 / x2 (project rows, H1) | <= 1e-4 of full scale | 7.1e-6 / 4.0e-5 | ff_hot | transistors | met |
-| resonator coefficient g fitted (project row, tt) | 0.00576-0.00704 | 0.006403 | tt | transistors | met (the planted Cg fault reads it reversed) |
+| ota1 output common mode under mismatch (20 samples) | <= 40 mV | 22.2 mV | ss_cold | extracted | met |
+| ota2 output common mode under mismatch (20 samples) | <= 40 mV | 20.3 mV | ss_hot | extracted | met |
+| ota1 / ota2 output common mode, input held at +/-0.9 of full scale for 40 clocks from reset, 5 samples (project rows) | <= 40 mV | 32.4 / 22.5 mV | ss_cold / ss_hot | extracted | met (ota2 up to 144 mV at the plan's scale of x2) |
+| SNDR at -6 dBFS in 390.6 kHz, worst of four tone bins | >= 56 dB (stretch 62) | 56.98 dB (58.29 at ss_cold; ideal loop 56.52) | ss_hot | model, fitted in the same run as the transistors | met, stretch missed (above the ideal loop) |
+| model against transistors, density over 256 clocks (mod) | <= 2 % of full scale | 0.78 % (one count) at ss_hot and ff_hot; 0 at the other three | ss_hot | model, transistors | met |
+| model's x1 / x2 against the transistors', driven, rms (project rows, G5, H1) | <= 1 % / <= 1 % | 0.012 % / 0.039 % | ff_hot | model, transistors | met |
+| loop fits' rms residual, x1 / x2 (project rows, H1) | <= 1e-4 of full scale | 7.4e-6 / 2.2e-5 | ff_hot / tt | transistors | met |
+| resonator coefficient g fitted (project row, tt) | 0.01728-0.02112 | 0.01921 | tt | transistors | met (the planted Cg fault reads it reversed) |
 | decimator bench mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | - | RTL | met |
 | decimator (ratio 32 and 256) routing violations; setup / hold slack, 5 % derate | 0; >= 0 ns | 0; 22.74 / 0.465 ns slow, 26.84 / 0.078 ns fast | slow, fast | routed block | met |
-| ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.04 dB / 81.2 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
-| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 125.6 dB | ss_cold | schematic | met |
+| ota1, ota2 drawn: DRC, LVS, extraction, extracted row | zero errors, match | clean, match; 65.04 dB / 73.6 deg | - | extracted | SIGNOFF PASS each; 14 468 and 12 781 um^2 |
+| phase-1 tracking harmonics through bootsw (project row) | >= 70 dB | 121.2 dB | ff_hot | schematic | met |
 | largest voltage across a bootsw device, -6 dBFS and full scale (project row) | <= 1.32 V | 1.3317 V (1.3285 with the 8/0.13 top-plate switch) | ff_hot | schematic | **unmet, out of reach by analysis** (a kit inverter with the same edge puts 1.338 V across its own devices), pending |
 | clock non-overlap / phase-2 width (project rows) | >= 0.5 ns / >= 18 ns | 0.539 ns / 18.09 ns | ff_cold / ss_hot | schematic | met |
 | latch tie and clkq hold after reset (project rows, design review R4) | 1 | 1 | every corner | schematic | met |
-| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 16.6 mV | ff_hot | extracted | met |
-| monitor mode: gain error over +/-0.75 of full scale, ratio 256, Cg open (project row, A4) | <= 0.1 % | 0.126 % (0.068-0.091 at tt and the slow corners) | ff_cold | model, fitted in the same run | **unmet** at ff_cold and ff_hot: the references' droop (the VCM divider's 60 uA through 5 ohm), pending |
-| monitor mode: deviation from the best line / word noise (project rows, A4) | <= 30 uV / <= 25 uV | 24.9 uV / 15.3 uV | ss_hot / ff_hot | model, fitted in the same run | met |
-| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 17.5 mV | ff_hot | extracted | met |
+| summing-node common mode, both integrators (project row) | <= 50 mV from 0.3 V | 22.7 mV | ff_hot | extracted | met |
+| monitor mode: gain error over +/-0.75 of full scale, ratio 256, Cg open (project row, A4) | <= 0.1 % | 0.127 % (0.075-0.093 at tt and the slow corners) | ff_cold | model, fitted in the same run | **unmet** at ff_cold and ff_hot: the references' droop (the VCM divider's 60 uA through 5 ohm), pending |
+| monitor mode: deviation from the best line / word noise (project rows, A4) | <= 30 uV / <= 25 uV | 9.3 uV / 15.6 uV | ff_hot | model, fitted in the same run | met |
+| integ2 summing-node common mode under mismatch (project row) | <= 50 mV | 22.1 mV | ff_hot | extracted | met |
 
 Planted faults, each caught in that run: ota2's Miller capacitors drawn 3.5 x 7 um in place of 11.5 x 23 um, in its
 schematic and its layout's size table (row ota2_pm_extracted fails, signoff/ota2.toml); Cg's cross-coupling reversed in
-integ1 (the loop fit's g reads -0.0064 and the row resonator_g fails, on the short `loopfit` bench at typical); the
+integ1 (the loop fit's g reads -0.0192 and the row resonator_g fails, on the short `loopfit` bench at typical); the
 decimator's positive saturation bound written as +32768 (decim_bench fails); and in ota1's layout the cascode M4B's
 source strapped to c1 in place of c2 (LVS fails). Area: ota1 14 468 um^2 and ota2 12 781 um^2 drawn, the whole modulator
 about 43 400 um^2 (the rest estimated from device footprints, `make area`).
 
 CPU of that run, by bench (the span of each run folder's writes, one ngspice thread a run, as CI prints it with
-tools/bench_times.py; the sum, 131.9 minutes, agrees with CI's `times`, 133.4 CPU-minutes); reudsm's configuration
-took 126.4 of them against the 90 budgeted (pending list, `ci_cpu_budget`):
+tools/bench_times.py; the sum, 202.2 minutes, agrees with CI's `times`, 203.4 CPU-minutes); reudsm's configuration
+took 194.5 of them against the 90 budgeted (pending list, `ci_cpu_budget`), and `make test` missed its 180. The CI
+run of dd348dd, 35 minutes earlier, ran the same benches (its fits differ in two least-squares columns) in 171.1
+CPU-minutes (reudsm 163.3, beside it in brackets): the machine's speed moved by about a fifth between the two.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|
-| reudsm | mod (fits 3.6-4.0 min, the transistor run 12.6-13.6 min and the model 0.2-0.3 min a corner) | 5 | 85.9 |
-| reudsm | cm (20 mismatch samples at each corner) | 100 | 19.1 |
-| reudsm | track | 5 | 4.1 |
-| reudsm | decim_flow | 1 | 3.2 |
-| reudsm | int2_ac | 5 | 3.0 |
-| reudsm | quant | 5 | 3.0 |
-| reudsm | loopfit, and again under the Cg fault | 2 | 4.5 |
-| reudsm | int1_ac | 5 | 2.0 |
-| reudsm | int1_step | 5 | 1.6 |
-| reudsm | decim, decim_reset, decim under its fault | 3 | 0.0 |
-| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 3.8 |
-| ota1 | int1_ac | 5 | 1.7 |
-| all | | 151 | 131.9 |
+| reudsm | mod (fits 4.6-5.1 min, the transistor run 15.3-16.4 min and the model 0.3 min a corner) | 5 | 104.6 (87.1) |
+| reudsm | cm_dc (5 mismatch samples at each corner, two 1820 ns passes a run) | 25 | 46.4 (39.0) |
+| reudsm | cm (20 mismatch samples at each corner) | 100 | 18.8 (16.0) |
+| reudsm | track | 5 | 5.1 (3.8) |
+| reudsm | decim_flow | 1 | 3.7 (3.1) |
+| reudsm | quant | 5 | 3.1 (2.8) |
+| reudsm | int2_ac | 5 | 3.0 (2.7) |
+| reudsm | int1_ac | 5 | 2.6 (2.5) |
+| reudsm | loopfit, and again under the Cg fault | 2 | 5.4 (4.5) |
+| reudsm | int1_step | 5 | 1.8 (1.8) |
+| reudsm | decim, decim_reset, decim under its fault | 3 | 0.0 (0.0) |
+| ota2 | int2_ac, and again under the Miller-capacitor fault | 10 | 5.4 (4.2) |
+| ota1 | int1_ac | 5 | 2.3 (2.1) |
+| all | | 176 | 202.2 (169.8) |
 
 ## Commands
 
@@ -170,20 +176,24 @@ signoff/pending lists every row that fails today, with its figure and reason, an
 it. Two rows are open. The largest voltage across a bootsw device (1.3306 V at ff_cold, 1.3317 V at ff_hot against
 1.32 V), out of reach by analysis after four recorded attempts: a kit inverter driven by the same 150 ps edge at ff, 0 C,
 1.32 V puts 1.338 V across its own devices, so a limit equal to the largest supply leaves no room for the edge
-feedthrough of any switch. The monitor mode's gain error at the fast corners (0.113-0.126 % against 0.1 %): the
+feedthrough of any switch. The monitor mode's gain error at the fast corners (0.116-0.127 % against 0.1 %): the
 references' droop under the VCM divider's current; the other part, the phase-2 top-plate switch's charge, is mended
 (datasheet, "The monitor mode's DC transfer"). The rest of the monitor mode (architecture, section 8: the `mode` pin,
 ota1's choppers, the chopped offset, `mod_mon`) and reudsm3 (section 9) are listed as not built.
 
-The CPU budget is on the pending list too (`ci_cpu_budget`): `make test` took 133.4 CPU-minutes in the CI run of
-0d5a335 (127.5 in that of ff9950d before the monitor mode's DC figures and the top-plate switch, 153.1 in that of
-32effe5), reudsm's configuration 126.4, against the 90 budgeted for reudsm (design review, H2); on a 2-core machine
-about 67 minutes, inside CI's 120. `mod` is two thirds of it: its transistor run, 12.6-13.6
-minutes a corner in CI, is the one run a corner of the whole modulator as transistors that the locked rows need, 83 %
-of it the kit's transistor model evaluated; every looser solver setting tried either stopped a corner or moved the
-states by a third or more of the states rows' limit (Design failures, "mod: looser tolerances shift the states at
-ff_hot"). This landing cut the fits from about 6 to 3.5 minutes a corner (fit_swing only where a run overloads,
-fit_quant's coarse run only when needed), `cm` by 12 % (trtol 20) and the largest steps of int1_step, track and quant.
+The output common mode with the input held at +/-0.9 of full scale is met at every corner (rows ocm1_dc, ocm2_dc), with
+ota1's the closer to its limit at ss_cold: 32.4 mV in CI's five samples, 37.6 mV in another draw of five (datasheet,
+"Figures by corner"). The common mode through a step of the input across the whole range is not simulated.
+
+The CPU budget is on the pending list too (`ci_cpu_budget`): `make test` took 203.4 CPU-minutes in the CI run of
+dce9c4e and 171.1 in that of dd348dd on the same benches, reudsm's configuration 194.5 and 163.3 (133.4 and 126.4 in
+that of 0d5a335, before `cm_dc`), against the 90 budgeted for reudsm and 180 for `make test` (design review, H2); on a
+2-core machine about 86-102 minutes, inside CI's 120 but not well inside it. `mod` is half of it: its transistor run,
+13.2-16.4 minutes a corner in CI, is the one run a corner of the whole modulator as transistors that
+the locked rows need, 83 % of it the kit's transistor model evaluated; every looser solver setting tried either
+stopped a corner or moved the states by a third or more of the states rows' limit (Design failures, "mod: looser
+tolerances shift the states at ff_hot"). `cm_dc`, 39 minutes, is the held-input common mode: 25 runs of 80 clocks,
+at reltol 2e-3, trtol 10 and a 0.01 fF node shunt, the setting under which none of 75 runs stopped.
 
 ## Documents
 

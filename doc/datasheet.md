@@ -1,10 +1,11 @@
 # reudsm datasheet
 
 Second-order, 1-bit switched-capacitor delta-sigma modulator on IHP SG13G2, sg13_lv devices only.
-The figures by corner are from the CI run of commit 0d5a335 (`bash .ci/run` on a fresh clone with an empty HOME and
-a read-only copy of shared/ beside it, 2026-12-26, 8 cores, nothing else running: `make test` 1518 s of wall time, 133.4
-CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF OPEN with 36 of 38 rows met, the open ones
-bootsw_vmax and mon_gain_error on the pending list, every fault caught); the commits after it change documents only: `signoff run` of signoff/reudsm.toml, signoff/ota1.toml and signoff/ota2.toml. ota1
+The figures by corner are from the CI run of commit dce9c4e (`bash .ci/run` on a fresh clone with an empty HOME and
+a read-only copy of shared/ beside it, 2026-12-27, 8 cores, nothing else running: `make test` 1805 s of wall time, 203.4
+CPU-minutes; the verdicts: ota1 and ota2 SIGNOFF PASS, reudsm SIGNOFF OPEN with 38 of 40 rows met, the open ones
+bootsw_vmax and mon_gain_error on the pending list, every fault caught): `signoff run` of signoff/reudsm.toml,
+signoff/ota1.toml and signoff/ota2.toml; the commits after it change documents only. ota1
 and ota2 are drawn (layout/ota1.tcl at each one's sizes), so every bench that holds them simulates their extracted
 netlists (capacitance only; Magic's netlist with its parallel fingers merged into m = N instances, the same devices);
 the other blocks are schematics (leaf cells netlisted from xschem, levels above as SPICE) with junction areas and
@@ -35,9 +36,10 @@ a1 = Cs1/Ci1 = 0.5 pF / 2 pF, a2 = Cs2/Ci2 = 0.125 pF / 0.75 pF = 1/6, b2 = Cd2/
 g = Cg/Ci1 = 38.4 fF / 2 pF = 0.0192: the architecture's loop (section 1: a2 = 1/2, b2 = 1/4, g = 0.0064) with x2
 scaled by 1/3, which leaves the decisions unchanged and keeps x2 within ota2's swing with the input held at +/-0.9 of
 full scale (Design failures, "ota2: output common mode leaves 0.6 V with a DC input held near full scale"). The kit's
-cap_cmim (1.5 fF/um^2 and 0.04 fF/um of perimeter at cap_typ) gives 1999.8, 499.8, 38.45, 750.2, 125.1 and 62.5 fF at cap_typ (Ci1, Cs1, Cg, Ci2, Cs2, Cd2), and the
-first clocks after reset reproduce the loop equations to about 1 mV (x1 = -0.1117 V and x2 = -0.1490 V after the first
-clock at ss_cold, against -0.1125 V and -0.1500 V).
+cap_cmim (1.5 fF/um^2 and 0.04 fF/um of perimeter at cap_typ) gives 1999.8, 499.8, 38.45, 750.2, 125.1 and 62.5 fF
+(Ci1, Cs1, Cg, Ci2, Cs2, Cd2), and the first clocks after reset reproduce the loop equations to under 1 mV (x1 =
+-0.1120 V and x2 = -0.0497 V after the first clock at ss_cold in `mod`, CI run of dce9c4e, against -0.1125 V and
+-0.0500 V).
 
 ## Figures by corner
 
@@ -52,23 +54,23 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.16 | 65.04 | 71.22 | 67.65 |
-| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 216.6 | 138.4 | - | - |
-| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 216.6 | 138.4 | - | - |
-| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.639 | 11.11 | 11.31 | 6.758 | 5.998 |
-| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 88.81 | 96.83 | 91.3 | 83.45 | 78.81 |
-| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 78.01 | 85.52 | 74.87 | 73.78 | 62.4 |
-| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 89.77 | 98.66 | 92.19 | 85.32 | 81.21 |
-| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 69.81 | 78.6 | 68.32 | 64.32 | 53.64 |
-| quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6495 | 1.223 | 1.068 | 0.4336 | 0.4642 |
-| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 14.8 (20 samples, worst) | 25.91 (20 samples, worst) | 18.75 (20 samples, worst) | 10.42 (20 samples, worst) | 8.58 (20 samples, worst) |
-| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 17.24 (20 samples, worst) | 32.59 (20 samples, worst) | 26 (20 samples, worst) | 12.61 (20 samples, worst) | 15.29 (20 samples, worst) |
+| ota1_gain | int1_ac.gain_db | >= 60 dB | ota1, ota2 extracted, the rest schematic | 69.62 | 67.16 | 65.05 | 71.22 | 67.65 |
+| ota1_ugf | int1_ac.ugf_mhz | >= 80 MHz | ota1, ota2 extracted, the rest schematic | - | 213.5 | 136.9 | - | - |
+| ota1_ugf_stretch (stretch) | int1_ac.ugf_mhz | >= 110 MHz | ota1, ota2 extracted, the rest schematic | - | 213.5 | 136.9 | - | - |
+| int1_settle | int1_step.settle_ns | <= 18 ns | ota1, ota2 extracted, the rest schematic | 8.539 | 11.19 | 11.31 | 6.548 | 4.068 |
+| ota1_pm | int1_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 88.2 | 96.36 | 90.77 | 82.78 | 78.17 |
+| ota1_cm_pm | int1_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 77.78 | 85.32 | 74.65 | 73.53 | 62.13 |
+| ota2_pm | int2_ac.pm_deg | >= 60 deg | ota1, ota2 extracted, the rest schematic | 82.07 | 88.64 | 84.72 | 77.06 | 73.57 |
+| ota2_cm_pm | int2_ac.cm_pm_deg | >= 50 deg | ota1, ota2 extracted, the rest schematic | 68.91 | 77.47 | 67.31 | 63.48 | 52.82 |
+| quant_resolve | quant.resolve_ns | <= 3 ns | schematic | 0.6494 | 1.223 | 1.068 | 0.4335 | 0.4642 |
+| ocm1 | cm.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 10.79 (20 samples, worst) | 22.21 (20 samples, worst) | 17.49 (20 samples, worst) | 9.339 (20 samples, worst) | 7.134 (20 samples, worst) |
+| ocm2 | cm.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 14.23 (20 samples, worst) | 18.52 (20 samples, worst) | 20.31 (20 samples, worst) | 10.82 (20 samples, worst) | 12.74 (20 samples, worst) |
 | density_typ | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | - | - | - | - |
 | density | mod.density | >= 0.615 <= 0.635  | ota1, ota2 extracted, the rest schematic | 0.625 | 0.6211 | 0.6211 | 0.625 | 0.625 |
 | power | mod.power_mw | <= 3.2 mW | ota1, ota2 extracted, the rest schematic | 1.333 | - | - | - | - |
-| sndr | mod.sndr_db | >= 56 dB | ota1, ota2 extracted, the rest schematic | - | 58.51 | 58.84 | - | - |
-| sndr_stretch (stretch) | mod.sndr_db | >= 62 dB | ota1, ota2 extracted, the rest schematic | - | 58.51 | 58.84 | - | - |
-| agree | mod.agree_pct_fs | <= 2 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0 | 0.7812 | 0.7812 | 0 | 0 |
+| sndr | mod.sndr_db | >= 56 dB | ota1, ota2 extracted, the rest schematic | - | 58.29 | 56.98 | - | - |
+| sndr_stretch (stretch) | mod.sndr_db | >= 62 dB | ota1, ota2 extracted, the rest schematic | - | 58.29 | 56.98 | - | - |
+| agree | mod.agree_pct_fs | <= 2 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0 | 0 | 0.7812 | 0 | 0.7812 |
 | decim_bench | decim.failures | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_reset | decim_reset.x_outputs | <= 0  | RTL (Icarus) | 0 | - | - | - | - |
 | decim_route | decim_flow.route_violations | <= 0  | routed block (OpenROAD) | 0 | - | - | - | - |
@@ -76,22 +78,24 @@ Configuration reudsm (build/signoff/reudsm/spec/values.csv):
 | decim_hold_slow | decim_flow.hold_slack_slow_ns | >= 0 ns | routed block (OpenROAD) | 0.465 | - | - | - | - |
 | decim_setup_fast | decim_flow.setup_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 26.84 | - | - | - | - |
 | decim_hold_fast | decim_flow.hold_slack_fast_ns | >= 0 ns | routed block (OpenROAD) | 0.078 | - | - | - | - |
-| track_harm | track.harm_db | >= 70 dB | schematic | - | 125.6 | - | - | 130.7 |
+| track_harm | track.harm_db | >= 70 dB | schematic | - | 121.7 | - | - | 121.2 |
 | bootsw_vmax | track.bootsw_vmax_v | <= 1.32 V | schematic | 1.208 | 1.154 | 1.158 | 1.331 | 1.332 |
-| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.7769 | 1.155 | 1.23 | 0.5392 | 0.6222 |
+| clk_nonoverlap | quant.nonov_ns | >= 0.5 ns | schematic | 0.7769 | 1.156 | 1.23 | 0.5392 | 0.6222 |
 | clk_p2_window | quant.p2w_ns | >= 18 ns | schematic | 18.79 | 18.24 | 18.09 | 19.15 | 19 |
 | quant_tie | quant.tie_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
 | clkq_held | quant.held_ok | >= 1  | schematic | 1 | 1 | 1 | 1 | 1 |
-| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 12.08 | 10.33 | 11.37 | 16.08 | 16.6 |
-| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.003627 | 0.001897 | 0.002855 | 0.01533 | 0.005484 |
-| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.0396 | 0.02486 | 0.03219 | 0.1681 | 0.05041 |
-| fit1_residual | mod.fit1_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 3.472e-06 | 3.632e-06 | 6.853e-06 | 3.076e-06 | 7.145e-06 |
-| fit2_residual | mod.fit2_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 3.148e-05 | 5.123e-06 | 5.887e-06 | 4.65e-06 | 3.956e-05 |
-| resonator_g | loopfit.fit_g | >= 0.00576 <= 0.00704  | ota1, ota2 extracted, the rest schematic | 0.006403 | - | - | - | - |
-| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 14.34 (20 samples, worst) | 14.04 (20 samples, worst) | 14.99 (20 samples, worst) | 16.77 (20 samples, worst) | 17.45 (20 samples, worst) |
-| mon_gain_error | mod.mon_gain_err_pct | <= 0.1 % | ota1, ota2 extracted, the rest schematic | 0.09137 | 0.07201 | 0.06761 | 0.1256 | 0.1132 |
-| mon_dc_linearity | mod.mon_inl_uv | <= 30 uV | ota1, ota2 extracted, the rest schematic | 8.644 | 14.91 | 24.85 | 12.19 | 17.08 |
-| mon_word_noise | mod.mon_noise_uv | <= 25 uV | ota1, ota2 extracted, the rest schematic | 13.13 | 11.64 | 13.58 | 13.76 | 15.29 |
+| sum_cm | mod.sum_cm_err_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 18.28 | 15.67 | 16.57 | 21.82 | 22.72 |
+| states_x1 | mod.x1_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.01156 | 0.004879 | 0.004898 | 0.00331 | 0.01233 |
+| states_x2 | mod.x2_rms_pct_fs | <= 1 % | model against transistors (ota1, ota2 extracted, the rest schematic) | 0.03177 | 0.01181 | 0.01424 | 0.009328 | 0.0385 |
+| fit1_residual | mod.fit1_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 3.405e-06 | 3.864e-06 | 7.335e-06 | 2.282e-06 | 7.431e-06 |
+| fit2_residual | mod.fit2_rms | <= 0.0001  | ota1, ota2 extracted, the rest schematic | 2.218e-05 | 1.152e-05 | 1.557e-05 | 6.61e-06 | 1.96e-05 |
+| resonator_g | loopfit.fit_g | >= 0.01728 <= 0.02112  | ota1, ota2 extracted, the rest schematic | 0.01921 | - | - | - | - |
+| sum2_cm_mismatch | cm.sum2_cm_mv | <= 50 mV | ota1, ota2 extracted, the rest schematic | 16.91 (20 samples, worst) | 15.42 (20 samples, worst) | 17.82 (20 samples, worst) | 20.81 (20 samples, worst) | 22.09 (20 samples, worst) |
+| ocm1_dc | cm_dc.ocm1_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 16.95 (5 samples, worst) | 32.44 (5 samples, worst) | 21.17 (5 samples, worst) | 11.36 (5 samples, worst) | 8.432 (5 samples, worst) |
+| ocm2_dc | cm_dc.ocm2_err_mv | <= 40 mV | ota1, ota2 extracted, the rest schematic | 16.01 (5 samples, worst) | 20.5 (5 samples, worst) | 22.48 (5 samples, worst) | 11.92 (5 samples, worst) | 14.16 (5 samples, worst) |
+| mon_gain_error | mod.mon_gain_err_pct | <= 0.1 % | ota1, ota2 extracted, the rest schematic | 0.09294 | 0.07552 | 0.07463 | 0.1266 | 0.1157 |
+| mon_dc_linearity | mod.mon_inl_uv | <= 30 uV | ota1, ota2 extracted, the rest schematic | 4.504 | 6.187 | 8.732 | 5.751 | 9.268 |
+| mon_word_noise | mod.mon_noise_uv | <= 25 uV | ota1, ota2 extracted, the rest schematic | 13.66 | 12.18 | 13.89 | 13.65 | 15.55 |
 
 Configuration ota1 (build/signoff/ota1/spec/values.csv):
 
@@ -103,10 +107,16 @@ Configuration ota2 (build/signoff/ota2/spec/values.csv):
 
 | row | figure | limit | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| ota2_pm_extracted | int2_ac.pm_deg | >= 60 deg | ota2 extracted, the rest schematic | 89.77 | 98.66 | 92.19 | 85.32 | 81.21 |
+| ota2_pm_extracted | int2_ac.pm_deg | >= 60 deg | ota2 extracted, the rest schematic | 82.07 | 88.64 | 84.72 | 77.06 | 73.57 |
 
 Reading figures that no row judges, from the same run: ota1 draws 0.79 mW and ota2 0.40 mW at tt (int1_ac, int2_ac
 operating points).
+
+With the input held at +0.9 and -0.9 of full scale from reset (rows ocm1_dc and ocm2_dc, `cm_dc`, 40 clocks each, 5
+fixed-seed samples a corner), ota1's output common mode is the closer to its limit: 32.44 mV at ss_cold, where x1
+swings to about 0.93 of full scale (+/-0.28 V a side) against the +/-0.25 V a side that its CMFB pairs are sized for.
+Two further sets of draws on the same circuit (`signoff sim signoff/reudsm.toml cm_dc --seed 2`, `--seed 3`, 25 runs
+each) read ocm1 35.7 and 37.6 mV at ss_cold and ocm2 at most 17.2 mV.
 
 ## Output common mode: nominal part and spread
 
@@ -145,12 +155,13 @@ are zero (below 1e-9 mV). ota1 extracted, ota2 and the comparator schematic.
 | comparator, StrongARM + SR latch (quant_offset: 12-step binary search, 0.02 mV) | -0.69 / 8.21 / -15.4 | -0.54 / 8.40 / 16.2 | -0.62 / 10.0 / -18.0 | -0.75 / 7.63 / -15.0 | -0.91 / 8.31 / -16.9 |
 
 What they do to the modulator, from the loop equations (an estimate, not a transistor run): ota1's offset adds
-(a1 + g) Vos1 to x1 every clock and reaches the bitstream unshaped, as -(1 + g/a1) Vos1 = -1.026 Vos1; the
-comparator's moves the mean of x2 and reaches the input only through the resonator, -(g/a1) Vc = -0.026 Vc; ota2's
-shifts the mean of x1 and reaches the input only through integrator 1's leak (about 6e-4 Vos2). The input-referred DC
-offset of the bitstream is then about 0.1 mV mean and 1.3 mV sd (worst sample about 3.8 mV, 0.6 % of the 0.6 V full
-scale), set by ota1; the comparator's 8-10 mV sd is shaped to about 0.25 mV. No trim is provided; the power manager sees
-the offset as a fixed error of the reading.
+(a1 + g) Vos1 to x1 every clock and reaches the bitstream unshaped, as -(1 + g/a1) Vos1 = -1.077 Vos1; the
+comparator's moves the mean of x2 and reaches the input only through the resonator, -(g/a1) Vc = -0.077 Vc (x2 is at
+one third of the plan's scale, so the comparator's offset weighs three times as much against it); ota2's shifts the
+mean of x1 and reaches the input only through integrator 1's leak (about 6e-4 Vos2). The input-referred DC offset of
+the bitstream is then about 0.1 mV mean and 1.4 mV sd from ota1 (worst sample 3.5 mV) and 0.6-0.8 mV sd from the
+comparator, about 1.6 mV sd together (about 5 mV, 0.8 % of the 0.6 V full scale, at three sd). In the monitor mode Cg is open and the comparator's offset
+does not reach the input. No trim is provided; the power manager sees the offset as a fixed error of the reading.
 
 ## Crossings of the ranges
 
@@ -241,68 +252,73 @@ Every parameter comes from block simulations at the same corner, made by the mod
 | parameters | bench | how |
 |---|---|---|
 | h2, h3 | benches/fit_input.sp: integ1's network without its OTA (as track), 26 DC levels over +/-0.9 of full scale, each after either DAC level | a cubic through the charge on Cs1 against the level, read with the top plate open |
-| a1, a1d, g, p1, o1, s1, r1; a2, b2, p2, o2, s2, r2 | benches/fit_loop.sp: integ1, integ2, the quantizer and dacsel clocked in their own loop for 41 clocks of a fixed pseudo-random input within +/-0.6 | least squares of each state's step on its regressors over clocks 9-40, after the bench's start-up (states read at the end of phase 1); each fit's rms residual printed and held (fit1_residual, fit2_residual); g keeps its sign, so a reversed or missing Cg shows in the fitted g (second review, case 2; row resonator_g) |
+| a1, a1d, g, p1, o1, s1, r1; a2, b2, p2, o2 (s2, r2 not fitted: 0) | benches/fit_loop.sp: integ1, integ2, the quantizer and dacsel clocked in their own loop for 41 clocks of a fixed pseudo-random input within +/-0.6 | least squares of each state's step on its regressors over clocks 9-40, after the bench's start-up (states read at the end of phase 1); each fit's rms residual printed and held (fit1_residual, fit2_residual); g keeps its sign, so a reversed or missing Cg shows in the fitted g (second review, case 2; row resonator_g) |
 | c1, c2 | benches/fit_swing.sp, in mod_over only (make levels): both integrators driven into their OTAs' output limits (decision forced through dacsel) | the states held at each limit |
 | cmp_off, hyst | benches/fit_quant.sp: the quantizer stepped over +/-0.35 mV up and down at 0.1 mV a clock (first over +/-1.5 mV at 0.5 mV a clock only if a switching point lies outside) | the rising and falling switching points |
 | amp1, amp2 | benches/int1_noise.sp, int2_noise.sp: `.noise` of each OTA in its integrator frozen in phase 2 | the noise of the charge held on Ci, referred to u and to x1 (an **estimate**: ngspice has no periodic noise analysis and its devices are silent in transient) |
 | ktc1, ktc2 | the corner's Cs1 (read by int1_noise) and temperature | 4kT/Cs1 with Cg's share (both phases, both sides), referred to u; 4kT/Cs2 with Cd2's share, referred to x1 |
 
-Fitted in the CI run of commit 0d5a335 (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
+Fitted in the CI run of commit dce9c4e (the `mod` bench at every corner; `make sndr` runs the same fits), ota1 and
 ota2 extracted, the rest schematic; the fit decks are clocked through clkgen with the
 modulator's loads and bias cell (review G7):
 
 | parameter (full-scale units) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| a1 (Cs1/Ci1; ideal 0.25) | 0.2497 | 0.2497 | 0.2497 | 0.2498 | 0.2498 |
-| a1d (DAC into integrator 1) | 0.2495 | 0.2494 | 0.2494 | 0.2495 | 0.2495 |
-| g (Cg/Ci1; ideal 0.0064) | 0.006403 | 0.006376 | 0.00638 | 0.006424 | 0.006427 |
-| p1 (leak) | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
-| o1 (offset a clock) | -6.973e-07 | -2.288e-06 | -3.311e-06 | -1.527e-06 | -3.246e-06 |
-| s1 (step compression) | 0.0004854 | 0.0004331 | 0.0006096 | 0.0004976 | 0.0001176 |
-| r1 (gain drop over swing) | 5.068e-05 | -0.0001111 | -0.0001307 | -0.000123 | -0.0001964 |
-| h2 (sampling, 2nd order) | 5.177e-06 | 1.835e-05 | 2.185e-05 | 1.802e-05 | 3.094e-05 |
-| h3 (sampling, 3rd order) | -0.0001217 | -0.0002532 | -0.000398 | -0.0002081 | -0.0002512 |
-| a2 (Cs2/Ci2; ideal 0.5) | 0.4996 | 0.4992 | 0.4987 | 0.5 | 0.5001 |
-| b2 (Cd2/Ci2; ideal 0.25) | 0.2495 | 0.2495 | 0.2493 | 0.2494 | 0.2495 |
-| p2 | 0.9998 | 0.9997 | 0.9997 | 0.9998 | 0.9997 |
-| o2 | -1.325e-06 | -2.407e-06 | -4.248e-06 | -1.037e-05 | -1.703e-05 |
-| s2 | -0.001807 | -0.0003637 | 0.0002393 | -0.0001077 | 0.00237 |
-| r2 | 0.000276 | -0.0004252 | -0.0002926 | -3.957e-05 | -0.0005582 |
-| cmp_off | 1.38e-13 | 4.879e-12 | 5.196e-12 | 2.792e-09 | -1.464e-11 |
-| hyst | 3.518e-12 | 2.141e-12 | 1.267e-11 | -1.779e-08 | 3.031e-11 |
-| ktc1 (rms a clock) | 0.0003074 | 0.0002797 | 0.0003312 | 0.000309 | 0.0003659 |
-| amp1 (rms a clock, estimate from .noise) | 0.0003174 | 0.0002663 | 0.0003248 | 0.0003233 | 0.0003733 |
-| ktc2 | 0.0005257 | 0.0004783 | 0.0005664 | 0.0005285 | 0.0006258 |
-| amp2 (estimate from .noise) | 0.0004402 | 0.0003622 | 0.0004323 | 0.0004541 | 0.0005127 |
-| residual of the x1 fit (rms; row fit1_residual) | 3.472e-06 | 3.632e-06 | 6.853e-06 | 3.076e-06 | 7.145e-06 |
-| residual of the x2 fit (rms; row fit2_residual) | 3.148e-05 | 5.123e-06 | 5.887e-06 | 4.65e-06 | 3.956e-05 |
+| a1 (Cs1/Ci1; ideal 0.25) | 0.2497 | 0.2496 | 0.2496 | 0.2498 | 0.2498 |
+| a1d (DAC into integrator 1) | 0.2495 | 0.2494 | 0.2494 | 0.2495 | 0.2494 |
+| g (Cg/Ci1; ideal 0.0192) | 0.019210 | 0.019190 | 0.019200 | 0.019257 | 0.019252 |
+| p1 (leak) | 0.999925 | 0.999908 | 0.999897 | 0.999939 | 0.999904 |
+| o1 (offset a clock) | -5.919e-07 | -1.388e-06 | -2.638e-06 | -9.556e-07 | -2.058e-06 |
+| s1 (step compression) | 0.0003787 | 0.0001688 | 0.0002312 | 0.0002085 | -3.025e-05 |
+| r1 (gain drop over swing) | 1.802e-05 | -0.0001158 | -0.0001397 | -8.027e-05 | -0.0002289 |
+| h2 (sampling, 2nd order; fit_input) | -4.055e-06 | -9.311e-07 | -1.23e-06 | -3.986e-06 | -5.776e-06 |
+| h3 (sampling, 3rd order; fit_input) | -4.7e-06 | 1.657e-06 | 1.366e-06 | -9.366e-06 | -6.202e-06 |
+| a2 (Cs2/Ci2; ideal 1/6 = 0.16667) | 0.16660 | 0.16653 | 0.16652 | 0.16675 | 0.16679 |
+| b2 (Cd2/Ci2; ideal 1/12 = 0.08333) | 0.08297 | 0.08301 | 0.08300 | 0.08291 | 0.08299 |
+| p2 | 0.999929 | 0.999821 | 0.999822 | 0.999945 | 0.999966 |
+| o2 | -1.064e-05 | -7.715e-06 | -9.716e-06 | -4.36e-06 | -7.854e-06 |
+| cmp_off | 1.379e-13 | 4.873e-12 | 5.191e-12 | 2.818e-09 | -1.462e-11 |
+| hyst | 3.516e-12 | 2.156e-12 | 1.268e-11 | -1.782e-08 | 3.029e-11 |
+| ktc1 (rms a clock) | 0.000315 | 0.0002866 | 0.0003393 | 0.0003166 | 0.0003749 |
+| amp1 (rms a clock, estimate from .noise) | 0.000327 | 0.0002743 | 0.0003348 | 0.0003332 | 0.0003848 |
+| ktc2 | 0.0007435 | 0.0006765 | 0.000801 | 0.0007474 | 0.000885 |
+| amp2 (estimate from .noise) | 0.0006096 | 0.000513 | 0.0006022 | 0.0006195 | 0.0006953 |
+| residual of the x1 fit (rms; row fit1_residual) | 3.405e-06 | 3.864e-06 | 7.335e-06 | 2.282e-06 | 7.431e-06 |
+| residual of the x2 fit (rms; row fit2_residual) | 2.218e-05 | 1.152e-05 | 1.557e-05 | 6.61e-06 | 1.96e-05 |
+| residual of the input fit (rms) | 3.892e-06 | 1.982e-06 | 2.162e-06 | 5.715e-06 | 5.825e-06 |
+| s2, r2 | not fitted: 0 | 0 | 0 | 0 | 0 |
 
-The fits, from clock 9 on, leave residuals of 3e-6 to 4e-5 of full scale a clock at every corner (rows
+The fits, from clock 9 on, leave residuals of 2e-6 to 2e-5 of full scale a clock at every corner (rows
 fit1_residual and fit2_residual, at most 1e-4; from clock 3, as before, the x2 fit at ss_cold read 8.8e-4 and p2 1.004,
-Design failures, "mod: x2 of the model against the transistors at the slow corners"). Every coefficient is within
-0.3 % of the plan's capacitor ratios (g within 0.5 %), the leaks are 1e-4 to 3e-4 a clock (finite gain), and the swing
-limits, fitted in the modulator's own loading and overload drive (fit_swing, run by mod_over alone since ff9950d), read
-1.47-1.74 of full scale in the CI run of 32effe5, far above the states of any row's run (0.49 and 0.35 at most in
-`mod`, 0.68 and 0.51 for the ideal loop at -6 dBFS); without them the model does not clip. The
-comparator's offset and hysteresis read zero to the fine step's resolution (0.1 mV) at these corners without
-mismatch.
+Design failures, "mod: x2 of the model against the transistors at the slow corners"). a1, a1d and g are within 0.4 %
+of the capacitor ratios, a2 within 0.2 % and b2 0.3-0.4 % below its ratio, and the leak of integrator 1 is 6e-5 to 1e-4 a
+clock, that of integrator 2 2e-5 to 2e-4 (p2 0.99982-0.99997). At one third of the plan's scale x2 spans only
++/-0.11 of full scale in fit_loop, too little to resolve integrator 2's cubic terms, which are not fitted (Benches,
+"The model's fits"); the states rows hold at 0.003-0.012 % (x1) and 0.009-0.039 % (x2) of full scale. The input's terms
+h2, h3 come from fit_input (at most 1e-5; the loop record alone read h3 anywhere from -4.4e-4 to +4.3e-4, Design
+failures, "mod: the loop fit could not resolve the input's cubic term"). The swing limits c1, c2 are fitted only in mod_over; the states of every
+row's run stay far inside the OTAs' swing (at most 0.53 and 0.13 of full scale in `mod`, 0.68 and 0.17 for the ideal
+loop at -6 dBFS); without them the model does not clip. The comparator's offset and hysteresis read zero to the fine
+step's resolution (0.1 mV) at these corners without mismatch.
 
 SNDR at -6 dBFS over 8192 clocks (Blackman window, band 390.6 kHz = bins 3-128, seed 1 for the noise), at the four
 fixed tone bins of design review R3, beside the ideal loop (the same model with no parameters) at the same bins:
 
 | bin (tone) | model, tt | model, ss_cold | model, ss_hot | model, ff_cold | model, ff_hot | ideal loop |
 |---|---|---|---|---|---|---|
-| 14 (42.7 kHz) | 59.24 | 58.78 | 59.08 | 59.24 | 60.22 | 56.93 |
-| 68 (207.5 kHz) | 58.05 | 58.51 | 58.84 | 58.40 | 58.08 | 57.09 |
-| 85 (259.4 kHz) | 58.60 | 58.87 | 59.69 | 58.93 | 58.98 | 56.52 |
-| 113 (344.8 kHz) | 58.63 | 59.12 | 59.62 | 61.07 | 58.88 | 57.38 |
-| sndr_db (worst of four) | 58.05 | 58.51 | 58.84 | 58.40 | 58.08 | 56.52 |
+| 14 (42.7 kHz) | 58.23 | 58.29 | 59.24 | 61.52 | 58.19 | 56.93 |
+| 68 (207.5 kHz) | 59.22 | 59.93 | 59.45 | 58.49 | 59.18 | 57.09 |
+| 85 (259.4 kHz) | 58.43 | 60.88 | 56.98 | 59.89 | 58.59 | 56.52 |
+| 113 (344.8 kHz) | 58.16 | 60.00 | 59.33 | 59.57 | 59.88 | 57.38 |
+| sndr_db (worst of four) | 58.16 | 58.29 | 56.98 | 58.49 | 58.19 | 56.52 |
 
-dB, from the CI run of commit 0d5a335 (model, fitted at each corner in the same `mod` run as the transistors). Row
-sndr: at least 56 dB at ss_cold and ss_hot: met, 58.51 and 58.84 dB (the row reads the slow corners; the other three are
+dB, from the CI run of commit dce9c4e (model, fitted at each corner in the same `mod` run as the transistors). Row
+sndr: at least 56 dB at ss_cold and ss_hot: met, 58.29 and 56.98 dB (the row reads the slow corners; the other three are
 printed). Row sndr_stretch (62 dB): missed, printed, gates nothing. One 8192-clock record judges a bin to about +/-1 dB,
-so the worst bin moves between runs with any small change of the fits (58.17 / 56.62 dB at ss_cold / ss_hot in the
-CI run of ff9950d, before Cs1's top-plate switch went to 3/0.13; 57.41 / 57.44 dB in that of 075ec41); the ideal loop's own worst bin is 56.52 dB.
+so the worst bin moves between runs with any small change of the fits (58.51 / 58.84 dB at ss_cold / ss_hot in the
+CI run of 0d5a335, at the plan's scale of x2; 57.86 / 56.42 dB in the first CI run of the rescaled loop, commit
+fcbf708, with h3 fitted from the loop record; 57.86 / 58.25 dB in that of dd348dd, with s2 and r2 still fitted); the ideal loop's own worst bin is 56.52 dB, and its figures
+are the same at the plan's scale and at one third of it.
 
 The sweep below is from the previous landing (commit 61b5595, its fitted parameters), not rerun on this circuit:
 Over a sweep of bins 5-125 (121 tones, run by hand with the parameter files that the CI run's model bench fitted,
@@ -323,8 +339,8 @@ has the analysis). It is printed and gates nothing.
 
 ![model spectrum](model_spectrum.png)
 
-The model's bitstream at ss_cold at its worst judged bin, beside the ideal loop's (from the CI run of 61b5595's model
-bench, the previous landing; `make plots`; not remade in the release landing).
+The model's bitstream at ss_cold at its worst judged bin, beside the ideal loop's (the SNDR records of `mod` in the CI
+run of dce9c4e; `make plots`).
 
 ## Agreement with the transistors
 
@@ -340,18 +356,19 @@ second landing, G5). The whole modulator is simulated once a corner.
 
 | corner | transistors: density (count) | model: density (count) | agree_pct_fs | x1_rms_pct_fs | x2_rms_pct_fs | x1 / x2 largest difference (% of full scale) | power_mw | sum_cm_err_mv |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.003627 | 0.0396 | 0.007852 / 0.1048 | 1.333 | 12.08 |
-| ss_cold | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.001897 | 0.02486 | 0.0044 / 0.05068 | 1.159 | 10.33 |
-| ss_hot | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.002855 | 0.03219 | 0.006976 / 0.06455 | 1.169 | 11.37 |
-| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.01533 | 0.1681 | 0.03065 / 0.3453 | 1.516 | 16.08 |
-| ff_hot | 0.6250 (160) | 0.6250 (160) | 0 | 0.005484 | 0.05041 | 0.01712 / 0.1107 | 1.519 | 16.6 |
+| tt | 0.6250 (160) | 0.6250 (160) | 0 | 0.01156 | 0.03177 | 0.02025 / 0.06396 | 1.333 | 18.28 |
+| ss_cold | 0.6211 (159) | 0.6211 (159) | 0 | 0.004879 | 0.01181 | 0.009104 / 0.02796 | 1.158 | 15.67 |
+| ss_hot | 0.6211 (159) | 0.6250 (160) | 0.7812 | 0.004898 | 0.01424 | 0.009319 / 0.03094 | 1.168 | 16.57 |
+| ff_cold | 0.6250 (160) | 0.6250 (160) | 0 | 0.00331 | 0.009328 | 0.005501 / 0.02474 | 1.515 | 21.82 |
+| ff_hot | 0.6250 (160) | 0.6211 (159) | 0.7812 | 0.01233 | 0.0385 | 0.02523 / 0.08427 | 1.519 | 22.72 |
 
-From the CI run of commit 0d5a335 (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
-(locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_cold and ss_hot. Rows states_x1
-and states_x2 (the project's, at most 1 %): met at every corner, x1 0.002-0.015 %, x2 0.025-0.17 % (ff_cold the worst;
-0.026-0.46 % in the CI run of ff9950d, before Cs1's top-plate switch went to 3/0.13; the
-fit's residual and the driven model's start were mended after the release landing, which read 1.06-1.08 % at the slow
-corners; design review, H1). The ideal loop gives 160 at every corner.
+From the CI run of commit dce9c4e (model against transistors, ota1 and ota2 extracted, the rest schematic). Row agree
+(locked): at most 2 % of full scale at every corner: met, worst 0.78 % (one count) at ss_hot and ff_hot. Rows states_x1
+and states_x2 (the project's, at most 1 %): met at every corner, x1 0.003-0.012 %, x2 0.009-0.039 % (x2 is at one
+third of the plan's scale, and its differences with it: 0.025-0.17 % in the CI run of 0d5a335; the fit's residual and
+the driven model's start were mended after the release landing, which read 1.06-1.08 % at the slow corners; design
+review, H1). The summing-node common mode (sum_cm_err_mv, at most 50 mV) reads 15.7-22.7 mV, 5-6 mV more than at the
+plan's scale with the wider reset gates. The ideal loop gives 160 at every corner.
 
 ## In-band error budget at -6 dBFS
 
@@ -361,20 +378,21 @@ int2_noise: each OTA in its integrator frozen in phase 2, the noise of the charg
 derivation); kT/C is 4kT/(Cs1 OSR) at the corner's Cs1 and temperature; quantization is the ideal loop at the judged
 bins. Against it, the SNDR that the model prints at the same corner.
 
-From the CI run of commit 075ec41: the noise lines are the model bench's own .noise runs at each corner (ota1 and ota2
+From the CI run of commit dce9c4e: the noise lines are the model bench's own .noise runs at each corner (ota1 and ota2
 extracted); the quantization line is the ideal loop (model, no parameters).
 
 | corner | kT/C | amplifier 1 (estimate) | amplifier 2 (estimate) | thermal total | quantization, ideal loop: worst judged bin / median of 121 bins | sum | SNDR from the sum | SNDR the model prints (worst of four bins) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 8.58e-10 V^2, 77.2 dB | 9.89e-10 V^2, 76.6 dB | 8.78e-11 V^2, 87.1 dB | 1.94e-09 V^2, 73.7 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.02e-07 / 5.84e-08 V^2 | 56.45 / 58.87 dB | 57.41 dB |
-| ss_hot | 1.2e-09 V^2, 75.7 dB | 1.4e-09 V^2, 75.1 dB | 1.26e-10 V^2, 85.5 dB | 2.73e-09 V^2, 72.2 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.03e-07 / 5.92e-08 V^2 | 56.42 / 58.81 dB | 57.44 dB |
+| ss_cold | 8.58e-10 V^2, 77.2 dB | 8.46e-10 V^2, 77.3 dB | 1.64e-10 V^2, 84.4 dB | 1.87e-09 V^2, 73.8 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.02e-07 / 5.84e-08 V^2 | 56.45 / 58.87 dB | 58.29 dB |
+| ss_hot | 1.2e-09 V^2, 75.7 dB | 1.26e-09 V^2, 75.5 dB | 2.28e-10 V^2, 83.0 dB | 2.69e-09 V^2, 72.2 dB | 1.00e-07 / 5.65e-08 V^2 (56.5 / 59.0 dB) | 1.03e-07 / 5.92e-08 V^2 | 56.42 / 58.81 dB | 56.98 dB |
 
 Thermal noise (kT/C and both amplifiers) is 72-74 dB below the signal, 13-17 dB under quantization, and costs 0.1-0.2
 dB. Quantization of the ideal loop dominates, and its spread from tone to tone (56.5-61.5 dB) is larger than every
 other term together: the model's figures sit on the median line, not on the worst-bin line, because each judged bin is
 a fresh draw once any term changes (see "The model"). The non-thermal terms that the fits carry (leaks, settling and
-slew, swing, offsets, sampling-switch terms) cost about 0.06 dB on the mean of the 121-bin sweep at ss_cold, inside
-the plan's allowance of 1 dB.
+slew, swing, offsets, sampling-switch terms) cost about 0.06 dB on the mean of the 121-bin sweep at ss_cold (commit
+61b5595's fits), inside the plan's allowance of 1 dB. ota2's share is 3-4 dB larger than at the plan's scale of x2
+(87.1 and 85.5 dB in the CI run of 075ec41): its noise is referred to x1 through Cs2, now half as large.
 
 The kit's poly resistors (rppd, rhigh; r3_cmc) make their 4kTR noise in `.noise` (a single rppd gave 1.000001 x 4kTR),
 so the amplifier estimate includes ota1's nulling and CMFB resistors (about 17 % of ota1's held noise). Left out of
@@ -385,8 +403,8 @@ second-order shaped), the references' noise, mismatch, flicker below 1 kHz.
 
 For the IP's user, who reads slowly varying voltages (a supply through a divider, a thermal diode) from the
 decimate-by-32 words of the tone mode. Each figure names its run and view. The model figures come from `make words`
-(tools/dc_words.py) on parameter files rebuilt from the fitted values that the CI run's `mod` bench printed at each
-corner (075ec41; the noise terms as fitted, seed 1): the bitstream from model/reudsm_model.sv, every word from
+(tools/dc_words.py) on the parameter files that the CI run's `mod` bench fitted at each corner (dce9c4e; the noise
+terms as fitted, seed 1): the bitstream from model/reudsm_model.sv, every word from
 rtl/reudsm_decim.sv in Icarus; the ideal loop (the same model with no parameters, noiseless) beside it.
 
 DC transfer of the tone mode, model, 41 DC levels over +/-0.9 of full scale, 256 valid words each (16-bit words,
@@ -395,58 +413,60 @@ LSB = 1.2 V / 65536 = 18.3 uV of differential input); gain error and offset of t
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ideal loop |
 |---|---|---|---|---|---|---|
-| gain error over +/-0.9 (%) | -0.6851 | -0.7074 | -0.7225 | -0.6054 | -0.5901 | -0.8132 |
-| gain error over +/-0.5 (%) | -0.4092 | -0.4670 | -0.4569 | -0.3239 | -0.3180 | -0.5478 |
-| offset (uV) | -22.8 | 10.9 | -30.5 | 20.3 | 7.4 | 1.6 |
-| largest deviation from the best line, +/-0.5 (uV) | 77.1 | 95.4 | 128.0 | 135.5 | 110.9 | 61.5 |
-| largest deviation from the best line, +/-0.9 (uV) | 3427.0 | 2330.3 | 2818.0 | 2980.3 | 2950.2 | 2645.4 |
-| word noise, rms over the 41 levels (uV) | 355.4 | 318.3 | 335.1 | 406.6 | 313.0 | 330.3 |
-| word noise, worst level (uV) | 1184.2 | 976.1 | 1196.2 | 1484.3 | 728.9 | 927.2 |
+| gain error over +/-0.9 (%) | -0.7380 | -0.7470 | -0.7735 | -0.6927 | -0.7136 | -0.8132 |
+| gain error over +/-0.5 (%) | -0.4549 | -0.4675 | -0.4674 | -0.4243 | -0.4355 | -0.5478 |
+| offset (uV) | -40.1 | -40.8 | -91.3 | 3.1 | -39.3 | 1.6 |
+| largest deviation from the best line, +/-0.5 (uV) | 81.1 | 76.5 | 70.2 | 79.5 | 80.6 | 61.5 |
+| largest deviation from the best line, +/-0.9 (uV) | 4444.9 | 4262.9 | 5517.5 | 3273.7 | 3794.9 | 2645.4 |
+| word noise, rms over the 41 levels (uV) | 462.4 | 463.0 | 446.6 | 403.0 | 450.9 | 330.3 |
+| word noise, worst level (uV) | 2271.2 | 2157.8 | 2008.1 | 1590.7 | 1937.7 | 927.2 |
 
 The gain error is the resonator's: at DC the mean of x1's step is zero, so mean(v) = u - (g/a1) mean(x2) (review of
 the second landing, G2). In the ideal loop it is -0.55 % within +/-0.5 of full scale and grows with the input as
 mean(x2) grows (-0.81 % over +/-0.9 as one straight line; -0.74 % of reading at +/-0.75, -1.31 % at +/-0.9); a longer
-decimation does not remove it. The fitted loops read 0.1-0.2 % less (-0.59 to -0.72 % over +/-0.9), mostly through
-their fitted g (0.0063 against 0.0064) and a1d. The deviation from the best line, 3-4 mV over +/-0.9, is that growth
-of the gain error, not noise; within +/-0.5 it is 77-136 uV. The word noise of a decimate-by-32 word (300-400 uV rms,
-about 20 LSB) is the second-order loop's shaped quantization noise left in a 390 kHz band: the tone mode reads a DC
+decimation does not remove it. The fitted loops read 0.04-0.14 % less (-0.69 to -0.77 % over +/-0.9), mostly through
+their a1d and g. The deviation from the best line, 2.6 mV over +/-0.9 in the ideal loop, is that growth of the gain
+error; within +/-0.5 it is 70-81 uV (ideal loop 62). The fitted models read 3.3-5.5 mV over +/-0.9, with their words
+at +0.9 far noisier than elsewhere (0.5-2.1 mV rms in the long records below, the noiseless ideal loop 0.5 mV): near
+the edge of the loop's stable range, where its noise terms act; the records were not examined further. The word noise
+of a decimate-by-32 word elsewhere (300-460 uV rms, about 20 LSB) is the second-order loop's shaped quantization noise left in a 390 kHz band: the tone mode reads a DC
 level to about 20 uV only by averaging some 300 words (a 2.6 kHz reading rate). The monitor mode (Cg
 open, decimation by 256; architecture, section 8), not built yet, is the mode for DC readings.
 
-The offsets in the table (-31 to +20 uV) are the fits' nominal ones, without mismatch; the untrimmed offset under
-mismatch, set by ota1 (1.3 mV sd at the last landing's `make mc`, "Offsets"), is two orders larger and is the reading's
-main fixed error in the tone mode.
+The offsets in the table (-91 to +3 uV) are the fits' nominal ones, without mismatch; the untrimmed offset under
+mismatch, set by ota1 and the comparator (about 1.6 mV sd, "Offsets"), is an order larger and is the reading's main
+fixed error in the tone mode.
 
 Long DC records (2048 valid words, model, `make words`; the `make levels` inputs):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ideal loop |
 |---|---|---|---|---|---|---|
-| +0.75: mean word | 24424.71 | 24406.39 | 24401.20 | 24443.63 | 24445.33 | 24395.69 |
-| +0.75: error, % of reading | -0.6156 | -0.6901 | -0.7113 | -0.5386 | -0.5317 | -0.7337 |
-| +0.75: word noise (uV rms) | 295.6 | 308.2 | 374.2 | 388.0 | 380.3 | 270.5 |
-| -0.75: mean word | -24424.58 | -24413.92 | -24421.86 | -24443.99 | -24444.21 | -24394.47 |
-| -0.75: error, % of reading | -0.6161 | -0.6595 | -0.6272 | -0.5372 | -0.5363 | -0.7387 |
-| -0.75: word noise (uV rms) | 312.4 | 303.0 | 293.2 | 377.1 | 393.0 | 275.5 |
-| +0.9: mean word | 29150.03 | 29129.59 | 29127.11 | 29153.07 | 29155.51 | 29105.05 |
-| +0.9: error, % of reading | -1.1569 | -1.2262 | -1.2346 | -1.1466 | -1.1383 | -1.3094 |
-| +0.9: word noise (uV rms) | 462.8 | 242.5 | 153.6 | 521.3 | 524.9 | 525.0 |
-| -0.9: mean word | -29149.36 | -29131.43 | -29127.10 | -29142.29 | -29156.77 | -29105.74 |
-| -0.9: error, % of reading | -1.1591 | -1.2199 | -1.2346 | -1.1831 | -1.1340 | -1.3070 |
-| -0.9: word noise (uV rms) | 457.2 | 283.9 | 162.1 | 801.3 | 626.2 | 529.9 |
+| +0.75: mean word | 24414.19 | 24405.69 | 24406.60 | 24421.96 | 24420.87 | 24394.27 |
+| +0.75: error, % of reading | -0.6584 | -0.6930 | -0.6893 | -0.6268 | -0.6312 | -0.7395 |
+| +0.75: word noise (uV rms) | 314.5 | 310.8 | 327.6 | 316.6 | 304.5 | 283.3 |
+| -0.75: mean word | -24415.16 | -24407.07 | -24405.68 | -24422.60 | -24422.69 | -24395.30 |
+| -0.75: error, % of reading | -0.6545 | -0.6874 | -0.6930 | -0.6242 | -0.6238 | -0.7353 |
+| -0.75: word noise (uV rms) | 328.4 | 314.6 | 313.4 | 322.7 | 308.1 | 270.5 |
+| +0.9: mean word | 29103.94 | 29058.50 | 29132.51 | 29144.42 | 29131.07 | 29106.56 |
+| +0.9: error, % of reading | -1.3131 | -1.4672 | -1.2163 | -1.1759 | -1.2211 | -1.3043 |
+| +0.9: word noise (uV rms) | 1678.5 | 2146.6 | 804.9 | 494.6 | 1096.9 | 509.6 |
+| -0.9: mean word | -29144.67 | -29141.04 | -29138.92 | -29129.23 | -29143.55 | -29105.11 |
+| -0.9: error, % of reading | -1.1750 | -1.1873 | -1.1945 | -1.2274 | -1.1788 | -1.3092 |
+| -0.9: word noise (uV rms) | 540.8 | 531.9 | 584.8 | 1109.0 | 544.0 | 497.3 |
 
 Idle tones at DC (1024 valid words, model): the largest spur of the words' spectrum in dB of full scale, and its
 height above the local floor:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ideal loop |
 |---|---|---|---|---|---|---|
-| u = 0: largest spur, dBFS / above the floor, dB | -83.6 / 2.8 | -83.9 / 3.1 | -79.8 / 9.6 | -83.1 / 3.2 | -81.3 / 4.6 | -81.2 / 7.4 |
-| u = +0.001: largest spur, dBFS / above the floor, dB | -68.7 / 15.6 | -70.1 / 13.5 | -70.5 / 13.8 | -69.4 / 15.2 | -69.8 / 14.5 | -69.7 / 15.3 |
-| u = +0.003: largest spur, dBFS / above the floor, dB | -72.0 / 13.0 | -70.8 / 12.4 | -71.0 / 16.2 | -70.9 / 14.4 | -70.8 / 13.1 | -70.5 / 14.8 |
-| u = +0.01: largest spur, dBFS / above the floor, dB | -80.2 / 3.2 | -78.1 / 7.6 | -80.2 / 5.2 | -78.5 / 4.0 | -78.8 / 3.5 | -81.0 / 3.6 |
-| u = -0.01: largest spur, dBFS / above the floor, dB | -78.6 / 6.9 | -80.1 / 5.8 | -80.2 / 3.6 | -81.3 / 4.4 | -81.1 / 3.5 | -80.0 / 4.3 |
+| u = 0: largest spur, dBFS / above the floor, dB | -82.0 / 2.7 | -81.0 / 4.3 | -80.1 / 4.4 | -82.9 / 3.1 | -79.3 / 5.4 | -80.8 / 7.4 |
+| u = +0.001: largest spur, dBFS / above the floor, dB | -70.1 / 12.1 | -69.6 / 16.1 | -69.3 / 16.2 | -69.0 / 16.5 | -70.3 / 11.7 | -69.7 / 15.8 |
+| u = +0.003: largest spur, dBFS / above the floor, dB | -70.3 / 16.0 | -71.0 / 15.5 | -70.7 / 15.3 | -71.2 / 14.6 | -70.9 / 13.9 | -70.6 / 13.9 |
+| u = +0.01: largest spur, dBFS / above the floor, dB | -80.1 / 3.4 | -79.5 / 4.1 | -80.2 / 3.8 | -79.2 / 5.9 | -79.8 / 4.8 | -79.9 / 5.2 |
+| u = -0.01: largest spur, dBFS / above the floor, dB | -78.9 / 5.9 | -79.4 / 4.6 | -80.2 / 5.4 | -81.4 / 2.5 | -79.7 / 3.8 | -78.1 / 4.5 |
 
-Only small inputs (+0.001 and +0.003 of full scale) show a distinct tone, about -70 dBFS and 14-15 dB above the floor,
-as the ideal loop does; elsewhere the largest spur is the noise hump, 3-7 dB above the floor.
+Only small inputs (+0.001 and +0.003 of full scale) show a distinct tone, about -70 dBFS and 12-17 dB above the floor,
+as the ideal loop does; elsewhere the largest spur is the noise hump, 2-6 dB above the floor.
 
 Usable band of the words (review G3): SNDR of the decimate-by-32 words against tone frequency at -6 dBFS (coherent
 tones, 390.6 kHz band), beside the bitstream's SNDR in the same band; the words' Nyquist frequency is the band edge,
@@ -454,19 +474,19 @@ noise from 0.39-1.17 MHz folds in and the sinc3 droops:
 
 | tone | tt: words / bitstream | ss_cold: words / bitstream | ss_hot: words / bitstream | ff_cold: words / bitstream | ff_hot: words / bitstream | ideal loop: words / bitstream | tone's level in the words (dBFS) |
 |---|---|---|---|---|---|---|---|
-| 051.9 kHz | 60.80 / 57.45 | 62.35 / 58.35 | 60.07 / 59.52 | 62.15 / 59.61 | 60.40 / 58.84 | 61.29 / 58.25 | -6.25 |
-| 100.7 kHz | 59.63 / 58.48 | 59.81 / 59.57 | 58.98 / 58.09 | 60.80 / 59.59 | 59.53 / 57.99 | 58.90 / 57.79 | -6.77 |
-| 149.5 kHz | 59.22 / 57.35 | 59.42 / 58.96 | 60.13 / 59.42 | 58.14 / 59.10 | 59.34 / 59.75 | 59.38 / 59.02 | -7.64 |
-| 198.4 kHz | 56.72 / 58.99 | 58.92 / 60.52 | 57.97 / 57.51 | 58.78 / 59.07 | 57.46 / 58.16 | 58.63 / 58.00 | -8.86 |
-| 247.2 kHz | 56.60 / 59.00 | 56.56 / 59.06 | 56.34 / 58.82 | 56.19 / 59.00 | 56.86 / 58.92 | 55.94 / 57.07 | -10.47 |
-| 296.0 kHz | 54.31 / 59.62 | 53.96 / 57.84 | 54.02 / 59.02 | 54.16 / 57.46 | 53.52 / 58.53 | 54.98 / 59.34 | -12.49 |
-| 344.8 kHz | 52.60 / 58.49 | 52.52 / 59.79 | 51.57 / 57.78 | 51.46 / 59.71 | 53.22 / 60.06 | 51.93 / 57.45 | -14.97 |
-| 381.5 kHz | 49.63 / 60.09 | 49.58 / 58.50 | 49.92 / 59.13 | 48.72 / 58.64 | 51.17 / 60.06 | 49.80 / 60.19 | -17.15 |
+| 051.9 kHz | 60.88 / 58.30 | 61.29 / 58.88 | 59.31 / 56.95 | 60.63 / 57.58 | 60.29 / 58.64 | 61.29 / 58.25 | -6.25 |
+| 100.7 kHz | 59.15 / 57.75 | 59.60 / 57.83 | 59.59 / 58.40 | 60.74 / 59.43 | 60.10 / 57.84 | 58.90 / 57.79 | -6.77 |
+| 149.5 kHz | 59.12 / 58.99 | 58.74 / 59.26 | 59.60 / 59.07 | 59.55 / 59.37 | 58.82 / 59.26 | 59.38 / 59.02 | -7.64 |
+| 198.4 kHz | 57.48 / 57.79 | 58.44 / 58.00 | 56.54 / 58.12 | 57.91 / 57.80 | 59.25 / 60.56 | 58.63 / 58.00 | -8.87 |
+| 247.2 kHz | 56.30 / 58.29 | 56.77 / 57.95 | 56.94 / 59.31 | 56.15 / 58.76 | 55.76 / 57.11 | 55.94 / 57.07 | -10.47 |
+| 296.0 kHz | 54.91 / 59.33 | 55.44 / 57.40 | 54.58 / 58.15 | 53.73 / 58.54 | 54.98 / 58.33 | 54.98 / 59.34 | -12.49 |
+| 344.8 kHz | 51.97 / 59.00 | 52.34 / 59.25 | 53.39 / 58.26 | 53.21 / 59.65 | 51.37 / 59.51 | 51.93 / 57.45 | -14.97 |
+| 381.5 kHz | 49.94 / 59.20 | 50.60 / 60.01 | 49.92 / 60.09 | 49.57 / 60.07 | 50.07 / 59.58 | 49.80 / 60.19 | -17.16 |
 
-The specification's SNDR (56 dB) is the bitstream's (57.5-60.5 dB here at every corner and tone). The words hold 56 dB
+The specification's SNDR (56 dB) is the bitstream's (57.0-60.6 dB here at every corner and tone). The words hold 56 dB
 to about 250 kHz; above that the sinc3's droop (the tone's level in the words: -10.5 dBFS at 247 kHz, -17.2 dBFS at
-381 kHz for a -6 dBFS input) and the noise folded from 0.39-1.17 MHz take them to 54 dB at 296 kHz and 49-51 dB at the
-band edge. The words' usable band at 56 dB is therefore about 250 kHz; a user who needs the whole 390 kHz band reads the
+381 kHz for a -6 dBFS input) and the noise folded from 0.39-1.17 MHz take them to 54-55 dB at 296 kHz and 50-51 dB at
+the band edge. The words' usable band at 56 dB is therefore about 250 kHz; a user who needs the whole 390 kHz band reads the
 bitstream or decimates with a flatter filter.
 
 Start-up latency: `valid` rises with the third word after reset, the first whose whole 94-clock window follows it
@@ -481,7 +501,7 @@ first integrator's leak: the supply moves the reading by well under one 16-bit L
 user's bench and set full scale directly: the reading follows VREFP - VREFN one for one.
 
 References: the DAC draws from VREFP (and returns to VREFN), per clock, Cs1 x 0.3 V (1 - u) or (1 + u) on each side,
-on average 3.75 uA x (1 - u^2) at 25 MHz, plus 0.94 uA for Cd2 (0.125 pF through 0.3 V each clock), on top of the
+on average 3.75 uA x (1 - u^2) at 25 MHz, plus 0.47 uA for Cd2 (62.5 fF through 0.3 V each clock), on top of the
 VCM divider's 60 uA (loop equations; an estimate). Each clock moves up to 0.3 pC a side in steps at the p2d edge.
 Every bench in this tree, and every figure in this datasheet, feeds each reference through 5 ohm with 100 pF of
 decoupling: the step is then 3 mV and settles with a 0.5 ns time constant, 36 time constants in the 18 ns window.
@@ -539,18 +559,19 @@ with 6 pF, not looked into further), and one twice as long (30 uA, 0.05 %) left 
 clocks at ss_cold (x1 read 0 at every clock): a slower VCM is a start-up hazard, so the divider stays. A power manager whose reference has a lower output impedance sees less: the error
 is 2 R_ref x 60 uA / 0.6 V.
 
-Figures at each corner (model, fitted in the same run as the transistors; the CI run of commit 0d5a335, `mod`):
+Figures at each corner (model, fitted in the same run as the transistors; the CI run of commit dce9c4e, `mod`):
 
 | figure | limit (project rows) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain error (mon_gain_error) | <= 0.1 % | 0.091 | 0.072 | 0.068 | **0.126** | **0.113** |
-| deviation from the best line (mon_dc_linearity) | <= 30 uV | 8.6 | 14.9 | 24.9 | 12.2 | 17.1 |
-| word noise, rms (mon_word_noise) | <= 25 uV | 13.1 | 11.6 | 13.6 | 13.8 | 15.3 |
-| offset | - | -1.2 | -3.3 | -5.2 | -1.5 | -3.8 |
+| gain error (mon_gain_error) | <= 0.1 % | 0.093 | 0.076 | 0.075 | 0.127 | 0.116 |
+| deviation from the best line (mon_dc_linearity) | <= 30 uV | 4.5 | 6.2 | 8.7 | 5.8 | 9.3 |
+| word noise, rms (mon_word_noise) | <= 25 uV | 13.7 | 12.2 | 13.9 | 13.7 | 15.6 |
+| offset | - | -1.9 | -3.6 | -6.4 | -2.9 | -5.9 |
 
 uV unless marked. The gain error is missed at the fast corners by the references' droop (pending list); the deviation
-from the line is the input's cubic term (h3 -1.2e-4 to -4.0e-4), and the word noise is kT/C and the amplifiers'
-estimate, the ideal loop's with the same noise within 0.5 uV. ota1's offset is not in these figures: the model's o1 is
+from the line, 4.5-9.3 uV, stands against the ideal loop's 3.8-4.6 uV with the same noise (the method's floor): the
+rest is integrator 1's leak and gain drop over the swing (p1, r1); the input's own terms (h2, h3 from fit_input) are
+under 1e-5. The word noise is kT/C and the amplifiers' estimate, the ideal loop's with the same noise within 0.6 uV. ota1's offset is not in these figures: the model's o1 is
 the fit's, with no mismatch; the chopped offset is a transistor bench not built yet.
 
 ## Decimator (make decim)
@@ -696,27 +717,27 @@ wiring is as long as ota1's at half the device capacitance (Design failures, "ot
 ![loop gain](int1_ac_loop.png)
 
 Differential loop gain of ota1 in its integrator, frozen in phase 2 with its feedback network and next stage attached
-(int1_ac, tt, ota1 extracted; `make plots` after `make test`). This plot and the two below are from the previous
-landing's CI run (commit 61b5595: ota1's first layout and rhigh CM loop), not remade in the release landing.
+(int1_ac, tt, ota1 and ota2 extracted; `make plots` after the CI run of dce9c4e, int1_ac's deck from that run rerun
+with its loop gain written).
 
 ![states](mod_states.png)
 
-The two integrator states and the decision over the first 40 counted clocks at u = +0.25 (mod, tt, ota1 extracted,
-the same deck cut to 1.94 us). The model's output spectrum at ss_cold is in "The model" above.
+The two integrator states and the decision over the first 40 counted clocks at u = +0.25 (mod, tt, ota1 and ota2
+extracted, the states that mod's deck wrote in the CI run of dce9c4e); x2 is at one third of the plan's scale. The
+model's output spectrum at ss_cold is in "The model" above.
 
 ## Power
 
 Average power over the 256 counted clocks of `mod` (u = +0.25, 25 MHz), delivered by each source, from the CI run of
-commit ff9950d (ota1 and ota2 extracted, the rest schematic; the CI run of 0d5a335 reads 1.333 mW at tt, the same to
-1 uW):
+commit dce9c4e (ota1 and ota2 extracted, the rest schematic; the same to 1 uW in that of dd348dd):
 
 | source | tt | note |
 |---|---|---|
 | supply vdd | 1.250 mW | ota1 0.79 mW and ota2 0.40 mW of it (int1_ac, int2_ac operating points); clocks, DAC controls, quantizer and bias the rest |
-| vrefp | 0.058 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
+| vrefp | 0.057 mW | the VCM divider (60 uA at 0.9 V) and the DAC's charge |
 | vrefn | -0.019 mW | absorbs the divider's current at 0.3 V; counted by its magnitude |
 | iref | 0.007 mW | 10 uA at the bias diode |
-| total (row power) | 1.334 mW | limit 3.2 mW; 1.159 mW at ss_cold, 1.520 mW at ff_hot (the same run, not judged there) |
+| total (row power) | 1.333 mW | limit 3.2 mW; 1.158 mW at ss_cold, 1.519 mW at ff_hot (the same run, not judged there) |
 
 ## Benches
 
@@ -757,7 +778,7 @@ source noiseless. What the integrator keeps: when phase 2 ends, the top-plate sw
 charge Q of the island they leave (summing node, Ci1 plate, OTA gate, wires) is carried on, x1 = -Q/Ci1 + constant. The
 island conducts only through those switches, so its charge noise is minus that of the top plates on their far side; node
 `held` forms e1p - e1n, e1p = [Cs1 (v(tp1p) - v(bp1p)) + Ctp v(tp1p) + Cg (v(tgn) - v(bgn))] / Ci1, with Ci1 1999.5 fF,
-Cs1 499.7 fF, the 3 fF top-plate wire Ctp and Cg 12.81 fF at cap_typ (the ratios move by under 0.1 % at cap_wcs and
+Cs1 499.8 fF, the 3 fF top-plate wire Ctp and Cg 38.45 fF at cap_typ (the ratios move by under 0.1 % at cap_wcs and
 cap_bcs). With the OTA's input noise vn alone e1 = -vn (Cs1 + Ctp + Cg)/Ci1: the part of the output noise that the
 summing node carries itself does not stay, so the output noise over a1 would overstate it. Phase 2 (18 ns) is several
 closed-loop time constants, so the held variance is the `.noise` spectrum of `held` integrated over 1 kHz - 10 GHz.
@@ -782,11 +803,11 @@ ocm_mv, vod_mv, temp_c.
 
 **int2_noise.** The same construction for ota2 in integ2 frozen in phase 2, loaded by the quantizer (clkq low), integ1
 frozen in phase 2 (its x2 gates off, summing nodes held) and the 15 fF x2 wire. `held` forms e2p - e2n, e2p = [Cs2
-(v(tp2p) - v(bp2p)) + Ctp v(tp2p) + Cd2 (v(tdp) - v(bdp)) + Ctd v(tdp)] / Ci2, with Ci2 499.7 fF, Cs2 250.1 fF, Cd2
-125.1 fF and the 2 fF top-plate wires Ctp, Ctd at cap_typ. Referral to x1: Cs2's bottom plate is tied to VCM in phase 2
+(v(tp2p) - v(bp2p)) + Ctp v(tp2p) + Cd2 (v(tdp) - v(bdp)) + Ctd v(tdp)] / Ci2, with Ci2 750.2 fF, Cs2 125.1 fF, Cd2
+62.5 fF and the 2 fF top-plate wires Ctp, Ctd at cap_typ. Referral to x1: Cs2's bottom plate is tied to VCM in phase 2
 through the network's single vcm port, shared by both sides, so no differential source can stand there; Cd2's bottom
 plate, on the DAC references in phase 2, is the same construction one capacitor over: VSIG drives integ2's DAC
-references differentially, the gain to `held` is b2 = Cd2/Ci2 (b2_gain), and a2 = b2 Cs2/Cd2 (a2_gain; 250.1/125.1, the
+references differentially, the gain to `held` is b2 = Cd2/Ci2 (b2_gain), and a2 = b2 Cs2/Cd2 (a2_gain; 125.12/62.46, the
 same at every capacitor corner to 0.1 %). e2/a2 is the noise added to x1 each clock (amp2_all_vn_uv, amp2_all_vn_fs),
 the figure the model adds to x1. In band at u it is first-order shaped by integ1: a white sequence keeps pi^2/(3 OSR^3)
 of itself after |1 - z^-1|^2, so amp2_all_inband_v2 = (e2/a2)^2 pi^2/(3 OSR^3)/a1^2 + amp2_all_lf_v2 with a1 = 0.25. The
@@ -933,9 +954,11 @@ under "The monitor mode's DC transfer"). `mod_deck` is the same deck alone (make
   ss_cold its first x2 step is 7.5 % short, and fitting from clock 3 pulled p2 to 1.004, a pole outside the unit
   circle; design review, H1):
   x1[k+1] - x1[k] = (p1 - 1) x1 + a1 (u + h2 u^2 + h3 u^3) - a1d v - g x2 + o1 - s1 d1^3 - r1 x1^3,
-  x2[k+1] - x2[k] = (p2 - 1) x2 + a2 x1 - b2 v + o2 - s2 d2^3 - r2 x2^3,
-  with h2, h3 from fit_input, and d1, d2 the ideal steps 0.25 (u - v) - 0.0192 x2 and x1/6 - v/12 (s1, s2: compression
-  of a large step). Each fit prints its rms residual (`fit1_rms`, `fit2_rms`, project rows at most 1e-4 of full scale).
+  x2[k+1] - x2[k] = (p2 - 1) x2 + a2 x1 - b2 v + o2,
+  with h2, h3 from fit_input, and d1 the ideal step 0.25 (u - v) - 0.0192 x2 (s1: compression of a large step). x2
+  spans about +/-0.11 of full scale in this record, too little to resolve integrator 2's cubic terms (s2 on its step,
+  r2 on its state): fitted, they changed the residual by under 6 % and flipped sign from corner to corner, so they stay
+  0 (Design failures, "mod: integrator 2's cubic terms unresolved at one third scale"). Each fit prints its rms residual (`fit1_rms`, `fit2_rms`, project rows at most 1e-4 of full scale).
   40 clocks are enough for the loop's coefficients: on the 64-clock record of the CI run of 075ec41 at ss_cold, clocks
   9-40 and 9-64 gave the same coefficients to 0.02 % and the same residual (3.9e-6 and 4.0e-6). They are not enough for
   the input's cubic term, which moves x1 by at most 2e-5 of full scale a clock: fitted here, h3 followed the input
@@ -967,15 +990,22 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
 
 ## What is not yet shown or is estimated
 
-- bootsw: the largest voltage across a device reaches 1.3306 V at ff_cold and 1.3317 V at ff_hot in the CI run of 0d5a335
-  (1.3276 and 1.3285 V with Cs1's top-plate switch at 8/0.13; 1.3291 V at the
+- bootsw: the largest voltage across a device reaches 1.3306 V at ff_cold and 1.3317 V at ff_hot in the CI runs of 0d5a335
+  and dce9c4e (1.3276 and 1.3285 V with Cs1's top-plate switch at 8/0.13; 1.3291 V at the
   crossing ss_cold_1v32), above the 1.32 V largest supply by 5-8 mV dips at the clock edges (pending list, after four
   recorded attempts; a plain kit inverter driven by the same edges shows 1.338 V). The boosted gate against the
   substrate (gate-bulk of M1, M2, M7 and M9's drain junction) reaches 1.74-1.93 V; those devices are inverted whenever
   it is high, so their oxide sees Vgs and Vgd, which the row covers; `track` prints it apart as bootsw_vgsub_v.
-- The crossings: ota2's CM margin at ff_hot_1v08 reads 51.97 deg with RCA and RCB at 62 k (49.92 before; `signoff sim
-  signoff/crossings/reudsm_x.toml int2_ac` at the five crossings, 52.0-79.9 deg); the other crossings' tables are from
-  the runs each names.
+- The crossings: ota2's CM margin at ff_hot_1v08 reads 50.93 deg with integ2 at one third of the plan's scale (51.97
+  at the plan's scale, 49.92 with RCA and RCB at 54 k; `signoff sim signoff/crossings/reudsm_x.toml int1_ac int2_ac` at
+  the five crossings on the circuit of commit fcbf708: ota2 50.9-79.2 deg CM and 73.7-86.6 deg differential, ota1
+  59.8-88.4 deg CM, 78.7-93.4 deg differential, 63.8-70.8 dB); the other crossings' tables are from the runs each
+  names.
+- Common mode with the input held near full scale: ota1's reads up to 32.4 mV at ss_cold in CI's five samples and
+  37.6 mV in another draw of five (limit 40): at +/-0.9 of full scale x1 swings to about +/-0.28 V a side, past the
+  +/-0.25 V a side that ota1's CMFB pairs are sized for. A step of the input across the range (-0.9 to +0.9 of full
+  scale) drives the ideal loop's x1 to 1.5 and x2 to 2.3 of full scale for some clocks, past both OTAs' swing; the
+  common mode through such a step is not simulated.
 - Noise: ngspice has no periodic noise analysis and its devices are silent in transient; the amplifier noise in the
   model and the error budget is an estimate from .noise on each OTA in its integrator frozen in phase 2. Not counted:
   ota1's noise in phase 1, the references' noise, mismatch.
@@ -992,11 +1022,15 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
 - The reference current and decoupling, and the input's tolerated source impedance, are estimates from the loop
   equations and settling ("What the power manager reads"); every bench uses 5 ohm and 100 pF per reference and 100 ohm
   at the input.
-- CPU: `make test` took 133.4 CPU-minutes in the CI run of 0d5a335 (127.5 in that of ff9950d, 153.1 in that of
-  32effe5), reudsm's configuration 126.4 of them, against the 90 budgeted for reudsm (design review, H2): not met, on
-  the pending list (`ci_cpu_budget`). `mod` is 85.9 of them: its transistor run takes 757-815 s a corner in CI, its fits 218-237 s
-  (fit_loop 41 clocks, fit_quant's fine run, the two .noise estimates; fit_swing only in mod_over) and the model runs
-  13-18 s (SNDR, the monitor mode's DC figures). A profile of the
+- CPU: `make test` took 203.4 CPU-minutes in the CI run of dce9c4e and 171.1 in that of dd348dd 35 minutes before, on
+  the same benches (the later fits differ only in two least-squares columns): most benches took 10-34 % longer (`mod`
+  and `cm_dc` 19 %), the machine's speed moving as it did between three earlier runs of one tree (133.4, 144.0, 146.8). Against the budgets
+  (design review, H2): reudsm's configuration 194.5 (dce9c4e) and 163.3 (dd348dd) against 90, not met, on the pending
+  list (`ci_cpu_budget`); `make test` against its 180 met in one run and missed in the other. `mod` is 104.6 of
+  dce9c4e's (87.1 of dd348dd's): its transistor run takes 916-985 s a corner there (789-828 s), its fits 275-304 s
+  (210-228 s: fit_input 12-16 s, fit_loop 41 clocks, fit_quant's fine run, the two .noise estimates; fit_swing only in
+  mod_over) and the model runs 16-18 s (SNDR, the monitor mode's DC figures). `cm_dc` is 46.4 (39.0): 25 runs of two
+  1820 ns passes, 111 s each on average (94 s). A profile of the
   transistor run (ngspice `rusage all`, 20 clocks at tt): 83 % device evaluation (the kit's PSP model on 425
   transistors, 2.3 ms a Newton iteration), 12 % factoring, 5.4 Newton iterations a time point, 24 % of time points
   rejected, about 180 accepted points a clock, three quarters of them in the 3 ns after each clock edge. No solver
