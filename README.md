@@ -102,7 +102,9 @@ CPU of that run, by bench (the span of each run folder's writes, one ngspice thr
 tools/bench_times.py; the sum, 202.2 minutes, agrees with CI's `times`, 203.4 CPU-minutes); reudsm's configuration
 took 194.5 of them against the 90 budgeted (pending list, `ci_cpu_budget`), and `make test` missed its 180. The CI
 run of dd348dd, 35 minutes earlier, ran the same benches (its fits differ in two least-squares columns) in 171.1
-CPU-minutes (reudsm 163.3, beside it in brackets): the machine's speed moved by about a fifth between the two.
+CPU-minutes (reudsm 163.3, beside it in brackets), and the CI run of b4a0adc (documents after dce9c4e; every figure the
+same to the last digit) 50 minutes later in 220.3 (reudsm 211.0; 1979 s of wall time): the machine's speed moved by
+about a third over the hour, on one and the same work.
 
 | configuration | bench | runs | minutes |
 |---|---|---|---|

@@ -1024,7 +1024,8 @@ the project's row resonator_g at typical, which the planted Cg fault must break)
   at the input.
 - CPU: `make test` took 203.4 CPU-minutes in the CI run of dce9c4e and 171.1 in that of dd348dd 35 minutes before, on
   the same benches (the later fits differ only in two least-squares columns): most benches took 10-34 % longer (`mod`
-  and `cm_dc` 19 %), the machine's speed moving as it did between three earlier runs of one tree (133.4, 144.0, 146.8). Against the budgets
+  and `cm_dc` 19 %), the machine's speed moving as it did between three earlier runs of one tree (133.4, 144.0, 146.8);
+  the CI run of b4a0adc (documents only after dce9c4e, every figure the same) took 220.3 50 minutes later. Against the budgets
   (design review, H2): reudsm's configuration 194.5 (dce9c4e) and 163.3 (dd348dd) against 90, not met, on the pending
   list (`ci_cpu_budget`); `make test` against its 180 met in one run and missed in the other. `mod` is 104.6 of
   dce9c4e's (87.1 of dd348dd's): its transistor run takes 916-985 s a corner there (789-828 s), its fits 275-304 s
