@@ -7,7 +7,7 @@
 .options reltol=2e-3 trtol=10 cshunt=1e-17
 
 * Ramp the supply, references, bias currents and input together from 0 in 10 ns; the supply as the whole-modulator
-* decks drive it (through 0.5 ohm, with or without 100 pF, some runs stopped at a clock edge: timestep too small on vdd).
+* decks drive it.
 vsup vdd 0 pwl(0 0 10n {vdd})
 vrp vrps 0 pwl(0 0 10n 0.9)
 rrp vrps vrefp 5

@@ -52,8 +52,8 @@ xmgcpn vcm p2db bgn vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 * summing nodes: NMOS 2/0.13, 1.2 kOhm, holds the node against the OTA's input and Cs1's charge
 xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-* outputs: TG 48/1 + 48/1, about 0.4 kOhm at ss 0 C, so ota1's offset leaves at most about 45 mV on x1 (at 12/1, up
-* to 88 mV, which sent a start at +0.9 of full scale past ota2's swing); long L for low Vth
+* outputs: TG 48/1 + 48/1, about 0.4 kOhm at ss 0 C, so ota1's offset, amplified open loop against it, leaves at most
+* about 45 mV on x1 (5 samples a corner): a start from a larger one at +/-0.9 of full scale overloads; long L for low Vth
 xmron outp rst outn vss sg13_lv_nmos w=48u l=1u ng=16 m=1
 xmrop outp rstb outn vdd sg13_lv_pmos w=48u l=1u ng=16 m=1
 

@@ -7,8 +7,8 @@
 .subckt integ2_sc vdd vss x1p x1n vrefp vrefn vcm outp outn sump sumn p1 p1b p1d p1db p2 p2b p2d p2db dp dpb
 + dn dnb rst rstb
 
-* x2 is scaled by 1/3 (a2 = 1/6, b2 = 1/12; Cg three times 12.8 fF in integ1): held at +/-0.9 of full scale from
-* reset, the loop takes x2 to about 0.4 V differential, inside ota2's swing (about 0.35 V a side at ss_cold)
+* x2 is scaled by 1/3 (a2 = 1/6, b2 = 1/12; Cg 38.4 fF in integ1): held at +/-0.9 of full scale from reset, the loop
+* takes x2 to about 0.4 V differential, inside ota2's swing (its outputs rise 0.37-0.39 V above the common mode at tt)
 * Ci2 = 0.75 pF: 22.31 um square (746.6 fF area + 3.6 fF perimeter)
 xci2p sumn outp cap_cmim w=22.31u l=22.31u m=1
 xci2n sump outn cap_cmim w=22.31u l=22.31u m=1
@@ -54,7 +54,7 @@ xmdnn bdn dp vrefn vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 xmrsp sump rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmrsn sumn rst vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * outputs: 24/1 + 24/1, about 0.8 kOhm at ss 0 C: ota2's offset, amplified open loop against it, leaves at most about
-* 70 mV on x2 (at 6/1, up to 116 mV, which sent a start at +0.9 of full scale past ota2's swing)
+* 70 mV on x2 (5 samples a corner): a start from a larger one at +/-0.9 of full scale overloads
 xmron outp rst outn vss sg13_lv_nmos w=24u l=1u ng=8 m=1
 xmrop outp rstb outn vdd sg13_lv_pmos w=24u l=1u ng=8 m=1
 
